@@ -1,0 +1,1 @@
+"""Measurement and netlist code of the bauxite-biquad benches."""

@@ -1,0 +1,26 @@
+* ac bench: filter response at IY/IX = 1, 0.5, 0.2 and 0.1
+.include ip/biquad.sp
+
+VDD vdd 0 {vdd}
+VREF vref 0 1.2
+VSIG sig 0 1.2 ac 1
+RSIG sig vin 1k
+IX vdd ix 10u
+IY vdd iy 10u
+CLOAD vout 0 1p
+XF vdd 0 vin vref vout ix iy biquad
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vin) v(vout)
+foreach ratio 1 0.5 0.2 0.1
+  let current = 10u * $ratio
+  alter iy dc = $&current
+  ac dec 20 1k 2meg
+  wrdata ac_r{$ratio}.txt v(vout) v(vin)
+  destroy all
+end
+.endc
+.end

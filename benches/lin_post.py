@@ -1,0 +1,49 @@
+"""Post of the lin bench: linearity error and Gm of one OTA at IY/IX = 0.1 and 1.
+
+The deck sweeps vd from -0.3 to 0.3 V and writes lin_r0.1.txt and lin_r1.txt with
+`wrdata FILE i(vout)`, the current in the source that holds OUT at VREF.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bauxite import measure, spicedata  # noqa: E402
+
+RATIOS = (0.1, 1.0)
+FULL_SCALE = 0.3
+
+
+def tag(ratio):
+    return f"{ratio:g}".replace(".", "p")
+
+
+def figures(folder):
+    fits = {}
+    for ratio in RATIOS:
+        table = spicedata.read_table(Path(folder) / f"lin_r{ratio:g}.txt")
+        try:
+            fits[ratio] = measure.line_fit(table.scale, table.real("i(vout)"), FULL_SCALE)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"{table.path}: {error}") from None
+    found = [("gm_lin_err_pct", measure.worst({ratio: fit.error_pct for ratio, fit in fits.items()})[1])]
+    found += [(f"gm_lin_err_r{tag(ratio)}_pct", fit.error_pct) for ratio, fit in fits.items()]
+    found += [(f"gm_r{tag(ratio)}_us", fit.slope * 1e6) for ratio, fit in sorted(fits.items(), reverse=True)]
+    return found
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("SIGNOFF_DIR is not set")
+    for name, value in figures(folder):
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, spicedata.SpiceDataError) as error:
+        sys.exit(f"lin_post: {error}")

@@ -1,0 +1,37 @@
+"""Post of the step bench: overshoot of the filter output.
+
+After its transient the deck sets the step time with `let step_t0 = ...` and writes
+`wrdata step.txt v(vout) step_t0`, so step_t0 fills a column of its own.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bauxite import measure, spicedata  # noqa: E402
+
+
+def figures(folder):
+    table = spicedata.read_table(Path(folder) / "step.txt")
+    t0 = spicedata.read_constant(table, "step_t0")
+    try:
+        return [("overshoot_pct", measure.overshoot_pct(table.scale, table.real("v(vout)"), t0))]
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{table.path}: {error}") from None
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise measure.MeasureError("SIGNOFF_DIR is not set")
+    for name, value in figures(folder):
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, spicedata.SpiceDataError) as error:
+        sys.exit(f"step_post: {error}")

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan of the filter was reviewed before any circuit was drawn, by working concrete cases
+through it at the worst corner. A second reading of the plan later added three cases (C1 to
+C3). This table keeps each finding, its fix and the run that covers it. Severity is as the
+review set it: a serious finding would miss a row of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - OTA excess phase breaks corner tracking and Q (tt, IY/IX = 1 against 0.1).
+     - serious
+     - IX = 10 uA and Rs = 40 kOhm. IX-biased devices in strong inversion with rppd degeneration.
+       The output mirrors and Q3/Q4 cascodes sized towards weak inversion, and a 0.3 pF lead
+       capacitor across Rs cancels the lag that grows with fc.
+     - rows fc_typical, fc_tracking, q_every_corner (ac bench); gm bench prints Gm phase at
+       20 and 200 kHz. Row model_fc is pending.
+   * - R2
+     - Offset budget lacked the IB pair and the margin for 30 samples at mean + 3 sigma.
+     - serious
+     - 128 separate npn13G2 per gain-cell device, degenerated mirrors and copies, offset run
+       at IY/IX = 0.1.
+     - row offset (offset bench, 30 fixed-seed samples at tt)
+   * - R3
+     - Gain cell hung from VDD, so the Q3/Q4 cascodes could not hold Vce and a cascode gate
+       tied to VDD tripped no row (fast_hot).
+     - serious
+     - VB is servoed from ground up (see C1) and the cascodes hold Vce near 0.8 V.
+     - rows npn_vce and headroom (op bench); fault cascode_vdd
+   * - R4
+     - Supply rejection had two readings, and the budget left out node N1.
+     - serious
+     - psrr_db = -20 log10 abs(vout/vdd) at 1 MHz with unity passband gain. Every current
+       output on N1 and VOUT comes from a cascode.
+     - row psrr (psrr bench)
+   * - R5
+     - An extraction that merges the 128 parallel npn13G2 into one device with m = 128 shares
+       one mismatch draw.
+     - serious
+     - The op bench counts the npn13G2 of each OTA in the netlist that signoff simulates, and
+       fails unless there are 512 separate instances per OTA.
+     - op bench (every corner); its test on a planted m = 128 case. It reruns on the
+       extracted netlist once the OTA is drawn.
+   * - R6
+     - Q and fc move 4.8 % between 0 and 1 pF on VOUT.
+     - minor
+     - The load is exactly 1 pF in every filter bench and in the datasheet.
+     - every filter bench
+   * - R7
+     - At slow_cold and IY/IX = 0.1 a step settles in about 60 us.
+     - minor
+     - The step bench runs 40 us at IY/IX = 1, start-up 100 us with its final value from the
+       operating point.
+     - rows stability and startup
+   * - R8
+     - Gm ro of 100 at the low end moves the corner -3.5 % at IY/IX = 0.1.
+     - minor
+     - Every output is cascoded.
+     - rows fc_tracking and q_every_corner at IY/IX = 0.1. Gm ro itself is not printed.
+   * - R9
+     - The HBTs run at 4 to 140 nA, below the card's stated Vbe range.
+     - minor
+     - None is possible at these currents. The datasheet will say so.
+     - the datasheet, which is pending
+   * - C1
+     - fast_hot, IY = 1 uA, 0.3 V input: with T held at 0.5 V the gain-cell sinks at A and B
+       sit near 0.82 V and leave saturation, and a lin run at IY/IX = 1 alone would not show it.
+     - serious
+     - The servo holds A and B at VR (1.1 V at tt) instead of T, so the sinks keep their
+       headroom at every corner. The lin bench runs at IY/IX = 0.1 and 1 and reports the
+       worse figure.
+     - row gm_linearity (lin bench, both ratios); op bench saturation margin at six points
+   * - C2
+     - The VB servo loop passes through Q3/Q4, whose gm falls ten times at IY = 1 uA, and the
+       follower loops change with input. A loop run at one setting would miss it.
+     - serious
+     - The loop bench runs at IY/IX = 0.1 and 1, each at 0 and +-0.3 V differential input,
+       and reports the least margin of all loops.
+     - row loop_margin (loop bench)
+   * - C3
+     - Reading Q at the -90 degree point counts forward-path delay, so a filter with the
+       wrong pole Q could read exact.
+     - serious
+     - Q and f0 come from a fit of abs(H) to a second-order low-pass up to twice fc, with no
+       phase, and C1/C2 is set from that figure.
+     - row q_every_corner (ac bench); the fit's tests

@@ -1,0 +1,106 @@
+import math
+
+import numpy as np
+import pytest
+
+import loop
+from bauxite import measure, netlist, spicedata
+from conftest import ROOT, write_wrdata
+
+
+@pytest.fixture(scope="module")
+def ota():
+    return netlist.read(ROOT / "ip" / "ota.sp").subcircuit("ota")
+
+
+def names(elements):
+    return sorted(one.name for one in elements)
+
+
+def test_feedback_devices_of_the_ota(ota):
+    assert names(loop.feedback_devices(ota, "D1", "S1")) == ["XMF1"]
+    assert names(loop.feedback_devices(ota, "D2", "S2")) == ["XMF2"]
+    assert names(loop.feedback_devices(ota, "GV", "VB")) == ["XMPV"]
+    with pytest.raises(netlist.NetlistError, match="no MOS"):
+        loop.feedback_devices(ota, "D1", "VB")
+
+
+def test_feedback_devices_unlike_pieces_fail(tmp_path):
+    path = tmp_path / "two.sp"
+    path.write_text(".subckt c A B\nXM1 D G S 0 sg13_hv_nmos w=1u l=1u\nXM2 D G T 0 sg13_hv_nmos w=1u l=1u\n.ends c\n")
+    cell = netlist.read(path).subcircuit("c")
+    with pytest.raises(netlist.NetlistError, match="several unlike"):
+        loop.feedback_devices(cell, "G", "D")
+
+
+def test_broken_cell_moves_gate_and_miller_capacitor(ota):
+    text = loop.broken_cell(ota, "ota_loop_servo", "GV", "VB")
+    lines = text.split("\n")
+    assert lines[0] == ".subckt ota_loop_servo VDD VSS INP INN OUT IXI IYI loop_gate GV"
+    assert any(line.startswith("XMPV VB loop_gate VDD VDD sg13_hv_pmos") for line in lines)
+    assert any(line.startswith("XCC loop_gate VB cap_cmim") for line in lines)
+    # the servo's own devices stay on GV
+    assert any(line.startswith("XMPL2 GV SL VDD VDD") for line in lines)
+    assert lines[-2] == ".ends ota_loop_servo"
+
+
+def test_broken_cell_follower_keeps_copies_on_the_gate_net(ota):
+    lines = loop.broken_cell(ota, "ota_loop_fvf1", "D1", "S1").split("\n")
+    assert any(line.startswith("XMF1 F1 loop_gate K1 VSS") for line in lines)
+    assert any(line.startswith("XMC1 H1 D1 E1 VSS") for line in lines)
+
+
+def test_broken_cell_refuses_ports_and_unknown_nets(ota):
+    with pytest.raises(netlist.NetlistError, match="is a port"):
+        loop.broken_cell(ota, "x", "INP", "S1")
+    with pytest.raises(netlist.NetlistError, match="no net"):
+        loop.broken_cell(ota, "x", "NOWHERE", "S1")
+
+
+def test_deck_holds_probe_and_all_points(ota):
+    text = loop.deck("h.spice", "c.spice", ota, "servo", "GV", "VB")
+    assert "VPROBE loop_gate loop_drive dc 0 ac 1" in text
+    assert "IPROBE 0 loop_gate dc 0 ac 0" in text
+    assert "XDUT vdd 0 inp vref out ixi1 iyi1 loop_gate loop_drive ota_loop_servo" in text
+    assert "RSIG sig inp 1k" in text
+    assert text.count("ac dec") == 2 * len(loop.points())
+    assert "alter iy dc = 1e-06" in text and "alter vsig dc = 0.9" in text
+
+
+def write_point(folder, stem, f, v_drive, v_gate, i_probe):
+    write_wrdata(folder / f"{stem}_voltage.txt", "frequency", f, {f"v({loop.DRIVE})": v_drive, f"v({loop.GATE})": v_gate})
+    write_wrdata(folder / f"{stem}_current.txt", "frequency", f, {"i(vprobe)": i_probe})
+
+
+def test_loop_gain_from_files(tmp_path):
+    # an ideal break: the gate draws nothing, so T = -v_drive / v_gate
+    f = np.logspace(2, 9, 71)
+    t = 1e3 / (1 + 1j * f / 1e4) / (1 + 1j * f / 1e8)
+    write_point(tmp_path, "p", f, -t, np.ones(len(f), complex), np.ones(len(f), complex) * (1 - 1e-7))
+    frequency, gain = loop.loop_gain(tmp_path, "p")
+    np.testing.assert_allclose(frequency, f)
+    np.testing.assert_allclose(gain, t, rtol=2e-4)
+    crossing = measure.phase_margin(frequency, gain)
+    assert crossing.margin == pytest.approx(180 - math.degrees(math.atan(crossing.frequency / 1e4) + math.atan(crossing.frequency / 1e8)), abs=0.2)
+
+
+def test_loop_gain_unlike_runs_fail(tmp_path):
+    f = np.logspace(2, 9, 71)
+    ones = np.ones(len(f), complex)
+    write_wrdata(tmp_path / "p_voltage.txt", "frequency", f, {f"v({loop.DRIVE})": ones, f"v({loop.GATE})": ones})
+    write_wrdata(tmp_path / "p_current.txt", "frequency", f[:-1], {"i(vprobe)": ones[:-1]})
+    with pytest.raises(spicedata.SpiceDataError, match="unlike frequencies"):
+        loop.loop_gain(tmp_path, "p")
+    (tmp_path / "p_current.txt").unlink()
+    with pytest.raises(spicedata.SpiceDataError, match="no such file"):
+        loop.loop_gain(tmp_path, "p")
+
+
+def test_least_margins_in_both_orders():
+    margins = [("fvf1", "a", 60.0), ("fvf1", "b", 50.0), ("servo", "a", 70.0)]
+    for order in (margins, margins[::-1]):
+        per_loop, least = loop.least_margins(order)
+        assert per_loop["fvf1"][0] == 50.0 and per_loop["servo"][0] == 70.0
+        assert least == (50.0, "fvf1", "b")
+    with pytest.raises(measure.MeasureError):
+        loop.least_margins([])

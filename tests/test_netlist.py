@@ -1,0 +1,89 @@
+import pytest
+
+from bauxite import netlist
+from conftest import CASES, ROOT
+
+
+def test_gain_cell_has_512_separate_npn():
+    count = netlist.count_npn(netlist.read(ROOT / "ip" / "ota.sp"), "ota")
+    assert count.separate == 512
+    assert count.merged == []
+
+
+def test_merged_npn_are_flagged():
+    count = netlist.count_npn(netlist.read(CASES / "npn_merged.sp"), "ota")
+    assert count.separate == 0
+    assert len(count.merged) == 4
+    assert "m=128" in count.merged[0]
+
+
+def test_copies_through_hierarchy_and_nx():
+    count = netlist.count_npn(netlist.read(CASES / "npn_nested.sp"), "ota")
+    # XP1 gives two, XQ4 one; XP2 (m=2) and XQ3 (Nx=4) are merges
+    assert count.separate == 3
+    assert sorted(message.split()[0] for message in count.merged) == ["XP2", "XQ3"]
+    assert any("nx=4" in message.lower() for message in count.merged)
+
+
+def test_model_card_npn_counts(tmp_path):
+    path = tmp_path / "cards.sp"
+    path.write_text(".subckt ota C B E S\nQ1 C B E S npn13G2\nQ2 C B E S npn13G2 m=4\n.ends ota\n")
+    count = netlist.count_npn(netlist.read(path), "ota")
+    assert count.separate == 1
+    assert len(count.merged) == 1
+
+
+def test_count_fails_on_unknown_subcircuit(tmp_path):
+    path = tmp_path / "lost.sp"
+    path.write_text(".subckt ota A B\nX1 A B lost_cell\n.ends ota\n")
+    with pytest.raises(netlist.NetlistError, match="defined nowhere"):
+        netlist.count_npn(netlist.read(path), "ota")
+
+
+def test_read_follows_include_and_continuation():
+    circuit = netlist.read(CASES / "netlist_main.sp")
+    stage = circuit.subcircuit("stage")
+    load = stage.elements[0]
+    assert load.params == ["w=2u", "l=1u"]
+    assert load.kind == "mos"
+    assert [one.kind for one in stage.elements] == ["mos", "mos", "npn"]
+    assert circuit.subcircuit("TOP").ports == ["VDD", "VSS", "IN", "OUT"]
+    with pytest.raises(netlist.NetlistError, match="no .subckt"):
+        circuit.subcircuit("missing")
+
+
+def test_flatten_names_and_nets():
+    circuit = netlist.read(CASES / "netlist_main.sp")
+    top = [netlist.Element("XT", ["vdd", "0", "in", "out"], "top", [], "test")]
+    mos, npn = netlist.mos_and_npn(circuit, top)
+    assert [one.name for one in mos] == ["xt.x1.xmp", "xt.x1.xmn", "xt.x2.xmp", "xt.x2.xmn"]
+    assert mos[0].spice_name == "n.xt.x1.xmp.nsg13_hv_pmos"
+    assert mos[0].nets == ["xt.mid", "xt.mid", "vdd", "vdd"]
+    assert mos[3].nets == ["out", "xt.mid", "0", "0"]
+    assert [one.nets for one in npn] == [["xt.mid", "xt.mid", "0", "0"], ["out", "out", "0", "0"]]
+
+
+def test_read_rejects_broken_files(tmp_path):
+    path = tmp_path / "broken.sp"
+    path.write_text(".subckt a X\nR1 X 0 1k\n")
+    with pytest.raises(netlist.NetlistError, match="no .ends"):
+        netlist.read(path)
+    path.write_text(".subckt a X\n.ends a\n.subckt a X\n.ends a\n")
+    with pytest.raises(netlist.NetlistError, match="defined twice"):
+        netlist.read(path)
+    path.write_text("+ w=1u\n")
+    with pytest.raises(netlist.NetlistError, match="continuation"):
+        netlist.read(path)
+    with pytest.raises(netlist.NetlistError, match="no such file"):
+        netlist.read(tmp_path / "absent.sp")
+    path.write_text(".subckt a D G S B\nXM D G S B sg13_hv_nmos w=1u 2\n.ends a\n")
+    with pytest.raises(netlist.NetlistError, match="positional word"):
+        netlist.read(path)
+
+
+def test_number():
+    assert netlist.number("128") == 128
+    assert netlist.number("2.5u") == pytest.approx(2.5e-6)
+    assert netlist.number("1meg") == pytest.approx(1e6)
+    assert netlist.number("{2}") == 2
+    assert netlist.number("{2*64}") is None

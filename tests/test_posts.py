@@ -1,0 +1,120 @@
+import math
+
+import numpy as np
+import pytest
+
+import ac_post
+import lin_post
+import step_post
+import tran_post
+from bauxite import measure, spicedata
+from conftest import write_wrdata
+
+
+def lowpass(f, f0, q):
+    s = 1j * f / f0
+    return 1 / (1 + s / q + s**2)
+
+
+def write_ac(folder, corners, qs):
+    f = np.logspace(3, 6.5, 701)
+    for ratio in ac_post.RATIOS:
+        vin = 0.5 - 0.1j
+        write_wrdata(folder / f"ac_r{ratio:g}.txt", "frequency", f,
+                     {"v(vout)": vin * lowpass(f, corners[ratio], qs[ratio]), "v(vin)": np.full(len(f), vin)})
+
+
+def test_ac_post_known_corners(tmp_path):
+    corners = {ratio: 200e3 * ratio for ratio in ac_post.RATIOS}
+    corners[0.1] *= 1.02
+    qs = dict.fromkeys(ac_post.RATIOS, 1 / math.sqrt(2))
+    qs[0.5] = 0.75
+    write_ac(tmp_path, corners, qs)
+    found = dict(ac_post.figures(tmp_path))
+    assert found["fc_top_khz"] == pytest.approx(200, rel=2e-3)
+    assert found["dc_gain_db"] == pytest.approx(0, abs=1e-3)
+    # Q = 0.75 also moves fc at r = 0.5, by 7 %, so that ratio sets the tracking error
+    assert found["q_err_pct"] == pytest.approx(100 * (0.75 * math.sqrt(2) - 1), rel=1e-3)
+    assert found["q_r0p1"] == pytest.approx(0.7071, rel=1e-3)
+
+
+@pytest.mark.parametrize("off", [0.1, 0.2])
+def test_ac_post_tracking_worst_in_either_ratio(tmp_path, off):
+    corners = {ratio: 200e3 * ratio for ratio in ac_post.RATIOS}
+    corners[off] *= 0.97
+    write_ac(tmp_path, corners, dict.fromkeys(ac_post.RATIOS, 1 / math.sqrt(2)))
+    found = dict(ac_post.figures(tmp_path))
+    assert found["fc_tracking_err_pct"] == pytest.approx(3.0, abs=0.02)
+    assert found["q_err_pct"] == pytest.approx(0, abs=0.05)
+
+
+def test_ac_post_missing_file_fails(tmp_path):
+    write_ac(tmp_path, {ratio: 200e3 * ratio for ratio in ac_post.RATIOS}, dict.fromkeys(ac_post.RATIOS, 0.7071))
+    (tmp_path / "ac_r0.2.txt").unlink()
+    with pytest.raises(spicedata.SpiceDataError, match="no such file"):
+        ac_post.figures(tmp_path)
+
+
+def write_lin(folder, bends):
+    vd = np.linspace(-0.3, 0.3, 61)
+    for ratio in lin_post.RATIOS:
+        gm = 25e-6 * ratio
+        write_wrdata(folder / f"lin_r{ratio:g}.txt", "v-sweep", vd, {"i(vout)": -gm * (vd + bends[ratio] * vd**3 / 0.09)})
+
+
+@pytest.mark.parametrize("bent", [0.1, 1.0])
+def test_lin_post_worst_ratio(tmp_path, bent):
+    bends = dict.fromkeys(lin_post.RATIOS, 0.0)
+    bends[bent] = 0.05
+    write_lin(tmp_path, bends)
+    found = dict(lin_post.figures(tmp_path))
+    # the cubic c u^3 on the grid u leaves c (1 - k) at the ends, against a slope of 1 + c k
+    u = np.linspace(-1, 1, 61)
+    k = np.sum(u**4) / np.sum(u**2)
+    assert found["gm_lin_err_pct"] == pytest.approx(100 * 0.05 * (1 - k) / (1 + 0.05 * k), rel=1e-6)
+    other = 1.0 if bent == 0.1 else 0.1
+    assert found[f"gm_lin_err_r{lin_post.tag(other)}_pct"] == pytest.approx(0, abs=1e-6)
+    assert found["gm_r1_us"] == pytest.approx(-25 * (1 + 0.05 * k if bent == 1.0 else 1), rel=1e-6)
+
+
+def test_lin_post_short_sweep_fails(tmp_path):
+    vd = np.linspace(-0.2, 0.2, 41)
+    for ratio in lin_post.RATIOS:
+        write_wrdata(tmp_path / f"lin_r{ratio:g}.txt", "v-sweep", vd, {"i(vout)": 1e-6 * vd})
+    with pytest.raises(measure.MeasureError, match="does not span"):
+        lin_post.figures(tmp_path)
+
+
+def test_step_post_overshoot(tmp_path):
+    t = np.linspace(0, 40e-6, 8001)
+    t0, zeta, w = 5e-6, 0.5, 2 * math.pi * 200e3
+    x = np.maximum(t - t0, 0)
+    wd = w * math.sqrt(1 - zeta**2)
+    y = 1 - np.exp(-zeta * w * x) * (np.cos(wd * x) + zeta / math.sqrt(1 - zeta**2) * np.sin(wd * x))
+    write_wrdata(tmp_path / "step.txt", "time", t, {"v(vout)": 1.2 + 0.01 * y, "step_t0": np.full(len(t), t0)})
+    found = dict(step_post.figures(tmp_path))
+    assert found["overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta**2)), rel=2e-3)
+
+
+def test_step_post_garbled_fails(tmp_path):
+    (tmp_path / "step.txt").write_text(" time v(vout) step_t0\n 0 1.2 1e-6\n 1e-6 x 1e-6\n")
+    with pytest.raises(spicedata.SpiceDataError, match="not a number"):
+        step_post.figures(tmp_path)
+
+
+def test_tran_post_settling(tmp_path):
+    t = np.linspace(0, 100e-6, 20001)
+    ramp_end = 10e-6
+    v = 1.2 - 0.5 * np.exp(-np.maximum(t - ramp_end, 0) / 4e-6)
+    write_wrdata(tmp_path / "tran.txt", "time", t, {"v(vout)": v, "ramp_end": np.full(len(t), ramp_end)})
+    (tmp_path / "tran_final.txt").write_text(" v(vout)          v(vout)\n 1.2000000000e+00  1.2000000000e+00\n")
+    found = dict(tran_post.figures(tmp_path))
+    # 0.5 exp(-x / tau) falls to 5 mV at x = tau ln 100
+    assert found["settle_us"] == pytest.approx(4 * math.log(100), rel=2e-3)
+
+
+def test_tran_post_needs_final_value(tmp_path):
+    t = np.linspace(0, 100e-6, 101)
+    write_wrdata(tmp_path / "tran.txt", "time", t, {"v(vout)": np.full(len(t), 1.2), "ramp_end": np.full(len(t), 10e-6)})
+    with pytest.raises(spicedata.SpiceDataError, match="no such file"):
+        tran_post.figures(tmp_path)
