@@ -50,7 +50,7 @@ XRU4 VDD PU4 VSS rppd w=0.5u l=77u b=0
 XRU5 VDD PU5 VSS rppd w=0.5u l=77u b=0
 
 * NMOS reference for the I1 sinks, 2.5 uA
-XMNI NI NI NS0 VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ W/L 0.5, gm/ID 5 at 2.5 uA
+XMNI NI NI NS0 VSS sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ W/L 0.5, gm/ID 5 at 2.5 uA, 32 um2 for offset
 XRNI NS0 VSS VSS rppd w=0.5u l=77u b=0 $ 40 kOhm, 0.1 V
 
 * input pair, held at I1 = 2.5 uA by the follower loops
@@ -58,32 +58,32 @@ XRNI NS0 VSS VSS rppd w=0.5u l=77u b=0 $ 40 kOhm, 0.1 V
 XM1 D1 INP S1 S1 sg13_hv_pmos w=20u l=2u ng=4 as=3.4p ad=3.4p ps=25.4u pd=25.4u $ W/L 40 at 2.5 uA, Vsg low for input range
 XM2 D2 INN S2 S2 sg13_hv_pmos w=20u l=2u ng=4 as=3.4p ad=3.4p ps=25.4u pd=25.4u $ as M1
 XRS S1 S2 VSS rppd w=1u l=154u b=0 $ 40 kOhm, IX Rs = 0.4 V, 154 squares
-* XCS gives Gm a lead of w Rs Cs, 0.85 deg at 200 kHz. It cancels the part of the excess
-* phase that grows with fc (IX-biased poles, output mirrors short of weak inversion at
+* XCS gives Gm a lead of w Rs Cs, 2.7 deg at 200 kHz (0.94 pF). It cancels the part of the excess
+* phase that grows with fc (IX-biased poles, the large output mirrors short of weak inversion at
 * IY = 10 uA), so Q no longer rises with fc and the corner tracks IY/IX.
-XCS S1 S2 cap_cmim w=14u l=14u
+XCS S1 S2 cap_cmim w=25u l=25u
 
 * I1 sinks
-XMI1 D1 NI NS1 VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as MNI
-XMI2 D2 NI NS2 VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as MNI
+XMI1 D1 NI NS1 VSS sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as MNI
+XMI2 D2 NI NS2 VSS sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as MNI
 XRI1 NS1 VSS VSS rppd w=0.5u l=77u b=0 $ as RNI
 XRI2 NS2 VSS VSS rppd w=0.5u l=77u b=0 $ as RNI
 
 * feedback devices MF carry IX -+ vd/Rs, 2.5 to 17.5 uA
-XMF1 F1 D1 K1 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ W/L 4, Vgs within D1 range at 17.5 uA
-XMF2 F2 D2 K2 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as MF1
+XMF1 F1 D1 K1 VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ W/L 8, 32 um2 for offset, Vgs within D1 range at 17.5 uA
+XMF2 F2 D2 K2 VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ as MF1
 XMF1C S1 VCF F1 VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ short L, pole well above 30 MHz
 XMF2C S2 VCF F2 VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as MF1C
-XRF1 K1 VSS VSS rppd w=1u l=38u b=0 $ 10 kOhm, 0.1 V at IX, matching
-XRF2 K2 VSS VSS rppd w=1u l=38u b=0 $ as RF1
+XRF1 K1 VSS VSS rppd w=1u l=57u b=0 $ 15 kOhm, 0.15 V at IX, matching
+XRF2 K2 VSS VSS rppd w=1u l=57u b=0 $ as RF1
 
 * copies to the gain cell, cascoded so their Vds equals MF's
-XMC1 H1 D1 E1 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of MF1
-XMC2 H2 D2 E2 VSS sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ copy of MF2
+XMC1 H1 D1 E1 VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ copy of MF1
+XMC2 H2 D2 E2 VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ copy of MF2
 XMC1C A VCF H1 VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as MF1C, Vds equal to MF
 XMC2C B VCF H2 VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as MF1C
-XRC1 E1 VSS VSS rppd w=1u l=38u b=0 $ as RF1
-XRC2 E2 VSS VSS rppd w=1u l=38u b=0 $ as RF1
+XRC1 E1 VSS VSS rppd w=1u l=57u b=0 $ as RF1
+XRC2 E2 VSS VSS rppd w=1u l=57u b=0 $ as RF1
 
 * cascode gate VCF, a diode over 0.4 V of rppd
 XMNCF VCF VCF KF VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 0.25, VCF one Vgs above 0.4 V
@@ -99,7 +99,7 @@ XRRB VR VSS VSS rppd w=0.5u l=428u b=0 $ 220 kOhm, VR = 1.1 V
 XMSA SL A TS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half of MSR, compares mean of A, B
 XMSB SL B TS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as MSA
 XMSR GV VR TS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ W/L 2, gm/ID near 10
-XMNS TS NI NSS VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as MNI, 2.5 uA tail
+XMNS TS NI NSS VSS sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as MNI, 2.5 uA tail
 XRNS NSS VSS VSS rppd w=0.5u l=77u b=0 $ as RNI
 XMPL1 SL SL VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ W/L 2, load at 1.25 uA
 XMPL2 GV SL VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as MPL1
@@ -641,25 +641,25 @@ XMN4C G4 VCN C4 VSS sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.7u pd=3
 
 * PMOS cascode gate VCP
 XMPCP VCP VCP VDD VDD sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 0.25, VCP one Vsg below VDD
-XMNP VCP NI NSP VSS sg13_hv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as MNI
+XMNP VCP NI NSP VSS sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as MNI
 XRNP NSP VSS VSS rppd w=0.5u l=77u b=0 $ as RNI
 
 * i3 mirror to OUT, wide swing
-XMP3 M3 G3 VDD VDD sg13_hv_pmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=81.4u pd=81.4u $ W/L 20, 80 um2: matching at 0.5 uA, pole at 5 uA
+XMP3 M3 G3 VDD VDD sg13_hv_pmos w=60u l=3u ng=6 as=20.4p ad=20.4p ps=120.7u pd=120.7u $ W/L 20, 180 um2: offset at 0.5 uA, pole at 5 uA
 XMP3C G3 VCP M3 VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ W/L 20, short L for speed
-XMP3O M3O G3 VDD VDD sg13_hv_pmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=81.4u pd=81.4u $ as MP3
+XMP3O M3O G3 VDD VDD sg13_hv_pmos w=60u l=3u ng=6 as=20.4p ad=20.4p ps=120.7u pd=120.7u $ as MP3
 XMP3OC OUT VCP M3O VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ as MP3C
 
 * i4 mirror to the NMOS mirror
-XMP4 M4 G4 VDD VDD sg13_hv_pmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=81.4u pd=81.4u $ as MP3
+XMP4 M4 G4 VDD VDD sg13_hv_pmos w=60u l=3u ng=6 as=20.4p ad=20.4p ps=120.7u pd=120.7u $ as MP3
 XMP4C G4 VCP M4 VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ as MP3C
-XMP4O M4O G4 VDD VDD sg13_hv_pmos w=40u l=2u ng=4 as=13.6p ad=13.6p ps=81.4u pd=81.4u $ as MP3
+XMP4O M4O G4 VDD VDD sg13_hv_pmos w=60u l=3u ng=6 as=20.4p ad=20.4p ps=120.7u pd=120.7u $ as MP3
 XMP4OC G5 VCP M4O VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ as MP3C
 
 * NMOS mirror pulls i4 from OUT
-XMN5 M5 G5 VSS VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ W/L 8, 32 um2, near weak inversion
+XMN5 M5 G5 VSS VSS sg13_hv_nmos w=16u l=12u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ W/L 1.33, 192 um2: offset, out of weak inversion
 XMN5C G5 VCN2 M5 VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ W/L 8, short L for speed
-XMN6 M6 G5 VSS VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ as MN5
+XMN6 M6 G5 VSS VSS sg13_hv_nmos w=16u l=12u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ as MN5
 XMN6C OUT VCN2 M6 VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ as MN5C
 
 * NMOS cascode gate VCN2
