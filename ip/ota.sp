@@ -42,7 +42,7 @@ XMU1 NI IXI PU1 VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $
 XMU2 VCF IXI PU2 VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMU3 VCN IXI PU3 VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMU4 VCN IXI PU4 VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMU5 VCN2 IXI PU5 VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMU5 NNB IXI PU5 VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRU1 VDD PU1 VSS rppd w=0.5u l=77u b=0
 XRU2 VDD PU2 VSS rppd w=0.5u l=77u b=0
 XRU3 VDD PU3 VSS rppd w=0.5u l=77u b=0
@@ -89,16 +89,16 @@ XRC2 E2 VSS VSS rppd w=1u l=57u b=0 $ as RF1
 XMNCF VCF VCF KF VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 0.25, VCF one Vgs above 0.4 V
 XRCF KF VSS VSS rppd w=0.5u l=311u b=0 $ 160 kOhm, 0.4 V at 2.5 uA
 
-* servo reference: VR = 5 uA x 220 kOhm, VRT 0.2 V above it
+* servo reference: VR = 5 uA x 240 kOhm, VRT 0.2 V above it
 * MNCN matches the Q3/Q4 cascodes at 5 uA, so their sources sit near VRT.
 XMNCN VCN VCN VRT VSS sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ as MN3C at 5 uA
 XRRT VRT VR VSS rppd w=0.5u l=77u b=0 $ 40 kOhm, 0.2 V
-XRRB VR VSS VSS rppd w=0.5u l=428u b=0 $ 220 kOhm, VR = 1.1 V
+XRRB VR VSS VSS rppd w=0.5u l=467u b=0 $ 240 kOhm, VR = 1.2 V leaves the servo tail its Vds
 
 * VB servo: A and B against VR, one stage and a PMOS driver
-XMSA SL A TS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half of MSR, compares mean of A, B
-XMSB SL B TS VSS sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as MSA
-XMSR GV VR TS VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ W/L 2, gm/ID near 10
+XMSA SL A TS VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ half of MSR, compares mean of A, B
+XMSB SL B TS VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ as MSA
+XMSR GV VR TS VSS sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ W/L 16, low Vgs keeps MNS saturated
 XMNS TS NI NSS VSS sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as MNI, 2.5 uA tail
 XRNS NSS VSS VSS rppd w=0.5u l=77u b=0 $ as RNI
 XMPL1 SL SL VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ W/L 2, load at 1.25 uA
@@ -639,31 +639,38 @@ XQ4_127 C4 B T VSS npn13G2 selft=0
 XMN3C G3 VCN C3 VSS sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ W/L 16, near weak inversion at IY/2
 XMN4C G4 VCN C4 VSS sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ as MN3C
 
-* PMOS cascode gate VCP
-XMPCP VCP VCP VDD VDD sg13_hv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 0.25, VCP one Vsg below VDD
-XMNP VCP NI NSP VSS sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as MNI
+* PMOS cascode gate VCP: a diode as MP3C over an rppd level shift that sets the MP3/MP4 Vsd
+* The diode's current follows IY, so VCP follows the mirror currents over IY/IX 0.1 to 1 and
+* covers only their 8:1 swing with input. A lone diode at a fixed current left MP4C in triode at
+* 105 C, and a triode device under the diode is itself out of saturation.
+XRPB VDD NPB VSS rppd w=0.5u l=111u b=0 $ 57.5 kOhm, level shift at 2.5 uA plus IY/8
+XMPCP VCP VCP NPB VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ W/L 1, weak inversion as MP3C at IY/8
+XMNPY VCP NY VSS VSS sg13_hv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ IY/8, W/L as MNY over 8
+XMNP NPB NI NSP VSS sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as MNI, 2.5 uA through RPB
 XRNP NSP VSS VSS rppd w=0.5u l=77u b=0 $ as RNI
 
 * i3 mirror to OUT, wide swing
-XMP3 M3 G3 VDD VDD sg13_hv_pmos w=60u l=3u ng=6 as=20.4p ad=20.4p ps=120.7u pd=120.7u $ W/L 20, 180 um2: offset at 0.5 uA, pole at 5 uA
+XMP3 M3 G3 VDD VDD sg13_hv_pmos w=30u l=6u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u $ W/L 5, 180 um2: offset at 0.5 uA; Vsg covers MP3C at 105 C
 XMP3C G3 VCP M3 VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ W/L 20, short L for speed
-XMP3O M3O G3 VDD VDD sg13_hv_pmos w=60u l=3u ng=6 as=20.4p ad=20.4p ps=120.7u pd=120.7u $ as MP3
+XMP3O M3O G3 VDD VDD sg13_hv_pmos w=30u l=6u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u $ as MP3
 XMP3OC OUT VCP M3O VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ as MP3C
 
 * i4 mirror to the NMOS mirror
-XMP4 M4 G4 VDD VDD sg13_hv_pmos w=60u l=3u ng=6 as=20.4p ad=20.4p ps=120.7u pd=120.7u $ as MP3
+XMP4 M4 G4 VDD VDD sg13_hv_pmos w=30u l=6u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u $ as MP3
 XMP4C G4 VCP M4 VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ as MP3C
-XMP4O M4O G4 VDD VDD sg13_hv_pmos w=60u l=3u ng=6 as=20.4p ad=20.4p ps=120.7u pd=120.7u $ as MP3
+XMP4O M4O G4 VDD VDD sg13_hv_pmos w=30u l=6u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u $ as MP3
 XMP4OC G5 VCP M4O VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ as MP3C
 
 * NMOS mirror pulls i4 from OUT
-XMN5 M5 G5 VSS VSS sg13_hv_nmos w=16u l=12u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ W/L 1.33, 192 um2: offset, out of weak inversion
-XMN5C G5 VCN2 M5 VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ W/L 8, short L for speed
-XMN6 M6 G5 VSS VSS sg13_hv_nmos w=16u l=12u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ as MN5
-XMN6C OUT VCN2 M6 VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ as MN5C
+XMN5 M5 G5 VSS VSS sg13_hv_nmos w=24u l=8u ng=2 as=8.16p ad=8.16p ps=48.7u pd=48.7u $ W/L 3, 192 um2: offset; Vdsat at 8.75 uA within the cascode window
+XMN5C G5 VCN2 M5 VSS sg13_hv_nmos w=32u l=1u ng=4 as=10.88p ad=10.88p ps=64.7u pd=64.7u $ W/L 32, weak inversion over 71:1 in current
+XMN6 M6 G5 VSS VSS sg13_hv_nmos w=24u l=8u ng=2 as=8.16p ad=8.16p ps=48.7u pd=48.7u $ as MN5
+XMN6C OUT VCN2 M6 VSS sg13_hv_nmos w=32u l=1u ng=4 as=10.88p ad=10.88p ps=64.7u pd=64.7u $ as MN5C
 
-* NMOS cascode gate VCN2
-XMNC2 VCN2 VCN2 VSS VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 0.25, VCN2 one Vgs above VSS
+* NMOS cascode gate VCN2, built as VCP
+XRNB NNB VSS VSS rppd w=0.5u l=113u b=0 $ 58.7 kOhm, level shift at 2.5 uA plus IY/5
+XMNC2 VCN2 VCN2 NNB VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.7u pd=10.7u $ W/L 5, weak inversion as MN5C at IY/5
+XMPNY VCN2 IYI VDD VDD sg13_hv_pmos w=3.2u l=4u as=1.09p ad=1.09p ps=7.08u pd=7.08u $ IY/5, W/L as MPY over 5
 
 * wire load estimates
 CW1 S1 VSS 10f
