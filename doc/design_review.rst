@@ -19,8 +19,8 @@ review set it: a serious finding would miss a row of the specification.
      - OTA excess phase breaks corner tracking and Q (tt, IY/IX = 1 against 0.1).
      - serious
      - IX = 10 uA and Rs = 40 kOhm. IX-biased devices in strong inversion with rppd degeneration.
-       The output mirrors and Q3/Q4 cascodes sized towards weak inversion, and a 0.3 pF lead
-       capacitor across Rs cancels the lag that grows with fc.
+       The Q3/Q4 cascodes and the output-mirror cascodes run in weak inversion, and a 0.94 pF
+       lead capacitor across Rs cancels the lag that grows with fc.
      - rows fc_typical, fc_tracking, q_every_corner (ac bench); gm bench prints Gm phase at
        20 and 200 kHz. Row model_fc is pending.
    * - R2
@@ -74,10 +74,13 @@ review set it: a serious finding would miss a row of the specification.
      - fast_hot, IY = 1 uA, 0.3 V input: with T held at 0.5 V the gain-cell sinks at A and B
        sit near 0.82 V and leave saturation, and a lin run at IY/IX = 1 alone would not show it.
      - serious
-     - The servo holds A and B at VR (1.1 V at tt) instead of T, so the sinks keep their
+     - The servo holds A and B at VR (1.2 V at tt) instead of T, so the sinks keep their
        headroom at every corner. The lin bench runs at IY/IX = 0.1 and 1 and reports the
-       worse figure.
-     - row gm_linearity (lin bench, both ratios); op bench saturation margin at six points
+       worse figure. Our own row headroom_every_corner judges the op bench at every corner,
+       not only at slow_cold. It is pending at fast_hot, where the output mirrors (not the
+       sinks) miss by 11.8 mV.
+     - row gm_linearity (lin bench, both ratios); rows headroom and headroom_every_corner
+       (op bench, six points at each corner)
    * - C2
      - The VB servo loop passes through Q3/Q4, whose gm falls ten times at IY = 1 uA, and the
        follower loops change with input. A loop run at one setting would miss it.
