@@ -265,11 +265,13 @@ class Crossing:
     margin: float  # degrees
 
 
-def phase_margin(f, t, agreement=5.0):
-    """Phase margin of a loop gain T(f): 180 + phase of T where |T| falls through 1, wrapped into (-180, 180].
+def phase_margin(f, t):
+    """Phase margin of a loop gain T(f): 180 + phase of T where |T| crosses 1, wrapped into (-180, 180].
 
-    Raises when |T| never crosses 1, or crosses more than once with margins that differ by
-    more than agreement degrees. Of crossings that agree, the least margin counts.
+    Where |T| crosses 1 more than once, the least margin of all crossings counts. Raises when
+    |T| never crosses 1, is still above 1 at the last frequency, or has its phase past -180
+    degrees anywhere between crossings where |T| is above 1, since no margin then describes
+    the loop.
     """
     f, t = _vectors(f, np.asarray(t, dtype=complex))
     _increasing(f, "frequency")
@@ -279,6 +281,8 @@ def phase_margin(f, t, agreement=5.0):
     if not len(changes):
         side = "above" if sign[0] else "below"
         raise MeasureError(f"|T| stays {side} 1 from {f[0]:.4g} to {f[-1]:.4g} Hz")
+    if sign[-1]:
+        raise MeasureError(f"|T| is still above 1 at {f[-1]:.4g} Hz, the last frequency")
     crossings = []
     for at in changes:
         x0, x1 = np.log10(f[at]), np.log10(f[at + 1])
@@ -286,10 +290,11 @@ def phase_margin(f, t, agreement=5.0):
         phase = np.angle(t[at]) + share * _wrap(np.angle(t[at + 1]) - np.angle(t[at]))
         margin = math.degrees(_wrap(math.pi + phase))
         crossings.append(Crossing(float(10 ** (x0 + share * (x1 - x0))), margin))
-    margins = [one.margin for one in crossings]
-    if max(margins) - min(margins) > agreement:
-        listed = ", ".join(f"{one.margin:.1f} deg at {one.frequency:.4g} Hz" for one in crossings)
-        raise MeasureError(f"|T| crosses 1 {len(crossings)} times with unlike margins: {listed}")
+    between = sign.copy()
+    between[: changes[0] + 1] = False
+    for at in np.nonzero(between)[0]:
+        if math.degrees(_wrap(math.pi + np.angle(t[at]))) <= 0:
+            raise MeasureError(f"|T| is above 1 with its phase past -180 deg at {f[at]:.4g} Hz, between crossings")
     return min(crossings, key=lambda one: one.margin)
 
 

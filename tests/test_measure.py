@@ -187,9 +187,34 @@ def test_phase_margin_fails_without_one_crossing():
         measure.phase_margin(f, 10 * np.ones_like(f))
     with pytest.raises(measure.MeasureError, match="stays below"):
         measure.phase_margin(f, 0.1 * np.ones_like(f))
-    bumpy = np.where((f > 1e4) & (f < 1e5), 0.5, 2.0) * np.exp(1j * np.where(f < 3e4, -0.5, -2.5))
-    with pytest.raises(measure.MeasureError, match="unlike margins"):
-        measure.phase_margin(f, bumpy)
+    rising = np.where(f < 1e4, 0.5, 2.0) * np.exp(-1j)
+    with pytest.raises(measure.MeasureError, match="still above 1"):
+        measure.phase_margin(f, rising)
+    with pytest.raises(measure.MeasureError, match="unequal length"):
+        measure.phase_margin(f, np.ones(len(f) - 1))
+
+
+def bumpy_gain(f, phases):
+    """|T| of 2, 0.5, 2 and 0.5 over four bands, with one phase (rad) per band."""
+    bands = np.digitize(f, [1e4, 1e5, 1e6])
+    return np.array([2.0, 0.5, 2.0, 0.5])[bands] * np.exp(1j * np.asarray(phases)[bands])
+
+
+def test_phase_margin_least_of_several_crossings_in_both_orders():
+    f = np.logspace(3, 7, 401)
+    # falls at 1e4 and 1e6; margins 180 - 28.6 and 180 - 143.2 deg, in either order
+    late = measure.phase_margin(f, bumpy_gain(f, [-0.5, -0.5, -2.5, -2.5]))
+    assert late.margin == pytest.approx(180 - math.degrees(2.5), abs=0.1)
+    assert late.frequency == pytest.approx(1e6, rel=0.03)
+    early = measure.phase_margin(f, bumpy_gain(f, [-2.5, -2.5, -0.5, -0.5]))
+    assert early.margin == pytest.approx(180 - math.degrees(2.5), abs=0.1)
+    assert early.frequency == pytest.approx(1e4, rel=0.03)
+
+
+def test_phase_margin_fails_with_phase_past_180_between_crossings():
+    f = np.logspace(3, 7, 401)
+    with pytest.raises(measure.MeasureError, match="past -180"):
+        measure.phase_margin(f, bumpy_gain(f, [-0.5, -0.5, -3.3, -0.5]))
 
 
 # Worst of several
