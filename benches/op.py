@@ -50,42 +50,42 @@ def saved_nodes(npn):
     return sorted(nodes - {"0"})
 
 
-def deck(header, cells, top, mos, npn):
-    """One DC sweep for each VIN, each walking IY down from 10 uA.
+def deck(header, cells, top, mos, npn, vin):
+    """One DC sweep at VIN = VREF + vin, walking IY down from 10 uA.
 
     The whole filter at IY = 1 uA needs gmin stepping from scratch, so we reach it from the
-    10 uA solution one microampere at a time.
+    10 uA solution one microampere at a time. From a cold start ngspice can also settle the
+    filter on a second DC solution (seen at slow_cold and VIN = 0.9 V, with VOUT near 0.73 V),
+    so nodesets put VOUT at VIN and N1 at VREF, where the filter's DC gain of one holds them.
     """
     currents = sweep_currents()
     step = currents[1] - currents[0]
     lines = [
-        "* op bench: the filter at six operating points",
+        f"* op bench: the filter at VIN = {VREF + vin:.2f} V",
         f".include {ngspice.quoted(header)}",
         f".include {ngspice.quoted(cells)}",
         f".include {ngspice.quoted(top)}",
         "VDD vdd 0 {vdd}",
         f"VREF vref 0 {VREF}",
-        f"VSIG sig 0 {VREF}",
+        f"VSIG sig 0 {VREF + vin:.6g}",
         "RSIG sig vin 1k",
         f"IX vdd ix {IX:g}",
         f"IY vdd iy {currents[0]:g}",
         "CLOAD vout 0 1p",
         f"{TOP.upper()} vdd 0 vin vref vout ix iy biquad",
+        f".nodeset v(vout)={VREF + vin:.6g} v({TOP}.n1)={VREF}",
         *(f".save v({node})" for node in saved_nodes(npn)),
         *(f".save @{one.spice_name}[vds] @{one.spice_name}[vdss]" for one in mos),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        f"dc iy {currents[0]:.6g} {currents[-1]:.6g} {step:.6g}",
+        f"wrdata {results_file(vin)} all",
+        ".endc",
+        ".end",
+        "",
     ]
-    for vin in INPUTS:
-        lines += [
-            f"alter vsig dc = {VREF + vin:.6g}",
-            f"dc iy {currents[0]:.6g} {currents[-1]:.6g} {step:.6g}",
-            f"wrdata {results_file(vin)} all",
-            "destroy all",
-        ]
-    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -188,11 +188,12 @@ def main(argv=None):
     mos, npn = netlist.mos_and_npn(circuit, bench_elements())
     if not mos or not npn:
         raise netlist.NetlistError(f"the filter holds {len(mos)} MOS and {len(npn)} npn13G2; both must be there")
-    path = folder / "op.sp"
-    path.write_text(deck(header, cells, args.top, mos, npn))
-    text = ngspice.run(path, folder / "op.log")
-    if "Transient op" in text:
-        raise ngspice.SimulationError("an operating point converged only by ngspice's transient fallback, so a node may be unsettled")
+    for vin in INPUTS:
+        path = folder / results_file(vin).replace(".txt", ".sp")
+        path.write_text(deck(header, cells, args.top, mos, npn, vin))
+        text = ngspice.run(path, path.with_suffix(".log"))
+        if "Transient op" in text:
+            raise ngspice.SimulationError(f"{path.name}: an operating point converged only by ngspice's transient fallback, so a node may be unsettled")
     found = by_point({vin: spicedata.read_table(folder / results_file(vin)) for vin in INPUTS})
     least, largest = margins(found, mos, npn)
     print(f"# {len(mos)} MOS and {len(npn)} npn13G2 at {len(found)} points")

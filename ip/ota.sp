@@ -61,7 +61,11 @@ XRS S1 S2 VSS rppd w=1u l=154u b=0 $ 40 kOhm, IX Rs = 0.4 V, 154 squares
 * XCS gives Gm a lead of w Rs Cs, 2.7 deg at 200 kHz (0.94 pF). It cancels the part of the excess
 * phase that grows with fc (IX-biased poles, the large output mirrors short of weak inversion at
 * IY = 10 uA), so Q no longer rises with fc and the corner tracks IY/IX.
-XCS S1 S2 cap_cmim w=25u l=25u
+* RCS1 and RCS2 take XCS off S1 and S2 above 4 MHz, where it slowed the follower loops to a
+* 41 deg margin at slow_cold.
+XRCS1 S1 CSA VSS rppd w=0.5u l=38.5u b=0 $ 20 kOhm
+XCS CSA CSB cap_cmim w=25u l=25u
+XRCS2 CSB S2 VSS rppd w=0.5u l=38.5u b=0 $ as RCS1
 
 * I1 sinks
 XMI1 D1 NI NS1 VSS sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as MNI
@@ -74,16 +78,16 @@ XMF1 F1 D1 K1 VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.
 XMF2 F2 D2 K2 VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ as MF1
 XMF1C S1 VCF F1 VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ short L, pole well above 30 MHz
 XMF2C S2 VCF F2 VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as MF1C
-XRF1 K1 VSS VSS rppd w=1u l=57u b=0 $ 15 kOhm, 0.15 V at IX, matching
-XRF2 K2 VSS VSS rppd w=1u l=57u b=0 $ as RF1
+XRF1 K1 VSS VSS rppd w=1u l=76u b=0 $ 20 kOhm, 0.2 V at IX, matching; flattens the follower loop gain over MF current
+XRF2 K2 VSS VSS rppd w=1u l=76u b=0 $ as RF1
 
 * copies to the gain cell, cascoded so their Vds equals MF's
 XMC1 H1 D1 E1 VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ copy of MF1
 XMC2 H2 D2 E2 VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ copy of MF2
 XMC1C A VCF H1 VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as MF1C, Vds equal to MF
 XMC2C B VCF H2 VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as MF1C
-XRC1 E1 VSS VSS rppd w=1u l=57u b=0 $ as RF1
-XRC2 E2 VSS VSS rppd w=1u l=57u b=0 $ as RF1
+XRC1 E1 VSS VSS rppd w=1u l=76u b=0 $ as RF1
+XRC2 E2 VSS VSS rppd w=1u l=76u b=0 $ as RF1
 
 * cascode gate VCF, a diode over 0.4 V of rppd
 XMNCF VCF VCF KF VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 0.25, VCF one Vgs above 0.4 V
@@ -643,22 +647,22 @@ XMN4C G4 VCN C4 VSS sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.7u pd=3
 * The diode's current follows IY, so VCP follows the mirror currents over IY/IX 0.1 to 1 and
 * covers only their 8:1 swing with input. A lone diode at a fixed current left MP4C in triode at
 * 105 C, and a triode device under the diode is itself out of saturation.
-XRPB VDD NPB VSS rppd w=0.5u l=111u b=0 $ 57.5 kOhm, level shift at 2.5 uA plus IY/8
+XRPB VDD NPB VSS rppd w=0.5u l=69u b=0 $ 36 kOhm, level shift at 2.5 uA plus IY/8
 XMPCP VCP VCP NPB VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ W/L 1, weak inversion as MP3C at IY/8
 XMNPY VCP NY VSS VSS sg13_hv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ IY/8, W/L as MNY over 8
 XMNP NPB NI NSP VSS sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as MNI, 2.5 uA through RPB
 XRNP NSP VSS VSS rppd w=0.5u l=77u b=0 $ as RNI
 
 * i3 mirror to OUT, wide swing
-XMP3 M3 G3 VDD VDD sg13_hv_pmos w=30u l=6u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u $ W/L 5, 180 um2: offset at 0.5 uA; Vsg covers MP3C at 105 C
+XMP3 M3 G3 VDD VDD sg13_hv_pmos w=60u l=3u ng=6 as=20.4p ad=20.4p ps=120.7u pd=120.7u $ W/L 20, 180 um2: offset at 0.5 uA, pole at 5 uA
 XMP3C G3 VCP M3 VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ W/L 20, short L for speed
-XMP3O M3O G3 VDD VDD sg13_hv_pmos w=30u l=6u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u $ as MP3
+XMP3O M3O G3 VDD VDD sg13_hv_pmos w=60u l=3u ng=6 as=20.4p ad=20.4p ps=120.7u pd=120.7u $ as MP3
 XMP3OC OUT VCP M3O VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ as MP3C
 
 * i4 mirror to the NMOS mirror
-XMP4 M4 G4 VDD VDD sg13_hv_pmos w=30u l=6u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u $ as MP3
+XMP4 M4 G4 VDD VDD sg13_hv_pmos w=60u l=3u ng=6 as=20.4p ad=20.4p ps=120.7u pd=120.7u $ as MP3
 XMP4C G4 VCP M4 VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ as MP3C
-XMP4O M4O G4 VDD VDD sg13_hv_pmos w=30u l=6u ng=3 as=10.2p ad=10.2p ps=60.7u pd=60.7u $ as MP3
+XMP4O M4O G4 VDD VDD sg13_hv_pmos w=60u l=3u ng=6 as=20.4p ad=20.4p ps=120.7u pd=120.7u $ as MP3
 XMP4OC G5 VCP M4O VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ as MP3C
 
 * NMOS mirror pulls i4 from OUT

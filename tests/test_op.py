@@ -87,11 +87,13 @@ def test_by_point_rejects_wrong_rows(tmp_path):
         op.by_point(tables(tmp_path, op.sweep_currents()[::-1]))
 
 
-def test_deck_sweeps_iy_down_for_each_vin():
+def test_deck_sweeps_iy_down_from_the_intended_point():
     element = netlist.Element("XMN", ["d", "g", "0", "0"], "sg13_hv_nmos", [], "test")
     mos = [netlist.Placed(("xfilter", "x1", "xmn"), element, ["d", "g", "0", "0"])]
-    text = op.deck("h.spice", "c.spice", "t.sp", mos, [Q])
-    assert text.count("dc iy 1e-05 1e-06 -1e-06") == 3
+    text = op.deck("h.spice", "c.spice", "t.sp", mos, [Q], -0.3)
+    assert text.count("dc iy 1e-05 1e-06 -1e-06") == 1
+    assert "VSIG sig 0 0.9" in text and ".nodeset v(vout)=0.9 v(xfilter.n1)=1.2" in text
+    assert "wrdata op_vinm0p3.txt all" in text
     assert "RSIG sig vin 1k" in text and "CLOAD vout 0 1p" in text
     assert ".save @n.xfilter.x1.xmn.nsg13_hv_nmos[vds] @n.xfilter.x1.xmn.nsg13_hv_nmos[vdss]" in text
     assert ".save v(xfilter.x1.c)" in text and ".save v(0)" not in text

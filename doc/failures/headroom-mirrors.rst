@@ -29,6 +29,10 @@ We made three attempts.
      - +35.8 mV (MN5)
      - +47.6 mV (MN5)
      - -11.8 mV (MN5)
+   * - 3, PMOS mirrors back at W/L = 20 (final)
+     - +32.7 mV (MP3)
+     - +47.6 mV (MU3)
+     - -17.0 mV (MP4C)
 
 Attempt 1 failed for two reasons. A diode at a fixed current must cover the whole 71:1
 range of the mirror currents, and a diode in strong inversion does not follow the
@@ -48,13 +52,20 @@ Attempt 3 replaced the triode devices by rppd resistors carrying a fixed 2.5 uA 
 diode current, widened the servo pair (W/L 8 and 16 at L = 1 um) and raised VR from 1.1 to
 1.2 V. It meets the headroom row at slow_cold, where the specification judges it, and at tt.
 
-At fast_hot it does not. There the NMOS mirror's window is the Vgs of MN5 at the least
+The W/L = 5 PMOS mirrors of attempts 2 and 3 added lag that grows with fc, and a whole
+sign-off run read fc_tracking 4.53 % at fast_hot (limit 3 %). They went back to W/L = 20
+(60 um by 3 um), the VCP level shift to 36 kOhm, and the tracking error at fast_hot to
+2.35 % (ac bench, with the changes in the note on the follower loops). At fast_hot the PMOS
+side then also misses, by 17.0 mV at MP4C.
+
+At fast_hot the design does not meet the row. There the NMOS mirror's window is the Vgs of MN5 at the least
 current, less the Vdsat of MN5 at the largest current, less the Vdsat of MN5C at the least
 current, less the Vgs swing of MN5C over the 8:1 input range. At 105 C in the fast corner that
 sum is about -8 mV at both IY/IX = 0.1 and 1, so no cascode bias that is fixed at each IY can
 put MN5 and MN5C in saturation together. A mirror whose cascode bias follows its own input
 current, or a wider window from a lower current swing, is needed. Until then the
-project's own row headroom_every_corner stays pending with its best figure.
+project's own row headroom_every_corner stays pending with its best figure, -11.8 mV from
+attempt 3.
 
 The rppd level shift falls at fast_hot (bcs resistors) while the Vdsat it must cover rises,
 so attempt 3 gave up about 25 mV at fast_hot against attempt 2's PTAT-like triode shift.
