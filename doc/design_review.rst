@@ -22,7 +22,8 @@ review set it: a serious finding would miss a row of the specification.
        The Q3/Q4 cascodes and the output-mirror cascodes run in weak inversion, and a 0.94 pF
        lead capacitor across Rs cancels the lag that grows with fc.
      - rows fc_typical, fc_tracking, q_every_corner (ac bench); gm bench prints Gm phase at
-       20 and 200 kHz. Row model_fc is pending.
+       20 and 200 kHz (tt, schematic: -0.98 deg at IY/IX = 0.1 and 20 kHz, -1.05 deg at 1 and
+       200 kHz). Row model_fc is pending.
    * - R2
      - Offset budget lacked the IB pair and the margin for 30 samples at mean + 3 sigma.
      - serious

@@ -13,7 +13,7 @@ X3 VDD VSS N1 VREF VOUT IXI3 IYI3 ota
 X4 VDD VSS VREF VOUT N1 IXI4 IYI4 ota
 
 * C1 on N1, four units of 3.53 pF
-* Set with C2 from the ac bench at tt, so that fc = 200 kHz and the magnitude-fit Q = 0.7071 at
+* Set with C2 from the ac bench at tt, for fc near 200 kHz and a magnitude-fit Q of 0.7071 at
 * IY/IX = 1. The totals include the OTA and wire loads, the 1 pF load and the OTA excess phase.
 XC1A N1 VSS cap_cmim w=48.46u l=48.46u
 XC1B N1 VSS cap_cmim w=48.46u l=48.46u

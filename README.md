@@ -1,0 +1,92 @@
+# bauxite-biquad
+
+bauxite-biquad is a second-order gm-C Butterworth low-pass filter for the inductor-current
+sense channel of a DC-DC controller. It is built on IHP SG13G2 with sg13_hv MOS, npn13G2,
+rppd and cap_cmim, and runs from 3.3 V (3.0 to 3.6 V, -40 to 105 C). Its corner tunes from
+20 to 200 kHz with the current ratio IY/IX, because each of its four OTAs has
+Gm = (IY/IX)/Rs. The OTA is a linearized BiCMOS transconductor: a flipped-voltage-follower
+PMOS pair puts the input difference across an rppd resistor Rs, and an npn13G2 translinear
+gain cell scales the resulting current by IY/IX before cascode mirrors fold it to one output.
+
+```
+              +---------+ N1                      +---------+  VOUT
+  VIN ------->|+  X1    |---+------+------------->|+  X3    |----+-----> VOUT (1 pF load)
+  VREF ------>|-  input |   |      |        VREF->|-  integ |    |
+              +---------+   |  +---------+        +---------+    |
+                            |  |-  X2    |<-- N1                 |
+                           C1  |+  damp  |<-- VREF              C2 = 2 C1
+                            |  +---+-----+                       |
+                           VSS     +--> N1     +---------+       VSS
+                            N1 <---------------|   X4    |<--- VOUT (-)
+                                               |   integ |<--- VREF (+)
+                                               +---------+
+  IX, IY ----> [ bias: cascode mirrors, one IX and one IY copy per OTA ] ----> X1..X4
+```
+
+| Port | Direction | Range |
+|---|---|---|
+| VIN | input | VREF +- 0.3 V, from a 1 kOhm source |
+| VREF | input | 1.2 V, drives gates only |
+| VOUT | output | VREF +- 0.3 V into 1 pF |
+| IX | bias input | 10 uA into the pin |
+| IY | bias input | 1 to 10 uA into the pin |
+| VDD, VSS | supply | 3.0 to 3.6 V |
+
+## Results
+
+The figures below are the spec/table.md of one whole sign-off run
+(`signoff run signoff/biquad.toml`, made by .ci/run on a clean clone of commit 5517a8c). Every
+figure comes from the schematic, that is the hand-written netlists with estimated wire loads,
+since no layout is drawn yet. The run ended SIGNOFF OPEN. The model row waits for the Python
+model, and our own row headroom_every_corner misses at fast_hot (see the design failure note on
+output-mirror headroom). Both are on the pending list.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Butterworth corner at IY/IX = 1, typical | at least 190, at most 210 | 198.95 | kHz | tt | 198.95 | 198.95 | met on the schematic |
+| Q departs from 0.7071 over IY/IX 0.1 to 1 | at most 5 | 1.6728 | % | slow_cold | 0.50063 | 1.6728 | met on the schematic |
+| corner frequency tracks IY/IX from 0.1 to 1, against IY/IX = 1 | at most 3 | 2.3505 | % | fast_hot | 0.38218 | 2.3505 | met on the schematic |
+| OTA output current departs from its best-fit line over +-0.3 V differential input | at most 2 | 0.066932 | % | slow_cold | 0.050186 | 0.066932 | met on the schematic |
+| Gm*Rs*IX/IY from -40 to 105 C, against its 27 C value | at most 3 | 0.56181 | % | fast_hot | 0.20666 | 0.56181 | met on the schematic |
+| supply rejection, -20 log10 \|vout/vdd\| at 1 MHz with unity passband gain, IY/IX = 1 | at least 30 | 64.221 | dB | fast_hot | 64.221 | 66.659 | met on the schematic |
+| OTA input offset at IY/IX = 0.1, the worst end, untrimmed, mean +- 3 sigma | at least -20, at most 20 | -19.303 | mV | tt, 3sigma of 30 samples | -19.303 | 18.256 | met on the schematic |
+| supply power at IY/IX = 1, typical | at most 2.4 | 1.5957 | mW | tt | 1.5957 | 1.5957 | met on the schematic |
+| least saturation margin of any device at 3.0 V, slow, -40 C | at least 0 | 47.608 | mV | slow_cold | 47.608 | 47.608 | met on the schematic |
+| largest npn collector-emitter voltage at 3.6 V, 105 C | at most 1.5 | 0.69295 | V | fast_hot | 0.69295 | 0.69295 | met on the schematic |
+| 10 mV step overshoot of the filter output at IY/IX = 1, where excess phase is largest | at most 10 | 4.8158 | % | fast_hot | 3.9964 | 4.8158 | met on the schematic |
+| phase margin of each local feedback loop in the OTA (follower loops, VB servo) | at least 45 | 49.191 | deg | fast_hot | 49.191 | 50.856 | met on the schematic |
+| output within 5 mV of its final value after the supply ramp ends, IY/IX = 1 | at most 50 | 6.0423 | us | slow_cold | 0.75549 | 6.0423 | met on the schematic |
+| model corner frequency against the transistors at IY/IX = 1 | at most 5 |  | % |  |  |  | not measured |
+| THD for 0.4 Vpp differential input at 10 kHz, IY/IX = 1, from the model | at most -50 |  | dBc |  |  |  | not measured (stretch) |
+| least saturation margin of any device, at every corner | at least 0 | -17.007 | mV | fast_hot | -17.007 | 47.608 | missed on the schematic |
+
+## Files
+
+| Path | Contents |
+|---|---|
+| ip/ota.sp, ip/bias.sp | the two leaf cells, hand-written SPICE except the gain-cell arrays |
+| ip/gen_gaincell.py | writes the 4 x 128 npn13G2 gain-cell instances into ip/ota.sp |
+| ip/biquad.sp | the filter: bias block, four OTAs, C1 and C2 |
+| benches/ | ngspice decks and the Python command benches and post-processors |
+| bauxite/ | netlist reading, ngspice runs and the measurements the benches share |
+| tools/gmid.py | gm/ID tables of the kit's devices at the three corners (`make gmid`) |
+| signoff/ | the sign-off configuration, its locked limits and the pending list |
+| doc/ | the design review table and one note for each design failure |
+| tests/ | pytest tests of the measurements, test cases and the fault patches |
+
+## Set-up
+
+The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with the
+packages in requirements.txt, GNU make and patch, and the sign-off command `signoff`. The
+main job runs the ac bench at tt and prints fc, Q and the DC gain at each IY/IX:
+
+    make sim
+
+The tests run the pytest suite and then `signoff run` whole on each configuration in
+signoff/, and print the pending list:
+
+    make test
+
+The last line of a sign-off run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failure is on the pending list (signoff/pending), which `make test` prints.
+CI (.ci/run) installs what it needs into build/ci and calls `make test`.
