@@ -4,13 +4,12 @@ The deck writes ac_r0.1.txt, ac_r0.2.txt, ac_r0.5.txt and ac_r1.txt with
 `wrdata FILE v(vout) v(vin)` after each AC run.
 """
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bauxite import measure, spicedata  # noqa: E402
+from bauxite import measure, post, spicedata  # noqa: E402
 
 RATIOS = (0.1, 0.2, 0.5, 1.0)
 Q_TARGET = 0.7071
@@ -46,16 +45,5 @@ def figures(folder):
     return found
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise measure.MeasureError("SIGNOFF_DIR is not set")
-    for name, value in figures(folder):
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spicedata.SpiceDataError) as error:
-        sys.exit(f"ac_post: {error}")
+    post.run("ac_post", figures)

@@ -4,13 +4,12 @@ The deck sweeps vd from -0.3 to 0.3 V and writes lin_r0.1.txt and lin_r1.txt wit
 `wrdata FILE i(vout)`, the current in the source that holds OUT at VREF.
 """
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bauxite import measure, spicedata  # noqa: E402
+from bauxite import measure, post, spicedata  # noqa: E402
 
 RATIOS = (0.1, 1.0)
 FULL_SCALE = 0.3
@@ -34,16 +33,5 @@ def figures(folder):
     return found
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise measure.MeasureError("SIGNOFF_DIR is not set")
-    for name, value in figures(folder):
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spicedata.SpiceDataError) as error:
-        sys.exit(f"lin_post: {error}")
+    post.run("lin_post", figures)

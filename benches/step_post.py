@@ -4,13 +4,12 @@ After its transient the deck sets the step time with `let step_t0 = ...` and wri
 `wrdata step.txt v(vout) step_t0`, so step_t0 fills a column of its own.
 """
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bauxite import measure, spicedata  # noqa: E402
+from bauxite import measure, post, spicedata  # noqa: E402
 
 
 def figures(folder):
@@ -22,16 +21,5 @@ def figures(folder):
         raise measure.MeasureError(f"{table.path}: {error}") from None
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise measure.MeasureError("SIGNOFF_DIR is not set")
-    for name, value in figures(folder):
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spicedata.SpiceDataError) as error:
-        sys.exit(f"step_post: {error}")
+    post.run("step_post", figures)

@@ -5,13 +5,12 @@ After its transient the deck sets the ramp's end with `let ramp_end = ...` and w
 `wrdata tran_final.txt v(vout)`.
 """
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bauxite import measure, spicedata  # noqa: E402
+from bauxite import measure, post, spicedata  # noqa: E402
 
 TOLERANCE = 5e-3
 
@@ -27,16 +26,5 @@ def figures(folder):
     return [("settle_us", settle * 1e6)]
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise measure.MeasureError("SIGNOFF_DIR is not set")
-    for name, value in figures(folder):
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, spicedata.SpiceDataError) as error:
-        sys.exit(f"tran_post: {error}")
+    post.run("tran_post", figures)

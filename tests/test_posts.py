@@ -7,7 +7,7 @@ import ac_post
 import lin_post
 import step_post
 import tran_post
-from bauxite import measure, spicedata
+from bauxite import measure, post, spicedata
 from conftest import write_wrdata
 
 
@@ -118,3 +118,22 @@ def test_tran_post_needs_final_value(tmp_path):
     write_wrdata(tmp_path / "tran.txt", "time", t, {"v(vout)": np.full(len(t), 1.2), "ramp_end": np.full(len(t), 10e-6)})
     with pytest.raises(spicedata.SpiceDataError, match="no such file"):
         tran_post.figures(tmp_path)
+
+
+def test_post_runner_prints_figures(monkeypatch, capsys, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.run("x_post", lambda folder: [("gain_db", -3.0103), ("f_khz", 200.0)])
+    assert capsys.readouterr().out == "gain_db = -3.0103\nf_khz = 200\n"
+
+
+def test_post_runner_fails_without_folder_or_on_a_bad_measurement(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit, match="x_post: SIGNOFF_DIR is not set"):
+        post.run("x_post", lambda folder: [])
+
+    def broken(folder):
+        raise measure.MeasureError("no crossing")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="x_post: no crossing"):
+        post.run("x_post", broken)
