@@ -60,20 +60,21 @@ def deck(header, cells, top, mos, npn, vin):
     """
     currents = sweep_currents()
     step = currents[1] - currents[0]
+    level = VREF + vin
     lines = [
-        f"* op bench: the filter at VIN = {VREF + vin:.2f} V",
+        f"* op bench: the filter at VIN = {level:.2f} V",
         f".include {ngspice.quoted(header)}",
         f".include {ngspice.quoted(cells)}",
         f".include {ngspice.quoted(top)}",
         "VDD vdd 0 {vdd}",
         f"VREF vref 0 {VREF}",
-        f"VSIG sig 0 {VREF + vin:.6g}",
+        f"VSIG sig 0 {level:.6g}",
         "RSIG sig vin 1k",
         f"IX vdd ix {IX:g}",
         f"IY vdd iy {currents[0]:g}",
         "CLOAD vout 0 1p",
         f"{TOP.upper()} vdd 0 vin vref vout ix iy biquad",
-        f".nodeset v(vout)={VREF + vin:.6g} v({TOP}.n1)={VREF}",
+        f".nodeset v(vout)={level:.6g} v({TOP}.n1)={VREF}",
         *(f".save v({node})" for node in saved_nodes(npn)),
         *(f".save @{one.spice_name}[vds] @{one.spice_name}[vdss]" for one in mos),
         ".control",
