@@ -645,8 +645,8 @@ XMN4C G4 VCN C4 VSS sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.7u pd=3
 
 * PMOS cascode gate VCP: a diode as MP3C over an rppd level shift that sets the MP3/MP4 Vsd
 * The diode's current follows IY, so VCP follows the mirror currents over IY/IX 0.1 to 1 and
-* covers only their 8:1 swing with input. A lone diode at a fixed current left MP4C in triode at
-* 105 C, and a triode device under the diode is itself out of saturation.
+* covers only their 8:1 swing with input. A lone diode at a fixed current left MP4C 330 mV short
+* of saturation at 105 C, and a triode device under the diode is itself out of saturation.
 XRPB VDD NPB VSS rppd w=0.5u l=69u b=0 $ 36 kOhm, level shift at 2.5 uA plus IY/8
 XMPCP VCP VCP NPB VDD sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ W/L 1, weak inversion as MP3C at IY/8
 XMNPY VCP NY VSS VSS sg13_hv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ IY/8, W/L as MNY over 8

@@ -27,12 +27,12 @@ slow_cold  57.7 deg         50.9 deg
 fast_hot   50.7 deg         49.2 deg
 =========  ===============  =====
 
-The ac bench then read fc_tracking 0.38 % at tt and 2.35 % at fast_hot. The offset bound at
-tt moved from 18.6 to 19.3 mV.
+The ac bench (schematic) then read fc_tracking 0.38 % at tt and 2.35 % at fast_hot. The offset
+bench (schematic, 30 samples at tt) moved its bound from 18.6 to 19.3 mV.
 
 We also tried a capacitor on D1 and D2 (0.1 pF alone, and 0.1 pF or 0.05 pF behind 40 or
 60 kOhm). Each gave the follower loops 54 to 72 deg but slowed them enough to move
-fc_tracking at fast_hot to between 3.0 and 3.6 %.
+fc_tracking at fast_hot to between 3.0 and 3.6 % (ac bench, schematic).
 
 The same run first stopped on the measurement: at slow_cold, 0.3 V input and IY/IX = 1, |T|
 of a follower loop crosses 1 three times (near 10.6, 15.4 and 28.3 MHz, with margins of 69,

@@ -69,4 +69,10 @@ attempt 3.
 
 The rppd level shift falls at fast_hot (bcs resistors) while the Vdsat it must cover rises,
 so attempt 3 gave up about 25 mV at fast_hot against attempt 2's PTAT-like triode shift.
-The psrr figure at tt fell from 81.5 to 67.3 dB with these changes, still well above 30 dB.
+The psrr bench at tt (schematic) fell from 81.5 to 67.3 dB with these changes, still well
+above 30 dB.
+
+The op bench at slow_cold also read -171 mV once, at VIN = 0.9 V and IY/IX = 1, because
+ngspice had settled the whole filter from a cold start on a second DC solution with VOUT near
+0.73 V. The bench now sets nodesets at VOUT = VIN and N1 = VREF for each VIN and reads +47.6 mV
+there. We have not yet shown by a transient whether that second solution can hold.

@@ -18,5 +18,5 @@ offset bench at tt then read sigma 5.54 mV and a bound of 17.9 mV.
 
 The larger devices added lag at 200 kHz, which moved fc_typical to 213 kHz and the tracking
 error to 4 %. The lead capacitor XCS went from 14 um to 25 um square (0.94 pF) and C1 and C2
-were retuned; a scratch ac run at tt then gave fc = 200.0 kHz and a tracking error of
+were retuned; a scratch ac run at tt on the schematic then gave fc = 200.0 kHz and a tracking error of
 0.21 %.
