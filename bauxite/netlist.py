@@ -295,12 +295,14 @@ def number(word):
 class NpnCount:
     separate: int  # instances that are one npn13G2 each
     merged: list  # messages for instances that stand for more than one
+    heated: int = 0  # separate instances without selft=0
 
 
 def count_npn(netlist, cell):
     """npn13G2 instances below one subcircuit, through its hierarchy.
 
     A separate instance has m and Nx of 1 on itself and on every instance above it within the cell.
+    heated counts the separate ones that lack selft=0, since an extraction writes the kit's default.
     """
     result = NpnCount(0, [])
 
@@ -316,6 +318,9 @@ def count_npn(netlist, cell):
                     result.merged.append(f"{'.'.join(here)} has {' '.join(odd)}")
                 else:
                     result.separate += 1
+                    selft = element.param("selft")
+                    if selft is None or number(selft) != 0:
+                        result.heated += 1
                 continue
             child = netlist.subcircuits.get(element.model.lower()) if element.letter == "x" else None
             if child is None:
@@ -330,3 +335,9 @@ def count_npn(netlist, cell):
 
     walk(netlist.subcircuit(cell), (), 0)
     return result
+
+
+def shorted(mos):
+    """(working, dummies) of a list of Placed MOS; a dummy has its drain and source on one net."""
+    working = [one for one in mos if one.nets[0] != one.nets[2]]
+    return working, [one for one in mos if one.nets[0] == one.nets[2]]

@@ -154,7 +154,7 @@ def npn_counts(circuit):
             count = netlist.count_npn(circuit, OTA)
             copies = element.param("m")
             if copies is not None and netlist.number(copies) != 1:
-                count = netlist.NpnCount(count.separate, [*count.merged, f"{element.name} has m={copies}"])
+                count = netlist.NpnCount(count.separate, [*count.merged, f"{element.name} has m={copies}"], count.heated)
             counts[element.name] = count
     if not counts:
         raise netlist.NetlistError(f"the filter instantiates no {OTA}")
@@ -168,6 +168,8 @@ def count_faults(counts):
         if count.separate != NPN_PER_OTA:
             faults.append(f"{name} has {count.separate} separate npn13G2, not {NPN_PER_OTA}")
         faults += [f"{name}: {message}, so its copies share one mismatch draw" for message in count.merged]
+        if count.heated:
+            faults.append(f"{name} has {count.heated} npn13G2 without selft=0, whose thermal nodes stall the operating point")
     return faults
 
 
@@ -187,6 +189,11 @@ def main(argv=None):
         raise netlist.NetlistError("; ".join(faults[:4]))
 
     mos, npn = netlist.mos_and_npn(circuit, bench_elements())
+    # Dummies at the ends of matched rows stay in an extracted netlist, where they would read 0 - vdss.
+    mos, dummies = netlist.shorted(mos)
+    print(f"mos_dummies = {len(dummies)}")
+    if dummies:
+        print(f"# skipped {len(dummies)} MOS with drain and source on one net, such as {dummies[0].name}")
     if not mos or not npn:
         raise netlist.NetlistError(f"the filter holds {len(mos)} MOS and {len(npn)} npn13G2; both must be there")
     for vin in INPUTS:

@@ -8,6 +8,7 @@ def test_gain_cell_has_512_separate_npn():
     count = netlist.count_npn(netlist.read(ROOT / "ip" / "ota.sp"), "ota")
     assert count.separate == 512
     assert count.merged == []
+    assert count.heated == 0
 
 
 def test_merged_npn_are_flagged():
@@ -23,6 +24,24 @@ def test_copies_through_hierarchy_and_nx():
     assert count.separate == 3
     assert sorted(message.split()[0] for message in count.merged) == ["XP2", "XQ3"]
     assert any("nx=4" in message.lower() for message in count.merged)
+    # only XQ4 carries selft=0
+    assert count.heated == 2
+
+
+def test_extracted_npn_without_selft_are_heated(tmp_path):
+    path = tmp_path / "extracted.sp"
+    path.write_text(".subckt ota VDD VSS\nXQ1 C B E VSS npn13g2 nx=1\nXQ2 C B E VSS npn13g2 nx=1 selft=0\n"
+                    "XQ3 C B E VSS npn13g2 selft=1\n.ends ota\n")
+    count = netlist.count_npn(netlist.read(path), "ota")
+    assert (count.separate, count.heated) == (3, 2)
+
+
+def test_shorted_mos_are_dummies():
+    def mos(name, drain, source):
+        return netlist.Placed((name,), netlist.Element(name, [drain, "g", source, "0"], "sg13_hv_nmos", [], "test"), [drain, "g", source, "0"])
+    working, dummies = netlist.shorted([mos("xa", "0", "0"), mos("xb", "d", "0"), mos("xc", "vdd", "vdd")])
+    assert [one.name for one in working] == ["xb"]
+    assert [one.name for one in dummies] == ["xa", "xc"]
 
 
 def test_model_card_npn_counts(tmp_path):

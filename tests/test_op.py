@@ -116,3 +116,11 @@ def test_npn_count_flags_merges(tmp_path):
     assert any("X1 has 0 separate npn13G2" in fault for fault in faults)
     assert any("m=128" in fault for fault in faults)
     assert any("X2 has m=2" in fault for fault in faults)
+
+
+def test_npn_count_flags_missing_selft(tmp_path):
+    (tmp_path / "top.sp").write_text(".subckt biquad VDD VSS VIN VREF VOUT IX IY\nX1 VDD VSS VIN VREF VOUT IX IY ota\n.ends biquad\n")
+    (tmp_path / "ota.sp").write_text(".subckt ota VDD VSS INP INN OUT IXI IYI\n"
+                                     + "".join(f"XQ{index} C B E VSS npn13g2 nx=1\n" for index in range(512)) + ".ends ota\n")
+    faults = op.count_faults(op.npn_counts(netlist.read(tmp_path / "ota.sp", tmp_path / "top.sp")))
+    assert faults == ["X1 has 512 npn13G2 without selft=0, whose thermal nodes stall the operating point"]
