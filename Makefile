@@ -1,22 +1,39 @@
 # bauxite-biquad
 
+# The venv is made with the python3 found before its own bin goes first on PATH.
+SYSTEM_PYTHON := $(shell command -v python3)
+VENV := build/venv
+VENV_READY := $(VENV)/requirements.txt
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_CACHE_DIR := $(CURDIR)/build/pip-cache
+
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test pytest signoff gaincell clean
+.PHONY: all venv sim test pytest signoff gaincell clean
 all: sim
 
+# Python packages, pinned, in a venv of the build so that HOME is never used
+venv: $(VENV_READY)
+
+$(VENV_READY): requirements.txt
+	@test -n "$(SYSTEM_PYTHON)" || { echo "make: python3 is not installed" >&2; exit 1; }
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
+
 # ac bench at tt: fc, Q and DC gain at each IY/IX
-sim:
+sim: $(VENV_READY)
 	signoff sim signoff/biquad.toml ac --corner tt --out build/sim -j 1
 
 test: pytest signoff
 
-pytest:
+pytest: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole. OPEN passes (exit 0), FAIL and ERROR stop make.
-signoff:
+signoff: $(VENV_READY)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -24,10 +41,16 @@ signoff:
 	@echo "== signoff/pending"; cat signoff/pending
 
 # OTA gain-cell arrays
-gaincell:
+gaincell: $(VENV_READY)
 	$(PYTHON) ip/gen_gaincell.py
 
 clean:
 	rm -rf build spec
 
 include mk/gmid.mk
+gmid: $(VENV_READY)
+
+# LU.b and wide-metal spacing on the drawn OTA
+.PHONY: rules
+rules: $(VENV_READY)
+	$(PYTHON) layout/rules.py build/gds/ota.gds --top ota

@@ -70,15 +70,19 @@ output-mirror headroom). Both are on the pending list.
 | benches/ | ngspice decks and the Python command benches and post-processors |
 | bauxite/ | netlist reading, ngspice runs and the measurements the benches share |
 | tools/gmid.py | gm/ID tables of the kit's devices at the three corners (`make gmid`) |
+| layout/rules.py | our own check of LU.b and the wide-metal spacings on the drawn OTA (`make rules`) |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | doc/ | the design review table and one note for each design failure |
 | tests/ | pytest tests of the measurements, test cases and the fault patches |
 
 ## Set-up
 
-The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with the
-packages in requirements.txt, GNU make and patch, and the sign-off command `signoff`. The
-main job runs the ac bench at tt and prints fc, Q and the DC gain at each IY/IX:
+The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Python 3.11, GNU
+make and patch, and the sign-off command `signoff`. The first make target that needs Python
+makes a venv in build/venv from the pinned packages in requirements.txt, with pip's cache in
+build/pip-cache, and every recipe runs with the venv's bin first on PATH, so nothing is
+written under HOME. The main job runs the ac bench at tt and prints fc, Q and the DC gain at
+each IY/IX:
 
     make sim
 
@@ -89,4 +93,5 @@ signoff/, and print the pending list:
 
 The last line of a sign-off run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is on the pending list (signoff/pending), which `make test` prints.
-CI (.ci/run) installs what it needs into build/ci and calls `make test`.
+CI (.ci/run) installs the system packages, makes the same venv with `make venv`, checks
+ip/ota.sp against its generator and calls `make test`.
