@@ -166,29 +166,28 @@ def substrate_contacts(design, ptap):
 def segment_distances(points, starts, ends):
     """Distance from each point (rows) to each segment (columns)."""
     span = ends - starts
-    length2 = np.maximum((span * span).sum(axis=1), 1e-12)
-    offset = points[:, None, :] - starts[None, :, :]
-    along = np.clip((offset * span[None, :, :]).sum(axis=2) / length2[None, :], 0.0, 1.0)
-    foot = starts[None, :, :] + along[:, :, None] * span[None, :, :]
-    return np.hypot(*(points[:, None, :] - foot).transpose(2, 0, 1))
+    length2 = np.maximum(np.einsum("ij,ij->i", span, span), 1e-12)
+    offset_x = points[:, 0, None] - starts[None, :, 0]
+    offset_y = points[:, 1, None] - starts[None, :, 1]
+    along = np.clip((offset_x * span[:, 0] + offset_y * span[:, 1]) / length2, 0.0, 1.0)
+    return np.hypot(offset_x - along * span[:, 0], offset_y - along * span[:, 1])
 
 
 def split(vertices):
     """Cuts a convex piece across its longer side into two halves."""
     axis = int(np.ptp(vertices[:, 1]) > np.ptp(vertices[:, 0]))
     cut = 0.5 * (vertices[:, axis].min() + vertices[:, axis].max())
+    points = vertices.tolist()
     halves = []
     for sign in (1.0, -1.0):
         kept = []
-        for index in range(len(vertices)):
-            here, there = vertices[index], vertices[(index + 1) % len(vertices)]
+        for here, there in zip(points, points[1:] + points[:1]):
             inside_here = sign * (cut - here[axis]) >= 0
-            inside_there = sign * (cut - there[axis]) >= 0
             if inside_here:
                 kept.append(here)
-            if inside_here != inside_there:
+            if inside_here != (sign * (cut - there[axis]) >= 0):
                 fraction = (cut - here[axis]) / (there[axis] - here[axis])
-                kept.append(here + fraction * (there - here))
+                kept.append([here[0] + fraction * (there[0] - here[0]), here[1] + fraction * (there[1] - here[1])])
         halves.append(np.array(kept))
     return halves
 
@@ -199,14 +198,15 @@ class Piece:
     def __init__(self, vertices, starts, ends):
         centre = vertices.mean(axis=0)
         radius = np.hypot(*(vertices - centre).T).max()
-        distances = segment_distances(vertices, starts, ends)
+        distances = segment_distances(np.vstack([vertices, centre]), starts, ends)
+        nearest = distances[:-1].min(axis=1)
         self.vertices = vertices
         # Distance to one tie edge is convex, so its largest value on the piece is at a
         # vertex. The worst distance therefore lies between these two bounds.
-        self.lower = distances.min(axis=1).max()
-        self.upper = distances.max(axis=0).min()
-        self.where = vertices[distances.min(axis=1).argmax()]
-        near = segment_distances(centre[None, :], starts, ends)[0] - radius <= self.upper
+        self.lower = nearest.max()
+        self.upper = distances[:-1].max(axis=0).min()
+        self.where = vertices[nearest.argmax()]
+        near = distances[-1] - radius <= self.upper
         self.starts, self.ends = starts[near], ends[near]
 
 

@@ -41,6 +41,15 @@ class Drawing:
         if net:
             self.label(METAL1_TEXT, net, x + 0.08, y + 0.08)
 
+    def npn(self, x, y):
+        """The kit's npn13G2 cell, with its collector strip from x - 0.925 to x + 0.925 um and y + 0.98 to y + 1.28 um."""
+        if not hasattr(self, "npn_cell"):
+            kit = db.Layout()
+            kit.read(str(NPN_GDS))
+            self.npn_cell = self.layout.create_cell("npn13G2")
+            self.npn_cell.copy_tree(kit.cell("npn13G2"))
+        self.cell.insert(db.DCellInstArray(self.npn_cell.cell_index(), db.DTrans(x, y)))
+
     def nplus(self, x1, y1, x2, y2):
         self.box(ACTIV, x1, y1, x2, y2)
 
@@ -198,12 +207,8 @@ def test_tie_traced_through_metal2(tmp_path):
 
 
 def test_npn13g2_ring_is_no_tie_until_contacted(tmp_path):
-    kit = db.Layout()
-    kit.read(str(NPN_GDS))
     drawing = Drawing()
-    npn = drawing.layout.create_cell("npn13G2")
-    npn.copy_tree(kit.cell("npn13G2"))
-    drawing.cell.insert(db.CellInstArray(npn.cell_index(), db.Trans()))
+    drawing.npn(0, 0)
     # Collector strip from -0.925 to 0.925 um, y from 0.98 to 1.28 um
     drawing.tie(25.925, 1.05)
     code, values = run(drawing.write(tmp_path, "bare.gds"))
@@ -216,6 +221,34 @@ def test_npn13g2_ring_is_no_tie_until_contacted(tmp_path):
     code, values = run(drawing.write(tmp_path, "contacted.gds"))
     assert code == 0
     assert values["lu_b_worst_um"] == pytest.approx(math.hypot(0.845, 2.27), abs=0.002)
+
+
+@pytest.mark.parametrize("untied", [False, True])
+def test_npn_array_with_a_block_untied(tmp_path, untied):
+    # 10 by 10 cells, each ring contacted along its top, but none over a 7 by 7 block when untied
+    pitch_x, pitch_y = 6.7, 7.11
+    drawing = Drawing()
+    for row in range(10):
+        y = row * pitch_y
+        drawing.box(METAL1, -3.5, y + 3.13, 10 * pitch_x, y + 3.53)
+        for column in range(10):
+            x = column * pitch_x
+            drawing.npn(x, y)
+            if untied and 2 <= row < 9 and 2 <= column < 9:
+                continue
+            for step in range(17):
+                left = x - 3.0 + 0.36 * step
+                drawing.box(CONT, left, y + 3.25, left + 0.16, y + 3.41)
+    drawing.box(METAL1, -3.9, 0, -3.5, 10 * pitch_y)
+    drawing.label(METAL1_TEXT, "VSS", -3.7, 1)
+    code, values = run(drawing.write(tmp_path))
+    if untied:
+        assert code == 1
+        assert values["lu_b_worst_um"] > 20
+    else:
+        # Collector edge midway between two contacts 2.27 um above it
+        assert code == 0
+        assert values["lu_b_worst_um"] == pytest.approx(math.hypot(0.1, 2.27), abs=0.002)
 
 
 # Wide-metal spacing

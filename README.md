@@ -80,9 +80,8 @@ output-mirror headroom). Both are on the pending list.
 The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Python 3.11, GNU
 make and patch, and the sign-off command `signoff`. The first make target that needs Python
 makes a venv in build/venv from the pinned packages in requirements.txt, with pip's cache in
-build/pip-cache, and every recipe runs with the venv's bin first on PATH, so nothing is
-written under HOME. The main job runs the ac bench at tt and prints fc, Q and the DC gain at
-each IY/IX:
+build/pip-cache rather than under HOME, and every recipe runs with the venv's bin first on
+PATH. The main job runs the ac bench at tt and prints fc, Q and the DC gain at each IY/IX:
 
     make sim
 
