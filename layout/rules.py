@@ -111,8 +111,7 @@ def derive_layers(design):
     """N+ outside a well and p+ substrate taps, as the kit's deck derives them."""
     activ = design.region(*ACTIV)
     psd = design.region(*PSD)
-    substrate = design.top.bbox()
-    substrate = db.Region(substrate) - design.region(*NWELL) - design.region(*PWELL_BLOCK)
+    substrate = db.Region(design.top.bbox()) - design.region(*NWELL) - design.region(*PWELL_BLOCK)
 
     # The npn13G2 collector strip is drawn Activ outside pSD and nSD:block, so it counts as
     # N+ here, as it does in the kit's deck. The device's inner active area is drawn on
@@ -249,6 +248,8 @@ class EdgeGrid:
 
 def lu_b_worst(nplus, ties, tolerance):
     """Largest distance, in dbu, from any point of N+ to the nearest tie, and where it is."""
+    # The kit's LU.b flags only an N+ shape of which no part lies within 20 um of a tie. We
+    # take the farthest point of every shape instead.
     if ties.is_empty():
         return math.inf, nplus.bbox().center()
 

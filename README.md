@@ -60,6 +60,39 @@ output-mirror headroom). Both are on the pending list.
 | THD for 0.4 Vpp differential input at 10 kHz, IY/IX = 1, from the model | at most -50 |  | dBc |  |  |  | not measured (stretch) |
 | least saturation margin of any device, at every corner | at least 0 | -17.007 | mV | fast_hot | -17.007 | 47.608 | missed on the schematic |
 
+## Layout rules
+
+Besides the kit's DRC, we measure two of its rules on the drawn OTA with our own script,
+layout/rules.py, which reads the GDS with the klayout module and prints each figure as
+`name = value`, with where it was found on a comment line:
+
+    make rules
+
+LU.b asks that every point of N+ outside a well lies within 20 um of a substrate tie. N+ is
+Activ outside pSD and nSD:block, outside NWell and PWell:block, as in the kit's deck, so the
+npn13G2 collector strip counts. A tie is a contact on p+ in the substrate whose metal is on
+the net labelled VSS, traced from Metal1 up to TopMetal2, and the distance is taken to the
+contact itself. The kit's deck also counts uncontacted p+, such as the npn13G2 cell's own
+ring, and so passes an array whose ring contacts and tie rows are left out. The script
+prints `lu_b_worst_um`, the largest distance from any N+ point to its nearest tie. The
+figure is an upper bound, at most 1 nm above the exact distance.
+
+The wide-metal rules give the least space beside a line wider than a threshold over a
+parallel run above a length. The script prints the least space found within twice the
+limit, or 1 um where that is more, and `none` where no wide line has a neighbour that close.
+
+| Figure | Layer | Line wider than (um) | Run above (um) | Space at least (um) |
+|---|---|---|---|---|
+| m1_e_space_um | Metal1 | 0.3 | 1 | 0.22 |
+| m2_e_space_um to m5_e_space_um | Metal2 to Metal5 | 0.39 | 1 | 0.24 |
+| m1_f_space_um to m5_f_space_um | Metal1 to Metal5 | 10 | 10 | 0.6 |
+| tm2_br_space_um | TopMetal2, inductors left out | 5 | 50 | 5 |
+
+The script exits with 1 on any violation, and with 2 on a missing, unreadable or empty GDS,
+a missing top cell, no VSS label on metal or no N+ at all. The OTA is not drawn yet, so no
+figure of it is recorded here. tests/test_rules.py checks the script on small layouts made
+at test time, among them an array of the kit's npn13G2 cells with one block left untied.
+
 ## Files
 
 | Path | Contents |
