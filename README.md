@@ -60,6 +60,39 @@ output-mirror headroom). Both are on the pending list.
 | THD for 0.4 Vpp differential input at 10 kHz, IY/IX = 1, from the model | at most -50 |  | dBc |  |  |  | not measured (stretch) |
 | least saturation margin of any device, at every corner | at least 0 | -17.007 | mV | fast_hot | -17.007 | 47.608 | missed on the schematic |
 
+## Layout rules
+
+Besides the kit's DRC, we measure two of its rules on the drawn OTA with our own script,
+layout/rules.py, which reads the GDS with the klayout module and prints each figure as
+`name = value`, with where it was found on a comment line:
+
+    make rules
+
+LU.b asks that every point of N+ outside a well lies within 20 um of a substrate tie. N+ is
+Activ outside pSD and nSD:block, outside NWell and PWell:block, as in the kit's deck, so the
+npn13G2 collector strip counts. A tie is a contact on p+ in the substrate whose metal is on
+the net labelled VSS, traced from Metal1 up to TopMetal2, and the distance is taken to the
+contact itself. The kit's deck also counts uncontacted p+, such as the npn13G2 cell's own
+ring, and so passes an array whose ring contacts and tie rows are left out. The script
+prints `lu_b_worst_um`, the largest distance from any N+ point to its nearest tie. The
+figure is an upper bound, at most 1 nm above the exact distance.
+
+The wide-metal rules give the least space beside a line wider than a threshold over a
+parallel run above a length. The script prints the least space found within twice the
+limit, or 1 um where that is more, and `none` where no wide line has a neighbour that close.
+
+| Figure | Layer | Line wider than (um) | Run above (um) | Space at least (um) |
+|---|---|---|---|---|
+| m1_e_space_um | Metal1 | 0.3 | 1 | 0.22 |
+| m2_e_space_um to m5_e_space_um | Metal2 to Metal5 | 0.39 | 1 | 0.24 |
+| m1_f_space_um to m5_f_space_um | Metal1 to Metal5 | 10 | 10 | 0.6 |
+| tm2_br_space_um | TopMetal2, inductors left out | 5 | 50 | 5 |
+
+The script exits with 1 on any violation, and with 2 on a missing, unreadable or empty GDS,
+a missing top cell, no VSS label on metal or no N+ at all. The OTA is not drawn yet, so no
+figure of it is recorded here. tests/test_rules.py checks the script on small layouts made
+at test time, among them an array of the kit's npn13G2 cells with one block left untied.
+
 ## Files
 
 | Path | Contents |
@@ -70,15 +103,18 @@ output-mirror headroom). Both are on the pending list.
 | benches/ | ngspice decks and the Python command benches and post-processors |
 | bauxite/ | netlist reading, ngspice runs and the measurements the benches share |
 | tools/gmid.py | gm/ID tables of the kit's devices at the three corners (`make gmid`) |
+| layout/rules.py | our own check of LU.b and the wide-metal spacings on the drawn OTA (`make rules`) |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | doc/ | the design review table and one note for each design failure |
 | tests/ | pytest tests of the measurements, test cases and the fault patches |
 
 ## Set-up
 
-The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with the
-packages in requirements.txt, GNU make and patch, and the sign-off command `signoff`. The
-main job runs the ac bench at tt and prints fc, Q and the DC gain at each IY/IX:
+The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Python 3.11, GNU
+make and patch, and the sign-off command `signoff`. The first make target that needs Python
+makes a venv in build/venv from the pinned packages in requirements.txt, with pip's cache in
+build/pip-cache rather than under HOME, and every recipe runs with the venv's bin first on
+PATH. The main job runs the ac bench at tt and prints fc, Q and the DC gain at each IY/IX:
 
     make sim
 
@@ -89,4 +125,5 @@ signoff/, and print the pending list:
 
 The last line of a sign-off run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is on the pending list (signoff/pending), which `make test` prints.
-CI (.ci/run) installs what it needs into build/ci and calls `make test`.
+CI (.ci/run) installs the system packages, makes the same venv with `make venv`, checks
+ip/ota.sp against its generator and calls `make test`.
