@@ -31,3 +31,8 @@ clean:
 	rm -rf build spec
 
 include mk/gmid.mk
+
+# OTA layout: build/gds/ota.gds and doc/ota_layout.png
+.PHONY: gds
+gds:
+	$(PYTHON) layout/ota.py
