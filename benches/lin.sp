@@ -1,4 +1,5 @@
 * lin bench: one OTA, output current over +-0.3 V differential input, IY/IX = 0.1 and 1
+.include ip/bias.sp
 
 VDD vdd 0 {vdd}
 VREF vref 0 1.2

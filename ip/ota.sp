@@ -676,20 +676,4 @@ XRNB NNB VSS VSS rppd w=0.5u l=113u b=0 $ 58.7 kOhm, level shift at 2.5 uA plus 
 XMNC2 VCN2 VCN2 NNB VSS sg13_hv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.7u pd=10.7u $ W/L 5, weak inversion as MN5C at IY/5
 XMPNY VCN2 IYI VDD VDD sg13_hv_pmos w=3.2u l=4u as=1.09p ad=1.09p ps=7.08u pd=7.08u $ IY/5, W/L as MPY over 5
 
-* wire load estimates
-CW1 S1 VSS 10f
-CW2 S2 VSS 10f
-CW3 D1 VSS 5f
-CW4 D2 VSS 5f
-CW5 A VSS 50f
-CW6 B VSS 50f
-CW7 VB VSS 80f
-CW8 T VSS 50f
-CW9 C3 VSS 50f
-CW10 C4 VSS 50f
-CW11 G3 VSS 10f
-CW12 G4 VSS 10f
-CW13 G5 VSS 10f
-CW14 GV VSS 5f
-CW15 OUT VSS 10f
 .ends ota
