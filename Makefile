@@ -16,7 +16,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole. OPEN passes (exit 0), FAIL and ERROR stop make.
-signoff:
+# The drawn OTA signs off on its own extraction, so that is built first.
+signoff: extract
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -36,3 +37,10 @@ include mk/gmid.mk
 .PHONY: gds
 gds:
 	$(PYTHON) layout/ota.py
+
+# Extracted OTA with selft=0 on every npn13G2, and the gain-cell wire capacitance against its budget
+.PHONY: extract
+extract: gds
+	signoff extract signoff/ota.toml ota
+	$(PYTHON) tools/selft.py build/extracted/ota.spice build/extracted/ota_selft.spice
+	$(PYTHON) tools/wirecap.py build/extracted/ota_selft.spice
