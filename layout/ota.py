@@ -198,7 +198,8 @@ class Drawing:
                 self.box(f"via{level}", x, y, VIA, VIA)
 
     def check(self):
-        """Different nets closer than the metal space: shorts and spacing faults of our own wiring."""
+        """Shapes of our own wiring closer than the metal space: shorts, spacing faults, and on the
+        track and trunk layers, where no tab bridges two shapes of a net, notches."""
         faults = []
         for layer, shapes in self.shapes.items():
             space = SPACE[layer]
@@ -208,11 +209,12 @@ class Drawing:
                 x0, y0, x1, y1, net = shape
                 active = [a for a in active if a[2] + space > x0]
                 for a in active:
-                    if a[4] != net and a[1] < y1 + space and y0 < a[3] + space:
-                        gap_x = max(x0 - a[2], a[0] - x1)
-                        gap_y = max(y0 - a[3], a[1] - y1)
-                        if max(gap_x, gap_y) < space - 1e-6:
-                            faults.append((layer, a, shape))
+                    gap_x = max(x0 - a[2], a[0] - x1)
+                    gap_y = max(y0 - a[3], a[1] - y1)
+                    gap = math.hypot(gap_x, gap_y) if gap_x > 0 and gap_y > 0 else max(gap_x, gap_y)
+                    notch = layer in ("metal3", "metal4") and gap > 1e-6
+                    if gap < space - 1e-6 and (a[4] != net or notch):
+                        faults.append((layer, a, shape))
                 active.append(shape)
         return faults
 
@@ -727,7 +729,7 @@ def trunk_column(net, target, low, high, obstacles, left, right):
     def clear(y0, y1):
         return 1.0 + WIRE / 2 if y1 - y0 > 20.0 else SPACE["metal4"] + WIRE / 2 + 0.05
     blocked = sorted((x0 - clear(y0, y1), x1 + clear(y0, y1)) for x0, y0, x1, y1, other in obstacles
-                     if other != net and y0 < high + 1.0 and low - 1.0 < y1)
+                     if y0 < high + 1.0 and low - 1.0 < y1)
     free, cursor = [], left
     for x0, x1 in blocked:
         if x0 > cursor:
