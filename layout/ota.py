@@ -515,8 +515,7 @@ FLOORPLAN = [
         {"tap": "VDD", "units": ["MPCP"]},
     ]),
     ("res", [
-        {"units": ["D", "RPX1", "RB1A", "RB2A", "RU1", "RPX2", "RB1B", "RB2B", "RU2", "RPX3", "RB1C", "RB2C",
-                   "RU3", "RU4", "RPX4", "RB1D", "RB2D", "RU5", "RB1E", "RB2E", "RPB~", "RCS1~", "RS", "RCS2",
+        {"units": ["D"] + ["R" + name[1:] for name in IB_UNITS] + ["RPB~", "RCS1~", "RS", "RCS2",
                    "RI1", "RNI", "RNS", "RNP", "RI2", "RF1", "RC1", "RC2", "RF2", "RCF", "RRT", "RRB~", "RNB",
                    "D"]},
     ]),

@@ -1,0 +1,184 @@
+OTA layout
+==========
+
+The OTA cell ``ota`` of ``ip/ota.sp`` is drawn by one gdstk script, ``layout/ota.py``
+(``make gds``), which writes ``build/gds/ota.gds`` and the picture ``doc/ota_layout.png``.
+Every MOS, rppd and cap_cmim is a PCell of the kit's library SG13_dev (nmosHV, pmosHV, rppd,
+cmim, ptap1, ntap1), made one at a time by the klayout module from PyPI, written to
+``build/gds/pcells/`` and read into gdstk. Each npn13G2 is the kit's fixed cell from
+``sg13g2_pr.gds``. The script places devices in rows and draws every wire itself on fixed
+tracks. Device sizes stand in one table at the top of the script, beside their ``ip/ota.sp``
+names, so a size change is one edit there and one in the netlist.
+
+The cell is 170 by 578 um (98,200 um2 by LVS). It has 64 MOS, 36 rppd (46 drawn units, see
+below), 2 cap_cmim and 512 npn13G2, each a separate device.
+
+Floorplan
+---------
+
+Rows run from the bottom up. Between two rows lies a routing channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 40 32
+
+   * - Region
+     - y (um)
+     - Contents
+     - Matching
+   * - output mirrors
+     - 2 to 15
+     - MP3, MP3O, MP4, MP4O, six single-finger units each
+     - ABCD DCBA three times, a dummy at each end
+   * - PMOS cascodes, IY input
+     - 22 to 36
+     - MP3C, MP3OC, MP4C, MP4OC (two units each), MPY, MPY2, MPNY
+     - cascodes ABCD DCBA; MPY and MPY2 side by side between dummies
+   * - IX sources
+     - 44 to 52
+     - MPX1-4, MB1A-E, MB2A-E, MU1-5 (19 units of W/L 4/4), MPCP
+     - interleaved so that each kind's centroid is the row's middle, a dummy at each end
+   * - resistors
+     - 83 to 163
+     - every rppd, 46 columns and a dummy at each end
+     - one array; the IX source resistors interleaved as their devices; RCS1, RS (two
+       units) and RCS2 side by side, so Rs is symmetric between S1 and S2
+   * - transconductor
+     - 183 to 215
+     - MI1, MNI, MNS, MNP, MI2; MF1, MC1, MC2, MF2; MNCF, MNCN, MNC2; XCS
+     - I1 sinks around their reference, MF1 MC1 MC2 MF2, dummies at the ends
+   * - input pair, servo load
+     - 231 to 260
+     - M1 and M2, two halves each in four n-wells; MPL1, MPL2; MPV; XCC
+     - wells M1 M2 M2 M1, each half between dummies on its well's net
+   * - IY mirror
+     - 265 to 288
+     - MNY and MNT (four units of W 20 um each), MNPY
+     - YTTY YTTY between dummies
+   * - cascodes, servo, output
+     - 293 to 309
+     - MF1C, MC1C, MC2C, MF2C; MSA, MSR, MSB; MN3C, MN4C; MN5C, MN6C; MN5, MN6
+     - each pair finger by finger (ABBA, or ABBAABBA for MN5C/MN6C), dummies at the ends
+   * - gain cell
+     - 319 to 561
+     - 512 npn13G2 in 32 rows of 16, nine ptap rows
+     - rows Q1 Q2 Q3 Q4 Q4 Q3 Q2 Q1 four times over, so each device's centroid is the
+       array's centre
+
+VSS is a 5 um Metal3 rail along the left edge and VDD a 5 um Metal4 rail along the top
+edge. The ports VDD, VSS, INP, INN, OUT, IXI and IYI are labelled on metal in the top cell,
+VSS and VDD on their rails and the others on their Metal4 trunks.
+
+XCS sits at the end of the transconductor row, one channel above the ends of RCS1 and RCS2
+that it joins, and XCC beside MPV, whose drain is VB. The devices that use A, B, C3 and C4 lie in the
+row just under the gain cell and MNT one row lower, which keeps the gain-cell trunks short.
+
+Wiring
+------
+
+Each device pin takes a stub either up on Metal2 to the channel above its row or down on
+Metal4 to the channel below. A MOS gate is joined over the top of its fingers by a poly strip
+with one contact per finger. In a channel every net has its own Metal3 track, 0.3 um wide
+(0.8 um for VDD and VSS). A net found in more than one channel, and every port, gets one
+vertical Metal4 trunk at the free column nearest the middle of its pins, 1 um from any other
+trunk. VSS tracks end on the VSS rail, and VDD tracks on a 2 um VDD trunk at the right edge
+that rises to the VDD rail. The script checks its own wiring as it writes the GDS and
+fails on any two nets closer than the metal space.
+
+In the gain cell each row has three straps: the collector and base strips of its 16 devices
+joined on Metal1, and the emitters on a 0.3 um Metal2 strap. The middle column of the array
+holds no device and carries six Metal4 trunks (C3, A, VB, T, B, C4, 1.1 um apart), each
+reached from its rows by a via stack. The trunks leave the array at its bottom for the rows
+below.
+
+Matching and schematic forms
+----------------------------
+
+Each finger of an interdigitated pair is its own PCell unit, and the input pair's halves
+are two units each. LVS merges parallel devices and compares total W, so ``ip/ota.sp`` keeps
+its one line per device. Dummies have drain, gate and source on their rail (on S1 or S2 in
+the input-pair wells), and LVS drops them. The resistor dummies have both ends on VSS.
+
+The long resistors are drawn as equal series units: RRB as 6 of 77.605 um, RCF as 4 of
+77.545 um, RNB as 2 of 56.365 um and Rs as 2 of 76.865 um. Each extra pair of contact heads
+adds the resistance of 0.2725 um of body, so each unit is shortened by that much and the
+chain keeps the schematic's resistance. A throwaway deck of both forms, run with
+``signoff sim`` at tt, slow_cold and fast_hot, gave the same resistance within 0.01 %
+(RRB 237.29 kOhm at tt). LVS merges the series units and compares the sum of their lengths,
+0.3 % short of the schematic's at most, so ``ip/ota.sp`` is unchanged there too.
+
+The wire-load estimates CW1 to CW15 have left ``ip/ota.sp``, since the extraction replaces
+them and LVS refuses ideal elements.
+
+Substrate and wells
+-------------------
+
+Every NMOS group stands on a contacted ptap1 strip, and every PMOS group on an ntap1 strip
+in its own n-well, tied to VDD or, for the input pair, to S1 or S2. In the gain cell the
+npn13G2 rings, which the kit leaves without contacts, carry a row of contacts on their top
+and bottom sides, and a contacted ptap row runs every fourth row. Both join Metal1 VSS straps
+across the array, which end on a VSS bar under the VSS rail. The kit's DRC counts any p+ in
+PWell as a tie for LU.b. Counting contacted ties alone, with a throwaway KLayout script on
+the same GDS, left no N+ area outside a well farther than 20 um from one. The substrate has
+one ground, VSS.
+
+Extraction and capacitance
+--------------------------
+
+``signoff extract signoff/ota.toml ota`` writes Magic's netlist, in which each npn13G2 lacks
+the schematic's ``selft=0``. ``tools/selft.py`` writes ``build/extracted/ota_selft.spice``
+with ``selft=0`` on each and fails unless it finds exactly 512. ``make extract`` runs both
+and then ``tools/wirecap.py``, which sums the capacitance on the gain-cell nets, coupling
+included. signoff/ota.toml signs off on that file (``extracted``), and signoff accepted it
+as matching the schematic with at least half of Magic's capacitance.
+
+Wire capacitance from the extracted layout (``make extract`` on the layout of this commit):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20
+
+   * - Net
+     - Wire (fF)
+     - Budget (fF)
+   * - A
+     - 268
+     - 300
+   * - B
+     - 265
+     - 300
+   * - T
+     - 285
+     - 300
+   * - VB
+     - 409
+     - 500
+
+Other nets from the same netlist, for the filter's retuning (fF): S1 101, S2 83, D1 35,
+D2 32, F1 29, F2 25, H1 32, H2 29, K1 8, K2 10, E1 12, E2 13, C3 127, C4 126, GV 43, G3 114,
+G4 119, G5 108, OUT 56. Most of these exceed the schematic's old estimates (10 fF on S1 and
+S2, 5 fF on D1 and D2). Neither view holds the n-well capacitance of M1 and M2 on S1 and S2.
+
+Checks
+------
+
+``signoff run signoff/ota.toml`` ended SIGNOFF PASS in 69 s: the kit's DRC found no
+violation, LVS matched 614 devices and 7 ports, and the lin row held on the extracted layout
+at every corner. The bias block and the bench's idle loads stay schematic in that deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row (extracted layout)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - gm_linearity, at most 2 %
+     - 0.0502
+     - 0.0670
+     - 0.0546
+
+Not run here: the filter's rows on four extracted OTAs (signoff/biquad.toml has no layout key
+for the OTA yet), mismatch on the extracted OTA, the antenna and density rules, and our own
+rule script for LU.b and the wide-metal spacings.
