@@ -149,7 +149,6 @@ LAYER = {
     "tgo": (44, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
     "topvia1": (125, 0), "topmetal1": (126, 0),
 }
-METALS = ["metal1", "metal2", "metal3", "metal4", "metal5"]
 PIN = {"metal1": (8, 2), "metal2": (10, 2), "metal3": (30, 2), "metal4": (50, 2)}
 SPACE = {"metal1": 0.18, "metal2": 0.21, "metal3": 0.21, "metal4": 0.21, "metal5": 0.21, "topmetal1": 1.64}
 GRID = 0.005
@@ -161,7 +160,6 @@ STUB = 0.2          # stubs between S/D fingers and gates
 PAD = 0.4           # stacked-via landing, above the metal minimum area
 TRACK_GAP = 0.5
 RAIL_TRACK = 0.8    # VDD and VSS tracks
-TRUNK_PITCH = 1.0
 
 
 def snap(value):
@@ -235,7 +233,7 @@ class Kit:
 
     def pcell(self, kind, **params):
         key = kind + "_" + "_".join(f"{k}{v}" for k, v in sorted(params.items()))
-        key = key.replace(".", "p").replace("u", "")
+        key = key.replace(".", "p")
         if key in self.cells:
             return self.cells[key], self.info[key]
         db = self.db
@@ -388,6 +386,11 @@ class CapUnit:
 
 
 # Gain cell
+# The kit's npn13G2 cell spans x -3.35..3.35 and y -3.33..3.78 about its origin. Its collector
+# strip (Metal1) lies at y 1.01..1.25, its base strip at -1.26..-1.02, its emitter (Metal2)
+# at -0.785..0.77, and the sides of its uncontacted p+ ring are centred at y 3.33 and -2.88.
+RING_TOP = 3.33
+RING_BOTTOM = -2.88
 NPN_PITCH_X = 6.7
 NPN_PITCH_Y = 7.11
 TIE_ROW = 1.6
@@ -424,8 +427,8 @@ class GainCell:
         middle = x0 + 3.0 + (self.gap + 0.5) * NPN_PITCH_X
         return {net: middle + (index - 2.5) * GAP_PITCH for index, net in enumerate(GAP_TRUNKS)}
 
-    def draw(self, drawing, kit, x0, y0, ring_contacts=True, tie_rows=True):
-        """Returns the trunk x of each net and the y of its highest row."""
+    def draw(self, drawing, kit, x0, y0):
+        """Returns the trunk x of each net and the span of its rows."""
         left = x0 + 3.0
         xs = [left + 3.35 + NPN_PITCH_X * k for k in range(self.columns) if k != self.gap]
         right = left + self.columns * NPN_PITCH_X
@@ -453,17 +456,15 @@ class GainCell:
                 reach[net] = (min(low, y), max(high, y))
 
         # substrate: ring contacts, tie rows and the VSS straps over both
-        if ring_contacts:
-            for yc in rows:
-                for xc in xs:
-                    for dx in [0.6 * k for k in range(-4, 5)]:
-                        drawing.box("cont", xc + dx, yc + 3.33, 0.16, 0.16)
-                        drawing.box("cont", xc + dx, yc - 2.88, 0.16, 0.16)
-        if tie_rows:
-            tap, _ = kit.pcell("ptap1", w=snap(right - left), l=0.78)
-            for bottom in ties:
-                drawing.cell.add(gdstk.Reference(tap, (left, bottom + 0.41)))
-        lines = sorted([(yc + 3.33, "ring") for yc in rows] + [(yc - 2.88, "ring") for yc in rows]
+        for yc in rows:
+            for xc in xs:
+                for dx in [0.6 * k for k in range(-4, 5)]:
+                    drawing.box("cont", xc + dx, yc + RING_TOP, 0.16, 0.16)
+                    drawing.box("cont", xc + dx, yc + RING_BOTTOM, 0.16, 0.16)
+        tap, _ = kit.pcell("ptap1", w=snap(right - left), l=0.78)
+        for bottom in ties:
+            drawing.cell.add(gdstk.Reference(tap, (left, bottom + 0.41)))
+        lines = sorted([(yc + RING_TOP, "ring") for yc in rows] + [(yc + RING_BOTTOM, "ring") for yc in rows]
                        + [(bottom + 0.8, "tie") for bottom in ties])
         straps = []
         index = 0
