@@ -41,6 +41,6 @@ gds:
 # Extracted OTA with selft=0 on every npn13G2, and the gain-cell wire capacitance against its budget
 .PHONY: extract
 extract: gds
-	signoff extract signoff/ota.toml ota
+	signoff extract signoff/ota.toml ota -D own_extraction=
 	$(PYTHON) tools/selft.py build/extracted/ota.spice build/extracted/ota_selft.spice
 	$(PYTHON) tools/wirecap.py build/extracted/ota_selft.spice
