@@ -5,7 +5,8 @@ The OTA cell ``ota`` of ``ip/ota.sp`` is drawn by one gdstk script, ``layout/ota
 (``make gds``), which writes ``build/gds/ota.gds`` and the picture ``doc/ota_layout.png``.
 Every MOS, rppd and cap_cmim is a PCell of the kit's library SG13_dev (nmosHV, pmosHV, rppd,
 cmim, ptap1, ntap1), made one at a time by the klayout module from PyPI, written to
-``build/gds/pcells/`` and read into gdstk. Each npn13G2 is the kit's fixed cell from
+``build/gds/pcells/`` and read into gdstk. The kit's PCell library imports psutil, so
+requirements.txt pins it beside klayout and gdstk. Each npn13G2 is the kit's fixed cell from
 ``sg13g2_pr.gds``. The script places devices in rows and draws every wire itself on fixed
 tracks. Device sizes stand in one table at the top of the script, beside their ``ip/ota.sp``
 names, so a size change is one edit there and one in the netlist.
