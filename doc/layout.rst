@@ -163,7 +163,7 @@ S2, 5 fF on D1 and D2). Neither view holds the n-well capacitance of M1 and M2 o
 Checks
 ------
 
-``signoff run signoff/ota.toml`` ended SIGNOFF PASS in 69 s: the kit's DRC found no
+``signoff run signoff/ota.toml``, after ``make extract``, ended SIGNOFF PASS in 64 s: the kit's DRC found no
 violation, LVS matched 614 devices and 7 ports, and the lin row held on the extracted layout
 at every corner. The bias block and the bench's idle loads stay schematic in that deck.
 
