@@ -27,13 +27,14 @@ $(VENV_READY): requirements.txt
 sim: $(VENV_READY)
 	signoff sim signoff/biquad.toml ac --corner tt --out build/sim -j 1
 
-test: pytest signoff
+test: pytest rules signoff
 
 pytest: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole. OPEN passes (exit 0), FAIL and ERROR stop make.
-signoff: $(VENV_READY)
+# The drawn OTA signs off on its own extraction, so that is built first.
+signoff: extract
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -52,5 +53,17 @@ gmid: $(VENV_READY)
 
 # LU.b and wide-metal spacing on the drawn OTA
 .PHONY: rules
-rules: $(VENV_READY)
+rules: gds
 	$(PYTHON) layout/rules.py build/gds/ota.gds --top ota
+
+# OTA layout: build/gds/ota.gds and doc/ota_layout.png
+.PHONY: gds
+gds: $(VENV_READY)
+	$(PYTHON) layout/ota.py
+
+# Extracted OTA with selft=0 on every npn13G2, and the gain-cell wire capacitance against its budget
+.PHONY: extract
+extract: gds
+	signoff extract signoff/ota.toml ota -D own_extraction=
+	$(PYTHON) tools/selft.py build/extracted/ota.spice build/extracted/ota_selft.spice
+	$(PYTHON) tools/wirecap.py build/extracted/ota_selft.spice
