@@ -108,8 +108,9 @@ XRNS NSS VSS VSS rppd w=0.5u l=77u b=0 $ as RNI
 XMPL1 SL SL VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ W/L 2, load at 1.25 uA
 XMPL2 GV SL VDD VDD sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as MPL1
 XMPV VB GV VDD VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ W/L 20, carries 2 IX into Q1, Q2
-* Miller capacitor, 0.8 pF
-XCC GV VB cap_cmim w=23u l=23u $ 0.8 pF Miller, servo crossover
+* Miller capacitor, 1.4 pF
+* Sized on the extracted OTA, where 0.4 pF of wire on VB left the servo 41 deg at fast_hot with 0.8 pF.
+XCC GV VB cap_cmim w=30.4u l=30.4u $ 1.4 pF Miller, servo crossover near 3.3 MHz
 
 * IY reference and tail
 XMPY IYI IYI VDD VDD sg13_hv_pmos w=16u l=4u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ W/L 4, 128 um2 for IY matching

@@ -128,7 +128,7 @@ SERIES = {"RS": 2, "RCF": 4, "RRB": 6, "RNB": 2}
 # cap_cmim: name: (w, l, top plate, bottom plate)
 CMIM = {
     "CS": (25, 25, "CSA", "CSB"),
-    "CC": (23, 23, "GV", "VB"),
+    "CC": (30.4, 30.4, "GV", "VB"),
 }
 
 # Gain cell: 32 rows of 16, rows in this order four times over
