@@ -67,3 +67,8 @@ extract: gds
 	signoff extract signoff/ota.toml ota -D own_extraction=
 	$(PYTHON) tools/selft.py build/extracted/ota.spice build/extracted/ota_selft.spice
 	$(PYTHON) tools/wirecap.py build/extracted/ota_selft.spice
+
+# Loop margin and tracking with the n-well capacitance of M1 and M2 on S1 and S2 (outside CI)
+.PHONY: nwell
+nwell: extract
+	$(PYTHON) tools/nwell.py

@@ -3,7 +3,9 @@ Design review
 
 The plan of the filter was reviewed before any circuit was drawn, by working concrete cases
 through it at the worst corner. A second reading of the plan later added three cases (C1 to
-C3). This table keeps each finding, its fix and the run that covers it. Severity is as the
+C3), and the plan's layout, model and datasheet sections were read against the as-built
+netlists before the OTA was drawn (D1 to D8). This table keeps each finding, its fix and the
+run that covers it. Severity is as the
 review set it: a serious finding would miss a row of the specification.
 
 .. list-table::
@@ -96,3 +98,44 @@ review set it: a serious finding would miss a row of the specification.
      - Q and f0 come from a fit of abs(H) to a second-order low-pass up to twice fc, with no
        phase, and C1/C2 is set from that figure.
      - row q_every_corner (ac bench); the fit's tests
+   * - D1
+     - The extracted OTA loses selft=0 (``signoff extract`` writes ``npn13g2 nx=1``), and
+       2,048 thermal nodes stall the filter's operating point.
+     - serious
+     - The filter and the OTA sign off on our own extraction, Magic's netlist with selft=0
+       added by ``tools/selft.py`` (``make extract``, set with ``extracted``).
+     - ``tools/selft.py`` fails unless it marks exactly 512 npn13G2, with its test; the op
+       bench fails on any npn13G2 of an OTA without selft=0, with its test; every filter
+       bench runs on that netlist.
+   * - D2
+     - The cascode fault patched ``ip/ota.sp`` only, which the filter no longer simulates once
+       the OTA has its layout.
+     - serious
+     - The fault patches the layout script and ``ip/ota.sp`` together and rebuilds the GDS and
+       its extraction (``build = "make extract"``).
+     - fault cascode_vdd
+   * - D3
+     - Shorted dummies stay in the extracted netlist and read 0 - vdss, below zero.
+     - serious
+     - The op bench skips MOS whose drain and source are one net and prints how many
+       (``mos_dummies``, 136 in the extracted filter).
+     - rows headroom and headroom_every_corner on the extracted netlist; the test of
+       ``netlist.shorted``
+   * - D5
+     - A substrate-tie row left out of the HBT array passes the kit's DRC, whose LU.b counts
+       the npn13G2 cells' uncontacted rings as ties.
+     - serious
+     - Our own rule script, ``layout/rules.py``, counts only p+ that is contacted to the VSS
+       net's metal, and runs in ``make test``.
+     - fault gaincell_ties in signoff/ota.toml (ring contacts and tie rows left out over 12
+       rows, LU.b 42.3 um); the rule script's tests, among them an uncontacted ring
+   * - D6
+     - One Gm(vd) curve for all four OTAs doubles even-order terms that cancel in the filter.
+     - minor
+     - The model's sweep drives each OTA as it is driven in the filter.
+     - the model bench, which is not written yet (listed in signoff/pending)
+   * - D7
+     - Once the OTA has its layout, a whole run gives extracted figures only.
+     - minor
+     - The datasheet's schematic column comes from a named earlier run with the wire estimates.
+     - the datasheet, which is not written yet (listed in signoff/pending)

@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Loop margin and corner tracking of the filter with the n-well capacitance of M1 and M2 added on S1 and S2."""
+
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+EXTRACTED = "build/extracted/ota_selft.spice"
+OUT = ROOT / "build" / "nwell"
+CORNERS = ("tt", "slow_cold", "fast_hot")
+BENCHES = ("loop", "ac")
+
+# Each source node carries the wells of two halves, 139 um2 and 49 um of edge each as drawn.
+# Neither Magic's IHP rules nor PSP model that junction, so we add twice the estimate of about
+# 20 fF per half-well as a plain capacitor to the substrate.
+PER_NODE_FF = 80
+
+
+def with_wells(text, farads):
+    """The extracted OTA with a capacitor from each of s1 and s2 to VSS before its .ends."""
+    lines = text.rstrip("\n").split("\n")
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise SystemExit(f"nwell: {EXTRACTED} holds {len(ends)} .ends lines, not one")
+    nets = {net.lower() for line in lines for net in line.split()[1:5]}
+    for net in ("s1", "s2"):
+        if net not in nets:
+            raise SystemExit(f"nwell: {EXTRACTED} has no net {net}")
+    added = [f"CNWELL_S1 s1 VSS {farads:g}", f"CNWELL_S2 s2 VSS {farads:g}"]
+    return "\n".join(lines[:ends[0]] + added + lines[ends[0]:]) + "\n"
+
+
+def config(text, netlist):
+    """signoff/biquad.toml with the OTA's extracted netlist replaced."""
+    replaced, count = re.subn(r'^extracted\s*=\s*"' + re.escape(EXTRACTED) + '"', f'extracted = "{netlist}"', text, flags=re.M)
+    if count != 1:
+        raise SystemExit(f"nwell: signoff/biquad.toml names {EXTRACTED} {count} times, not once")
+    return replaced
+
+
+def main():
+    argparse.ArgumentParser(description=__doc__).parse_args()
+    source = ROOT / EXTRACTED
+    if not source.is_file():
+        raise SystemExit(f"nwell: no {EXTRACTED}; run make extract first")
+    OUT.mkdir(parents=True, exist_ok=True)
+    netlist = OUT / "ota_nwell.spice"
+    netlist.write_text(with_wells(source.read_text(), PER_NODE_FF * 1e-15))
+    toml = OUT / "biquad_nwell.toml"
+    toml.write_text(config((ROOT / "signoff" / "biquad.toml").read_text(), netlist.relative_to(ROOT)))
+
+    # one single-thread run per corner, side by side
+    runs = []
+    for corner in CORNERS:
+        log = OUT / f"{corner}.log"
+        command = ["signoff", "sim", str(toml.relative_to(ROOT)), *BENCHES, "--corner", corner,
+                   "--out", str((OUT / corner).relative_to(ROOT)), "-j", "1"]
+        runs.append((corner, log, subprocess.Popen(command, cwd=ROOT, stdout=open(log, "w"), stderr=subprocess.STDOUT)))
+    failed = False
+    for corner, log, process in runs:
+        process.wait()
+        print(f"== {corner} (exit {process.returncode})")
+        for line in log.read_text().split("\n"):
+            if re.match(r"^(loop|ac) |^row ", line):
+                print(line)
+        failed |= process.returncode != 0
+    sys.exit(1 if failed else 0)
+
+
+if __name__ == "__main__":
+    main()
