@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 MARK = "bauxite-mark"
+FALLBACK = "Transient op started"  # what ngspice logs when it falls back to a transient operating point
 
 # Lines after which a run's results are worthless.
 _ERROR = re.compile(
@@ -46,7 +47,11 @@ def run(deck, log):
     with open(log, "w") as out, open(errors, "w") as err:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=out, stderr=err)
     text = log.read_text(errors="replace")
-    bad = [line.strip() for part in (text, errors.read_text(errors="replace")) for line in part.split("\n") if _ERROR.search(line)]
+    both = (text, errors.read_text(errors="replace"))
+    if any(FALLBACK in part for part in both):
+        raise SimulationError(f"ngspice on {deck.name}: an operating point converged only by ngspice's transient fallback, "
+                              f"so a node may be unsettled; see {log}")
+    bad = [line.strip() for part in both for line in part.split("\n") if _ERROR.search(line)]
     if done.returncode or bad:
         reason = bad[0][:200] if bad else f"exit status {done.returncode}"
         raise SimulationError(f"ngspice on {deck.name}: {reason}; see {log} and {errors.name}")
