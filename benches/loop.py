@@ -179,7 +179,7 @@ def main(argv=None):
     for loop, gate, drain in LOOPS:
         path = folder / f"loop_{loop}.sp"
         path.write_text(deck(header, cells, cell, loop, gate, drain))
-        ngspice.run(path, path.with_suffix(".log"))
+        text = ngspice.run(path, folder / f"loop_{loop}.log")
         ngspice.sections(text, [f"{label}_{run}" for label, _, _ in points() for run in ("voltage", "current")])
         for label, vd, ratio in points():
             f, t = loop_gain(folder, f"loop_{loop}_{label}")
