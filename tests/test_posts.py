@@ -5,6 +5,7 @@ import pytest
 
 import ac_post
 import lin_post
+import overload_post
 import step_post
 import tran_post
 from bauxite import measure, post, spicedata
@@ -118,6 +119,37 @@ def test_tran_post_needs_final_value(tmp_path):
     write_wrdata(tmp_path / "tran.txt", "time", t, {"v(vout)": np.full(len(t), 1.2), "ramp_end": np.full(len(t), 10e-6)})
     with pytest.raises(spicedata.SpiceDataError, match="no such file"):
         tran_post.figures(tmp_path)
+
+
+def write_overload(folder, start, tau, t_end=50e-6, columns=("return_t0", "vref_level")):
+    t = np.linspace(0, t_end, 5001)
+    t0 = 22.3e-6
+    vout = np.where(t < 2e-6, 1.2, np.where(t < 12e-6, 0.6, 1.9))
+    vout = np.where(t >= t0, 1.2 + (start - 1.2) * np.exp(-(t - t0) / tau), vout)
+    vectors = {"v(vout)": vout, "return_t0": np.full(len(t), t0), "vref_level": np.full(len(t), 1.2)}
+    write_wrdata(folder / "overload.txt", "time", t, {name: vectors[name] for name in ("v(vout)", *columns)})
+
+
+@pytest.mark.parametrize("start", [1.5, 0.9])
+def test_overload_post_recovery_from_either_side(tmp_path, start):
+    write_overload(tmp_path, start, 3e-6)
+    found = dict(overload_post.figures(tmp_path))
+    # 0.3 exp(-x / tau) falls to 5 mV at x = tau ln 60
+    assert found["recovery_us"] == pytest.approx(3 * math.log(60), rel=2e-3)
+    assert found["overload_vout_min_v"] == pytest.approx(0.6)
+    assert found["overload_vout_max_v"] == pytest.approx(1.9)
+
+
+def test_overload_post_unsettled_record_fails(tmp_path):
+    write_overload(tmp_path, 1.5, 8e-6)
+    with pytest.raises(measure.MeasureError, match="end of the record"):
+        overload_post.figures(tmp_path)
+
+
+def test_overload_post_missing_reference_fails(tmp_path):
+    write_overload(tmp_path, 1.5, 3e-6, columns=("return_t0",))
+    with pytest.raises(spicedata.SpiceDataError, match="no column vref_level"):
+        overload_post.figures(tmp_path)
 
 
 def test_post_runner_prints_figures(monkeypatch, capsys, tmp_path):

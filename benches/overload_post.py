@@ -1,0 +1,37 @@
+"""Post of the overload bench: recovery of the filter output after the input returns to VREF.
+
+After its transient the deck sets the return's end with `let return_t0 = ...` and the reference
+with `let vref_level = ...`, and writes `wrdata overload.txt v(vout) return_t0 vref_level`.
+"""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from bauxite import measure, post, spicedata  # noqa: E402
+
+TOLERANCE = 5e-3
+
+
+def figures(folder):
+    table = spicedata.read_table(Path(folder) / "overload.txt")
+    t0 = spicedata.read_constant(table, "return_t0")
+    vref = spicedata.read_constant(table, "vref_level")
+    t, vout = table.scale, table.real("v(vout)")
+    try:
+        recovery = measure.settling_time(t, vout, vref, t0, TOLERANCE)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{table.path}: {error}") from None
+    during = t < t0
+    if not during.any():
+        raise measure.MeasureError(f"{table.path}: no samples before the input returns at {t0:.4g} s")
+    return [
+        ("recovery_us", recovery * 1e6),
+        ("overload_vout_min_v", float(vout[during].min())),
+        ("overload_vout_max_v", float(vout[during].max())),
+    ]
+
+
+if __name__ == "__main__":
+    post.run("overload_post", figures)
