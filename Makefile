@@ -31,3 +31,4 @@ clean:
 	rm -rf build spec
 
 include mk/gmid.mk
+include mk/records.mk

@@ -7,6 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
 
 
 def write_wrdata(path, scale_name, scale, vectors):
