@@ -13,7 +13,7 @@ VREF = 1.2
 INPUTS = (-0.3, 0.0, 0.3)  # VIN - VREF
 RATIOS = (1.0, 0.1)  # IY/IX, in sweep order
 IX = 10e-6
-IY_STEPS = 9  # 10 uA down to 1 uA
+IY_STEPS = 18  # 10 uA down to 1 uA in 0.5 uA steps
 NPN_VCE_LEAST = 0.4
 NPN_PER_OTA = 512
 TOP = "xfilter"
@@ -54,7 +54,8 @@ def deck(header, cells, top, mos, npn, vin):
     """One DC sweep at VIN = VREF + vin, walking IY down from 10 uA.
 
     The whole filter at IY = 1 uA needs gmin stepping from scratch, so we reach it from the
-    10 uA solution one microampere at a time. From a cold start ngspice can also settle the
+    10 uA solution half a microampere at a time. With steps of 1 uA a point at slow_cold, VIN =
+    1.2 V, failed Newton, gmin and source stepping alike once the output mirrors were enlarged. From a cold start ngspice can also settle the
     filter on a second DC solution (seen at slow_cold and VIN = 0.9 V, with VOUT near 0.73 V),
     so nodesets put VOUT at VIN and N1 at VREF, where the filter's DC gain of one holds them.
     """

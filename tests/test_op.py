@@ -29,7 +29,7 @@ def test_points_and_sweep():
     assert len(op.points()) == 6
     assert op.sweep_currents()[0] == pytest.approx(10e-6)
     assert op.sweep_currents()[-1] == pytest.approx(1e-6)
-    assert len(op.sweep_currents()) == 10
+    assert len(op.sweep_currents()) == 19
 
 
 def test_margins_known_answer_and_where():
@@ -81,7 +81,7 @@ def test_by_point_takes_end_rows(tmp_path):
 
 
 def test_by_point_rejects_wrong_rows(tmp_path):
-    with pytest.raises(ngspice.SimulationError, match="9 rows"):
+    with pytest.raises(ngspice.SimulationError, match="18 rows where the sweep has 19 points"):
         op.by_point(tables(tmp_path, op.sweep_currents()[:-1]))
     with pytest.raises(ngspice.SimulationError, match="row 1"):
         op.by_point(tables(tmp_path, op.sweep_currents()[::-1]))
@@ -91,7 +91,7 @@ def test_deck_sweeps_iy_down_from_the_intended_point():
     element = netlist.Element("XMN", ["d", "g", "0", "0"], "sg13_hv_nmos", [], "test")
     mos = [netlist.Placed(("xfilter", "x1", "xmn"), element, ["d", "g", "0", "0"])]
     text = op.deck("h.spice", "c.spice", "t.sp", mos, [Q], -0.3)
-    assert text.count("dc iy 1e-05 1e-06 -1e-06") == 1
+    assert text.count("dc iy 1e-05 1e-06 -5e-07") == 1
     assert "VSIG sig 0 0.9" in text and ".nodeset v(vout)=0.9 v(xfilter.n1)=1.2" in text
     assert "wrdata op_vinm0p3.txt all" in text
     assert "RSIG sig vin 1k" in text and "CLOAD vout 0 1p" in text
