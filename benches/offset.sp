@@ -3,11 +3,14 @@
 * OUT - INP is the offset, modelled as a source in series with INP. The follower reads it
 * low by 1/(1 + Gm ro), under 0.4 % at Gm ro of 300 or more.
 
+* CI judges IY/IX = 0.1; make mismatch also runs ratio = 1.
+.param ratio=0.1
+
 VDD vdd 0 {vdd}
 VREF vref 0 1.2
 RSIG vref inp 1k
 IX vdd ix 10u
-IY vdd iy 1u
+IY vdd iy {10u * ratio}
 
 XB vdd 0 ix iy ixi1 ixi2 ixi3 ixi4 iyi1 iyi2 iyi3 iyi4 bias
 XDUT vdd 0 inp out out ixi1 iyi1 ota

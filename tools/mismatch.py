@@ -63,7 +63,7 @@ def command(name, jobs):
 
 def sample_corner(name):
     """The folder name signoff gives one sample's run, less its number."""
-    return "tt_ratio=1" if name == "offset_r1" else "tt"
+    return "tt_ratio_1.0" if name == "offset_r1" else "tt"
 
 
 def offset_record(values):
