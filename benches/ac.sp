@@ -15,6 +15,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout)
+
+* output offset at IY/IX = 0.1, where the OTA offsets are largest
+alter iy dc = 1u
+op
+let vout_offset_mv = 1e3 * (v(vout) - v(vin))
+print vout_offset_mv
+destroy all
+
 foreach ratio 1 0.5 0.2 0.1
   let current = 10u * $ratio
   alter iy dc = $&current
