@@ -91,3 +91,8 @@ def test_frozen_netlist_marks_devices_outside_the_group():
     assert lines[3] == "CW1 S1 VSS 10f"
     _, varied = offset_groups.frozen(text)
     assert varied == 0
+
+
+@pytest.mark.parametrize("limits, count", [((None, 3), 2), ((1, None), 1), ((1, 3), 3)])
+def test_outside_counts_both_ends(limits, count):
+    assert mismatch.outside([0.5, 2.0, 3.5, 4.0], limits) == count
