@@ -58,6 +58,8 @@ def deck(header, cells, top, mos, npn, vin):
     1.2 V, failed Newton, gmin and source stepping alike once the output mirrors were enlarged. From a cold start ngspice can also settle the
     filter on a second DC solution (seen at slow_cold and VIN = 0.9 V, with VOUT near 0.73 V),
     so nodesets put VOUT at VIN and N1 at VREF, where the filter's DC gain of one holds them.
+    That state is no latch: started there by `make latch`, the filter leaves it at once and
+    settles at VOUT = VIN within 10 us.
     """
     currents = sweep_currents()
     step = currents[1] - currents[0]
