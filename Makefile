@@ -72,3 +72,5 @@ extract: gds
 .PHONY: nwell
 nwell: extract
 	$(PYTHON) tools/nwell.py
+
+include mk/records.mk
