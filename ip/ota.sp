@@ -58,13 +58,13 @@ XRNI NS0 VSS VSS rppd w=0.5u l=77u b=0 $ 40 kOhm, 0.1 V
 XM1 D1 INP S1 S1 sg13_hv_pmos w=20u l=2u ng=4 as=3.4p ad=3.4p ps=25.4u pd=25.4u $ W/L 40 at 2.5 uA, Vsg low for input range
 XM2 D2 INN S2 S2 sg13_hv_pmos w=20u l=2u ng=4 as=3.4p ad=3.4p ps=25.4u pd=25.4u $ as M1
 XRS S1 S2 VSS rppd w=1u l=154u b=0 $ 40 kOhm, IX Rs = 0.4 V, 154 squares
-* XCS gives Gm a lead of w Rs Cs, 4.5 deg at 200 kHz (1.58 pF). It cancels the part of the excess
+* XCS gives Gm a lead of w Rs Cs, 4.2 deg at 200 kHz (1.45 pF). It cancels the part of the excess
 * phase that grows with fc (IX-biased poles, the large output mirrors short of weak inversion at
 * IY = 10 uA), so Q no longer rises with fc and the corner tracks IY/IX.
 * RCS1 and RCS2 take XCS off S1 and S2 above 2.5 MHz, where it slowed the follower loops to a
 * 41 deg margin at slow_cold.
 XRCS1 S1 CSA VSS rppd w=0.5u l=38.5u b=0 $ 20 kOhm
-XCS CSA CSB cap_cmim w=32.5u l=32.5u
+XCS CSA CSB cap_cmim w=31u l=31u
 XRCS2 CSB S2 VSS rppd w=0.5u l=38.5u b=0 $ as RCS1
 
 * I1 sinks
@@ -655,21 +655,21 @@ XMNP NPB NI NSP VSS sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $
 XRNP NSP VSS VSS rppd w=0.5u l=77u b=0 $ as RNI
 
 * i3 mirror to OUT, wide swing
-XMP3 M3 G3 VDD VDD sg13_hv_pmos w=81.6u l=4.08u ng=6 as=27.74p ad=27.74p ps=163.9u pd=163.9u $ W/L 20, 333 um2: offset at 0.5 uA, pole at 5 uA
+XMP3 M3 G3 VDD VDD sg13_hv_pmos w=75.9u l=3.79u ng=6 as=25.81p ad=25.81p ps=152.5u pd=152.5u $ W/L 20, 288 um2: offset at 0.5 uA, pole at 5 uA
 XMP3C G3 VCP M3 VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ W/L 20, short L for speed
-XMP3O M3O G3 VDD VDD sg13_hv_pmos w=81.6u l=4.08u ng=6 as=27.74p ad=27.74p ps=163.9u pd=163.9u $ as MP3
+XMP3O M3O G3 VDD VDD sg13_hv_pmos w=75.9u l=3.79u ng=6 as=25.81p ad=25.81p ps=152.5u pd=152.5u $ as MP3
 XMP3OC OUT VCP M3O VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ as MP3C
 
 * i4 mirror to the NMOS mirror
-XMP4 M4 G4 VDD VDD sg13_hv_pmos w=81.6u l=4.08u ng=6 as=27.74p ad=27.74p ps=163.9u pd=163.9u $ as MP3
+XMP4 M4 G4 VDD VDD sg13_hv_pmos w=75.9u l=3.79u ng=6 as=25.81p ad=25.81p ps=152.5u pd=152.5u $ as MP3
 XMP4C G4 VCP M4 VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ as MP3C
-XMP4O M4O G4 VDD VDD sg13_hv_pmos w=81.6u l=4.08u ng=6 as=27.74p ad=27.74p ps=163.9u pd=163.9u $ as MP3
+XMP4O M4O G4 VDD VDD sg13_hv_pmos w=75.9u l=3.79u ng=6 as=25.81p ad=25.81p ps=152.5u pd=152.5u $ as MP3
 XMP4OC G5 VCP M4O VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ as MP3C
 
 * NMOS mirror pulls i4 from OUT
-XMN5 M5 G5 VSS VSS sg13_hv_nmos w=34u l=11.3u ng=2 as=11.56p ad=11.56p ps=68.7u pd=68.7u $ W/L 3, 384 um2: offset; Vdsat at 8.75 uA within the cascode window
+XMN5 M5 G5 VSS VSS sg13_hv_nmos w=30.4u l=10.1u ng=2 as=10.34p ad=10.34p ps=61.5u pd=61.5u $ W/L 3, 307 um2: offset; Vdsat at 8.75 uA within the cascode window
 XMN5C G5 VCN2 M5 VSS sg13_hv_nmos w=32u l=1u ng=4 as=10.88p ad=10.88p ps=64.7u pd=64.7u $ W/L 32, weak inversion over 71:1 in current
-XMN6 M6 G5 VSS VSS sg13_hv_nmos w=34u l=11.3u ng=2 as=11.56p ad=11.56p ps=68.7u pd=68.7u $ as MN5
+XMN6 M6 G5 VSS VSS sg13_hv_nmos w=30.4u l=10.1u ng=2 as=10.34p ad=10.34p ps=61.5u pd=61.5u $ as MN5
 XMN6C OUT VCN2 M6 VSS sg13_hv_nmos w=32u l=1u ng=4 as=10.88p ad=10.88p ps=64.7u pd=64.7u $ as MN5C
 
 * NMOS cascode gate VCN2, built as VCP

@@ -68,17 +68,17 @@ MOS = {
     "MPCP": ("pmos", 2, 2, 1, "VCP", "VCP", "NPB"),
     "MNPY": ("nmos", 10, 8, 1, "VCP", "NY", "VSS"),
     "MNP": ("nmos", 4, 8, 1, "NPB", "NI", "NSP"),
-    "MP3": ("pmos", 81.6, 4.08, 6, "M3", "G3", "VDD"),
+    "MP3": ("pmos", 75.9, 3.79, 6, "M3", "G3", "VDD"),
     "MP3C": ("pmos", 20, 1, 2, "G3", "VCP", "M3"),
-    "MP3O": ("pmos", 81.6, 4.08, 6, "M3O", "G3", "VDD"),
+    "MP3O": ("pmos", 75.9, 3.79, 6, "M3O", "G3", "VDD"),
     "MP3OC": ("pmos", 20, 1, 2, "OUT", "VCP", "M3O"),
-    "MP4": ("pmos", 81.6, 4.08, 6, "M4", "G4", "VDD"),
+    "MP4": ("pmos", 75.9, 3.79, 6, "M4", "G4", "VDD"),
     "MP4C": ("pmos", 20, 1, 2, "G4", "VCP", "M4"),
-    "MP4O": ("pmos", 81.6, 4.08, 6, "M4O", "G4", "VDD"),
+    "MP4O": ("pmos", 75.9, 3.79, 6, "M4O", "G4", "VDD"),
     "MP4OC": ("pmos", 20, 1, 2, "G5", "VCP", "M4O"),
-    "MN5": ("nmos", 34, 11.3, 2, "M5", "G5", "VSS"),
+    "MN5": ("nmos", 30.4, 10.1, 2, "M5", "G5", "VSS"),
     "MN5C": ("nmos", 32, 1, 4, "G5", "VCN2", "M5"),
-    "MN6": ("nmos", 34, 11.3, 2, "M6", "G5", "VSS"),
+    "MN6": ("nmos", 30.4, 10.1, 2, "M6", "G5", "VSS"),
     "MN6C": ("nmos", 32, 1, 4, "OUT", "VCN2", "M6"),
     "MNC2": ("nmos", 5, 1, 1, "VCN2", "VCN2", "NNB"),
     "MPNY": ("pmos", 3.2, 4, 1, "VCN2", "IYI", "VDD"),
@@ -127,7 +127,7 @@ SERIES = {"RS": 2, "RCF": 4, "RRB": 6, "RNB": 2}
 
 # cap_cmim: name: (w, l, top plate, bottom plate)
 CMIM = {
-    "CS": (32.5, 32.5, "CSA", "CSB"),
+    "CS": (31, 31, "CSA", "CSB"),
     "CC": (30.4, 30.4, "GV", "VB"),
 }
 
