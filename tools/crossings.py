@@ -166,8 +166,9 @@ def generated(results, tree):
     points = list(POINTS)
     out = [BEGIN, "",
            f"Figures from ``make crossings`` on commit {tree}. Each bench ran once at each point with",
-           "``signoff sim mk/crossings.toml BENCH --corner POINT --samples 0``, on the schematic with the",
-           "estimated wire loads. A failed run is listed with its message and counts as a miss.", "",
+           "``signoff sim mk/crossings.toml BENCH --corner POINT --samples 0``. The filter and OTA benches",
+           "run on the extracted OTA (``make extract``) and the bias block on its schematic. A failed run",
+           "is listed with its message and counts as a miss.", "",
            ".. list-table:: Points", "   :header-rows: 1", "",
            "   * - Point", "     - Process", "     - VDD", "     - Temperature", "     - Passives and HBTs", "     - Case"]
     for name, (process, vdd, temp, passives, words) in POINTS.items():

@@ -111,8 +111,8 @@ def document(offsets, ac, trees, jobs):
            "Each OTA's offset is held to the specification's 20 mV at mean +- 3 sigma, and CI judges it on 30",
            "fixed-seed samples of the offset bench at IY/IX = 0.1. The plan holds the sigma at that ratio to",
            f"{OFFSET_BUDGET:.1f} mV, so that a fresh set of 30 samples, such as the one an extracted netlist draws,",
-           "still passes. The records below come from the schematic with the estimated wire loads, at tt, from",
-           "these runs:", ""]
+           "still passes. The records below come from the filter on four extracted OTAs (``make extract``)",
+           "with the bias block on its schematic, at tt, from these runs:", ""]
     out += [f"- ``{' '.join(command(name, jobs))}``, on commit {trees[name]}" for name in RUNS_TABLE] + [""]
     rows = []
     for name, ratio in (("offset_r0p1", "0.1"), ("offset_r1", "1")):
