@@ -52,8 +52,14 @@ statistic = "sigma"
 RUNS_TABLE = {
     "offset_r0p1": (str(configs.MAIN.relative_to(ROOT)), "offset", [], OFFSET_SAMPLES),
     "offset_r1": (str(configs.MAIN.relative_to(ROOT)), "offset", ["--at", "ratio=1"], OFFSET_SAMPLES),
+    "offset_r0p1_schematic": (str(configs.MAIN.relative_to(ROOT)), "offset", ["--schematic"], OFFSET_SAMPLES),
     "ac": (str(CONFIG.relative_to(ROOT)), "ac", [], AC_SAMPLES),
 }
+
+
+# run, IY/IX, view of the OTA
+OFFSET_SETS = (("offset_r0p1", "0.1", "extracted"), ("offset_r1", "1", "extracted"),
+               ("offset_r0p1_schematic", "0.1", "schematic"))
 
 
 def command(name, jobs):
@@ -112,20 +118,25 @@ def document(offsets, ac, trees, jobs):
            "fixed-seed samples of the offset bench at IY/IX = 0.1. The plan holds the sigma at that ratio to",
            f"{OFFSET_BUDGET:.1f} mV, so that a fresh set of 30 samples, such as the one an extracted netlist draws,",
            "still passes. The records below come from the filter on four extracted OTAs (``make extract``)",
-           "with the bias block on its schematic, at tt, from these runs:", ""]
+           "with the bias block on its schematic, and one offset set on the schematic OTA, at tt, from",
+           "these runs:", ""]
     out += [f"- ``{' '.join(command(name, jobs))}``, on commit {trees[name]}" for name in RUNS_TABLE] + [""]
     rows = []
-    for name, ratio in (("offset_r0p1", "0.1"), ("offset_r1", "1")):
+    for name, ratio, view in OFFSET_SETS:
         record = offsets[name]
-        rows.append([ratio, record["samples"], f"{record['mean']:.3f}", f"{record['sigma']:.3f}",
+        rows.append([ratio, view, record["samples"], f"{record['mean']:.3f}", f"{record['sigma']:.3f}",
                      f"{record['low']:.2f} to {record['high']:.2f}", f"{record['least']:.2f} to {record['greatest']:.2f}",
                      f"{100 * record['miss_30']:.1f} %"])
     out += table("Input offset of one OTA (offset bench)",
-                 ["IY/IX", "Samples", "Mean (mV)", "Sigma (mV)", "Mean +- 3 sigma (mV)", "Least to greatest (mV)",
+                 ["IY/IX", "OTA", "Samples", "Mean (mV)", "Sigma (mV)", "Mean +- 3 sigma (mV)", "Least to greatest (mV)",
                   "Sets of 30 past 20 mV"], rows)
-    sigma = offsets["offset_r0p1"]["sigma"]
-    verdict = "meets" if sigma <= OFFSET_BUDGET else "misses"
-    out += [f"At IY/IX = 0.1 the sigma of {sigma:.2f} mV {verdict} the plan's budget of {OFFSET_BUDGET:.1f} mV. The last",
+    words = []
+    for name, view in (("offset_r0p1_schematic", "schematic"), ("offset_r0p1", "extracted")):
+        sigma = offsets[name]["sigma"]
+        words.append(f"on the {view} OTA {sigma:.2f} mV {'meets' if sigma <= OFFSET_BUDGET else 'misses'} it")
+    out += [f"At IY/IX = 0.1 the plan's budget is {OFFSET_BUDGET:.1f} mV: the sigma {words[0]}, and {words[1]}.",
+            "The two sets are different draws, since the extracted netlist orders its devices otherwise, and",
+            "a sigma over 300 samples is itself uncertain by about 4 % (one sigma). The last",
             f"column is the share of {DRAWS} sets of 30 samples, drawn with replacement from the recorded samples",
             "(fixed seed), whose mean +- 3 sigma leaves +-20 mV.", ""]
     rows = []
@@ -161,7 +172,7 @@ def main(argv=None):
             (RUNS / f"{name}.commit").write_text(tree + "\n")
             print(done.stdout[-1500:], done.stderr[-1500:], f"{name}: {time.monotonic() - start:.0f} s", flush=True)
     offsets = {}
-    for name in ("offset_r0p1", "offset_r1"):
+    for name, _, _ in OFFSET_SETS:
         samples = configs.sample_figures(RUNS / name, "offset", sample_corner(name), OFFSET_SAMPLES)
         offsets[name] = offset_record(configs.column(samples, "vos_mv"))
     ac = configs.sample_figures(RUNS / "ac", "ac", "tt", AC_SAMPLES)
