@@ -58,13 +58,13 @@ XRNI NS0 VSS VSS rppd w=0.5u l=77u b=0 $ 40 kOhm, 0.1 V
 XM1 D1 INP S1 S1 sg13_hv_pmos w=20u l=2u ng=4 as=3.4p ad=3.4p ps=25.4u pd=25.4u $ W/L 40 at 2.5 uA, Vsg low for input range
 XM2 D2 INN S2 S2 sg13_hv_pmos w=20u l=2u ng=4 as=3.4p ad=3.4p ps=25.4u pd=25.4u $ as M1
 XRS S1 S2 VSS rppd w=1u l=154u b=0 $ 40 kOhm, IX Rs = 0.4 V, 154 squares
-* XCS gives Gm a lead of w Rs Cs, 4.2 deg at 200 kHz (1.45 pF). It cancels the part of the excess
+* XCS gives Gm a lead of w Rs Cs, 4.3 deg at 200 kHz (1.48 pF). It cancels the part of the excess
 * phase that grows with fc (IX-biased poles, the large output mirrors short of weak inversion at
 * IY = 10 uA), so Q no longer rises with fc and the corner tracks IY/IX.
 * RCS1 and RCS2 take XCS off S1 and S2 above 2.5 MHz, where it slowed the follower loops to a
 * 41 deg margin at slow_cold.
 XRCS1 S1 CSA VSS rppd w=0.5u l=38.5u b=0 $ 20 kOhm
-XCS CSA CSB cap_cmim w=31u l=31u
+XCS CSA CSB cap_cmim w=31.3u l=31.3u
 XRCS2 CSB S2 VSS rppd w=0.5u l=38.5u b=0 $ as RCS1
 
 * I1 sinks
@@ -93,11 +93,11 @@ XRC2 E2 VSS VSS rppd w=1u l=76u b=0 $ as RF1
 XMNCF VCF VCF KF VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 0.25, VCF one Vgs above 0.4 V
 XRCF KF VSS VSS rppd w=0.5u l=311u b=0 $ 160 kOhm, 0.4 V at 2.5 uA
 
-* servo reference: VR = 5 uA x 240 kOhm, VRT 0.2 V above it
+* servo reference: VR = 5 uA x 270 kOhm, VRT 0.05 V above it
 * MNCN matches the Q3/Q4 cascodes at 5 uA, so their sources sit near VRT.
 XMNCN VCN VCN VRT VSS sg13_hv_nmos w=16u l=1u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ as MN3C at 5 uA
-XRRT VRT VR VSS rppd w=0.5u l=77u b=0 $ 40 kOhm, 0.2 V
-XRRB VR VSS VSS rppd w=0.5u l=467u b=0 $ 240 kOhm, VR = 1.2 V leaves the servo tail its Vds
+XRRT VRT VR VSS rppd w=0.5u l=19.25u b=0 $ 10 kOhm, 0.05 V
+XRRB VR VSS VSS rppd w=0.5u l=525.5u b=0 $ 270 kOhm, VR = 1.35 V leaves the servo tail its Vds
 
 * VB servo: A and B against VR, one stage and a PMOS driver
 XMSA SL A TS VSS sg13_hv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ half of MSR, compares mean of A, B

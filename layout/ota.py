@@ -116,18 +116,18 @@ RPPD = {
     "RC1": (1, 76, "E1", "VSS"),
     "RC2": (1, 76, "E2", "VSS"),
     "RCF": (0.5, 311, "KF", "VSS"),
-    "RRT": (0.5, 77, "VRT", "VR"),
-    "RRB": (0.5, 467, "VR", "VSS"),
+    "RRT": (0.5, 19.25, "VRT", "VR"),
+    "RRB": (0.5, 525.5, "VR", "VSS"),
     "RNS": (0.5, 77, "NSS", "VSS"),
     "RPB": (0.5, 69, "VDD", "NPB"),
     "RNP": (0.5, 77, "NSP", "VSS"),
     "RNB": (0.5, 113, "NNB", "VSS"),
 }
-SERIES = {"RS": 2, "RCF": 4, "RRB": 6, "RNB": 2}
+SERIES = {"RS": 2, "RCF": 4, "RRB": 7, "RNB": 2}
 
 # cap_cmim: name: (w, l, top plate, bottom plate)
 CMIM = {
-    "CS": (31, 31, "CSA", "CSB"),
+    "CS": (31.3, 31.3, "CSA", "CSB"),
     "CC": (30.4, 30.4, "GV", "VB"),
 }
 
