@@ -121,6 +121,15 @@ review set it: a serious finding would miss a row of the specification.
        (``mos_dummies``, 136 in the extracted filter).
      - rows headroom and headroom_every_corner on the extracted netlist; the test of
        ``netlist.shorted``
+   * - D4
+     - The extraction redraws the offset samples, so the met offset row could fail on a fresh
+       set of 30 with no physical change.
+     - serious
+     - The output mirrors went to 1.6 times their first gate area, which brought the sigma at
+       IY/IX = 0.1 near the plan's 5.0 mV budget; larger mirrors missed tracking on the
+       extracted OTA (design failure notes on the offset budget and on extracted tracking).
+     - row offset on the extracted OTA; ``make mismatch`` (300 samples on the schematic and on
+       the extracted OTA, in the mismatch records)
    * - D5
      - A substrate-tie row left out of the HBT array passes the kit's DRC, whose LU.b counts
        the npn13G2 cells' uncontacted rings as ties.

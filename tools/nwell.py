@@ -63,11 +63,23 @@ def main():
     for corner, log, process in runs:
         process.wait()
         print(f"== {corner} (exit {process.returncode})")
-        for line in log.read_text().split("\n"):
+        text = log.read_text()
+        for line in text.split("\n"):
             if re.match(r"^(loop|ac) |^row ", line):
                 print(line)
-        failed |= process.returncode != 0
+        failed |= judged_miss(text, corner)
     sys.exit(1 if failed else 0)
+
+
+def judged_miss(text, corner):
+    """True unless both benches printed their figures and every row judged at this corner is met.
+
+    signoff sim also prints fc_typical, which the specification judges at tt only, so its
+    exit status alone would fail the other corners."""
+    if not all(re.search(rf"^{bench} {corner}: ", text, re.M) for bench in BENCHES):
+        return True
+    missed = re.findall(r"^row (\S+), missed", text, re.M)
+    return any(row != "fc_typical" or corner == "tt" for row in missed)
 
 
 if __name__ == "__main__":
