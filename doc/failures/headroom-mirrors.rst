@@ -75,4 +75,5 @@ above 30 dB.
 The op bench at slow_cold also read -171 mV once, at VIN = 0.9 V and IY/IX = 1, because
 ngspice had settled the whole filter from a cold start on a second DC solution with VOUT near
 0.73 V. The bench now sets nodesets at VOUT = VIN and N1 = VREF for each VIN and reads +47.6 mV
-there. We have not yet shown by a transient whether that second solution can hold.
+there. A transient started on that state at slow_cold shows that it does not hold (see the
+note on the second DC solution).
