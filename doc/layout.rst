@@ -11,7 +11,7 @@ requirements.txt pins it beside klayout and gdstk. Each npn13G2 is the kit's fix
 tracks. Device sizes stand in one table at the top of the script, beside their ``ip/ota.sp``
 names, so a size change is one edit there and one in the netlist.
 
-The cell is 170 by 578 um (98,200 um2 by LVS). It has 64 MOS, 36 rppd (46 drawn units, see
+The cell is 179 by 598 um (107,300 um2 by LVS). It has 64 MOS, 36 rppd (47 drawn units, see
 below), 2 cap_cmim and 512 npn13G2, each a separate device.
 
 Floorplan
@@ -21,47 +21,37 @@ Rows run from the bottom up. Between two rows lies a routing channel.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 10 40 32
+   :widths: 20 45 35
 
    * - Region
-     - y (um)
      - Contents
      - Matching
    * - output mirrors
-     - 2 to 15
      - MP3, MP3O, MP4, MP4O, six single-finger units each
      - ABCD DCBA three times, a dummy at each end
    * - PMOS cascodes, IY input
-     - 22 to 36
      - MP3C, MP3OC, MP4C, MP4OC (two units each), MPY, MPY2, MPNY
      - cascodes ABCD DCBA; MPY and MPY2 side by side between dummies
    * - IX sources
-     - 44 to 52
      - MPX1-4, MB1A-E, MB2A-E, MU1-5 (19 units of W/L 4/4), MPCP
      - interleaved so that each kind's centroid is the row's middle, a dummy at each end
    * - resistors
-     - 83 to 163
-     - every rppd, 46 columns and a dummy at each end
+     - every rppd, 47 columns and a dummy at each end
      - one array; the IX source resistors interleaved as their devices; RCS1, RS (two
        units) and RCS2 side by side, so Rs is symmetric between S1 and S2
    * - transconductor
-     - 183 to 215
      - MI1, MNI, MNS, MNP, MI2; MF1, MC1, MC2, MF2; MNCF, MNCN, MNC2; XCS
      - I1 sinks around their reference, MF1 MC1 MC2 MF2, dummies at the ends
    * - input pair, servo load
-     - 231 to 260
      - M1 and M2, two halves each in four n-wells; MPL1, MPL2; MPV; XCC
      - wells M1 M2 M2 M1, each half between dummies on its well's net
    * - IY mirror
-     - 265 to 288
      - MNY and MNT (four units of W 20 um each), MNPY
      - YTTY YTTY between dummies
    * - cascodes, servo, output
-     - 293 to 309
      - MF1C, MC1C, MC2C, MF2C; MSA, MSR, MSB; MN3C, MN4C; MN5C, MN6C; MN5, MN6
      - each pair finger by finger (ABBA, or ABBAABBA for MN5C/MN6C), dummies at the ends
    * - gain cell
-     - 319 to 561
      - 512 npn13G2 in 32 rows of 16, nine ptap rows
      - rows Q1 Q2 Q3 Q4 Q4 Q3 Q2 Q1 four times over, so each device's centroid is the
        array's centre
@@ -100,13 +90,14 @@ are two units each. LVS merges parallel devices and compares total W, so ``ip/ot
 its one line per device. Dummies have drain, gate and source on their rail (on S1 or S2 in
 the input-pair wells), and LVS drops them. The resistor dummies have both ends on VSS.
 
-The long resistors are drawn as equal series units: RRB as 6 of 77.605 um, RCF as 4 of
+The long resistors are drawn as equal series units: RRB as 7 of 74.84 um, RCF as 4 of
 77.545 um, RNB as 2 of 56.365 um and Rs as 2 of 76.865 um. Each extra pair of contact heads
 adds the resistance of 0.2725 um of body, so each unit is shortened by that much and the
 chain keeps the schematic's resistance. A throwaway deck of both forms, run with
-``signoff sim`` at tt, slow_cold and fast_hot, gave the same resistance within 0.01 %
-(RRB 237.29 kOhm at tt). LVS merges the series units and compares the sum of their lengths,
-0.3 % short of the schematic's at most, so ``ip/ota.sp`` is unchanged there too.
+``signoff sim`` at tt, slow_cold and fast_hot, gave the same resistance within 0.01 % for the
+earlier RRB of 6 units (237.29 kOhm at tt); the present RRB of 7 units was not run that way.
+LVS merges the series units and compares the sum of their lengths, 0.31 % short of the
+schematic's at most (RRB), so ``ip/ota.sp`` is unchanged there too.
 
 The wire-load estimates CW1 to CW15 have left ``ip/ota.sp``, since the extraction replaces
 them and LVS refuses ideal elements.
@@ -143,22 +134,22 @@ Wire capacitance from the extracted layout (``make extract`` on the layout of th
      - Wire (fF)
      - Budget (fF)
    * - A
-     - 268
+     - 269
      - 300
    * - B
-     - 265
+     - 267
      - 300
    * - T
      - 285
      - 300
    * - VB
-     - 409
+     - 415
      - 500
 
-Other nets from the same netlist, for the filter's retuning (fF): S1 101, S2 83, D1 35,
-D2 32, F1 29, F2 25, H1 32, H2 29, K1 8, K2 10, E1 12, E2 13, C3 127, C4 126, GV 43, G3 114,
-G4 119, G5 108, OUT 56. Most of these exceed the schematic's old estimates (10 fF on S1 and
-S2, 5 fF on D1 and D2). Neither view holds the n-well capacitance of M1 and M2 on S1 and S2.
+Other nets from the same netlist, summed the same way (fF): S1 106, S2 85, D1 37, D2 34,
+F1 30, F2 28, H1 34, H2 31, K1 9, K2 10, E1 12, E2 13, C3 128, C4 127, GV 49, G3 155, G4 151,
+G5 135, OUT 59. Most of these exceed the schematic's old estimates (10 fF on S1 and S2, 5 fF on
+D1 and D2). Neither view holds the n-well capacitance of M1 and M2 on S1 and S2; see below.
 
 Checks
 ------
@@ -180,6 +171,28 @@ at every corner. The bias block and the bench's idle loads stay schematic in tha
      - 0.0670
      - 0.0546
 
-Not run here: the filter's rows on four extracted OTAs (signoff/biquad.toml has no layout key
-for the OTA yet), mismatch on the extracted OTA, the antenna and density rules, and our own
-rule script for LU.b and the wide-metal spacings.
+Our own rule script, ``layout/rules.py`` (``make rules``, part of ``make test``), measures
+LU.b counting only p+ that is contacted to the VSS net's metal, and the wide-metal spacings of
+the plan. On the GDS of this commit it read:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Rule
+     - Worst (um)
+     - Limit (um)
+   * - LU.b, N+ outside a well to a contacted tie
+     - 16.65
+     - at most 20
+   * - Metal3 beside lines over 0.39 um wide, run above 1 um
+     - 0.50
+     - at least 0.24
+   * - every other wide-metal spacing
+     - no such pair
+     - -
+
+It found no violation.
+
+Not run here: the antenna and density rules, and mismatch of the layout's own devices beyond
+what the kit's statistical models give the extracted netlist.

@@ -14,9 +14,11 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 BENCHES = ("loop", "ac")
 
 # Each source node carries the wells of two halves, 139 um2 and 49 um of edge each as drawn.
-# Neither Magic's IHP rules nor PSP model that junction, so we add twice the estimate of about
-# 20 fF per half-well as a plain capacitor to the substrate.
-PER_NODE_FF = 80
+# Neither Magic's IHP rules nor PSP model that junction, so we add it as a plain capacitor to
+# the substrate. The kit's well-to-substrate diode (ddnwpsub) gives 25 fF per half-well at
+# 1.5 V reverse bias, below the lowest source voltage, and 38 fF at zero bias; --per-node-ff 80
+# runs that zero-bias bound.
+PER_NODE_FF = 50
 
 
 def with_wells(text, farads):
@@ -42,22 +44,28 @@ def config(text, netlist):
 
 
 def main():
-    argparse.ArgumentParser(description=__doc__).parse_args()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--per-node-ff", type=float, default=PER_NODE_FF, help="well capacitance on each of S1 and S2")
+    args = parser.parse_args()
+    if not 0 < args.per_node_ff < 1000:
+        raise SystemExit(f"nwell: --per-node-ff {args.per_node_ff} is outside 0 to 1000 fF")
+    out = OUT / f"c{args.per_node_ff:g}f"
     source = ROOT / EXTRACTED
     if not source.is_file():
         raise SystemExit(f"nwell: no {EXTRACTED}; run make extract first")
-    OUT.mkdir(parents=True, exist_ok=True)
-    netlist = OUT / "ota_nwell.spice"
-    netlist.write_text(with_wells(source.read_text(), PER_NODE_FF * 1e-15))
-    toml = OUT / "biquad_nwell.toml"
+    out.mkdir(parents=True, exist_ok=True)
+    netlist = out / "ota_nwell.spice"
+    netlist.write_text(with_wells(source.read_text(), args.per_node_ff * 1e-15))
+    print(f"nwell: {args.per_node_ff:g} fF on each of s1 and s2")
+    toml = out / "biquad_nwell.toml"
     toml.write_text(config((ROOT / "signoff" / "biquad.toml").read_text(), netlist.relative_to(ROOT)))
 
     # one single-thread run per corner, side by side
     runs = []
     for corner in CORNERS:
-        log = OUT / f"{corner}.log"
+        log = out / f"{corner}.log"
         command = ["signoff", "sim", str(toml.relative_to(ROOT)), *BENCHES, "--corner", corner,
-                   "--out", str((OUT / corner).relative_to(ROOT)), "-j", "1"]
+                   "--out", str((out / corner).relative_to(ROOT)), "-j", "1"]
         runs.append((corner, log, subprocess.Popen(command, cwd=ROOT, stdout=open(log, "w"), stderr=subprocess.STDOUT)))
     failed = False
     for corner, log, process in runs:

@@ -113,3 +113,11 @@ have saved about 0.5 mV squared, but M1 and M2 sit inside the follower loops, an
 bench at fast_hot read 29.6 deg on a trial netlist. A smaller Rs would scale every current
 error down with IX Rs without adding lag, but it changes the plan's IX Rs = 0.4 V, the input
 range and C1 and C2, so it was left for a review of the plan.
+
+On the extracted OTA those sizes missed tracking at fast_hot, so the output mirrors went back
+to 1.6 times their first gate area (288 um2 PMOS, 307 um2 NMOS; see the note on tracking on the
+extracted OTA). With them ``make mismatch`` on commit ef40847 read a sigma at IY/IX = 0.1 of
+4.91 mV on the schematic OTA and 5.09 mV on the extracted OTA, 300 samples each at tt (the
+mismatch records). The schematic meets the plan's 5.0 mV; the extracted OTA misses it by 2 %,
+and a fresh set of 30 samples from it would leave 20 mV about 1.8 % of the time. The offset row
+itself, on CI's 30 samples, is judged on the extracted OTA.
