@@ -58,13 +58,13 @@ XRNI NS0 VSS VSS rppd w=0.5u l=77u b=0 $ 40 kOhm, 0.1 V
 XM1 D1 INP S1 S1 sg13_hv_pmos w=20u l=2u ng=4 as=3.4p ad=3.4p ps=25.4u pd=25.4u $ W/L 40 at 2.5 uA, Vsg low for input range
 XM2 D2 INN S2 S2 sg13_hv_pmos w=20u l=2u ng=4 as=3.4p ad=3.4p ps=25.4u pd=25.4u $ as M1
 XRS S1 S2 VSS rppd w=1u l=154u b=0 $ 40 kOhm, IX Rs = 0.4 V, 154 squares
-* XCS gives Gm a lead of w Rs Cs, 4.3 deg at 200 kHz (1.48 pF). It cancels the part of the excess
+* XCS gives Gm a lead of w Rs Cs, 4.4 deg at 200 kHz (1.52 pF). It cancels the part of the excess
 * phase that grows with fc (IX-biased poles, the large output mirrors short of weak inversion at
 * IY = 10 uA), so Q no longer rises with fc and the corner tracks IY/IX.
 * RCS1 and RCS2 take XCS off S1 and S2 above 2.5 MHz, where it slowed the follower loops to a
 * 41 deg margin at slow_cold.
 XRCS1 S1 CSA VSS rppd w=0.5u l=38.5u b=0 $ 20 kOhm
-XCS CSA CSB cap_cmim w=31.3u l=31.3u
+XCS CSA CSB cap_cmim w=31.7u l=31.7u
 XRCS2 CSB S2 VSS rppd w=0.5u l=38.5u b=0 $ as RCS1
 
 * I1 sinks
@@ -78,20 +78,22 @@ XMF1 F1 D1 K1 VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.
 XMF2 F2 D2 K2 VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ as MF1
 XMF1C S1 VCF F1 VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ short L, pole well above 30 MHz
 XMF2C S2 VCF F2 VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as MF1C
-XRF1 K1 VSS VSS rppd w=1u l=76u b=0 $ 20 kOhm, 0.2 V at IX, matching; flattens the follower loop gain over MF current
-XRF2 K2 VSS VSS rppd w=1u l=76u b=0 $ as RF1
+* RF and RC at 25 kOhm keep the follower loops above 45 deg with the n-well capacitance of M1
+* and M2 on S1 and S2, which the extraction leaves out.
+XRF1 K1 VSS VSS rppd w=1u l=95u b=0 $ 25 kOhm, 0.25 V at IX, matching; flattens the follower loop gain over MF current
+XRF2 K2 VSS VSS rppd w=1u l=95u b=0 $ as RF1
 
 * copies to the gain cell, cascoded so their Vds equals MF's
 XMC1 H1 D1 E1 VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ copy of MF1
 XMC2 H2 D2 E2 VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ copy of MF2
 XMC1C A VCF H1 VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as MF1C, Vds equal to MF
 XMC2C B VCF H2 VSS sg13_hv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as MF1C
-XRC1 E1 VSS VSS rppd w=1u l=76u b=0 $ as RF1
-XRC2 E2 VSS VSS rppd w=1u l=76u b=0 $ as RF1
+XRC1 E1 VSS VSS rppd w=1u l=95u b=0 $ as RF1
+XRC2 E2 VSS VSS rppd w=1u l=95u b=0 $ as RF1
 
-* cascode gate VCF, a diode over 0.4 V of rppd
-XMNCF VCF VCF KF VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 0.25, VCF one Vgs above 0.4 V
-XRCF KF VSS VSS rppd w=0.5u l=311u b=0 $ 160 kOhm, 0.4 V at 2.5 uA
+* cascode gate VCF, a diode over 0.45 V of rppd, as much above RF's drop as before
+XMNCF VCF VCF KF VSS sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 0.25, VCF one Vgs above 0.45 V
+XRCF KF VSS VSS rppd w=0.5u l=350u b=0 $ 180 kOhm, 0.45 V at 2.5 uA
 
 * servo reference: VR = 5 uA x 270 kOhm, VRT 0.05 V above it
 * MNCN matches the Q3/Q4 cascodes at 5 uA, so their sources sit near VRT.

@@ -111,11 +111,11 @@ RPPD = {
     "RCS2": (0.5, 38.5, "CSB", "S2"),
     "RI1": (0.5, 77, "NS1", "VSS"),
     "RI2": (0.5, 77, "NS2", "VSS"),
-    "RF1": (1, 76, "K1", "VSS"),
-    "RF2": (1, 76, "K2", "VSS"),
-    "RC1": (1, 76, "E1", "VSS"),
-    "RC2": (1, 76, "E2", "VSS"),
-    "RCF": (0.5, 311, "KF", "VSS"),
+    "RF1": (1, 95, "K1", "VSS"),
+    "RF2": (1, 95, "K2", "VSS"),
+    "RC1": (1, 95, "E1", "VSS"),
+    "RC2": (1, 95, "E2", "VSS"),
+    "RCF": (0.5, 350, "KF", "VSS"),
     "RRT": (0.5, 19.25, "VRT", "VR"),
     "RRB": (0.5, 525.5, "VR", "VSS"),
     "RNS": (0.5, 77, "NSS", "VSS"),
@@ -123,11 +123,11 @@ RPPD = {
     "RNP": (0.5, 77, "NSP", "VSS"),
     "RNB": (0.5, 113, "NNB", "VSS"),
 }
-SERIES = {"RS": 2, "RCF": 4, "RRB": 7, "RNB": 2}
+SERIES = {"RS": 2, "RF1": 2, "RF2": 2, "RC1": 2, "RC2": 2, "RCF": 5, "RRB": 7, "RNB": 2}
 
 # cap_cmim: name: (w, l, top plate, bottom plate)
 CMIM = {
-    "CS": (31.3, 31.3, "CSA", "CSB"),
+    "CS": (31.7, 31.7, "CSA", "CSB"),
     "CC": (30.4, 30.4, "GV", "VB"),
 }
 
