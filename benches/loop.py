@@ -142,6 +142,10 @@ def deck(header, cells, cell, loop, gate, drain):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        # KLU reported a singular matrix and lost the operating point at some points of these
+        # decks (tt, and tt at -40 C and 3.6 V), where the default sparse solver converges.
+        # The deck holds one OTA, so KLU's speed is not needed here.
+        "option sparse",
     ]
     for label, vd, ratio in points():
         lines += [f"alter vsig dc = {VREF + vd:.6g}", f"alter iy dc = {ratio * IX:.6g}"]

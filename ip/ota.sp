@@ -58,13 +58,13 @@ XRNI NS0 VSS VSS rppd w=0.5u l=77u b=0 $ 40 kOhm, 0.1 V
 XM1 D1 INP S1 S1 sg13_hv_pmos w=20u l=2u ng=4 as=3.4p ad=3.4p ps=25.4u pd=25.4u $ W/L 40 at 2.5 uA, Vsg low for input range
 XM2 D2 INN S2 S2 sg13_hv_pmos w=20u l=2u ng=4 as=3.4p ad=3.4p ps=25.4u pd=25.4u $ as M1
 XRS S1 S2 VSS rppd w=1u l=154u b=0 $ 40 kOhm, IX Rs = 0.4 V, 154 squares
-* XCS gives Gm a lead of w Rs Cs, 4.4 deg at 200 kHz (1.52 pF). It cancels the part of the excess
+* XCS gives Gm a lead of w Rs Cs, 4.5 deg at 200 kHz (1.56 pF). It cancels the part of the excess
 * phase that grows with fc (IX-biased poles, the large output mirrors short of weak inversion at
 * IY = 10 uA), so Q no longer rises with fc and the corner tracks IY/IX.
 * RCS1 and RCS2 take XCS off S1 and S2 above 2.5 MHz, where it slowed the follower loops to a
 * 41 deg margin at slow_cold.
 XRCS1 S1 CSA VSS rppd w=0.5u l=38.5u b=0 $ 20 kOhm
-XCS CSA CSB cap_cmim w=31.7u l=31.7u
+XCS CSA CSB cap_cmim w=32.1u l=32.1u
 XRCS2 CSB S2 VSS rppd w=0.5u l=38.5u b=0 $ as RCS1
 
 * I1 sinks

@@ -127,7 +127,7 @@ SERIES = {"RS": 2, "RF1": 2, "RF2": 2, "RC1": 2, "RC2": 2, "RCF": 5, "RRB": 7, "
 
 # cap_cmim: name: (w, l, top plate, bottom plate)
 CMIM = {
-    "CS": (31.7, 31.7, "CSA", "CSB"),
+    "CS": (32.1, 32.1, "CSA", "CSB"),
     "CC": (30.4, 30.4, "GV", "VB"),
 }
 
