@@ -30,6 +30,9 @@ XRSR ra rb 0 rppd w=1u l=154u b=0
 
 .control
 set num_threads=1
+* KLU lost this one-OTA deck's operating point at some crossings, where the sparse solver
+* converges; the deck is small enough not to need KLU's speed.
+option sparse
 save i(vout) v(inp) i(vra) v(xdut.s1) v(xdut.s2)
 
 * x = Gm Rs IX/IY, three temperatures for IY/IX = 1, then for 0.1

@@ -24,6 +24,9 @@ XLY4 iyi4 iyi4 vdd vdd sg13_hv_pmos w=16u l=4u ng=2 as=5.44p ad=5.44p ps=32.7u p
 
 .control
 set num_threads=1
+* KLU lost this one-OTA deck's operating point at some crossings, where the sparse solver
+* converges; the deck is small enough not to need KLU's speed.
+option sparse
 set wr_singlescale
 set wr_vecnames
 save i(vout)

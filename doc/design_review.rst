@@ -21,8 +21,8 @@ review set it: a serious finding would miss a row of the specification.
      - OTA excess phase breaks corner tracking and Q (tt, IY/IX = 1 against 0.1).
      - serious
      - IX = 10 uA and Rs = 40 kOhm. IX-biased devices in strong inversion with rppd degeneration.
-       The Q3/Q4 cascodes and the output-mirror cascodes run in weak inversion, and a 0.94 pF
-       lead capacitor across Rs cancels the lag that grows with fc.
+       The Q3/Q4 cascodes and the output-mirror cascodes run in weak inversion, and a lead capacitor
+       across Rs (1.56 pF as drawn) cancels the lag that grows with fc.
      - rows fc_typical, fc_tracking, q_every_corner (ac bench); gm bench prints Gm phase at
        20 and 200 kHz (tt, schematic: -0.98 deg at IY/IX = 0.1 and 20 kHz, -1.05 deg at 1 and
        200 kHz). Row model_fc is pending.
@@ -126,10 +126,12 @@ review set it: a serious finding would miss a row of the specification.
        set of 30 with no physical change.
      - serious
      - The output mirrors went to 1.6 times their first gate area, which brought the sigma at
-       IY/IX = 0.1 near the plan's 5.0 mV budget; larger mirrors missed tracking on the
-       extracted OTA (design failure notes on the offset budget and on extracted tracking).
-     - row offset on the extracted OTA; ``make mismatch`` (300 samples on the schematic and on
-       the extracted OTA, in the mismatch records)
+       IY/IX = 0.1 near the plan's 5.0 mV budget, and RF and RC at 25 kOhm within it; larger
+       mirrors missed tracking on the extracted OTA (design failure notes on the offset budget
+       and on extracted tracking).
+     - row offset on the extracted OTA; ``make mismatch`` on commit 24645cb, 300
+       samples at IY/IX = 0.1: sigma 4.84 mV on the schematic and 4.94 mV on the
+       extracted OTA (mismatch records)
    * - D5
      - A substrate-tie row left out of the HBT array passes the kit's DRC, whose LU.b counts
        the npn13G2 cells' uncontacted rings as ties.
@@ -148,3 +150,12 @@ review set it: a serious finding would miss a row of the specification.
      - minor
      - The datasheet's schematic column comes from a named earlier run with the wire estimates.
      - the datasheet, which is not written yet (listed in signoff/pending)
+   * - D8
+     - The n-well capacitance of M1 and M2 on S1 and S2 is in neither the schematic nor the
+       extraction; with it the follower loops had 43.8 deg at fast_hot.
+     - serious
+     - A capacitor from each of S1 and S2 to VSS in a copy of the extracted OTA (``make
+       nwell``); RF and RC went to 25 kOhm, RCF to 180 kOhm and XCS to 1.56 pF (design failure
+       note on the follower loops with the input-pair wells).
+     - ``make nwell`` on commit ec01699, loop and ac benches at the three corners with
+       50 fF and with 80 fF per node; the test of ``tools/nwell.py``

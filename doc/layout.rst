@@ -11,7 +11,7 @@ requirements.txt pins it beside klayout and gdstk. Each npn13G2 is the kit's fix
 tracks. Device sizes stand in one table at the top of the script, beside their ``ip/ota.sp``
 names, so a size change is one edit there and one in the netlist.
 
-The cell is 179 by 598 um (107,300 um2 by LVS). It has 64 MOS, 36 rppd (47 drawn units, see
+The cell is 179 by 602 um (108,000 um2 by LVS). It has 64 MOS, 36 rppd (52 drawn units, see
 below), 2 cap_cmim and 512 npn13G2, each a separate device.
 
 Floorplan
@@ -36,7 +36,7 @@ Rows run from the bottom up. Between two rows lies a routing channel.
      - MPX1-4, MB1A-E, MB2A-E, MU1-5 (19 units of W/L 4/4), MPCP
      - interleaved so that each kind's centroid is the row's middle, a dummy at each end
    * - resistors
-     - every rppd, 47 columns and a dummy at each end
+     - every rppd, 52 columns and a dummy at each end
      - one array; the IX source resistors interleaved as their devices; RCS1, RS (two
        units) and RCS2 side by side, so Rs is symmetric between S1 and S2
    * - transconductor
@@ -90,14 +90,16 @@ are two units each. LVS merges parallel devices and compares total W, so ``ip/ot
 its one line per device. Dummies have drain, gate and source on their rail (on S1 or S2 in
 the input-pair wells), and LVS drops them. The resistor dummies have both ends on VSS.
 
-The long resistors are drawn as equal series units: RRB as 7 of 74.84 um, RCF as 4 of
-77.545 um, RNB as 2 of 56.365 um and Rs as 2 of 76.865 um. Each extra pair of contact heads
+The long resistors are drawn as equal series units: RRB as 7 of 74.84 um, RCF as 5 of
+69.78 um, RNB as 2 of 56.365 um, Rs as 2 of 76.865 um, and RF1, RF2, RC1 and RC2 as 2 of
+47.365 um each. Each extra pair of contact heads
 adds the resistance of 0.2725 um of body, so each unit is shortened by that much and the
 chain keeps the schematic's resistance. A throwaway deck of both forms, run with
 ``signoff sim`` at tt, slow_cold and fast_hot, gave the same resistance within 0.01 % for the
-earlier RRB of 6 units (237.29 kOhm at tt); the present RRB of 7 units was not run that way.
+earlier RRB of 6 units (237.29 kOhm at tt); the present RRB, RCF, RF and RC chains were not
+run that way.
 LVS merges the series units and compares the sum of their lengths, 0.31 % short of the
-schematic's at most (RRB), so ``ip/ota.sp`` is unchanged there too.
+schematic's at most (RCF), so ``ip/ota.sp`` is unchanged there too.
 
 The wire-load estimates CW1 to CW15 have left ``ip/ota.sp``, since the extraction replaces
 them and LVS refuses ideal elements.
@@ -146,10 +148,54 @@ Wire capacitance from the extracted layout (``make extract`` on the layout of th
      - 415
      - 500
 
-Other nets from the same netlist, summed the same way (fF): S1 106, S2 85, D1 37, D2 34,
-F1 30, F2 28, H1 34, H2 31, K1 9, K2 10, E1 12, E2 13, C3 128, C4 127, GV 49, G3 155, G4 151,
-G5 135, OUT 59. Most of these exceed the schematic's old estimates (10 fF on S1 and S2, 5 fF on
+Other nets from the same netlist, summed the same way (fF): S1 101, S2 92, D1 37, D2 35,
+F1 31, F2 29, H1 32, H2 29, K1 12, K2 13, E1 11, E2 11, C3 128, C4 127, GV 49, G3 152, G4 147,
+G5 133, OUT 49. Most of these exceed the schematic's old estimates (10 fF on S1 and S2, 5 fF on
 D1 and D2). Neither view holds the n-well capacitance of M1 and M2 on S1 and S2; see below.
+
+Input-pair wells
+----------------
+
+M1 and M2 stand in four n-wells, two halves each, tied to S1 and S2. Each half-well is
+139 um2 with 49 um of edge. Neither Magic's IHP rules nor the PSP model hold the
+well-to-substrate junction, so the extracted netlist leaves it out. The kit's ddnwpsub diode
+gives 25 fF per half-well at 1.5 V reverse bias, below the lowest source voltage, and 38 fF at
+zero bias. ``make nwell`` adds a capacitor from each of S1 and S2 to VSS in a copy of the
+extracted OTA (50 fF, and 80 fF with ``--per-node-ff 80``) and runs the loop and ac benches at
+the three corners. On commit ec01699 it read (follower loops, the least of the two; the servo is unchanged by
+the wells):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Loop, 50 fF (deg)
+     - Loop, 80 fF (deg)
+     - Tracking, 50 fF (%)
+     - Tracking, 80 fF (%)
+   * - tt
+     - 52.9
+     - 50.1
+     - 0.95
+     - 1.02
+   * - slow_cold
+     - 56.6
+     - 53.7
+     - 2.99
+     - 3.06 (missed)
+   * - fast_hot
+     - 50.1
+     - 47.5
+     - 2.56
+     - 2.47
+
+Every loop keeps the specification's 45 deg. Tracking at slow_cold misses its 3 % only at the
+zero-bias bound; at slow_cold the wells sit at least 1.7 V above the substrate, where 50 fF per
+node is already an upper figure.
+
+With RF and RC at 20 kOhm the follower loops had 43.8 deg at fast_hot with 50 fF; the design
+failure note on the follower loops with the input-pair wells gives the cause and the fix.
 
 Checks
 ------

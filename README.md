@@ -89,9 +89,9 @@ limit, or 1 um where that is more, and `none` where no wide line has a neighbour
 | tm2_br_space_um | TopMetal2, inductors left out | 5 | 50 | 5 |
 
 The script exits with 1 on any violation, and with 2 on a missing, unreadable or empty GDS,
-a missing top cell, no VSS label on metal or no N+ at all. The OTA is not drawn yet, so no
-figure of it is recorded here. tests/test_rules.py checks the script on small layouts made
-at test time, among them an array of the kit's npn13G2 cells with one block left untied.
+a missing top cell, no VSS label on metal or no N+ at all. Its figures on the drawn OTA are in
+the OTA layout record (doc/layout.rst). tests/test_rules.py checks the script on small layouts
+made at test time, among them an array of the kit's npn13G2 cells with one block left untied.
 
 ## Files
 
@@ -102,11 +102,18 @@ at test time, among them an array of the kit's npn13G2 cells with one block left
 | ip/biquad.sp | the filter: bias block, four OTAs, C1 and C2 |
 | benches/ | ngspice decks and the Python command benches and post-processors |
 | bauxite/ | netlist reading, ngspice runs and the measurements the benches share |
-| tools/gmid.py | gm/ID tables of the kit's devices at the three corners (`make gmid`) |
+| layout/ota.py | draws the OTA into build/gds/ota.gds and doc/ota_layout.png (`make gds`) |
 | layout/rules.py | our own check of LU.b and the wide-metal spacings on the drawn OTA (`make rules`) |
-| signoff/ | the sign-off configuration, its locked limits and the pending list |
-| doc/ | the design review table and one note for each design failure |
-| tests/ | pytest tests of the measurements, test cases and the fault patches |
+| tools/selft.py, tools/wirecap.py | selft=0 on each npn13G2 of the extraction, and the gain-cell wire capacitance against its budget (`make extract`) |
+| tools/gmid.py | gm/ID tables of the kit's devices at the three corners (`make gmid`) |
+| tools/crossings.py, mk/crossings.toml | the shortest benches at the crossings and range ends (`make crossings`) |
+| tools/mismatch.py, tools/offset_groups.py | offset and filter samples (`make mismatch`), and offset by device group (`make offset-groups`) |
+| tools/latch.py | the filter started on its second DC solution (`make latch`) |
+| tools/nwell.py | loop margin and tracking with the input-pair well capacitance (`make nwell`) |
+| mk/ | make rules for the gm/ID tables and the records outside CI |
+| signoff/ | the sign-off configurations, their locked limits and the pending list |
+| doc/ | the records of the crossings, mismatch and layout, the design review table, and one note for each design failure |
+| tests/ | pytest tests of the measurements and tools, test cases and the fault patches |
 
 ## Set-up
 
