@@ -129,8 +129,8 @@ review set it: a serious finding would miss a row of the specification.
        IY/IX = 0.1 near the plan's 5.0 mV budget, and RF and RC at 25 kOhm within it; larger
        mirrors missed tracking on the extracted OTA (design failure notes on the offset budget
        and on extracted tracking).
-     - row offset on the extracted OTA; ``make mismatch`` on commit 24645cb, 300
-       samples at IY/IX = 0.1: sigma 4.84 mV on the schematic and 4.94 mV on the
+     - row offset on the extracted OTA; ``make mismatch`` on commit 3850fb8, 300
+       samples at IY/IX = 0.1: sigma 4.84 mV on the schematic and 4.98 mV on the
        extracted OTA (mismatch records)
    * - D5
      - A substrate-tie row left out of the HBT array passes the kit's DRC, whose LU.b counts

@@ -124,6 +124,6 @@ itself, on CI's 30 samples, is judged on the extracted OTA.
 
 RF and RC later went from 20 to 25 kOhm for the follower-loop margin with the input-pair wells
 (see that note), which degenerates MF and its copies MC further. ``make mismatch`` on commit
-24645cb then read 4.84 mV on the schematic OTA and 4.94 mV on the extracted OTA, both within
-the plan's budget; a fresh set of 30 samples from the extracted OTA would leave 20 mV about
-0.7 % of the time.
+3850fb8, which also holds the larger XCS, then read 4.84 mV on the schematic OTA and 4.98 mV on
+the extracted OTA, both within the plan's budget; a fresh set of 30 samples from the extracted
+OTA would leave 20 mV about 2.1 % of the time.
