@@ -81,7 +81,7 @@ review set it: a serious finding would miss a row of the specification.
        headroom at every corner. The lin bench runs at IY/IX = 0.1 and 1 and reports the
        worse figure. Our own row headroom_every_corner judges the op bench at every corner,
        not only at slow_cold. It is pending at fast_hot, where the output mirrors (not the
-       sinks) miss by 17.0 mV (op bench, schematic).
+       sinks) miss by 13.0 mV (op bench, extracted OTA, .ci/run on commit c7b777b).
      - row gm_linearity (lin bench, both ratios); rows headroom and headroom_every_corner
        (op bench, six points at each corner)
    * - C2

@@ -11,7 +11,7 @@ requirements.txt pins it beside klayout and gdstk. Each npn13G2 is the kit's fix
 tracks. Device sizes stand in one table at the top of the script, beside their ``ip/ota.sp``
 names, so a size change is one edit there and one in the netlist.
 
-The cell is 179 by 602 um (108,000 um2 by LVS). It has 64 MOS, 36 rppd (52 drawn units, see
+The cell is 179 by 602 um (108,077 um2 by LVS). It has 64 MOS, 36 rppd (52 drawn units, see
 below), 2 cap_cmim and 512 npn13G2, each a separate device.
 
 Floorplan
@@ -126,7 +126,7 @@ and then ``tools/wirecap.py``, which sums the capacitance on the gain-cell nets,
 included. signoff/ota.toml signs off on that file (``extracted``), and signoff accepted it
 as matching the schematic with at least half of Magic's capacitance.
 
-Wire capacitance from the extracted layout (``make extract`` on the layout of this commit):
+Wire capacitance from the extracted layout (``make extract`` in .ci/run on commit c7b777b):
 
 .. list-table::
    :header-rows: 1
@@ -200,9 +200,10 @@ failure note on the follower loops with the input-pair wells gives the cause and
 Checks
 ------
 
-``signoff run signoff/ota.toml``, after ``make extract``, ended SIGNOFF PASS in 64 s: the kit's DRC found no
-violation, LVS matched 614 devices and 7 ports, and the lin row held on the extracted layout
-at every corner. The bias block and the bench's idle loads stay schematic in that deck.
+``signoff run signoff/ota.toml``, after ``make extract``, ended SIGNOFF PASS in .ci/run on a
+clean clone of commit c7b777b, with 77 s in its checks: the kit's DRC found no violation, LVS
+matched 614 devices and 7 ports on 108,077 um2, and the lin row held on the extracted layout at
+every corner. The bias block and the bench's idle loads stay schematic in that deck.
 
 .. list-table::
    :header-rows: 1
@@ -213,13 +214,13 @@ at every corner. The bias block and the bench's idle loads stay schematic in tha
      - slow_cold
      - fast_hot
    * - gm_linearity, at most 2 %
-     - 0.0502
-     - 0.0670
-     - 0.0546
+     - 0.0676
+     - 0.0793
+     - 0.0871
 
 Our own rule script, ``layout/rules.py`` (``make rules``, part of ``make test``), measures
 LU.b counting only p+ that is contacted to the VSS net's metal, and the wide-metal spacings of
-the plan. On the GDS of this commit it read:
+the plan. In .ci/run on commit c7b777b it read:
 
 .. list-table::
    :header-rows: 1

@@ -65,7 +65,9 @@ sum is about -8 mV at both IY/IX = 0.1 and 1, so no cascode bias that is fixed a
 put MN5 and MN5C in saturation together. A mirror whose cascode bias follows its own input
 current, or a wider window from a lower current swing, is needed. Until then the
 project's own row headroom_every_corner stays pending with its best figure, -11.8 mV from
-attempt 3.
+attempt 3. On the extracted OTA the op bench reads -13.0 mV at fast_hot (MP4C, .ci/run on
+commit c7b777b) and -11.8 mV at the crossing ff, 105 C, 3.0 V with fast passives (crossing
+records).
 
 The rppd level shift falls at fast_hot (bcs resistors) while the Vdsat it must cover rises,
 so attempt 3 gave up about 25 mV at fast_hot against attempt 2's PTAT-like triode shift.

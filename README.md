@@ -34,31 +34,52 @@ gain cell scales the resulting current by IY/IX before cascode mirrors fold it t
 
 ## Results
 
-The figures below are the spec/table.md of one whole sign-off run
-(`signoff run signoff/biquad.toml`, made by .ci/run on a clean clone of commit 5517a8c). Every
-figure comes from the schematic, that is the hand-written netlists with estimated wire loads,
-since no layout is drawn yet. The run ended SIGNOFF OPEN. The model row waits for the Python
-model, and our own row headroom_every_corner misses at fast_hot (see the design failure note on
-output-mirror headroom). Both are on the pending list.
+The tables below are the spec/table.md of one whole sign-off run on each configuration, made
+by .ci/run on a clean clone of commit c7b777b. In `signoff run signoff/biquad.toml` every row
+runs on the filter with four copies of the drawn OTA, extracted with its wire capacitance and
+selft=0 on each npn13G2 (`make extract`); only the bias block, which has no layout, runs on its
+schematic with estimated wire loads. signoff's status column reads "on the schematic" for
+every row of that configuration because the bias block is in each deck; each run's cells.spice
+holds the OTA as "extracted by the project". The run ended SIGNOFF OPEN: the model row waits for
+the Python model, and our own row headroom_every_corner misses at fast_hot by 13.0 mV in the
+output mirrors (see the design failure note on output-mirror headroom). Both are on the pending
+list with their reasons; the overload row at the end is our own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Butterworth corner at IY/IX = 1, typical | at least 190, at most 210 | 198.95 | kHz | tt | 198.95 | 198.95 | met on the schematic |
-| Q departs from 0.7071 over IY/IX 0.1 to 1 | at most 5 | 1.6728 | % | slow_cold | 0.50063 | 1.6728 | met on the schematic |
-| corner frequency tracks IY/IX from 0.1 to 1, against IY/IX = 1 | at most 3 | 2.3505 | % | fast_hot | 0.38218 | 2.3505 | met on the schematic |
-| OTA output current departs from its best-fit line over +-0.3 V differential input | at most 2 | 0.066932 | % | slow_cold | 0.050186 | 0.066932 | met on the schematic |
-| Gm*Rs*IX/IY from -40 to 105 C, against its 27 C value | at most 3 | 0.56181 | % | fast_hot | 0.20666 | 0.56181 | met on the schematic |
-| supply rejection, -20 log10 \|vout/vdd\| at 1 MHz with unity passband gain, IY/IX = 1 | at least 30 | 64.221 | dB | fast_hot | 64.221 | 66.659 | met on the schematic |
-| OTA input offset at IY/IX = 0.1, the worst end, untrimmed, mean +- 3 sigma | at least -20, at most 20 | -19.303 | mV | tt, 3sigma of 30 samples | -19.303 | 18.256 | met on the schematic |
-| supply power at IY/IX = 1, typical | at most 2.4 | 1.5957 | mW | tt | 1.5957 | 1.5957 | met on the schematic |
-| least saturation margin of any device at 3.0 V, slow, -40 C | at least 0 | 47.608 | mV | slow_cold | 47.608 | 47.608 | met on the schematic |
-| largest npn collector-emitter voltage at 3.6 V, 105 C | at most 1.5 | 0.69295 | V | fast_hot | 0.69295 | 0.69295 | met on the schematic |
-| 10 mV step overshoot of the filter output at IY/IX = 1, where excess phase is largest | at most 10 | 4.8158 | % | fast_hot | 3.9964 | 4.8158 | met on the schematic |
-| phase margin of each local feedback loop in the OTA (follower loops, VB servo) | at least 45 | 49.191 | deg | fast_hot | 49.191 | 50.856 | met on the schematic |
-| output within 5 mV of its final value after the supply ramp ends, IY/IX = 1 | at most 50 | 6.0423 | us | slow_cold | 0.75549 | 6.0423 | met on the schematic |
+| Butterworth corner at IY/IX = 1, typical | at least 190, at most 210 | 200.56 | kHz | tt | 200.56 | 200.56 | met on the schematic |
+| Q departs from 0.7071 over IY/IX 0.1 to 1 | at most 5 | 3.1589 | % | slow_cold | 1.6873 | 3.1589 | met on the schematic |
+| corner frequency tracks IY/IX from 0.1 to 1, against IY/IX = 1 | at most 3 | 2.8647 | % | slow_cold | 0.82901 | 2.8647 | met on the schematic |
+| OTA output current departs from its best-fit line over +-0.3 V differential input | at most 2 | 0.087088 | % | fast_hot | 0.067643 | 0.087088 | met on the schematic |
+| Gm*Rs*IX/IY from -40 to 105 C, against its 27 C value | at most 3 | 0.38972 | % | fast_hot | 0.079261 | 0.38972 | met on the schematic |
+| supply rejection, -20 log10 \|vout/vdd\| at 1 MHz with unity passband gain, IY/IX = 1 | at least 30 | 54.716 | dB | fast_hot | 54.716 | 56.865 | met on the schematic |
+| OTA input offset at IY/IX = 0.1, the worst end, untrimmed, mean +- 3 sigma | at least -20, at most 20 | -18.238 | mV | tt, 3sigma of 30 samples | -18.238 | 14.8 | met on the schematic |
+| supply power at IY/IX = 1, typical | at most 2.4 | 1.5963 | mW | tt | 1.5963 | 1.5963 | met on the schematic |
+| least saturation margin of any device at 3.0 V, slow, -40 C | at least 0 | 45.439 | mV | slow_cold | 45.439 | 45.439 | met on the schematic |
+| largest npn collector-emitter voltage at 3.6 V, 105 C | at most 1.5 | 0.55874 | V | fast_hot | 0.55874 | 0.55874 | met on the schematic |
+| 10 mV step overshoot of the filter output at IY/IX = 1, where excess phase is largest | at most 10 | 5.1182 | % | fast_hot | 3.8239 | 5.1182 | met on the schematic |
+| phase margin of each local feedback loop in the OTA (follower loops, VB servo) | at least 45 | 52.987 | deg | fast_hot | 52.987 | 55.326 | met on the schematic |
+| output within 5 mV of its final value after the supply ramp ends, IY/IX = 1 | at most 50 | 5.8466 | us | slow_cold | 2.1839 | 5.8466 | met on the schematic |
 | model corner frequency against the transistors at IY/IX = 1 | at most 5 |  | % |  |  |  | not measured |
 | THD for 0.4 Vpp differential input at 10 kHz, IY/IX = 1, from the model | at most -50 |  | dBc |  |  |  | not measured (stretch) |
-| least saturation margin of any device, at every corner | at least 0 | -17.007 | mV | fast_hot | -17.007 | 47.608 | missed on the schematic |
+| least saturation margin of any device, at every corner | at least 0 | -13.027 | mV | fast_hot | -13.027 | 45.439 | missed on the schematic |
+| output within 5 mV of VREF after VIN returns from 0.3 V and 2.1 V, 10 us each, IY/IX = 1 | at most 20 | 6.9278 | us | slow_cold | 4.7887 | 6.9278 | met on the schematic |
+
+`signoff run signoff/ota.toml` judges the drawn OTA alone: the kit's DRC, LVS (614 devices and
+7 ports), extraction and the lin bench on the extracted OTA at the three corners. It ended
+SIGNOFF PASS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| OTA output current departs from its best-fit line over +-0.3 V differential input | at most 2 | 0.087088 | % | fast_hot | 0.067643 | 0.087088 | met |
+
+The crossings of process, temperature, supply and passives are in the crossing records
+(doc/crossings.rst), the offset and filter spread over mismatch in the mismatch records
+(doc/mismatch.rst), and the drawn OTA, its wire capacitance and its rule figures in the OTA
+layout record (doc/layout.rst).
+
+![The drawn OTA, 179 by 602 um, from layout/ota.py: the npn13G2 gain-cell array at the top,
+the output mirrors at the bottom](doc/ota_layout.png)
 
 ## Layout rules
 
