@@ -16,6 +16,13 @@ class ConfigError(Exception):
     """A configuration that can't be derived, or a run whose figures can't be read."""
 
 
+def spec_rows():
+    """Every [[spec]] row: the locked limits', then the main configuration's own."""
+    limits = tomllib.loads((ROOT / "signoff" / "biquad.limits.toml").read_text())
+    own = tomllib.loads(MAIN.read_text())
+    return limits.get("spec", []) + own.get("spec", [])
+
+
 def blocks(text):
     """[(table name or '', lines)] of a TOML text, each table with the comment lines just above it."""
     found, current, pending = [], ("", []), []

@@ -11,24 +11,37 @@ row loop_margin, met on the schematic: 48.5 deg (at least 45) at fast_hot
 row fc_tracking, met on the schematic: 2.7 % (at most 3) at fast_hot
 """
 
+CORNERS_OF = {"fc_typical": ["tt"], "loop_margin": None, "fc_tracking": None}
+
 
 def test_fc_typical_away_from_tt_is_not_judged():
-    assert not nwell.judged_miss(MET, "fast_hot")
+    assert not nwell.judged_miss(MET, "fast_hot", CORNERS_OF)
 
 
 def test_fc_typical_at_tt_is_judged():
-    assert nwell.judged_miss(MET.replace("fast_hot", "tt"), "tt")
+    assert nwell.judged_miss(MET.replace("fast_hot", "tt"), "tt", CORNERS_OF)
 
 
 def test_missed_row_fails():
     text = MET.replace("row loop_margin, met", "row loop_margin, missed")
-    assert nwell.judged_miss(text, "fast_hot")
+    assert nwell.judged_miss(text, "fast_hot", CORNERS_OF)
+
+
+def test_missed_row_without_corners_fails():
+    text = MET.replace("row fc_typical", "row fc_unknown")
+    assert nwell.judged_miss(text, "fast_hot", CORNERS_OF)
+
+
+def test_rows_of_the_locked_limits_hold_fc_typical_at_tt():
+    corners_of = {row["name"]: row.get("corners") for row in nwell.configs.spec_rows()}
+    assert corners_of["fc_typical"] == ["tt"]
+    assert not nwell.judged_miss(MET, "fast_hot", corners_of)
 
 
 @pytest.mark.parametrize("bench", ["loop", "ac"])
 def test_missing_bench_fails(bench):
     text = "\n".join(line for line in MET.split("\n") if not line.startswith(f"{bench} "))
-    assert nwell.judged_miss(text, "fast_hot")
+    assert nwell.judged_miss(text, "fast_hot", CORNERS_OF)
 
 
 def test_wells_added_once_before_ends():

@@ -10,7 +10,6 @@ import argparse
 import subprocess
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -69,11 +68,9 @@ def write_config():
 
 def rows():
     """[(row, judged)] of every row whose figure a crossing bench prints."""
-    limits = tomllib.loads((ROOT / "signoff" / "biquad.limits.toml").read_text())
-    own = tomllib.loads((ROOT / "signoff" / "biquad.toml").read_text())
     benches = {bench for names in BLOCKS.values() for bench in names}
     found = []
-    for row in limits.get("spec", []) + own.get("spec", []) + EXTRA_ROWS:
+    for row in configs.spec_rows() + EXTRA_ROWS:
         if row["figure"].split(".")[0] not in benches:
             continue
         found.append((row, row.get("corners") != ["tt"]))

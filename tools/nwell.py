@@ -8,6 +8,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bauxite import configs  # noqa: E402
+
 EXTRACTED = "build/extracted/ota_selft.spice"
 OUT = ROOT / "build" / "nwell"
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -67,6 +71,7 @@ def main():
         command = ["signoff", "sim", str(toml.relative_to(ROOT)), *BENCHES, "--corner", corner,
                    "--out", str((out / corner).relative_to(ROOT)), "-j", "1"]
         runs.append((corner, log, subprocess.Popen(command, cwd=ROOT, stdout=open(log, "w"), stderr=subprocess.STDOUT)))
+    corners_of = {row["name"]: row.get("corners") for row in configs.spec_rows()}
     failed = False
     for corner, log, process in runs:
         process.wait()
@@ -75,19 +80,21 @@ def main():
         for line in text.split("\n"):
             if re.match(r"^(loop|ac) |^row ", line):
                 print(line)
-        failed |= judged_miss(text, corner)
+        # signoff sim exits with 1 on a missed row, which judged_miss weighs, and with 2 on an error
+        failed |= process.returncode not in (0, 1) or judged_miss(text, corner, corners_of)
     sys.exit(1 if failed else 0)
 
 
-def judged_miss(text, corner):
+def judged_miss(text, corner, corners_of):
     """True unless both benches printed their figures and every row judged at this corner is met.
 
-    signoff sim also prints fc_typical, which the specification judges at tt only, so its
-    exit status alone would fail the other corners."""
+    signoff sim also prints rows that the specification judges at other corners only (fc_typical
+    at tt), so its exit status alone would fail those corners. corners_of maps each row to its
+    corners, None for every corner; a missed row that it does not name counts."""
     if not all(re.search(rf"^{bench} {corner}: ", text, re.M) for bench in BENCHES):
         return True
     missed = re.findall(r"^row (\S+), missed", text, re.M)
-    return any(row != "fc_typical" or corner == "tt" for row in missed)
+    return any(corners_of.get(row) is None or corner in corners_of[row] for row in missed)
 
 
 if __name__ == "__main__":
