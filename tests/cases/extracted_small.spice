@@ -1,4 +1,4 @@
-* ota, extracted by Magic: three npn13G2 among other devices and wire capacitors
+* ota in the form of Magic's extraction: three npn13G2 among other devices and wire capacitors
 .subckt ota VDD VSS INP INN OUT IXI IYI
 X0 d1 INP s1 s1 sg13_hv_pmos ad=0.95p pd=5.38u as=1.7p ps=10.68u w=5u l=2u pre_layout=0
 X1 vb vb a VSS npn13g2 nx=1
