@@ -74,3 +74,5 @@ nwell: extract
 	$(PYTHON) tools/nwell.py
 
 include mk/records.mk
+include mk/thd.mk
+include mk/datasheet.mk

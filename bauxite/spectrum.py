@@ -1,0 +1,61 @@
+"""Harmonic distortion of a periodic waveform, taken over whole periods at its end."""
+
+import dataclasses
+import math
+
+import numpy as np
+
+from bauxite.measure import MeasureError
+
+
+@dataclasses.dataclass(frozen=True)
+class Distortion:
+    thd_dbc: float  # total harmonic distortion against the fundamental
+    amplitudes: tuple  # peak amplitude of harmonic 1, 2, ... as measured
+    periods: int
+    start: float  # where the window begins, s
+
+    @property
+    def thd(self):
+        return 10 ** (self.thd_dbc / 20)
+
+
+def thd(t, v, f0, periods, harmonics=10, points_per_period=1024):
+    """THD of v(t) at fundamental f0 over its last `periods` whole periods.
+
+    The window is resampled on a uniform grid by linear interpolation, so an ngspice transient
+    with its own time steps can be read. The DFT then has each harmonic on a bin of its own and
+    no leakage, since the window holds whole periods.
+    """
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1 or len(t) != len(v):
+        raise MeasureError(f"time and value must be 1-D vectors of one length, not {t.shape} and {v.shape}")
+    if len(t) < 2:
+        raise MeasureError("too few points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("a vector holds NaN or infinity")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time does not increase monotonically")
+    if not (math.isfinite(f0) and f0 > 0):
+        raise MeasureError(f"the fundamental must be a positive frequency, not {f0}")
+    if int(periods) != periods or periods < 1:
+        raise MeasureError(f"periods must be a whole number of at least 1, not {periods}")
+    if harmonics < 2 or 2 * harmonics >= points_per_period:
+        raise MeasureError(f"{harmonics} harmonics need more than {2 * harmonics} points a period")
+    periods = int(periods)
+    span = periods / f0
+    start = t[-1] - span
+    # A window that begins before the record, less a rounding error, has no data to read.
+    if start < t[0] - 1e-9 * span:
+        raise MeasureError(f"the record lasts {t[-1] - t[0]:.6g} s, shorter than {periods} periods of {f0:g} Hz")
+    count = periods * points_per_period
+    grid = start + span * np.arange(count) / count
+    samples = np.interp(grid, t, v)
+    spectrum = np.fft.rfft(samples) * 2 / count
+    amplitudes = tuple(float(abs(spectrum[k * periods])) for k in range(1, harmonics + 1))
+    if amplitudes[0] <= 0:
+        raise MeasureError(f"no fundamental at {f0:g} Hz")
+    rest = math.sqrt(sum(a * a for a in amplitudes[1:]))
+    # A pure sine leaves only rounding in the harmonics; 1e-15 of the fundamental is the floor.
+    ratio = max(rest / amplitudes[0], 1e-15)
+    return Distortion(20 * math.log10(ratio), amplitudes, periods, float(start))

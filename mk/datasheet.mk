@@ -1,0 +1,1 @@
+# The datasheet, doc/datasheet.md, and its plots

@@ -1,0 +1,1 @@
+# THD of the filter on transistors against the model, into doc/thd.rst
