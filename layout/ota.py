@@ -4,6 +4,7 @@
 import math
 import os
 import sys
+import tempfile
 from collections import defaultdict
 from pathlib import Path
 
@@ -224,6 +225,10 @@ class Kit:
         sys.modules.setdefault("pya", db)
         python = PDK / "libs.tech" / "klayout" / "python"
         sys.path += [str(python), str(python / "pycell4klayout-api" / "source" / "python")]
+        # The kit's PCell library writes preprocessed modules under fixed names in the temp
+        # folder and deletes them, so two builds at once race; each build takes its own.
+        BUILD.mkdir(parents=True, exist_ok=True)
+        tempfile.tempdir = tempfile.mkdtemp(prefix="pcells-", dir=BUILD)
         import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
         self.db = db
         self.library = library
