@@ -1,0 +1,386 @@
+"""Model bench: the Python model fitted to one OTA and the filter's capacitors at a corner, against the filter on transistors."""
+
+import argparse
+import json
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from bauxite import measure, netlist, ngspice, spicedata  # noqa: E402
+from model import biquad, fit  # noqa: E402
+
+VREF = 1.2
+IX = 10e-6
+RATIOS = (0.1, 0.2, 0.5, 1.0)  # IY/IX
+TOP_RATIO = 1.0
+SPAN = 0.3  # |vd| of the curves, V
+# Each DC point of the extracted OTA takes 40 to 60 Newton iterations at slow_cold, so the
+# sweeps are as coarse as the fits allow.
+DC_STEP = 0.015  # V, 41 points for the curves
+OUT_SWING = 0.3  # OUT from VREF - 0.3 to VREF + 0.3 V for go
+OUT_STEP = 0.05  # V
+DEGREE = 7  # of each Gm(vd) polynomial
+LOAD = 1e-12  # on VOUT, as in every filter bench
+AC_RUN = "lin 10 20k 200k"  # Gm's phase and the pins' capacitance, as the gm bench
+NOISE_RUN = "dec 20 10 1meg"
+SENSE = 1e6  # V per A of output current, for .noise
+RPPD = "w=1u l=154u b=0"  # as Rs
+RPPD_TOLERANCE = 0.10
+FILTER_FILE = "model_filter_r1.txt"
+OTA = "ota"
+TOP = "biquad"
+
+# (INP, INN, OUT) of each OTA in the loop that the model describes
+LOOP = {("vin", "vref", "n1"), ("vref", "n1", "n1"), ("n1", "vref", "vout"), ("vref", "vout", "n1")}
+NODES = {"n1": "n1", "vout": "vout"}  # nodes of the loop whose capacitors the model takes
+GROUND = {"vss", "0", "gnd"}
+
+IDLE_COPIES = [  # idle bias copies into diodes like the OTA's IXI and IYI loads, as benches/lin.sp
+    f"XL{kind}{n} {kind.lower()}i{n} {kind.lower()}i{n} vdd vdd sg13_hv_pmos w=16u l=4u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u"
+    for kind in ("IX", "IY") for n in (2, 3, 4)]
+
+
+class BenchError(Exception):
+    """A circuit that the model can't describe, or a check that failed."""
+
+
+def ratio_current(ratio):
+    return f"{ratio * IX:.6g}"
+
+
+def ota_circuit(header, cells, hold_noise=False):
+    """One OTA with the bias block; INP on VSIG, INN on VNEG, OUT held at VREF by VHOLD."""
+    lines = [
+        f".include {ngspice.quoted(header)}",
+        f".include {ngspice.quoted(cells)}",
+        "VDD vdd 0 {vdd}",
+        f"VREF vref 0 {VREF}",
+        f"{fit.INP.upper()} inp 0 dc {VREF} ac 0",
+        f"{fit.INN.upper()} inn 0 dc {VREF} ac 0",
+        f"IX vdd ix {IX:g}",
+        f"IY vdd iy {IX:g}",
+        f"{fit.HOLD.upper()} out vref dc 0 ac 0",
+        "XB vdd 0 ix iy ixi1 ixi2 ixi3 ixi4 iyi1 iyi2 iyi3 iyi4 bias",
+        f"XDUT vdd 0 inp inn out ixi1 iyi1 {OTA}",
+        *IDLE_COPIES,
+    ]
+    if hold_noise:
+        lines.append(f"HSENSE sense 0 {fit.HOLD} {SENSE:g}")
+    return lines
+
+
+CONTROL = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+           # KLU lost one-OTA operating points at some crossings, and breaks .noise.
+           "option sparse"]
+
+
+def ota_deck(header, cells):
+    """DC curves, output sweep and AC at each IY/IX."""
+    low, high = VREF - SPAN, VREF + SPAN
+    hold, inp, inn = fit.HOLD, fit.INP, fit.INN
+    lines = ["* model bench: one OTA, curves, go, Gm phase and pin capacitance at each IY/IX",
+             *ota_circuit(header, cells), ".control", *CONTROL, f"save i({hold}) i({inp}) i({inn})"]
+    for ratio in RATIOS:
+        name, at = fit.files(ratio), fit.tag(ratio)
+        lines += [
+            f"alter iy dc = {ratio_current(ratio)}",
+            f"dc {inp} {low:.6g} {high:.6g} {DC_STEP:g}", ngspice.mark(f"dc_inp_{at}"), f"wrdata {name['dc_inp']} i({hold})",
+            f"dc {inn} {low:.6g} {high:.6g} {DC_STEP:g}", ngspice.mark(f"dc_inn_{at}"), f"wrdata {name['dc_inn']} i({hold})",
+            f"dc {hold} {-OUT_SWING:g} {OUT_SWING:g} {OUT_STEP:g}", ngspice.mark(f"dc_out_{at}"),
+            f"wrdata {name['dc_out']} i({hold})",
+            f"alter {inp} acmag = 1", f"ac {AC_RUN}", ngspice.mark(f"ac_inp_{at}"),
+            f"wrdata {name['ac_inp']} i({hold}) i({inp})", f"alter {inp} acmag = 0",
+            f"alter {inn} acmag = 1", f"ac {AC_RUN}", ngspice.mark(f"ac_inn_{at}"),
+            f"wrdata {name['ac_inn']} i({hold}) i({inn})", f"alter {inn} acmag = 0",
+            f"alter {hold} acmag = 1", f"ac {AC_RUN}", ngspice.mark(f"ac_out_{at}"),
+            f"wrdata {name['ac_out']} i({hold})", f"alter {hold} acmag = 0",
+        ]
+    return "\n".join([*lines, ".endc", ".end", ""])
+
+
+def ota_marks():
+    return [f"{run}_{fit.tag(ratio)}" for ratio in RATIOS for run in ("dc_inp", "dc_inn", "dc_out", "ac_inp", "ac_inn", "ac_out")]
+
+
+def noise_deck(header, cells):
+    """Input-referred noise of the OTA at each IY/IX, and one rppd against 4kT/R."""
+    lines = ["* model bench: OTA noise at each IY/IX and one rppd's thermal noise",
+             *ota_circuit(header, cells, hold_noise=True),
+             "* one rppd as Rs, fed 1 uA, for its thermal noise",
+             "IRT 0 rt dc 1u ac 1",
+             f"XRT rt 0 0 rppd {RPPD}",
+             # A save list stops .noise ("no data saved"), since its spectra are not on it.
+             ".control", *CONTROL,
+             "dc irt 1u 1u 1u", ngspice.mark("rppd_dc"), "wrdata model_rppd_dc.txt v(rt)",
+             "noise v(rt) irt dec 1 10k 100k", "setplot previous", ngspice.mark("rppd_noise"),
+             "wrdata model_rppd_noise.txt onoise_spectrum",
+             f"alter {fit.INP} acmag = 1"]
+    for ratio in RATIOS:
+        lines += [f"alter iy dc = {ratio_current(ratio)}",
+                  f"noise v(sense) {fit.INP} {NOISE_RUN}", "setplot previous", ngspice.mark(f"noise_{fit.tag(ratio)}"),
+                  f"wrdata {fit.files(ratio)['noise']} inoise_spectrum"]
+    return "\n".join([*lines, ".endc", ".end", ""])
+
+
+def noise_marks():
+    return ["rppd_dc", "rppd_noise", *(f"noise_{fit.tag(ratio)}" for ratio in RATIOS)]
+
+
+def gain_cell(circuit):
+    """Q3 and Q4 of the OTA in the bench: base on A or B, emitter on T."""
+    bench = [netlist.Element("XDUT", ["vdd", "0", "inp", "inn", "out", "ixi1", "iyi1"], OTA, [], "model bench")]
+    _, npn = netlist.mos_and_npn(circuit, bench)
+    found = [one for one in npn if one.nets[1] in ("xdut.a", "xdut.b") and one.nets[2] == "xdut.t"]
+    if not found:
+        raise BenchError(f"the {OTA} holds no npn13G2 with its base on A or B and its emitter on T")
+    return found
+
+
+def beta_deck(header, cells, npn):
+    """The gain cell's operating point at each IY/IX, inputs at VREF."""
+    vectors = [f"@{one.spice_name}[{what}]" for one in npn for what in ("ic", "ib")]
+    lines = ["* model bench: gain-cell collector and base currents at each IY/IX",
+             *ota_circuit(header, cells), ".control", *CONTROL, "save " + " ".join(vectors)]
+    for ratio in RATIOS:
+        lines += [f"alter iy dc = {ratio_current(ratio)}", f"dc {fit.INP} {VREF} {VREF} 0.1",
+                  ngspice.mark(f"beta_{fit.tag(ratio)}"), f"wrdata model_beta_{fit.tag(ratio)}.txt all"]
+    return "\n".join([*lines, ".endc", ".end", ""])
+
+
+def betas(folder, npn):
+    """{IY/IX: mean IC/IB of Q3 and Q4}."""
+    found = {}
+    for ratio in RATIOS:
+        path = folder / f"model_beta_{fit.tag(ratio)}.txt"
+        table = spicedata.read_table(path)
+        if table.rows != 1:
+            raise BenchError(f"{path}: {table.rows} rows where the operating point has one")
+        ic = [table.real(f"@{one.spice_name}[ic]")[0] for one in npn]
+        ib = [table.real(f"@{one.spice_name}[ib]")[0] for one in npn]
+        try:
+            found[ratio] = fit.beta(ic, ib)
+        except fit.FitError as error:
+            raise fit.FitError(f"{path}: {error}") from None
+    return found
+
+
+# The filter as ip/biquad.sp draws it
+
+def loop_capacitors(circuit):
+    """The capacitors on N1 and VOUT of the filter, each to ground: {node: [Element]}.
+
+    Fails when the OTAs are not wired as the model's loop, or when N1 or VOUT carries an
+    element that the model does not describe.
+    """
+    top, ota = circuit.subcircuit(TOP), circuit.subcircuit(OTA)
+    ports = [port.lower() for port in ota.ports]
+    wiring, found = set(), {node: [] for node in NODES}
+    for element in top.elements:
+        nets = [net.lower() for net in element.nodes]
+        if element.letter == "x" and element.model.lower() == OTA:
+            by_port = dict(zip(ports, nets))
+            wiring.add((by_port["inp"], by_port["inn"], by_port["out"]))
+            continue
+        touched = set(nets) & set(NODES)
+        if not touched:
+            continue
+        capacitor = element.letter == "c" or element.kind == "instance" and element.model.lower() in ("cap_cmim", "cap_rfcmim")
+        if not capacitor:
+            raise BenchError(f"{element.source}: {element.name} on {' and '.join(sorted(touched))} is no capacitor or OTA, "
+                             "which the model does not describe")
+        plates = nets[:2]
+        node = next(iter(touched))
+        if len(touched) > 1 or not set(plates) - {node} <= GROUND:
+            raise BenchError(f"{element.source}: {element.name} joins {' and '.join(plates)}; the model takes only "
+                             "capacitors from N1 or VOUT to ground")
+        found[node].append(element)
+    if wiring != LOOP:
+        raise BenchError(f"the {OTA} instances of {TOP} are wired (INP, INN, OUT) as {sorted(wiring)}, not as the model's loop")
+    for node, elements in found.items():
+        if not elements:
+            raise BenchError(f"{TOP} has no capacitor on {node.upper()}")
+    return found
+
+
+def cap_deck(header, found):
+    """Each node's capacitors at the corner, driven by 1 V AC at VREF."""
+    lines = ["* model bench: the filter's capacitors on N1 and VOUT at the corner", f".include {ngspice.quoted(header)}"]
+    for node, elements in found.items():
+        lines.append(f"V{node.upper()} {NODES[node]} 0 dc {VREF} ac 1")
+        for element in elements:
+            nodes = [NODES[node] if net.lower() == node else "0" for net in element.nodes[:2]]
+            lines.append(netlist.Element(f"{element.name}_{node}", nodes + element.nodes[2:], element.model,
+                                         element.params, element.source).text())
+    lines += [".control", *CONTROL, "save " + " ".join(f"i(v{node})" for node in found), f"ac {AC_RUN}",
+              ngspice.mark("caps"), "wrdata model_caps.txt " + " ".join(f"i(v{node})" for node in found), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def filter_deck(header, cells, top):
+    """The filter on transistors at IY/IX = 1, as benches/ac.sp."""
+    lines = [
+        "* model bench: the filter's response at IY/IX = 1",
+        f".include {ngspice.quoted(header)}",
+        f".include {ngspice.quoted(cells)}",
+        f".include {ngspice.quoted(top)}",
+        "VDD vdd 0 {vdd}",
+        f"VREF vref 0 {VREF}",
+        f"VSIG sig 0 dc {VREF} ac 1",
+        "RSIG sig vin 1k",
+        f"IX vdd ix {IX:g}",
+        f"IY vdd iy {ratio_current(TOP_RATIO)}",
+        f"CLOAD vout 0 {LOAD:g}",
+        f"XF vdd 0 vin vref vout ix iy {TOP}",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(vin) v(vout)",
+        f"ac dec {biquad.AC_GRID[2]} {biquad.AC_GRID[0]:g} {biquad.AC_GRID[1]:g}", ngspice.mark("filter"),
+        f"wrdata {FILTER_FILE} v(vout) v(vin)", ".endc", ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+def transistor_corner(folder):
+    table = spicedata.read_table(folder / FILTER_FILE)
+    vin = table.complex("v(vin)")
+    if np.any(vin == 0):
+        raise measure.MeasureError(f"{table.path}: v(vin) is zero at some frequency")
+    try:
+        return measure.lowpass_fit(table.scale, table.complex("v(vout)") / vin)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{table.path}: {error}") from None
+
+
+def write_table(path, scale_name, scale, columns):
+    """A table in the form that ngspice's wrdata writes under wr_singlescale and wr_vecnames."""
+    names = [scale_name, *columns]
+    rows = np.stack([np.asarray(scale, dtype=float), *(np.asarray(v, dtype=float) for v in columns.values())], axis=1)
+    lines = [" " + " ".join(f"{name:<17s}" for name in names)]
+    lines += [" " + " ".join(f"{value: .10e}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run(folder, name, text, marks):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    started = time.monotonic()
+    log = ngspice.run(path, path.with_suffix(".log"))
+    ngspice.sections(log, marks)
+    return time.monotonic() - started
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--top", default=str(ROOT / "ip" / "biquad.sp"), help="file holding .subckt biquad")
+    args = parser.parse_args(argv)
+    folder, header, cells = ngspice.environment()
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    temp = os.environ.get("SIGNOFF_TEMP")
+    if temp is None:
+        raise BenchError("SIGNOFF_TEMP is not set; the sign-off tool sets it for a command bench")
+    circuit = netlist.read(cells, args.top)
+    circuit.subcircuit("bias")
+    capacitors = loop_capacitors(circuit)
+    npn = gain_cell(circuit)
+
+    took = {}
+    took["ota"] = run(folder, "model_ota", ota_deck(header, cells), ota_marks())
+    took["noise"] = run(folder, "model_noise", noise_deck(header, cells), noise_marks())
+    took["beta"] = run(folder, "model_beta", beta_deck(header, cells, npn), [f"beta_{fit.tag(r)}" for r in RATIOS])
+    took["caps"] = run(folder, "model_caps", cap_deck(header, capacitors), ["caps"])
+    took["filter"] = run(folder, "model_filter", filter_deck(header, cells, args.top), ["filter"])
+
+    # rppd must make its thermal noise, or the OTA's noise reads low
+    resistance = float(spicedata.read_table(folder / "model_rppd_dc.txt").real("v(rt)")[0]) / 1e-6
+    table = spicedata.read_table(folder / "model_rppd_noise.txt")
+    ratios = [fit.thermal_ratio(float(d), resistance, float(temp)) for d in table.real("onoise_spectrum")]
+    print(f"rppd_noise_ratio = {min(ratios, key=lambda x: abs(x - 1)):.4f}")
+    print(f"# rppd {RPPD}: {resistance / 1e3:.4g} kOhm, noise power against 4kT/R at "
+          + ", ".join(f"{f / 1e3:g} kHz {r:.4f}" for f, r in zip(table.scale, ratios)))
+    if any(abs(r - 1) > RPPD_TOLERANCE for r in ratios):
+        raise BenchError(f"rppd noise departs from 4kT/R by more than {100 * RPPD_TOLERANCE:g} %, so .noise misses its noise")
+
+    started = time.monotonic()
+    beta = betas(folder, npn)
+    otas = {ratio: fit.ota(folder, ratio, VREF, SPAN, beta[ratio], DEGREE) for ratio in RATIOS}
+    node = {name: fit.source_capacitance(folder / "model_caps.txt", f"v{name}") for name in capacitors}
+    params = biquad.Filter(c_n1=node["n1"], c_vout=node["vout"] + LOAD, otas=otas, corner=corner)
+
+    found = {ratio: biquad.figures(params, ratio) for ratio in RATIOS}
+    top = found[TOP_RATIO]
+    transistors = transistor_corner(folder)
+    distortion = biquad.thd(params, TOP_RATIO)
+    took["model"] = time.monotonic() - started
+
+    ota = params.ota(TOP_RATIO)
+    figures = {
+        "fc_model_err_pct": 100 * abs(top.fc / transistors.fc - 1),
+        "fc_model_khz": top.fc / 1e3,
+        "q_model": top.q,
+        "dc_gain_model_db": top.dc_gain_db,
+        "noise_uv_rms": top.noise_rms * 1e6,
+        "thd_dbc": distortion.thd_dbc,
+        "fc_transistor_khz": transistors.fc / 1e3,
+        "q_transistor": transistors.q,
+    }
+    for ratio in RATIOS:
+        if ratio != TOP_RATIO:
+            at = fit.tag(ratio)
+            figures |= {f"fc_model_{at}_khz": found[ratio].fc / 1e3, f"q_model_{at}": found[ratio].q,
+                        f"noise_model_{at}_uv_rms": found[ratio].noise_rms * 1e6}
+    fundamental = distortion.amplitudes[0]
+    figures |= {f"hd{k}_dbc": 20 * math.log10(max(distortion.amplitudes[k - 1], 1e-15 * fundamental) / fundamental)
+                for k in range(2, 6)}
+    figures |= {
+        "fund_mv": fundamental * 1e3,
+        "beta_n": ota.beta,
+        "beta_err_pct": 100 * params.ratio_error(TOP_RATIO),
+        "delay_ns": 0.5 * (ota.tau_inp + ota.tau_inn) * 1e9,
+        "gm_model_us": ota.gm * 1e6,
+        "c1_model_pf": params.c1(ota) * 1e12,
+        "c2_model_pf": params.c2(ota) * 1e12,
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+    print(f"# corner {corner}; model against the filter on transistors at IY/IX = {TOP_RATIO:g}, "
+          f"fc and Q by measure.lowpass_fit on |H| from 1 kHz to 2 MHz")
+    print(f"# transistors: fc {transistors.fc / 1e3:.5g} kHz, Q {transistors.q:.4f}; model: fc {top.fc / 1e3:.5g} kHz, "
+          f"Q {top.q:.4f}, f0 {top.f0 / 1e3:.5g} kHz")
+    print(f"# noise_uv_rms: output noise from {biquad.NOISE_BAND[0]:g} Hz to {biquad.NOISE_BAND[1] / 1e6:g} MHz at "
+          f"IY/IX = {TOP_RATIO:g}, each OTA's input-referred density through its own transfer")
+    print(f"# thd_dbc: {biquad.THD_AMPLITUDE:g} V sine about VREF at {biquad.THD_FREQUENCY / 1e3:g} kHz, "
+          f"IY/IX = {TOP_RATIO:g}, over {distortion.periods} periods after settling, 10 harmonics; "
+          f"fund_mv the output's fundamental amplitude")
+    print("# beta_n: mean IC/IB of Q3 and Q4 with the inputs at VREF; beta_err_pct the seed paper's equation (8), "
+          "(2/beta_N)(IY/IX), which the fitted Gm already holds and which carries Gm between fitted ratios")
+    for ratio, one in sorted(otas.items()):
+        print(f"# IY/IX = {ratio:g}: Gm {1e6 * one.gm:.5g} uS (INP {1e6 * biquad.slope(one.inp, 0):.5g}, "
+              f"INN {1e6 * biquad.slope(one.inn, 0):.5g}), beta {one.beta:.4g}, beta error {200 * ratio / one.beta:.3g} %, "
+              f"go {1e9 * one.go:.4g} nS, lag INP {1e9 * one.tau_inp:.4g} ns, "
+              f"INN {1e9 * one.tau_inn:.4g} ns, Cin INP {1e15 * one.cin_inp:.4g} fF, INN {1e15 * one.cin_inn:.4g} fF, "
+              f"Cout {1e15 * one.cout:.4g} fF")
+    print(f"# N1 {1e12 * node['n1']:.5g} pF and VOUT {1e12 * node['vout']:.5g} pF of capacitors from {Path(args.top).name} "
+          f"at the corner, with {1e12 * LOAD:g} pF of load on VOUT")
+    print("# run times: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in took.items()))
+
+    f = biquad.decade_grid(*biquad.AC_GRID)
+    write_table(folder / "model_h.txt", "frequency", f,
+                {f"h_{fit.tag(ratio)}": np.abs(biquad.response(params, ratio, f)) for ratio in RATIOS})
+    record = {"corner": corner, "parameters": biquad.to_dict(params), "figures": figures}
+    (folder / "model_params.json").write_text(json.dumps(record, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, netlist.NetlistError, ngspice.SimulationError, spicedata.SpiceDataError, measure.MeasureError,
+            fit.FitError, biquad.ModelError) as error:
+        sys.exit(f"model: {error}")

@@ -1,0 +1,214 @@
+"""The model's parameters fitted to the model bench's ngspice tables of one OTA and of the filter's capacitors."""
+
+import math
+
+import numpy as np
+
+from bauxite import spicedata
+from model import biquad
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+HOLD = "vhold"  # holds OUT at VREF; i(vhold) is the current out of OUT
+INP = "vsig"  # drives INP
+INN = "vneg"  # drives INN
+
+
+class FitError(ValueError):
+    """A table that gives no trustworthy parameter."""
+
+
+def tag(ratio):
+    return "r" + f"{ratio:g}".replace(".", "p")
+
+
+def files(ratio):
+    """{run: file name} of the tables at one IY/IX."""
+    at = tag(ratio)
+    return {
+        "dc_inp": f"model_dc_inp_{at}.txt",  # INP swept, INN at VREF: i(vhold)
+        "dc_inn": f"model_dc_inn_{at}.txt",  # INN swept, INP at VREF: i(vhold)
+        "dc_out": f"model_dc_out_{at}.txt",  # OUT swept about VREF, inputs at VREF: i(vhold)
+        "ac_inp": f"model_ac_inp_{at}.txt",  # AC 1 V on INP: i(vhold), i(vsig)
+        "ac_inn": f"model_ac_inn_{at}.txt",  # AC 1 V on INN: i(vhold), i(vneg)
+        "ac_out": f"model_ac_out_{at}.txt",  # AC 1 V on OUT: i(vhold)
+        "noise": f"model_noise_{at}.txt",  # input-referred density: inoise_spectrum
+    }
+
+
+def _finite(*arrays, least=2):
+    out = []
+    for array in arrays:
+        array = np.asarray(array)
+        if array.ndim != 1:
+            raise FitError(f"expected a 1-D vector, got shape {array.shape}")
+        if not np.all(np.isfinite(array)):
+            raise FitError("a vector holds NaN or infinity")
+        out.append(array)
+    if len({len(array) for array in out}) != 1:
+        raise FitError("vectors of unequal length")
+    if len(out[0]) < least:
+        raise FitError(f"{len(out[0])} points, fewer than the {least} that the fit needs")
+    return out
+
+
+# Fits on arrays
+
+def curve(vd, iout, span, degree=7, tolerance=5e-4):
+    """Coefficients (lowest order first, A/V^k) of a polynomial iout(vd) over |vd| <= span.
+
+    Fails when the sweep does not reach +-span, has fewer than three points per coefficient, or
+    leaves a residual above tolerance times the full-scale current |Gm| span anywhere.
+    """
+    vd, iout = _finite(vd, iout, least=3 * (degree + 1))
+    if span <= 0:
+        raise FitError("the span must be positive")
+    if vd.min() > -span * (1 - 1e-6) or vd.max() < span * (1 - 1e-6):
+        raise FitError(f"the sweep {vd.min():.4g} to {vd.max():.4g} V does not span +-{span:g} V")
+    inside = np.abs(vd) <= span * (1 + 1e-6)
+    x, y = vd[inside] / span, iout[inside]
+    if len(np.unique(x)) < 3 * (degree + 1):
+        raise FitError(f"{len(np.unique(x))} distinct points within +-{span:g} V for {degree + 1} coefficients")
+    basis = np.vander(x, degree + 1, increasing=True)
+    scaled, *_ = np.linalg.lstsq(basis, y, rcond=None)
+    coefficients = scaled / span ** np.arange(degree + 1)
+    full_scale = abs(coefficients[1]) * span
+    if not full_scale > 0:
+        raise FitError("the curve has no slope at vd = 0")
+    worst = float(np.max(np.abs(basis @ scaled - y)) / full_scale)
+    if worst > tolerance:
+        raise FitError(f"the polynomial of degree {degree} misses by {100 * worst:.3g} % of full scale")
+    return tuple(float(c) for c in coefficients)
+
+
+def line_slope(x, y):
+    """Least-squares slope of y(x)."""
+    x, y = _finite(x, y, least=3)
+    if np.ptp(x) <= 0:
+        raise FitError("the sweep does not move")
+    basis = np.stack([x, np.ones_like(x)], axis=1)
+    (slope, _), *_ = np.linalg.lstsq(basis, y, rcond=None)
+    return float(slope)
+
+
+def output_conductance(vout, iout):
+    """go from the output current against the output voltage: iout falls as OUT rises."""
+    go = -line_slope(vout, iout)
+    if go < 0:
+        raise FitError(f"the output current rises with the output voltage (go = {go:.4g} S)")
+    return go
+
+
+def lag(f, gm):
+    """Time constant of a first-order lag with the least-squares phase of Gm(f), s.
+
+    The phase is fitted as -w tau through the origin. Each phase must lie within +-45 deg, where
+    lag and delay agree.
+    """
+    f, gm = _finite(f, np.asarray(gm, dtype=complex), least=1)
+    if np.any(f <= 0) or np.any(gm == 0):
+        raise FitError("frequencies must be positive and Gm nonzero")
+    phase = np.angle(gm)
+    if np.any(np.abs(phase) > math.pi / 4):
+        raise FitError(f"Gm's phase reaches {math.degrees(np.max(np.abs(phase))):.3g} deg, no small excess phase")
+    w = 2 * math.pi * f
+    return float(-np.sum(phase * w) / np.sum(w**2))
+
+
+def capacitance(f, admittance):
+    """C of Im(Y) = w C, least squares through the origin, F."""
+    f, admittance = _finite(f, np.asarray(admittance, dtype=complex), least=1)
+    if np.any(f <= 0):
+        raise FitError("frequencies must be positive")
+    w = 2 * math.pi * f
+    return float(np.sum(admittance.imag * w) / np.sum(w**2))
+
+
+def beta(ic, ib):
+    """Mean IC/IB of a group of bipolars."""
+    ic, ib = _finite(ic, ib, least=1)
+    if np.any(ic <= 0) or np.any(ib <= 0):
+        raise FitError("a collector or base current is not positive")
+    return float(np.mean(ic / ib))
+
+
+def thermal_ratio(density, resistance, temp_c):
+    """density^2 / (4 k T R): 1 for a resistor whose noise is its thermal noise."""
+    if not (density > 0 and resistance > 0 and temp_c > -KELVIN):
+        raise FitError(f"a density of {density:g} V/sqrt(Hz) on {resistance:g} Ohm at {temp_c:g} C")
+    return float(density**2 / (4 * BOLTZMANN * (temp_c + KELVIN) * resistance))
+
+
+# Fits on tables
+
+def _read(path):
+    try:
+        return spicedata.read_table(path)
+    except spicedata.SpiceDataError as error:
+        raise FitError(str(error)) from None
+
+
+def _column(table, name, kind):
+    try:
+        return table.real(name) if kind == "real" else table.complex(name)
+    except spicedata.SpiceDataError as error:
+        raise FitError(str(error)) from None
+
+
+def _on(table, call, *args):
+    try:
+        return call(*args)
+    except FitError as error:
+        raise FitError(f"{table.path}: {error}") from None
+
+
+def drive_curve(path, drive, vref, span, degree=7):
+    """iout(vd) from a DC sweep of the source on INP (drive 'inp') or on INN ('inn')."""
+    table = _read(path)
+    iout = _column(table, f"i({HOLD})", "real")
+    vd = table.scale - vref if drive == "inp" else vref - table.scale
+    order = np.argsort(vd)
+    return _on(table, curve, vd[order], iout[order], span, degree)
+
+
+def ota(folder, ratio, vref, span, beta, degree=7):
+    """One OTA's parameters at IY/IX = ratio from the tables in folder, with its gain cell's beta."""
+    name = files(ratio)
+    inp = drive_curve(folder / name["dc_inp"], "inp", vref, span, degree)
+    inn = drive_curve(folder / name["dc_inn"], "inn", vref, span, degree)
+    table = _read(folder / name["dc_out"])
+    go = _on(table, output_conductance, table.scale, _column(table, f"i({HOLD})", "real"))
+
+    # AC 1 V on one input: Gm = i(vhold) driven on INP, -i(vhold) on INN, since vd = -v(INN).
+    # The source's current flows out of the node, so the node draws -i(source).
+    table = _read(folder / name["ac_inp"])
+    tau_inp = _on(table, lag, table.scale, _column(table, f"i({HOLD})", "complex"))
+    cin_inp = _on(table, capacitance, table.scale, -_column(table, f"i({INP})", "complex"))
+    table = _read(folder / name["ac_inn"])
+    tau_inn = _on(table, lag, table.scale, -_column(table, f"i({HOLD})", "complex"))
+    cin_inn = _on(table, capacitance, table.scale, -_column(table, f"i({INN})", "complex"))
+    table = _read(folder / name["ac_out"])
+    cout = _on(table, capacitance, table.scale, -_column(table, f"i({HOLD})", "complex"))
+
+    table = _read(folder / name["noise"])
+    noise_f = table.scale
+    noise_v = _column(table, "inoise_spectrum", "real")
+    if np.any(noise_f <= 0) or np.any(noise_v <= 0) or np.any(np.diff(noise_f) <= 0):
+        raise FitError(f"{table.path}: frequencies must increase and densities be positive")
+    for what, value in (("input capacitance on INP", cin_inp), ("input capacitance on INN", cin_inn),
+                        ("output capacitance", cout)):
+        if value < 0:
+            raise FitError(f"{folder}: the OTA's {what} is negative ({value:.4g} F) at IY/IX = {ratio:g}")
+    return biquad.Ota(inp=inp, inn=inn, span=span, go=go, tau_inp=tau_inp, tau_inn=tau_inn, cin_inp=cin_inp,
+                      cin_inn=cin_inn, cout=cout, beta=beta, noise_f=tuple(float(x) for x in noise_f),
+                      noise_v=tuple(float(x) for x in noise_v))
+
+
+def source_capacitance(path, source):
+    """Capacitance that an AC source of 1 V drives, from its current: the node draws -i(source)."""
+    table = _read(path)
+    c = _on(table, capacitance, table.scale, -_column(table, f"i({source})", "complex"))
+    if c <= 0:
+        raise FitError(f"{path}: {source} drives {c:.4g} F, no capacitor")
+    return c

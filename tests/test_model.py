@@ -1,0 +1,195 @@
+import dataclasses
+import json
+import math
+
+import numpy as np
+import pytest
+
+from model import biquad
+
+GM = 25e-6
+
+
+def filter_of(c1, c2, **ota):
+    return biquad.Filter(c_n1=c1, c_vout=c2, otas={1.0: biquad.linear_ota(GM, **ota)})
+
+
+def test_natural_frequency_and_q_of_linear_otas():
+    # C1 = 10 pF, C2 = 40 pF: f0 = Gm / (2 pi 20 pF) = 198.94 kHz, Q = sqrt(C1/C2) = 0.5
+    fit = biquad.corner(filter_of(10e-12, 40e-12), 1.0)
+    assert fit.f0 == pytest.approx(GM / (2 * math.pi * 20e-12), rel=1e-3)
+    assert fit.f0 == pytest.approx(198.94e3, rel=1e-3)
+    assert fit.q == pytest.approx(0.5, rel=1e-3)
+
+
+def test_q_follows_c1_over_c2_not_its_inverse():
+    fit = biquad.corner(filter_of(40e-12, 10e-12), 1.0)
+    assert fit.q == pytest.approx(2.0, rel=1e-3)
+    assert fit.f0 == pytest.approx(198.94e3, rel=1e-3)
+
+
+def test_butterworth_corner_is_f0():
+    # C2 = 2 C1 gives Q = 0.7071, where the -3 dB corner equals f0
+    params = filter_of(14.1e-12, 28.2e-12, noise=1e-7)
+    found = biquad.figures(params, 1.0)
+    assert found.q == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+    assert found.fc == pytest.approx(found.f0, rel=2e-3)
+    assert found.fc == pytest.approx(GM / (2 * math.pi * math.sqrt(2) * 14.1e-12), rel=2e-3)
+    assert found.dc_gain_db == pytest.approx(0, abs=1e-9)
+
+
+def test_pin_capacitance_and_go_land_on_their_nodes():
+    # C1 takes 2 Cin + 3 Cout and C2 takes Cin + Cout; go loads N1 three times and VOUT once
+    ota = biquad.linear_ota(GM, go=GM / 300, cin=20e-15, cout=60e-15)
+    params = biquad.Filter(c_n1=14e-12, c_vout=28e-12, otas={1.0: ota})
+    assert params.c1(ota) == pytest.approx(14e-12 + 40e-15 + 180e-15)
+    assert params.c2(ota) == pytest.approx(28e-12 + 80e-15)
+    # DC gain of Gm^2 / (Gm^2 + go (3 go + Gm) + ...): |H(0)| = Gm^2 / ((Gm + 3 go) go + Gm^2)
+    go = GM / 300
+    assert biquad.dc_gain(params, 1.0) == pytest.approx(GM**2 / ((GM + 3 * go) * go + GM**2), rel=1e-9)
+
+
+def test_lag_raises_q_and_lead_lowers_it():
+    plain = biquad.corner(filter_of(14.1e-12, 28.2e-12), 1.0).q
+    lag = biquad.corner(filter_of(14.1e-12, 28.2e-12, tau=20e-9), 1.0).q
+    lead = biquad.corner(filter_of(14.1e-12, 28.2e-12, tau=-20e-9), 1.0).q
+    assert lag > plain * 1.01
+    assert lead < plain * 0.99
+
+
+def test_excess_is_a_lag_or_a_lead():
+    s = 2j * math.pi * 1e6
+    assert np.angle(biquad.excess(s, 10e-9)) == pytest.approx(-math.atan(2 * math.pi * 1e-2))
+    assert np.angle(biquad.excess(s, -10e-9)) == pytest.approx(math.atan(2 * math.pi * 1e-2))
+
+
+def test_white_noise_integral_by_hand():
+    # X1, X2 and X4 reach VOUT as the signal does, X3 through (1 + s C1/Gm) times that, so the
+    # output power is e^2 (pi/2) Q f0 (3 + 1 + Q^2) for white input-referred noise e.
+    density = 100e-9
+    c1, c2 = 14.1e-12, 28.2e-12
+    params = biquad.Filter(c_n1=c1, c_vout=c2, otas={1.0: biquad.linear_ota(GM, noise=density)})
+    q, f0 = math.sqrt(c1 / c2), GM / (2 * math.pi * math.sqrt(c1 * c2))
+    expected = density * math.sqrt(math.pi / 2 * q * f0 * (4 + q**2))
+    assert biquad.noise_rms(params, 1.0, band=(1.0, 1e9)) == pytest.approx(expected, rel=1e-3)
+    assert expected == pytest.approx(100e-9 * math.sqrt(math.pi / 2 * 0.7071 * 199.6e3 * 4.5), rel=1e-3)
+    # the density at low frequency is the four OTAs' sum, 2 e with the DC gain of 1
+    assert biquad.output_noise(params, 1.0, [10.0])[0] == pytest.approx(2 * density, rel=1e-6)
+
+
+def test_noise_outside_the_table_fails():
+    ota = biquad.linear_ota(GM)
+    ota = dataclasses.replace(ota, noise_f=(100.0, 1e5), noise_v=(1e-7, 1e-7))
+    params = biquad.Filter(c_n1=14e-12, c_vout=28e-12, otas={1.0: ota})
+    with pytest.raises(biquad.ModelError, match="noise table covers"):
+        biquad.noise_rms(params, 1.0)
+
+
+def test_thd_of_a_cubic_input_ota_at_low_frequency():
+    # At f << f0, N1 gives F(vin) = Gm (v1 + vout) and VOUT F(v1) = 0, so vout = vin + a vin^3:
+    # HD3 = |a| A^3 / 4 against A + 3 a A^3 / 4, -45.89 dBc for a = -0.5 and A = 0.2 V.
+    params = filter_of(14.1e-12, 28.2e-12, cubic=-0.5)
+    found = biquad.thd(params, 1.0, amplitude=0.2, frequency=2e3)
+    assert found.thd_dbc == pytest.approx(-45.894, abs=0.05)
+    assert found.amplitudes[0] == pytest.approx(0.197, rel=2e-3)
+    assert found.amplitudes[1] < 1e-6 * found.amplitudes[0]
+
+
+def test_thd_of_straight_otas_is_nil_and_a_lead_solves():
+    found = biquad.thd(filter_of(14.1e-12, 28.2e-12, tau=-5e-9), 1.0, amplitude=0.2, frequency=10e3)
+    assert found.thd_dbc < -150
+    assert found.amplitudes[0] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_transient_fails_outside_the_fitted_span():
+    params = filter_of(14.1e-12, 28.2e-12, span=0.1)
+    with pytest.raises(biquad.ModelError, match="outside the fitted"):
+        biquad.thd(params, 1.0, amplitude=0.2, frequency=10e3)
+
+
+def scaled_ota(ratio, beta, rs=40e3):
+    gm = biquad.gain_factor(ratio, beta) / rs
+    return biquad.linear_ota(gm, go=gm / 300, tau=20e-9 / ratio, beta=beta)
+
+
+def test_interpolation_carries_gm_by_the_beta_law():
+    # fitted at 0.1 and 1 with beta 50 and 100: at 0.5, beta 72.2 and Gm = 0.5 (1 - 1/72.2) / Rs
+    params = biquad.Filter(c_n1=14e-12, c_vout=28e-12, otas={0.1: scaled_ota(0.1, 50.0), 1.0: scaled_ota(1.0, 100.0)})
+    beta = 50 + (100 - 50) * (0.5 - 0.1) / 0.9
+    ota = params.ota(0.5)
+    assert ota.beta == pytest.approx(beta)
+    assert ota.gm == pytest.approx(0.5 * (1 - 1 / beta) / 40e3, rel=1e-12)
+    # go follows IY alone
+    low, high = params.otas[0.1].go / 0.1, params.otas[1.0].go
+    assert ota.go == pytest.approx(0.5 * (5 / 9 * low + 4 / 9 * high), rel=1e-12)
+    assert ota.tau_inp == pytest.approx(40e-9)
+    assert params.ratio_error(0.5) == pytest.approx(1 / beta)
+    assert params.ratio_error(1.0) == pytest.approx(0.02)
+
+
+def test_corner_tracks_the_ratio():
+    params = biquad.Filter(c_n1=14e-12, c_vout=28e-12, otas={0.1: scaled_ota(0.1, 1e9), 1.0: scaled_ota(1.0, 1e9)})
+    top = biquad.corner(params, 1.0).fc
+    assert biquad.corner(params, 0.5).fc == pytest.approx(top / 2, rel=5e-3)
+    assert biquad.corner(params, 0.2).fc == pytest.approx(top / 5, rel=5e-3)
+
+
+def test_ratio_outside_the_fitted_range_fails():
+    params = biquad.Filter(c_n1=14e-12, c_vout=28e-12, otas={0.1: scaled_ota(0.1, 100.0), 1.0: scaled_ota(1.0, 100.0)})
+    for ratio in (0.05, 1.5):
+        with pytest.raises(biquad.ModelError, match="outside the fitted"):
+            params.ota(ratio)
+
+
+def test_parameters_round_trip(tmp_path):
+    params = biquad.Filter(c_n1=14e-12, c_vout=28e-12, corner="tt",
+                           otas={0.1: scaled_ota(0.1, 100.0), 1.0: biquad.linear_ota(GM, noise=1e-7, beta=500.0)})
+    path = tmp_path / "model_params.json"
+    path.write_text(json.dumps({"corner": "tt", "parameters": biquad.to_dict(params), "figures": {}}))
+    again = biquad.load(path)
+    assert again == params
+
+
+def good_dict():
+    params = biquad.Filter(c_n1=14e-12, c_vout=28e-12, otas={1.0: biquad.linear_ota(GM, noise=1e-7, beta=500.0)})
+    return biquad.to_dict(params)
+
+
+@pytest.mark.parametrize("spoil", [
+    lambda d: d["otas"][0].pop("beta_n"),
+    lambda d: d["otas"][0].pop("go_s"),
+    lambda d: d.pop("n1_outside_otas_f"),
+    lambda d: d["otas"][0].__setitem__("go_s", "fast"),
+    lambda d: d["otas"][0].__setitem__("lag_inp_s", float("nan")),
+    lambda d: d["otas"][0].__setitem__("cout_f", -1e-15),
+    lambda d: d["otas"][0].__setitem__("beta_n", 1.0),
+    lambda d: d["otas"][0].__setitem__("iout_inp_a_per_v_pow_k", [0.0]),
+    lambda d: d["otas"][0].__setitem__("noise_input_v_per_rthz", [1e-7]),
+    lambda d: d.__setitem__("vout_outside_otas_f", 0.0),
+    lambda d: d.__setitem__("otas", []),
+])
+def test_garbled_parameters_fail(spoil):
+    data = good_dict()
+    spoil(data)
+    with pytest.raises(biquad.ModelError):
+        biquad.from_dict(data)
+
+
+def test_missing_or_unreadable_file_fails(tmp_path):
+    with pytest.raises(biquad.ModelError, match="No such file"):
+        biquad.load(tmp_path / "absent.json")
+    path = tmp_path / "garbled.json"
+    path.write_text('{"otas": [')
+    with pytest.raises(biquad.ModelError):
+        biquad.load(path)
+
+
+def test_command_line(tmp_path, capsys):
+    path = tmp_path / "model_params.json"
+    path.write_text(json.dumps(good_dict()))
+    biquad.main([str(path), "--ratio", "1"])
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if not line.startswith("#"))
+    assert float(out["fc_khz"]) == pytest.approx(GM / (2 * math.pi * math.sqrt(2) * 14e-12) / 1e3, rel=2e-3)
+    assert float(out["beta_err_pct"]) == pytest.approx(0.4)
+    with pytest.raises(SystemExit, match="outside the fitted"):
+        biquad.main([str(path), "--ratio", "0.5"])

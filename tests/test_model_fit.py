@@ -1,0 +1,138 @@
+import math
+
+import numpy as np
+import pytest
+
+from conftest import CASES, write_wrdata
+from model import biquad, fit
+
+VREF = 1.2
+SPAN = 0.3
+GM = 25e-6
+CURVE = (-1e-8, GM, -2e-6, -4e-5)  # A/V^k
+TAU = 15e-9
+F_AC = np.linspace(20e3, 200e3, 10)
+
+
+def test_curve_recovers_a_known_polynomial():
+    vd = np.linspace(-SPAN, SPAN, 61)
+    found = fit.curve(vd, np.polyval(CURVE[::-1], vd), SPAN, degree=5)
+    assert found[:4] == pytest.approx(CURVE, rel=1e-6, abs=1e-15)
+    assert found[4:] == pytest.approx((0, 0), abs=1e-12)
+
+
+def test_curve_fails_on_a_short_sweep_or_few_points_or_a_kink():
+    vd = np.linspace(-0.2, 0.3, 51)
+    with pytest.raises(fit.FitError, match="does not span"):
+        fit.curve(vd, GM * vd, SPAN)
+    vd = np.linspace(-SPAN, SPAN, 13)
+    with pytest.raises(fit.FitError, match="points"):
+        fit.curve(vd, GM * vd, SPAN)
+    vd = np.linspace(-SPAN, SPAN, 61)
+    with pytest.raises(fit.FitError, match="misses by"):
+        fit.curve(vd, GM * np.abs(vd) + GM * vd, SPAN)
+
+
+def test_lag_of_a_known_phase_and_its_sign():
+    w = 2 * math.pi * F_AC
+    assert fit.lag(F_AC, GM / (1 + 1j * w * TAU)) == pytest.approx(TAU, rel=2e-3)
+    assert fit.lag(F_AC, GM * np.exp(-1j * w * TAU)) == pytest.approx(TAU, rel=1e-9)
+    assert fit.lag(F_AC, GM * (1 + 1j * w * TAU)) == pytest.approx(-TAU, rel=2e-3)
+    with pytest.raises(fit.FitError, match="phase"):
+        fit.lag(F_AC, -GM * np.exp(-1j * w * TAU))
+
+
+def test_capacitance_of_a_known_admittance():
+    w = 2 * math.pi * F_AC
+    assert fit.capacitance(F_AC, 1e-9 + 1j * w * 20e-15) == pytest.approx(20e-15, rel=1e-9)
+    assert fit.capacitance(F_AC, -1j * w * 20e-15) == pytest.approx(-20e-15, rel=1e-9)
+
+
+def test_output_conductance_sign():
+    vout = np.linspace(-0.3, 0.3, 31)
+    assert fit.output_conductance(vout, 1e-6 - 80e-9 * vout) == pytest.approx(80e-9, rel=1e-9)
+    with pytest.raises(fit.FitError, match="rises"):
+        fit.output_conductance(vout, 1e-6 + 80e-9 * vout)
+
+
+def test_beta_is_mean_ic_over_ib():
+    assert fit.beta([100e-9, 300e-9], [1e-9, 2e-9]) == pytest.approx(125)
+    with pytest.raises(fit.FitError, match="not positive"):
+        fit.beta([100e-9, 300e-9], [1e-9, -2e-9])
+
+
+def test_rppd_thermal_ratio():
+    r, temp = 40e3, 27.0
+    thermal = math.sqrt(4 * 1.380649e-23 * 300.15 * r)
+    assert thermal == pytest.approx(25.74e-9, rel=1e-3)
+    assert fit.thermal_ratio(thermal, r, temp) == pytest.approx(1, rel=1e-9)
+    assert fit.thermal_ratio(2 * thermal, r, temp) == pytest.approx(4, rel=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.thermal_ratio(0.0, r, temp)
+
+
+def write_ota(folder, ratio, skip=None):
+    """The tables of one OTA whose INP and INN curves differ, with known lags and pin capacitances."""
+    name = fit.files(ratio)
+    sweep = np.linspace(VREF - SPAN, VREF + SPAN, 61)
+    inn_curve = (2e-8, GM, 1e-6, -3e-5)
+    w = 2 * math.pi * F_AC
+    tables = {
+        # vd = v(INP) - VREF, and VREF - v(INN) driven on INN
+        "dc_inp": ("v-sweep", sweep, {f"i({fit.HOLD})": np.polyval(CURVE[::-1], sweep - VREF)}),
+        "dc_inn": ("v-sweep", sweep, {f"i({fit.HOLD})": np.polyval(inn_curve[::-1], VREF - sweep)}),
+        "dc_out": ("v-sweep", np.linspace(-0.3, 0.3, 31), {f"i({fit.HOLD})": 1e-8 - 80e-9 * np.linspace(-0.3, 0.3, 31)}),
+        # the node draws -i(source); OUT's current is +Gm v(INP) and -Gm v(INN)
+        "ac_inp": ("frequency", F_AC, {f"i({fit.HOLD})": GM * np.exp(-1j * w * TAU),
+                                       f"i({fit.INP})": -1j * w * 20e-15}),
+        "ac_inn": ("frequency", F_AC, {f"i({fit.HOLD})": -GM * np.exp(-1j * w * 2 * TAU),
+                                       f"i({fit.INN})": -1j * w * 15e-15}),
+        "ac_out": ("frequency", F_AC, {f"i({fit.HOLD})": -(80e-9 + 1j * w * 60e-15)}),
+        "noise": ("frequency", np.geomspace(10, 1e6, 101), {"inoise_spectrum": 1e-7 * np.ones(101)}),
+    }
+    for run, (scale_name, scale, vectors) in tables.items():
+        if run != skip:
+            write_wrdata(folder / name[run], scale_name, scale, vectors)
+    return inn_curve
+
+
+def test_ota_from_tables(tmp_path):
+    inn_curve = write_ota(tmp_path, 0.5)
+    ota = fit.ota(tmp_path, 0.5, VREF, SPAN, 400.0, degree=5)
+    assert ota.inp[:4] == pytest.approx(CURVE, rel=1e-6, abs=1e-15)
+    assert ota.inn[:4] == pytest.approx(inn_curve, rel=1e-6, abs=1e-15)
+    assert ota.tau_inp == pytest.approx(TAU, rel=1e-9)
+    assert ota.tau_inn == pytest.approx(2 * TAU, rel=1e-9)
+    assert ota.cin_inp == pytest.approx(20e-15, rel=1e-9)
+    assert ota.cin_inn == pytest.approx(15e-15, rel=1e-9)
+    assert ota.cout == pytest.approx(60e-15, rel=1e-9)
+    assert ota.go == pytest.approx(80e-9, rel=1e-9)
+    assert ota.beta == 400.0
+    assert isinstance(ota, biquad.Ota)
+
+
+@pytest.mark.parametrize("run", ["dc_inn", "ac_out", "noise"])
+def test_ota_with_a_missing_table_fails(tmp_path, run):
+    write_ota(tmp_path, 1.0, skip=run)
+    with pytest.raises(fit.FitError, match="no such file"):
+        fit.ota(tmp_path, 1.0, VREF, SPAN, 400.0)
+
+
+def test_garbled_line_fails():
+    with pytest.raises(fit.FitError, match="not a number"):
+        fit.drive_curve(CASES / "model_dc_garbled.txt", "inp", VREF, SPAN)
+
+
+def test_short_sweep_from_a_table_fails(tmp_path):
+    sweep = np.linspace(VREF - 0.2, VREF + 0.2, 41)
+    path = write_wrdata(tmp_path / "short.txt", "v-sweep", sweep, {f"i({fit.HOLD})": GM * (sweep - VREF)})
+    with pytest.raises(fit.FitError, match="does not span"):
+        fit.drive_curve(path, "inp", VREF, SPAN)
+
+
+def test_source_capacitance(tmp_path):
+    w = 2 * math.pi * F_AC
+    path = write_wrdata(tmp_path / "caps.txt", "frequency", F_AC, {"i(vn1)": -1j * w * 14e-12, "i(vvout)": 1j * w * 1e-12})
+    assert fit.source_capacitance(path, "vn1") == pytest.approx(14e-12, rel=1e-9)
+    with pytest.raises(fit.FitError, match="no capacitor"):
+        fit.source_capacitance(path, "vvout")
