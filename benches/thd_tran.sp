@@ -16,11 +16,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Two periods to settle, four for the spectrum. The post also compares the window's two
-* halves, as a check that the output has settled.
+* One period to settle, four for the spectrum. The filter and the OTAs' loops settle within
+* 10 us of a supply ramp, so one period is ample; the post compares the window's two halves
+* as a check that the output has settled.
 * The step sets the numerical floor; tools/thd.py checks it at half the step.
 save v(vin) v(vout)
-tran 10n 600u
+tran 10n 500u
 let thd_f0 = 10k
 let thd_periods = 4
 wrdata thd.txt v(vout) v(vin) thd_f0 thd_periods

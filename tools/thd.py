@@ -279,16 +279,27 @@ def write_inputs():
     HALF_DECK.write_text(half_step_deck(DECK.read_text()))
 
 
+def plan_names(text):
+    """The plans that --only names, in the order of PLANS."""
+    names = [name.strip() for name in text.split(",") if name.strip()]
+    unknown = [name for name in names if name not in PLANS]
+    if unknown or not names:
+        raise argparse.ArgumentTypeError(f"plans are {', '.join(PLANS)}; not {', '.join(unknown) or 'none'}")
+    return [name for name in PLANS if name in names]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2, help="runs at once, each on one core")
+    parser.add_argument("--only", type=plan_names, default=list(PLANS), metavar="PLAN,...",
+                        help=f"run only these plans ({', '.join(PLANS)}); the record reads the others' kept runs")
     parser.add_argument("--report", action="store_true", help="only rewrite the record from the kept runs")
     args = parser.parse_args(argv)
     write_inputs()
     if not args.report:
         tree = commit()
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            list(pool.map(lambda name: run(name, tree), PLANS))
+            list(pool.map(lambda name: run(name, tree), args.only))
     results = {name: read_result(name) for name in PLANS}
     text, problems = document(results, tran_step(DECK.read_text()))
     DOC.parent.mkdir(parents=True, exist_ok=True)
