@@ -1,5 +1,12 @@
 # THD of the filter on transistors against the model, into doc/thd.rst
-# The transient runs about an hour on two cores, so it stays outside CI.
-.PHONY: thd
+# The transient at half its step runs about 50 minutes on one core, so it stays outside CI.
+# THD_ONLY=tran,tran_half runs only those plans; the record reads the others' kept runs.
+THD_ONLY ?=
+
+.PHONY: thd thd-report
 thd: $(VENV_READY)
-	$(PYTHON) tools/thd.py --jobs 2
+	$(PYTHON) tools/thd.py --jobs 2 $(if $(THD_ONLY),--only $(THD_ONLY))
+
+# the record again from the kept runs
+thd-report: $(VENV_READY)
+	$(PYTHON) tools/thd.py --report

@@ -6,12 +6,17 @@ and the same deck at half its step, runs both with `signoff sim` on the filter w
 extracted OTAs, runs the model bench of signoff/biquad.toml, and records all three. A run
 that gives no figure, or a numerical check that does not hold, is recorded with its reason
 and makes the tool exit non-zero.
+
+Each run keeps its command, commit, time and exit status in build/thd/PLAN.json beside its
+folder, so that --only can run some plans (the model on another tree, say) and --report can
+write the record again from every kept run.
 """
 
 import argparse
 import dataclasses
 import json
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -31,9 +36,11 @@ DECK = ROOT / "benches" / "thd_tran.sp"
 HALF_DECK = RUNS / "thd_tran_half.sp"
 DOC = ROOT / "doc" / "thd.rst"
 CORNER = "tt"
+TITLE = "THD of the filter, transistors against the model"
 F0 = 10e3  # the deck's sine, Hz
 
-# Transistor runs take about half an hour at the deck's step; signoff's default is shorter.
+# At 10 ns the transient runs about 25 minutes on one core, at half of it about 50; signoff's
+# default time-out is 30 minutes.
 BENCHES = '''# Benches of `make thd`: the thd deck, and the same deck at half its step as a check.
 [[bench]]
 name = "thd"
@@ -66,7 +73,7 @@ PLANS = {
 # figures that each run must print
 TRAN_FIGURES = ("thd_dbc", "hd2_dbc", "hd3_dbc", "hd4_dbc", "hd5_dbc", "fund_mv", "vin_thd_dbc",
                 "thd_first_half_dbc", "thd_second_half_dbc")
-MODEL_FIGURES = ("thd_dbc",)
+MODEL_FIGURES = ("thd_dbc", "hd2_dbc", "hd3_dbc", "hd4_dbc", "hd5_dbc", "fund_mv")
 HARMONIC = re.compile(r"^hd(\d+)_dbc$")
 
 # numerical checks of the transient
@@ -75,8 +82,10 @@ SETTLE_TOLERANCE_DB = 1.0  # the window's two halves
 SOURCE_MARGIN_DB = 20.0  # THD of v(vin) under that of v(vout)
 
 _TRAN = re.compile(r"^(\s*tran\s+)(\S+)(\s+\S+\s*)$", re.M | re.I)
-_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+           "f": 1e-15, "a": 1e-18}
+# as ngspice reads them: letters after the scale factor are ignored
+_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$", re.I)
 
 
 class RecordError(Exception):
@@ -128,15 +137,22 @@ def run(name, tree, runs=RUNS):
     """Run one plan and keep its command, commit, time and exit status beside its folder."""
     line = command(name)
     shutil.rmtree(runs / name, ignore_errors=True)
+    # an old record must not outlive its folder
+    for kept in (runs / f"{name}.json", runs / f"{name}.out"):
+        kept.unlink(missing_ok=True)
     print("$", " ".join(line), flush=True)
     start = time.monotonic()
-    done = subprocess.run(line, cwd=ROOT, capture_output=True, text=True)
+    try:
+        done = subprocess.run(line, cwd=ROOT, capture_output=True, text=True)
+        status, said = done.returncode, done.stdout + "\n" + done.stderr
+    except OSError as error:
+        status, said = 127, f"{line[0]} can't be run: {error}"
     seconds = time.monotonic() - start
-    (runs / f"{name}.out").write_text(" ".join(line) + "\n" + done.stdout + done.stderr)
-    meta = {"command": " ".join(line), "commit": tree, "seconds": round(seconds, 1), "status": done.returncode,
-            "said": last_line(done.stdout + "\n" + done.stderr)}
+    (runs / f"{name}.out").write_text(" ".join(line) + "\n" + said)
+    meta = {"command": " ".join(line), "commit": tree, "seconds": round(seconds, 1), "status": status,
+            "said": last_line(said)}
     (runs / f"{name}.json").write_text(json.dumps(meta, indent=1) + "\n")
-    print(f"{name}: exit {done.returncode} after {seconds:.0f} s: {meta['said']}", flush=True)
+    print(f"{name}: exit {status} after {seconds:.0f} s: {meta['said']}", flush=True)
 
 
 @dataclasses.dataclass
@@ -147,10 +163,15 @@ class Result:
     seconds: float = math.nan
     figures: dict = dataclasses.field(default_factory=dict)
     reason: str = ""  # empty when every figure was read
+    ran: bool = True  # false when no record of a run was kept
 
     @property
     def ok(self):
         return not self.reason
+
+    @property
+    def state(self):
+        return "figures read" if self.ok else "failed" if self.ran else "not run"
 
 
 def read_result(name, runs=RUNS):
@@ -159,6 +180,7 @@ def read_result(name, runs=RUNS):
     meta_path = runs / f"{name}.json"
     if not meta_path.is_file():
         result.reason = f"no record of a run ({meta_path.name} is missing)"
+        result.ran = False
         return result
     try:
         meta = json.loads(meta_path.read_text())
@@ -229,20 +251,20 @@ def minutes(seconds):
 def document(results, step):
     """The text of doc/thd.rst and the list of what is missing or does not hold."""
     tran, half, model = results["tran"], results["tran_half"], results["model"]
-    problems = [f"the {PLANS[result.name].words} figure is missing: {result.reason}"
-                for result in (tran, half, model) if not result.ok]
+    problems = [f"{PLANS[result.name].words}: {result.reason}" for result in (tran, half, model) if not result.ok]
     rows = checks(tran, half)
-    problems += [f"the check '{name}' does not hold ({value})" for name, value, _, holds in rows
+    problems += [f"{name}: does not hold ({value})" for name, value, _, holds in rows
                  if not holds and value != "missing"]
-    out = ["THD of the filter, transistors against the model", "=" * 48, "",
+    out = [TITLE, "=" * len(TITLE), "",
            ".. Generated by tools/thd.py (make thd); do not edit by hand.", "",
            "We compare the filter's total harmonic distortion at IY/IX = 1 for a 10 kHz sine of 0.2 V amplitude",
-           "about VREF (0.4 Vpp differential) at tt, from two sources: a transient of the filter on transistors,",
-           "with four OTAs extracted from their layout and the bias block on its schematic (benches/thd_tran.sp",
-           "with the 1 kOhm source, IX = IY = 10 uA and 1 pF load of the ac bench), and the model's solution in",
-           "the time domain (the model bench of signoff/biquad.toml). Both take the THD of v(vout) with",
-           "bauxite.spectrum.thd over the last whole periods, harmonics 2 to 10. The specification's stretch",
-           "row asks -50 dBc or better, from the model. The transient is too long for CI and runs only here.", ""]
+           "about VREF (0.4 Vpp differential) at tt, from two sources. The first is a transient of the filter on",
+           "transistors, with four OTAs extracted from their layout and the bias block on its schematic",
+           "(benches/thd_tran.sp, with the 1 kOhm source, IX = IY = 10 uA and 1 pF load of the ac bench); it takes",
+           "the THD of v(vout) with bauxite.spectrum.thd over its last four whole periods, harmonics 2 to 10. The",
+           "second is the model's solution in the time domain, over whole periods after settling (the model bench",
+           "of signoff/biquad.toml). The specification's stretch row asks -50 dBc or better, from the model. The",
+           "transient is too long for CI, so only `make thd` runs it.", ""]
     harmonics = sorted({int(HARMONIC.match(name)[1]) for result in (tran, model) if result.ok
                         for name in result.figures if HARMONIC.match(name)})
     rows_thd = [["THD (dBc)", cell(tran, "thd_dbc"), cell(model, "thd_dbc")]]
@@ -250,25 +272,23 @@ def document(results, step):
     rows_thd.append(["Fundamental at VOUT (mV)", cell(tran, "fund_mv"), cell(model, "fund_mv")])
     out += table("THD at tt, IY/IX = 1, 10 kHz, 0.2 V amplitude",
                  ["Figure", "Transistors (extracted OTAs)", "Model"], rows_thd)
-    for result in (tran, model):
-        if not result.ok:
-            out += [f"The {PLANS[result.name].words} figure is missing: {result.reason}.", ""]
     points = round(1 / (F0 * step))
-    out += [f"The transient's step is held at {step * 1e9:g} ns, {points:,} points a period of the fundamental and",
-            f"{points // 10:,} of the tenth harmonic, with CI's options (reltol = 1e-4, Gear, KLU). At that step the integration",
-            "error, not the time grid, sets the numerical floor, so we check it three ways: the same deck at half",
-            "the step, whose THD must agree; the THD of v(vin), which the source drives through 1 kOhm and which",
-            "shows the floor of the waveform's sampling and of the spectrum; and the THD over each half of the",
-            "window, which must agree if the output has settled.", ""]
+    out += [f"ngspice takes the deck's step, {step * 1e9:g} ns, as its largest and keeps to it on this slow sine:",
+            f"{points:,} points a period of the fundamental and {points // 10:,} of the tenth harmonic, under the",
+            "options of signoff/biquad.toml (reltol = 1e-4, Gear, KLU). We check the numerical floor three ways.",
+            "The same deck at half the step must give the same THD. The THD of v(vin), which the source drives",
+            "through 1 kOhm into the filter's input, shows the floor of the record's sampling and of the spectrum,",
+            "and must lie well under that of v(vout). The THD over each half of the window must agree if the",
+            "output has settled.", ""]
     out += table("Numerical checks of the transient", ["Check", "Figure", "Held to", "Result"],
                  [[name, value, held, "holds" if holds else "fails"] for name, value, held, holds in rows])
     run_rows = []
     for result in (tran, half, model):
         run_rows.append([PLANS[result.name].words, f"``{result.command}``", result.commit or "-", minutes(result.seconds),
-                         "figures read" if result.ok else "failed"])
+                         result.state])
     out += table("Runs", ["Run", "Command", "Commit", "Run time", "Result"], run_rows)
     if problems:
-        out += ["This record is incomplete: " + "; ".join(problems) + ".", ""]
+        out += ["This record is incomplete:", ""] + [f"- {problem}." for problem in problems] + [""]
     return "\n".join(out).rstrip("\n") + "\n", problems
 
 
@@ -295,8 +315,8 @@ def main(argv=None):
                         help=f"run only these plans ({', '.join(PLANS)}); the record reads the others' kept runs")
     parser.add_argument("--report", action="store_true", help="only rewrite the record from the kept runs")
     args = parser.parse_args(argv)
-    write_inputs()
     if not args.report:
+        write_inputs()
         tree = commit()
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             list(pool.map(lambda name: run(name, tree), args.only))
@@ -304,7 +324,7 @@ def main(argv=None):
     text, problems = document(results, tran_step(DECK.read_text()))
     DOC.parent.mkdir(parents=True, exist_ok=True)
     DOC.write_text(text)
-    print(f"wrote {DOC.relative_to(ROOT)}")
+    print(f"wrote {os.path.relpath(DOC, ROOT)}")
     if problems:
         sys.exit("thd: " + "; ".join(problems))
 
