@@ -19,7 +19,8 @@ set wr_vecnames
 * One period to settle, four for the spectrum. The filter and the OTAs' loops settle within
 * 10 us of a supply ramp, so one period is ample; the post compares the window's two halves
 * as a check that the output has settled.
-* The step sets the numerical floor; tools/thd.py checks it at half the step.
+* The step and reltol set the numerical floor; tools/thd.py runs the deck again at half
+* the step and at a tenth of reltol.
 save v(vin) v(vout)
 tran 10n 500u
 let thd_f0 = 10k
