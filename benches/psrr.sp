@@ -1,4 +1,4 @@
-* psrr bench: supply rejection at 1 MHz and passband gain, IY/IX = 1
+* psrr bench: supply rejection at 1 MHz and over 1 kHz to 10 MHz, and passband gain, IY/IX = 1
 .include ip/biquad.sp
 
 VDD vdd 0 dc {vdd} ac 1
@@ -12,12 +12,19 @@ XF vdd 0 vin vref vout ix iy biquad
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * supply to output
 save v(vdd) v(vout)
 ac lin 1 1meg 1meg
 let psrr_db = -db(v(vout) / v(vdd))
 print psrr_db
+destroy all
+
+* the same over frequency, for the datasheet's plot
+ac dec 20 1k 10meg
+wrdata psrr.txt v(vout) v(vdd)
 destroy all
 
 * input to output
