@@ -231,7 +231,7 @@ def test_rst_tables():
 
 def png(path):
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
-    assert path.stat().st_size < 100_000
+    assert path.stat().st_size <= datasheet_plots.MAX_BYTES
 
 
 def test_plots_write_pngs(tmp_path):
@@ -245,6 +245,16 @@ def test_plots_write_pngs(tmp_path):
     png(datasheet_plots.supply_rejection(tmp_path / "p.png", "p", {"tt": (f, 60 - 0 * f)}, limit=30, at_hz=1e6))
     png(datasheet_plots.offset(tmp_path / "o.png", "o", np.linspace(-5, 5, 30), (-20, 20)))
     png(datasheet_plots.step(tmp_path / "s.png", "s", {"tt": (np.linspace(0, 1e-5, 11), np.linspace(0, 10, 11))}))
+
+
+def test_plots_are_small_and_repeatable(tmp_path, monkeypatch):
+    f = np.logspace(3, 6, 200)
+    curves = {corner: (f, 60 - 10 * np.log10(f / 1e3) + at) for at, corner in enumerate(("tt", "slow_cold", "fast_hot"))}
+    first = datasheet_plots.supply_rejection(tmp_path / "a.png", "a", curves, limit=30, at_hz=1e6).read_bytes()
+    assert datasheet_plots.supply_rejection(tmp_path / "b.png", "a", curves, limit=30, at_hz=1e6).read_bytes() == first
+    monkeypatch.setattr(datasheet_plots, "MAX_BYTES", 1000)
+    with pytest.raises(datasheet_plots.PlotError, match="more than 1000"):
+        datasheet_plots.supply_rejection(tmp_path / "c.png", "a", curves, limit=30, at_hz=1e6)
 
 
 def test_plot_of_nothing_fails(tmp_path):
@@ -265,7 +275,7 @@ XM2 D2 INN S2 S2 sg13_hv_pmos w=20u l=2u
 
 
 def test_wire_loads_go_before_ends():
-    text = schematic_run.with_wire_loads(OTA, "CW1 S1 VSS 10f\nCW3 D1 VSS 5f\n")
+    text = schematic_run.with_wire_loads(OTA, "CW1 S1 VSS 10f\nCW3 D1 VSS 5f\n", "abc1234")
     lines = text.strip().split("\n")
     assert lines[-3:] == ["CW1 S1 VSS 10f", "CW3 D1 VSS 5f", ".ends ota"]
     assert text.startswith(OTA.rsplit(".ends", 1)[0])
@@ -273,9 +283,9 @@ def test_wire_loads_go_before_ends():
 
 def test_wire_load_on_a_missing_net_fails():
     with pytest.raises(schematic_run.SchematicRunError, match="VB"):
-        schematic_run.with_wire_loads(OTA, "CW1 S1 VSS 10f\nCW7 VB VSS 80f\n")
+        schematic_run.with_wire_loads(OTA, "CW1 S1 VSS 10f\nCW7 VB VSS 80f\n", "abc1234")
     with pytest.raises(schematic_run.SchematicRunError, match="sg13_hv_pmos"):
-        schematic_run.with_wire_loads(OTA, "CW1 sg13_hv_pmos VSS 10f\n")
+        schematic_run.with_wire_loads(OTA, "CW1 sg13_hv_pmos VSS 10f\n", "abc1234")
 
 
 OLD_OTA = OTA.replace(".ends ota", "\n* wire load estimates\nCW1 S1 VSS 10f\nCW3   D1 VSS 5f\n.ends ota") + """
@@ -299,11 +309,23 @@ def test_estimates_missing_or_garbled_fail():
 
 
 def test_historic_estimates_fit_this_ota():
-    loads = schematic_run.historic_estimates()
+    commit, loads = schematic_run.historic_estimates()
     assert len(loads.strip().split("\n")) == 15
     assert "CW7 VB VSS 80f" in loads.split("\n")
-    text = schematic_run.with_wire_loads((schematic_run.ROOT / "ip" / "ota.sp").read_text(), loads)
-    assert text.count("\nCW") == 15
+    text = schematic_run.with_wire_loads((schematic_run.ROOT / "ip" / "ota.sp").read_text(), loads, commit)
+    assert text.count("\nCW") == 15 and f"before commit {commit}" in text
+
+
+def test_no_drawn_commit_fails(tmp_path, monkeypatch):
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "ip" / "ota.sp").write_text(OLD_OTA)
+    monkeypatch.setattr(schematic_run, "ROOT", tmp_path)
+    with pytest.raises(schematic_run.SchematicRunError, match="holds"):
+        schematic_run.drawn_commit()
+    (tmp_path / "ip" / "ota.sp").write_text(OTA)
+    monkeypatch.setattr(schematic_run, "git", lambda *args: "")
+    with pytest.raises(schematic_run.SchematicRunError, match="no commit"):
+        schematic_run.drawn_commit()
 
 
 def test_schematic_run_outcome(tmp_path, monkeypatch):
@@ -377,10 +399,17 @@ def test_card_vbe_range(tmp_path):
 
 # The model part, from made-up run folders
 
-MODEL_LOG = {"fc_model_khz": 210.0, "fc_transistor_khz": 200.0, "fc_model_err_pct": 5.0, "q_model": 0.70,
-             "thd_dbc": -62.0, "noise_uv_rms": 95.0, "beta_n": 80.0, "beta_err_pct": 1.2, "delay_ns": 15.0,
-             "fc_model_r0p1_khz": 19.0, "fc_model_r0p2_khz": 40.0, "fc_model_r0p5_khz": 100.0,
-             "q_model_r0p1": 0.72, "q_model_r0p2": 0.71, "q_model_r0p5": 0.705}
+# as the model bench prints them
+MODEL_LOG = {"fc_model_err_pct": 5.0, "fc_model_khz": 210.0, "q_model": 0.70, "dc_gain_model_db": -0.01,
+             "noise_uv_rms": 95.0, "thd_dbc": -62.0, "fc_transistor_khz": 200.0, "q_transistor": 0.7071,
+             "fc_model_r0p1_khz": 19.0, "q_model_r0p1": 0.72, "noise_model_r0p1_uv_rms": 300.0,
+             "fc_model_r0p2_khz": 40.0, "q_model_r0p2": 0.71, "noise_model_r0p2_uv_rms": 210.0,
+             "fc_model_r0p5_khz": 100.0, "q_model_r0p5": 0.705, "noise_model_r0p5_uv_rms": 130.0,
+             "hd2_dbc": -80.0, "hd3_dbc": -63.0, "fund_mv": 199.0,
+             "beta_n": 80.0, "beta_err_pct": 2.5, "delay_ns": 15.0, "gm_model_us": 24.7, "c1_model_pf": 27.0,
+             "c2_model_pf": 54.0}
+MODEL_NOTES = ("# noise_uv_rms: output noise from 10 Hz to 1 MHz at IY/IX = 1, each OTA's input-referred density\n"
+               "# thd_dbc: 0.2 V sine about VREF at 10 kHz, IY/IX = 1, over 2 periods after settling\n")
 AC_FC = {0.1: 20.0, 0.2: 40.0, 0.5: 100.0, 1.0: 200.0}
 
 
@@ -396,13 +425,11 @@ def ac_bench(folder, scale=1.0):
     (folder / "post.log").write_text("\n".join(lines) + "\n")
 
 
-def model_bench(folder, log=MODEL_LOG, files=("model_h.txt", "model_params.json")):
+def model_bench(folder, log=MODEL_LOG, response=True):
     folder.mkdir(parents=True)
-    (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in log.items()))
-    if "model_h.txt" in files:
+    (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in log.items()) + MODEL_NOTES)
+    if response:
         model_h(folder / "model_h.txt")
-    if "model_params.json" in files:
-        (folder / "model_params.json").write_text('{"rs_kohm": 40.5, "go_us": 0.08, "gm_poly": [0, 25.0, 0, -1.5]}')
 
 
 def made_up_run(tmp_path, corners=("tt",), model=("tt",)):
@@ -422,26 +449,27 @@ def test_model_against_transistors_known_answer_and_sign():
     assert rows[1.0][2:5] == (210.0, 200.0, pytest.approx(5.0))
     assert rows[0.1][4] == pytest.approx(-5.0)  # a model below the transistors reads negative
     assert rows[0.5][5:] == (0.705, 0.7071)
+    without = {name: value for name, value in MODEL_LOG.items() if name != "q_model_r0p5"}
+    rows = {row[1]: row for row in datasheet.model_against_transistors({"tt": without}, transistors)}
+    assert rows[0.5][5] is None and rows[1.0][5] == 0.70
     with pytest.raises(datasheet.DatasheetError, match="slow_cold"):
         datasheet.model_against_transistors({"slow_cold": MODEL_LOG}, transistors)
 
 
-def test_model_params(tmp_path):
+def test_model_fc_at_one_from_either_name():
+    assert datasheet.model_fc(MODEL_LOG, "tt") == {0.1: 19.0, 0.2: 40.0, 0.5: 100.0, 1.0: 210.0}
+    assert datasheet.model_fc(MODEL_LOG | {"fc_model_r1_khz": 210.0001}, "tt")[1.0] == 210.0
+    with pytest.raises(datasheet.DatasheetError, match="fc_model_r1_khz = 105"):
+        datasheet.model_fc(MODEL_LOG | {"fc_model_r1_khz": 105.0}, "tt")
+
+
+def test_model_notes(tmp_path):
     model_bench(tmp_path / "m")
-    assert datasheet.model_params(tmp_path / "m") == [("rs_kohm", "40.5"), ("go_us", "0.08"), ("gm_poly", "0, 25, 0, -1.5")]
-    (tmp_path / "m" / "model_params.json").write_text('{"stage": {"delay_ns": 15}}')
-    assert datasheet.model_params(tmp_path / "m") == [("stage.delay_ns", "15")]
-
-
-@pytest.mark.parametrize("text", ['{"rs_kohm": 40.5', "[1, 2]", "{}", '{"rs_kohm": null}', '{"gm_poly": [1, "a"]}',
-                                  '{"rs_kohm": NaN}'])
-def test_garbled_model_params_fail(tmp_path, text):
-    (tmp_path / "model_params.json").write_text(text)
-    with pytest.raises(datasheet.DatasheetError):
-        datasheet.model_params(tmp_path)
-    (tmp_path / "model_params.json").unlink()
-    with pytest.raises(datasheet.DatasheetError, match="no such file"):
-        datasheet.model_params(tmp_path)
+    notes = datasheet.model_notes(tmp_path / "m")
+    assert notes["noise_uv_rms"].startswith("output noise from 10 Hz to 1 MHz")
+    assert notes["thd_dbc"].startswith("0.2 V sine")
+    (tmp_path / "m" / "command.log").write_text("thd_dbc = -62\n# corner tt\n")
+    assert datasheet.model_notes(tmp_path / "m") == {}
 
 
 def test_partial_copy_takes_the_model_and_lists_what_is_missing(tmp_path):
@@ -449,7 +477,7 @@ def test_partial_copy_takes_the_model_and_lists_what_is_missing(tmp_path):
     data = datasheet.gather(main, True, tmp_path / "plots", tmp_path / "doc" / "datasheet.md")
     assert data["model"]["tt"]["fc_model_err_pct"] == 5.0
     assert [row[:2] for row in data["model_rows"]] == [("tt", ratio) for ratio in datasheet.RATIOS]
-    assert ("rs_kohm", "40.5") in data["model_params"]
+    assert data["model_notes"]["thd_dbc"].startswith("0.2 V sine")
     assert data["fc_top"] == {"tt": 200.0, "slow_cold": 200.0}
     png(tmp_path / "plots" / "response.png")
     png(tmp_path / "plots" / "fc.png")
@@ -462,18 +490,35 @@ def test_partial_copy_takes_the_model_and_lists_what_is_missing(tmp_path):
 def test_partial_copy_without_the_model_says_so(tmp_path):
     main = made_up_run(tmp_path, model=())
     data = datasheet.gather(main, True, tmp_path / "plots", tmp_path / "doc" / "datasheet.md")
-    assert data["model"] == {} and data["model_params"] is None and data["model_rows"] == []
+    assert data["model"] == {} and data["model_notes"] == {} and data["model_rows"] == []
     assert "model bench at tt" in "\n".join(data["missing"])
-    assert "no model curve" in data["model_figures"][0].caption
+    assert "no model bench run" in data["model_figures"][0].caption
     schematic = run(tmp_path, "schematic", ["psrr,tt,50,dB"], whole=False)
     main = dataclasses.replace(main, whole=False)
     text = datasheet.document(main, schematic, datasheet.configs.spec_rows(), data, tmp_path / "plots",
                               tmp_path / "doc" / "datasheet.md")
+    assert text.startswith("# bauxite-biquad datasheet, development copy\n")
     assert "it is no datasheet of the design" in text
     assert "- the model bench at tt: no run folder" in text
     assert "This copy has no model bench run" in text
     assert text.index("## The filter and its pins") < text.index("## Operating conditions") < text.index("## Results") \
         < text.index("## Model against transistors") < text.index("## Mismatch") < text.index("## Caveats")
+
+
+def test_partial_copy_says_so_with_nothing_missing(tmp_path):
+    main = made_up_run(tmp_path)
+    data = datasheet.gather(main, True, tmp_path / "plots", tmp_path / "doc" / "datasheet.md")
+    schematic = run(tmp_path, "schematic", ["psrr,tt,50,dB"])
+    rows = [row for row in datasheet.configs.spec_rows() if row["name"] in ("fc_typical", "psrr", "offset")]
+    for one in (main, schematic):
+        one.values = {"fc_typical": [("tt", 200.0)], "psrr": [("tt", 50.0)], "offset": [("tt", 5.0)]}
+    data["missing"] = []
+    text = datasheet.document(main, schematic, rows, data, tmp_path / "plots", tmp_path / "doc" / "datasheet.md")
+    assert "development copy" in text.split("\n")[0] and "it is no datasheet of the design" in text
+    assert "It lacks" not in text
+    data["partial"] = False
+    text = datasheet.document(main, schematic, rows, data, tmp_path / "plots", tmp_path / "doc" / "datasheet.md")
+    assert text.startswith("# bauxite-biquad datasheet\n") and "no datasheet" not in text
 
 
 def test_whole_datasheet_without_the_model_fails(tmp_path):
@@ -482,18 +527,21 @@ def test_whole_datasheet_without_the_model_fails(tmp_path):
         datasheet.gather(main, False, tmp_path / "plots")
 
 
-@pytest.mark.parametrize("files", [("model_params.json",), ("model_h.txt",)])
-def test_model_bench_without_its_files_fails(tmp_path, files):
+def test_model_bench_without_its_response_has_no_model_curve(tmp_path):
     main = made_up_run(tmp_path, model=())
-    model_bench(main.folder / "spec" / "model" / "tt", files=files)
-    with pytest.raises(datasheet.DatasheetError, match="no such file"):
+    model_bench(main.folder / "spec" / "model" / "tt", response=False)
+    data = datasheet.gather(main, True, tmp_path / "plots")
+    assert "wrote no model_h.txt" in data["model_figures"][0].caption
+    (main.folder / "spec" / "model" / "tt" / "model_h.txt").write_text("frequency h_r0p1\n1e3 1 2\n")
+    with pytest.raises(datasheet.DatasheetError):
         datasheet.gather(main, True, tmp_path / "plots")
 
 
-def test_model_bench_without_a_figure_fails(tmp_path):
+@pytest.mark.parametrize("name", ["noise_uv_rms", "fc_model_r0p2_khz", "thd_dbc", "fc_model_khz"])
+def test_model_bench_without_a_figure_fails(tmp_path, name):
     main = made_up_run(tmp_path, model=())
-    model_bench(main.folder / "spec" / "model" / "tt", log={k: v for k, v in MODEL_LOG.items() if k != "delay_ns"})
-    with pytest.raises(datasheet.DatasheetError, match="delay_ns"):
+    model_bench(main.folder / "spec" / "model" / "tt", log={k: v for k, v in MODEL_LOG.items() if k != name})
+    with pytest.raises(datasheet.DatasheetError, match=name):
         datasheet.gather(main, True, tmp_path / "plots")
 
 
@@ -544,17 +592,19 @@ def test_words_list():
 
 
 def test_document_with_the_model(tmp_path):
-    main = dataclasses.replace(made_up_run(tmp_path), whole=False)
+    main = dataclasses.replace(made_up_run(tmp_path, corners=("tt", "slow_cold"), model=("slow_cold",)), whole=False)
+    model_bench(main.folder / "spec" / "model" / "tt", log={k: v for k, v in MODEL_LOG.items() if k != "delay_ns"})
     doc = tmp_path / "doc" / "datasheet.md"
     data = datasheet.gather(main, True, tmp_path / "plots", doc)
     schematic = run(tmp_path, "schematic", ["psrr,tt,50,dB"], whole=False)
     text = datasheet.document(main, schematic, datasheet.configs.spec_rows(), data, tmp_path / "plots", doc)
     model = text[text.index("## Model against transistors"):text.index("## Mismatch")]
-    assert "| tt | 210 | 200 | 5 | 0.7 | -62 | 95 |" in model
-    assert "| tt | 80 | 1.2 | 15 |" in model
+    assert "| tt | 210 | 5 | 0.7 | 95 | -62 |" in model
+    assert "| tt | 24.7 | 80 | 2.5 | not printed | 27 | 54 |" in model
+    assert "| slow_cold | 24.7 | 80 | 2.5 | 15 | 27 | 54 |" in model
     assert "| tt | 1 | 210 | 200 | +5.00 | 0.7 | 0.7071 |" in model
     assert "| tt | 0.1 | 19 | 20 | -5.00 | 0.72 | 0.7071 |" in model
-    assert "| gm_poly | 0, 25, 0, -1.5 |" in model
+    assert "- noise_uv_rms: output noise from 10 Hz to 1 MHz" in model
     assert "](../plots/response.png)" in model
 
 

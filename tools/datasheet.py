@@ -59,24 +59,32 @@ TYPICAL = "tt"
 PSRR_HZ = 1e6  # where benches/psrr.sp prints psrr_db
 PSRR_AGREE_DB = 0.05  # the sweep against the printed figure
 GMTEMP_POINTS = {-40: "m40", 27: "27", 105: "105"}  # temperature in C: suffix of the gmtemp figures
-MODEL_FC = {0.1: "fc_model_r0p1_khz", 0.2: "fc_model_r0p2_khz", 0.5: "fc_model_r0p5_khz", 1.0: "fc_model_khz"}
+# The model bench prints fc at IY/IX = 1 as fc_model_khz, and may print fc_model_r1_khz too.
+MODEL_TOP_FC = "fc_model_khz"
+MODEL_FC = {0.1: "fc_model_r0p1_khz", 0.2: "fc_model_r0p2_khz", 0.5: "fc_model_r0p5_khz", 1.0: "fc_model_r1_khz"}
 MODEL_Q = {0.1: "q_model_r0p1", 0.2: "q_model_r0p2", 0.5: "q_model_r0p5", 1.0: "q_model"}
-# figure of the model bench, column heading
+MODEL_AGREE = 1e-4  # relative, between fc_model_khz and fc_model_r1_khz as printed
+# figure of the model bench, column heading; each must be printed at every corner
 MODEL_TABLE = (
-    ("fc_model_khz", "fc, model (kHz)"),
-    ("fc_transistor_khz", "fc, transistors (kHz)"),
-    ("fc_model_err_pct", "fc error (%)"),
-    ("q_model", "Q, model"),
-    ("thd_dbc", "THD, model (dBc)"),
+    ("fc_model_khz", "fc at IY/IX = 1, model (kHz)"),
+    ("fc_model_err_pct", "fc, model against transistors (%)"),
+    ("q_model", "Q at IY/IX = 1, model"),
     ("noise_uv_rms", "output noise, model (uV rms)"),
+    ("thd_dbc", "THD, model (dBc)"),
 )
-MODEL_OTA_TABLE = (
-    ("beta_n", "npn13G2 beta"),
+MODEL_REQUIRED = tuple(name for name, _ in MODEL_TABLE) + tuple(name for ratio, name in MODEL_FC.items() if ratio != 1.0)
+# the fitted OTA and capacitors, shown where the model bench prints them
+MODEL_FIT_TABLE = (
+    ("gm_model_us", "OTA Gm at IY/IX = 1 (uS)"),
+    ("beta_n", "gain-cell beta"),
     ("beta_err_pct", "Gm error from finite beta (%)"),
     ("delay_ns", "OTA excess delay (ns)"),
+    ("c1_model_pf", "C1 (pF)"),
+    ("c2_model_pf", "C2 (pF)"),
 )
-MODEL_FIGURES = sorted(set(MODEL_FC.values()) | set(MODEL_Q.values()) | {name for name, _ in MODEL_TABLE + MODEL_OTA_TABLE})
-MODEL_FILES = ("model_h.txt", "model_params.json")
+MODEL_RESPONSE = "model_h.txt"  # |H(f)| of the model, where the model bench writes it
+# the model bench's own notes on its noise and THD figures, as comment lines of its log
+MODEL_NOTES = ("noise_uv_rms", "thd_dbc")
 # record, what writes it, what it holds
 THD_RECORD = ("doc/thd.rst", "make thd", "THD of the filter on transistors against the model")
 MISMATCH_RECORD = ("doc/mismatch.rst", "make mismatch", "offset and filter spread over mismatch samples")
@@ -384,6 +392,20 @@ class Reader:
             raise DatasheetError(f"{show(folder)}: the run printed no {', '.join(missing)}")
         return {name: found[name] for name in names}
 
+    def all_figures(self, bench, corner, required):
+        """Every figure that one bench printed at one corner; one of required missing fails."""
+        folder = self.folder(bench, corner)
+        if folder is None:
+            return None
+        try:
+            found = configs.run_figures(folder)
+        except (configs.ConfigError, ngspice.SimulationError) as error:
+            raise DatasheetError(str(error)) from None
+        missing = [name for name in required if name not in found]
+        if missing:
+            raise DatasheetError(f"{show(folder)}: the run printed no {', '.join(missing)}")
+        return found
+
 
 def table(path):
     try:
@@ -423,60 +445,48 @@ def model_response(folder):
     return found
 
 
-def model_params(folder):
-    """[(name, value as text)] of the model bench's model_params.json, nested keys joined by dots."""
-    path = Path(folder) / "model_params.json"
-    if not path.is_file():
-        raise DatasheetError(f"{show(path)}: no such file")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{show(path)}: {error}") from None
-    if not isinstance(data, dict) or not data:
-        raise DatasheetError(f"{show(path)}: not an object of parameters")
-    found = []
+def model_fc(figures, where):
+    """{IY/IX: fc in kHz} of the model bench's figures; fc_model_r1_khz, where printed, must agree with fc_model_khz."""
+    found = {ratio: figures[name] for ratio, name in MODEL_FC.items() if ratio != 1.0}
+    top = figures[MODEL_TOP_FC]
+    also = figures.get(MODEL_FC[1.0])
+    if also is not None and abs(also - top) > MODEL_AGREE * abs(top):
+        raise DatasheetError(f"the model bench at {where} printed {MODEL_TOP_FC} = {top:g} and {MODEL_FC[1.0]} = {also:g}")
+    found[1.0] = top
+    return found
 
-    def walk(prefix, value):
-        if isinstance(value, dict):
-            if not value:
-                raise DatasheetError(f"{show(path)}: {prefix} is empty")
-            for key, inner in value.items():
-                walk(f"{prefix}.{key}" if prefix else str(key), inner)
-        elif isinstance(value, bool) or value is None:
-            raise DatasheetError(f"{show(path)}: {prefix} is {value!r}, not a parameter")
-        elif isinstance(value, (int, float)):
-            if not math.isfinite(value):
-                raise DatasheetError(f"{show(path)}: {prefix} is not finite")
-            found.append((prefix, number(value)))
-        elif isinstance(value, list):
-            if not value or not all(isinstance(item, (int, float)) and not isinstance(item, bool) and math.isfinite(item)
-                                    for item in value):
-                raise DatasheetError(f"{show(path)}: {prefix} is not a list of finite numbers")
-            found.append((prefix, ", ".join(number(item) for item in value)))
-        elif isinstance(value, str):
-            found.append((prefix, value))
-        else:
-            raise DatasheetError(f"{show(path)}: {prefix} is of no known kind")
 
-    walk("", data)
+def model_notes(folder):
+    """{figure: words} of the model bench's comment lines '# FIGURE: words' for the figures of MODEL_NOTES."""
+    found = {}
+    for name in ("command.log", "run.log", "post.log"):
+        path = Path(folder) / name
+        if not path.is_file():
+            continue
+        for line in path.read_text(errors="replace").split("\n"):
+            match = re.match(r"^#\s*(\w+):\s*(.+?)\s*$", line)
+            if match and match[1] in MODEL_NOTES:
+                found.setdefault(match[1], match[2])
     return found
 
 
 def model_against_transistors(model, transistors):
-    """Rows (corner, IY/IX, fc model, fc transistors, fc differs in %, Q model, Q transistors) at every corner of both.
+    """Rows (corner, IY/IX, fc model, fc transistors, fc differs in %, Q model or None, Q transistors) at every corner of both.
 
     model: {corner: {figure: value}} of the model bench; transistors: {corner: {IY/IX: (fc kHz, Q)}} of the ac bench.
+    Q of the model below IY/IX = 1 is None where the model bench does not print it.
     """
     rows = []
     for corner, figures in model.items():
         if corner not in transistors:
             raise DatasheetError(f"the model bench ran at {corner}, the ac bench did not")
+        fc_model = model_fc(figures, corner)
         for ratio in RATIOS:
-            fc_model, q_model = figures[MODEL_FC[ratio]], figures[MODEL_Q[ratio]]
             fc, q = transistors[corner][ratio]
             if fc <= 0:
                 raise DatasheetError(f"ac bench at {corner}: fc {fc:g} kHz at IY/IX = {ratio:g}")
-            rows.append((corner, ratio, fc_model, fc, 100 * (fc_model / fc - 1), q_model, q))
+            rows.append((corner, ratio, fc_model[ratio], fc, 100 * (fc_model[ratio] / fc - 1),
+                         figures.get(MODEL_Q[ratio]), q))
     return rows
 
 
@@ -718,7 +728,8 @@ def schematic_misses(rows, main, schematic):
 def document(main, schematic, rows, data, plots_folder, doc_path):
     description, diagram, ports = readme_parts()
     missing = data["missing"]
-    out = ["# bauxite-biquad datasheet", "",
+    title = "bauxite-biquad datasheet" + (", development copy" if data["partial"] else "")
+    out = [f"# {title}", "",
            f"<!-- Generated by tools/datasheet.py (make datasheet) from {show(main.folder)} and {show(schematic.folder)}; "
            "do not edit by hand. -->", "", description, "",
            "Every figure, table and plot below is read by tools/datasheet.py (`make datasheet`) from two sign-off runs "
@@ -729,10 +740,12 @@ def document(main, schematic, rows, data, plots_folder, doc_path):
         out.append(f"| {run.column} | `{run.command}` | {show(run.folder)} | {run.commit} | {run.verdict} | {ota} |")
     out += ["", "In both runs the bias block runs on its schematic with its wire-load estimates. The plots come "
             "from the extracted run and, where they say so, from the model bench of that run. The schematic run "
-            "gates nothing; it gives the schematic column. The pending list names signoff/biquad.toml, so the "
-            "schematic run's verdict counts the pending rows as failed.", ""]
-    if not (main.whole and schematic.whole) or missing:
-        out += ["**Development copy, made with --partial: it is no datasheet of the design.** It lacks:", ""]
+            "gates nothing; it gives the schematic column, and its verdict is not the design's.", ""]
+    if data["partial"] or not (main.whole and schematic.whole) or missing:
+        lacks = not (main.whole and schematic.whole) or missing
+        out += ["**Development copy, made with --partial: it is no datasheet of the design.**"
+                + (" It lacks:" if lacks else " Its runs and records were all there; `make datasheet` without "
+                   "--partial makes the datasheet from them."), ""]
         if not main.whole:
             out.append(f"- a whole extracted run: {show(main.folder)} has no report.json")
         if not schematic.whole:
@@ -772,21 +785,27 @@ def document(main, schematic, rows, data, plots_folder, doc_path):
         out += markdown_table(["Corner"] + [words for _, words in MODEL_TABLE],
                               [[corner] + [number(values[name]) for name, _ in MODEL_TABLE]
                                for corner, values in data["model"].items()]) + [""]
-        out += ["The fitted OTA at each corner:", ""]
-        out += markdown_table(["Corner"] + [words for _, words in MODEL_OTA_TABLE],
-                              [[corner] + [number(values[name]) for name, _ in MODEL_OTA_TABLE]
-                               for corner, values in data["model"].items()]) + [""]
+        notes = data["model_notes"]
+        if notes:
+            out += [f"The model bench at {TYPICAL} describes these figures as follows:", ""]
+            out += [f"- {name}: {notes[name]}" for name in MODEL_NOTES if name in notes] + [""]
+        fitted = [(name, words) for name, words in MODEL_FIT_TABLE
+                  if any(name in values for values in data["model"].values())]
+        if fitted:
+            out += ["The fitted OTA and the filter's capacitors at each corner, as the model bench prints them:", ""]
+            out += markdown_table(["Corner"] + [words for _, words in fitted],
+                                  [[corner] + [number(values[name]) if name in values else "not printed"
+                                               for name, _ in fitted]
+                                   for corner, values in data["model"].items()]) + [""]
         out += ["The model over IY/IX against the ac bench of the same run:", ""]
         out += markdown_table(["Corner", "IY/IX", "fc, model (kHz)", "fc, transistors (kHz)", "fc, model against "
                                "transistors (%)", "Q, model", "Q, transistors"],
-                              [[corner, f"{ratio:g}", number(fc_model), number(fc), f"{differs:+.2f}", number(q_model),
-                                number(q)] for corner, ratio, fc_model, fc, differs, q_model, q in data["model_rows"]]) + [""]
+                              [[corner, f"{ratio:g}", number(fc_model), number(fc), f"{differs:+.2f}",
+                                "not printed" if q_model is None else number(q_model), number(q)]
+                               for corner, ratio, fc_model, fc, differs, q_model, q in data["model_rows"]]) + [""]
     else:
         out += ["This copy has no model bench run, so it gives no model figure; the plots below show the transistors "
                 "alone.", ""]
-    if data["model_params"]:
-        out += [f"The model's parameters at {TYPICAL} (model_params.json of the model bench):", ""]
-        out += markdown_table(["Parameter", "Value"], data["model_params"]) + [""]
     for figure in data["model_figures"]:
         out += figure.lines(doc_path, plots_folder)
     out += ["### THD on transistors", ""] + data["thd"]
@@ -852,32 +871,33 @@ def gather(main, partial, plots_folder, doc_path=DOC):
         found = reader.figures("ac", corner, wanted)
         if found is not None:
             transistors[corner] = {ratio: (found[f"fc_r{tag(ratio)}_khz"], found[f"q_r{tag(ratio)}"]) for ratio in RATIOS}
-        found = reader.figures("model", corner, MODEL_FIGURES)
+        found = reader.all_figures("model", corner, MODEL_REQUIRED)
         if found is not None:
-            for name in MODEL_FILES:
-                if not (reader.folder("model", corner) / name).is_file():
-                    raise DatasheetError(f"{show(reader.folder('model', corner) / name)}: no such file")
             model[corner] = found
     model_rows = model_against_transistors(model, transistors)
-    params = None
-    model_folder = reader.folder("model", TYPICAL) if model or not partial else None
-    if model_folder is not None:
-        params = model_params(model_folder)
+    model_folder = reader.run.folder / "spec" / "model" / TYPICAL if TYPICAL in model else None
+    notes = model_notes(model_folder) if model_folder is not None else {}
 
     # |H(f)| at tt, transistors and model
     ac = reader.folder("ac", TYPICAL) if TYPICAL in transistors else None
     if ac is not None:
-        curves = model_response(model_folder) if model_folder is not None else {}
+        curves = {}
+        if model_folder is None:
+            why = "; this copy has no model bench run"
+        elif (model_folder / MODEL_RESPONSE).is_file():
+            curves, why = model_response(model_folder), ""
+        else:
+            why = f"; the model bench wrote no {MODEL_RESPONSE}, so no model curve"
         plots.response(folder / "response.png", f"|H(f)| at {TYPICAL}, IY/IX = 0.1 to 1\ntransistors: {source}"
                        + ("\ndashed: the model (model bench of the same run)" if curves else ""), response_data(ac), curves)
-        model_figures.append(Figure("response.png", f"|H(f)| at {TYPICAL}: transistors on the {source}"
-                                    + (", dashed: the model from the model bench of the same run" if curves
-                                       else "; no model curve in this copy")))
+        model_figures.append(Figure("response.png", f"|H(f)| at {TYPICAL} and IY/IX = 0.1, 0.2, 0.5 and 1: transistors "
+                                    f"on the {source}" + (", dashed: the model from the model bench of the same run"
+                                                          if curves else why)))
 
     # fc against IY/IX
     if transistors:
         fc = {corner: {ratio: pair[0] for ratio, pair in found.items()} for corner, found in transistors.items()}
-        fc_model = {corner: {ratio: figures[name] for ratio, name in MODEL_FC.items()} for corner, figures in model.items()}
+        fc_model = {corner: model_fc(figures, corner) for corner, figures in model.items()}
         plots.corner_frequency(folder / "fc.png", f"fc against IY/IX\ntransistors: {source}"
                                + ("\ndashed: the model (model bench of the same run)" if fc_model else ""), fc, fc_model)
         model_figures.append(Figure("fc.png", f"Corner frequency against IY/IX at each corner: transistors on the {source}"
@@ -965,7 +985,7 @@ def gather(main, partial, plots_folder, doc_path=DOC):
             reader.lack(f"the record of {about}: no {path} (`{made_by}`)")
             links.append(f"- {path} (`{made_by}`), {about}: not in this tree.")
     return {"figures": made, "model_figures": model_figures, "mismatch_figures": mismatch_figures, "model": model,
-            "model_rows": model_rows, "model_params": params,
+            "model_rows": model_rows, "model_notes": notes, "partial": partial,
             "fc_top": {corner: found[1.0][0] for corner, found in transistors.items()}, "vbe": vbe,
             "thd": thd, "mismatch": mismatch, "links": links, "missing": reader.missing}
 

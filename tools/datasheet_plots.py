@@ -3,11 +3,13 @@
 Each function takes arrays already read from a run and writes one PNG of 640 by 400 pixels.
 """
 
+import io
 import math
 from pathlib import Path
 
 import matplotlib
 import matplotlib.ticker
+import PIL.Image
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -17,6 +19,8 @@ SIZE = (6.4, 4.0)  # inches at 100 dpi
 DPI = 100
 CORNER_COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 RATIO_COLOURS = ("tab:purple", "tab:orange", "tab:green", "tab:blue")
+COLOURS = 64  # palette of each PNG
+MAX_BYTES = 60_000  # each PNG
 
 
 class PlotError(ValueError):
@@ -40,9 +44,15 @@ def _save(figure, axes, path):
     figure.tight_layout()
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    # No date or version in the file, so that a rerun on the same data writes the same bytes.
-    figure.savefig(path, dpi=DPI, metadata={"Software": None})
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png", dpi=DPI)
     plt.close(figure)
+    # A palette of 64 colours keeps a plot at about a third of its size in full colour. Pillow
+    # writes no date or version, so a rerun on the same data writes the same bytes.
+    image = PIL.Image.open(buffer).convert("RGB").quantize(colors=COLOURS, method=PIL.Image.Quantize.MEDIANCUT)
+    image.save(path, format="PNG", optimize=True)
+    if path.stat().st_size > MAX_BYTES:
+        raise PlotError(f"{path}: {path.stat().st_size} bytes, more than {MAX_BYTES}")
     return path
 
 
