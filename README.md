@@ -32,6 +32,10 @@ gain cell scales the resulting current by IY/IX before cascode mirrors fold it t
 | IY | bias input | 1 to 10 uA into the pin |
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the results on the schematic and the
+extracted OTA side by side, the model against the transistors, the mismatch records and the
+caveats, with plots of each.
+
 ## Results
 
 The tables below are the spec/table.md of one whole sign-off run on each configuration, made
@@ -127,13 +131,15 @@ made at test time, among them an array of the kit's npn13G2 cells with one block
 | layout/rules.py | our own check of LU.b and the wide-metal spacings on the drawn OTA (`make rules`) |
 | tools/selft.py, tools/wirecap.py | selft=0 on each npn13G2 of the extraction, and the gain-cell wire capacitance against its budget (`make extract`) |
 | tools/gmid.py | gm/ID tables of the kit's devices at the three corners (`make gmid`) |
+| tools/datasheet.py, tools/datasheet_plots.py | doc/datasheet.md and its plots in doc/datasheet/, from the two whole runs and the records (`make datasheet`) |
+| tools/schematic_run.py | the filter on the schematic OTA with its wire-load estimates, run whole for the datasheet's schematic column (`make schematic-run`) |
 | tools/crossings.py, mk/crossings.toml | the shortest benches at the crossings and range ends (`make crossings`) |
 | tools/mismatch.py, tools/offset_groups.py | offset and filter samples (`make mismatch`), and offset by device group (`make offset-groups`) |
 | tools/latch.py | the filter started on its second DC solution (`make latch`) |
 | tools/nwell.py | loop margin and tracking with the input-pair well capacitance (`make nwell`) |
 | mk/ | make rules for the gm/ID tables and the records outside CI |
 | signoff/ | the sign-off configurations, their locked limits and the pending list |
-| doc/ | the records of the crossings, mismatch and layout, the design review table, and one note for each design failure |
+| doc/ | the datasheet and its plots, the records of the crossings, mismatch and layout, the design review table, and one note for each design failure |
 | tests/ | pytest tests of the measurements and tools, test cases and the fault patches |
 
 ## Set-up
@@ -155,3 +161,21 @@ The last line of a sign-off run is its verdict. Only SIGNOFF PASS is signed off.
 means that every failure is on the pending list (signoff/pending), which `make test` prints.
 CI (.ci/run) installs the system packages, makes the same venv with `make venv`, checks
 ip/ota.sp against its generator and calls `make test`.
+
+## Datasheet
+
+`make datasheet` writes doc/datasheet.md and its plots from two whole sign-off runs and the
+records in doc/, and simulates nothing. The extracted column, the model and the plots come from
+`signoff run signoff/biquad.toml` in build/signoff/biquad. The schematic column comes from
+`make schematic-run`, which runs the same configuration whole on the schematic OTA with the
+wire-load estimates that ip/ota.sp held before the OTA was drawn, read from git history, into
+build/signoff/biquad-schematic. That run gates nothing. The datasheet also reads the THD record
+(`make thd`) and the mismatch record (`make mismatch`). It fails on a missing run, bench, corner,
+figure or record, and on a run that read other files than the tree holds:
+
+    make schematic-run SIGNOFF_JOBS=3
+    signoff run signoff/biquad.toml -j 3
+    make datasheet
+
+`make datasheet DATASHEET_FLAGS=--partial` makes a development copy from incomplete runs, which
+lists what it lacks and says that it is no datasheet.
