@@ -49,7 +49,7 @@ REVIEW = ROOT / "doc" / "design_review.rst"
 LAYOUT_PICTURE = ROOT / "doc" / "ota_layout.png"
 MAIN_COMMAND = "signoff run signoff/biquad.toml"
 # what a run reads besides the inputs that signoff records
-RUN_SOURCES = ("benches", "bauxite", "ip", "signoff", "layout", "tests/faults")
+RUN_SOURCES = ("benches", "bauxite", "model", "ip", "signoff", "layout", "tests/faults")
 SCHEMATIC_COMMAND = "make schematic-run (signoff run build/schematic/biquad-schematic.toml)"
 
 RATIOS = (0.1, 0.2, 0.5, 1.0)
