@@ -126,6 +126,7 @@ made at test time, among them an array of the kit's npn13G2 cells with one block
 | ip/gen_gaincell.py | writes the 4 x 128 npn13G2 gain-cell instances into ip/ota.sp |
 | ip/biquad.sp | the filter: bias block, four OTAs, C1 and C2 |
 | benches/ | ngspice decks and the Python command benches and post-processors |
+| model/biquad.py, model/fit.py | the behavioural model of the filter and the fit of its parameters to block simulations |
 | bauxite/ | netlist reading, ngspice runs and the measurements the benches share |
 | layout/ota.py | draws the OTA into build/gds/ota.gds and doc/ota_layout.png (`make gds`) |
 | layout/rules.py | our own check of LU.b and the wide-metal spacings on the drawn OTA (`make rules`) |
@@ -162,6 +163,24 @@ The last line of a sign-off run is its verdict. Only SIGNOFF PASS is signed off.
 means that every failure is on the pending list (signoff/pending), which `make test` prints.
 CI (.ci/run) installs the system packages, makes the same venv with `make venv`, checks
 ip/ota.sp against its generator and calls `make test`.
+
+## Model
+
+model/biquad.py is the filter's behavioural model: four OTAs, each a fitted current
+Gm(vd) with its output conductance, excess delay and input and output capacitance, in the
+two-integrator loop with C1 and C2, the gain cell's finite beta as the seed paper's ratio error,
+and each OTA's input-referred noise. The model bench (`signoff sim signoff/biquad.toml model
+--corner tt`) fits its parameters from block simulations at its corner, writes them to
+model_params.json in its run folder, and compares the model's corner with the filter's ac on
+transistors. A system designer imports the model or calls it from the command line:
+
+    from model import biquad
+    params = biquad.load("build/signoff/biquad/spec/model/tt/model_params.json")
+    biquad.figures(params, 0.5)          # fc, Q, DC gain, output noise at IY/IX = 0.5
+    biquad.thd(params, 1.0)              # THD for a 0.2 V sine at 10 kHz
+
+    python3 -m model.biquad PARAMS.json --ratio 0.5
+    python3 -m model.biquad PARAMS.json --ratio 1 --thd
 
 ## Datasheet
 
