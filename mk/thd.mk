@@ -1,6 +1,6 @@
 # THD of the filter on transistors against the model, into doc/thd.rst
 # The transient at half its step runs about 50 minutes on one core, so it stays outside CI.
-# THD_ONLY=tran,tran_half runs only those plans (of tran, tran_half, tran_tol and model); the
+# THD_ONLY=tran,tran_half runs only those plans (of tran, tran_half, tran_tol, tran_quarter, static and model); the
 # record reads the others' kept runs.
 THD_ONLY ?=
 
