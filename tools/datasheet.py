@@ -654,6 +654,53 @@ def record_section(path, made_by, about, reader, doc_path=DOC):
     return out
 
 
+THD_TABLE = "THD at tt, IY/IX = 1, 10 kHz, 0.2 V amplitude"
+THD_SOURCES_TABLE = "THD at tt, IY/IX = 1, 0.2 V amplitude, by source and frequency"
+THD_NOTE = "the design failure note on the model's THD against the transistors"
+
+
+def record_number(cell):
+    """A figure of a record's table, or None where the record has none."""
+    try:
+        return float(cell)
+    except ValueError:
+        return None
+
+
+def table_cell(tables, title, first, column):
+    """The cell of a record table whose first cell is first, under the header column; None if there is none."""
+    for name, header, rows in tables:
+        if name == title and column in header:
+            for row in rows:
+                if row[0] == first:
+                    return row[header.index(column)]
+    return None
+
+
+def thd_caveat(reader, path=None):
+    """The caveat on the thd row, which judges the model: the model's THD at tt against the transistors'."""
+    path = path or ROOT / THD_RECORD[0]
+    if not path.is_file():
+        return None
+    tables = rst_tables(path.read_text())
+    ours = record_number(table_cell(tables, THD_TABLE, "THD (dBc)", "Transistors (extracted OTAs)") or "")
+    model = record_number(table_cell(tables, THD_TABLE, "THD (dBc)", "Model") or "")
+    if ours is None or model is None:
+        reader.lack(f"THD at tt on transistors and from the model, from the THD record's table {THD_TABLE!r}")
+        return "- Row thd judges the model; the THD record gives no pair of figures at tt to read it against the transistors."
+    side = "under" if model < ours else "over"
+    words = (f"- Row thd judges the model. At tt the THD record reads {ours:.1f} dBc on transistors with four extracted "
+             f"OTAs against the model's {model:.1f} dBc, so the model lies {abs(ours - model):.1f} dB {side} the "
+             "filter.")
+    static = record_number(table_cell(tables, THD_SOURCES_TABLE, "DC transfer, transistors", "THD (dBc)") or "")
+    slow = record_number(table_cell(tables, THD_SOURCES_TABLE, "Transistors, 2.5 kHz", "THD (dBc)") or "")
+    if static is not None and slow is not None:
+        words += f" The filter's DC transfer gives {static:.1f} dBc and the transient at 2.5 kHz {slow:.1f} dBc"
+        words += (f": the part that the model lacks grows with frequency; see {THD_NOTE}." if static < slow < ours
+                  else ".")
+    return words
+
+
 def readme_parts():
     """(first paragraph, block diagram, port table lines) of the README."""
     text = README.read_text()
@@ -843,6 +890,8 @@ def document(main, schematic, rows, data, plots_folder, doc_path):
         out.append(f"- Row {row['name']} misses on the schematic OTA with its wire-load estimates ({number(ours.value)} "
                    f"{row.get('unit', '')} at {ours.where}) and meets on the extracted OTA ({number(theirs.value)} "
                    f"{row.get('unit', '')} at {theirs.where}), the view that the filter signs off on.")
+    if data.get("thd_caveat"):
+        out.append(data["thd_caveat"])
     for name in named:
         out.append(f"- Row {name} is pending: {pending_reason(pending, name)}.")
     return "\n".join(out).rstrip("\n") + "\n"
@@ -976,6 +1025,7 @@ def gather(main, partial, plots_folder, doc_path=DOC):
 
     # records
     thd = record_section(*THD_RECORD, reader, doc_path)
+    thd_words = thd_caveat(reader)
     mismatch = record_section(*MISMATCH_RECORD, reader, doc_path)
     links = []
     for path, made_by, about in LINKS:
@@ -987,7 +1037,7 @@ def gather(main, partial, plots_folder, doc_path=DOC):
     return {"figures": made, "model_figures": model_figures, "mismatch_figures": mismatch_figures, "model": model,
             "model_rows": model_rows, "model_notes": notes, "partial": partial,
             "fc_top": {corner: found[1.0][0] for corner, found in transistors.items()}, "vbe": vbe,
-            "thd": thd, "mismatch": mismatch, "links": links, "missing": reader.missing}
+            "thd": thd, "thd_caveat": thd_words, "mismatch": mismatch, "links": links, "missing": reader.missing}
 
 
 def main(argv=None):
