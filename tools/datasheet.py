@@ -380,17 +380,9 @@ class Reader:
         return None
 
     def figures(self, bench, corner, names):
-        folder = self.folder(bench, corner)
-        if folder is None:
-            return None
-        try:
-            found = configs.run_figures(folder)
-        except (configs.ConfigError, ngspice.SimulationError) as error:
-            raise DatasheetError(str(error)) from None
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise DatasheetError(f"{show(folder)}: the run printed no {', '.join(missing)}")
-        return {name: found[name] for name in names}
+        """The named figures of one bench at one corner; one of them missing fails."""
+        found = self.all_figures(bench, corner, names)
+        return None if found is None else {name: found[name] for name in names}
 
     def all_figures(self, bench, corner, required):
         """Every figure that one bench printed at one corner; one of required missing fails."""
