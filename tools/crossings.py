@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from bauxite import configs  # noqa: E402
+from records import commit, limit_words  # noqa: E402
 
 CONFIG = ROOT / "mk" / "crossings.toml"
 RUNS = ROOT / "build" / "crossings"
@@ -141,21 +142,6 @@ def judge(row, value):
     if low is not None and value < low or high is not None and value > high:
         return "missed"
     return "met"
-
-
-def limit_words(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']:g}")
-    if "max" in row:
-        parts.append(f"at most {row['max']:g}")
-    return ", ".join(parts)
-
-
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return head + (" with uncommitted changes" if dirty else "")
 
 
 def generated(results, tree):

@@ -36,6 +36,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from bauxite import configs, measure, netlist, ngspice, spicedata  # noqa: E402
 import datasheet_plots as plots  # noqa: E402
+from records import limit_words  # noqa: E402
 import schematic_run  # noqa: E402
 
 DOC = ROOT / "doc" / "datasheet.md"
@@ -137,15 +138,6 @@ def corners():
     if not found:
         raise DatasheetError(f"{show(LIMITS)} has no [[corner]]")
     return found
-
-
-def limit_words(row):
-    words = []
-    if "min" in row:
-        words.append(f"at least {row['min']:g}")
-    if "max" in row:
-        words.append(f"at most {row['max']:g}")
-    return ", ".join(words)
 
 
 def margin(row, value):

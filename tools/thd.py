@@ -30,6 +30,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from bauxite import configs  # noqa: E402
+from records import commit, list_table  # noqa: E402
 
 RUNS = ROOT / "build" / "thd"
 CONFIG = RUNS / "thd.toml"
@@ -200,13 +201,6 @@ def command(name):
             "-j", "1"]
 
 
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
-    return (head or "unknown") + (" with uncommitted changes" if dirty else "")
-
-
 def last_line(text):
     lines = [line.strip() for line in text.split("\n") if line.strip()]
     return lines[-1] if lines else "no output"
@@ -314,13 +308,6 @@ def checks(tran, half, tight):
     return found
 
 
-def table(title, header, rows):
-    out = [f".. list-table:: {title}", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        out += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
-    return out + [""]
-
-
 def cell(result, figure, form="{:.1f}"):
     if not result.ok:
         return "missing"
@@ -355,7 +342,7 @@ def document(results, step, tolerance):
     rows_thd = [["THD (dBc)", cell(tran, "thd_dbc"), cell(model, "thd_dbc")]]
     rows_thd += [[f"HD{k} (dBc)", cell(tran, f"hd{k}_dbc"), cell(model, f"hd{k}_dbc")] for k in harmonics]
     rows_thd.append(["Fundamental at VOUT (mV)", cell(tran, "fund_mv"), cell(model, "fund_mv")])
-    out += table("THD at tt, IY/IX = 1, 10 kHz, 0.2 V amplitude",
+    out += list_table("THD at tt, IY/IX = 1, 10 kHz, 0.2 V amplitude",
                  ["Figure", "Transistors (extracted OTAs)", "Model"], rows_thd)
     points = round(1 / (F0 * step))
     out += [f"ngspice takes the deck's step, {step * 1e9:g} ns, as its largest and keeps to it on this slow sine:",
@@ -367,7 +354,7 @@ def document(results, step, tolerance):
             "filter's input, shows the floor of the record's sampling and of the spectrum, and must lie well",
             "under that of v(vout). The THD over each half of the window must agree if the output has settled.",
             ""]
-    out += table("Numerical checks of the transient", ["Check", "Figure", "Held to", "Result"],
+    out += list_table("Numerical checks of the transient", ["Check", "Figure", "Held to", "Result"],
                  [[name, value, held, "holds" if holds else "fails"] for name, value, held, holds in rows])
     out += ["The model's THD comes from DC curves of one OTA in the loop with linear capacitances, so it can",
             "follow only the part of the transistors' THD that does not depend on frequency. Two more runs of",
@@ -380,13 +367,13 @@ def document(results, step, tolerance):
              [f"Transistors, {F0 / QUARTER / 1e3:g} kHz", cell(quarter, "thd_dbc"), cell(quarter, "hd2_dbc"),
               cell(quarter, "hd3_dbc")],
              [f"Transistors, {F0 / 1e3:g} kHz", cell(tran, "thd_dbc"), cell(tran, "hd2_dbc"), cell(tran, "hd3_dbc")]]
-    out += table("THD at tt, IY/IX = 1, 0.2 V amplitude, by source and frequency",
+    out += list_table("THD at tt, IY/IX = 1, 0.2 V amplitude, by source and frequency",
                  ["Source", "THD (dBc)", "HD2 (dBc)", "HD3 (dBc)"], parts)
     run_rows = []
     for result in runs:
         run_rows.append([PLANS[result.name].words, f"``{result.command}``", result.commit or "-", minutes(result.seconds),
                          result.state])
-    out += table("Runs", ["Run", "Command", "Commit", "Run time", "Result"], run_rows)
+    out += list_table("Runs", ["Run", "Command", "Commit", "Run time", "Result"], run_rows)
     if problems:
         out += ["This record is incomplete:", ""] + [f"- {problem}." for problem in problems] + [""]
     return "\n".join(out).rstrip("\n") + "\n", problems

@@ -143,6 +143,7 @@ made at test time, among them an array of the kit's npn13G2 cells with one block
 | tools/mismatch.py, tools/offset_groups.py | offset and filter samples (`make mismatch`), and offset by device group (`make offset-groups`) |
 | tools/latch.py | the filter started on its second DC solution (`make latch`) |
 | tools/nwell.py | loop margin and tracking with the input-pair well capacitance (`make nwell`) |
+| tools/records.py | what the record tools share: the commit a run read, RST list-tables, a row's limits in words |
 | tools/thd.py | THD of the filter on transistors against the model, into doc/thd.rst (`make thd`; `THD_ONLY=tran,tran_half` runs some of the plans tran, tran_half, tran_tol, tran_quarter, static and model, `make thd-report` writes the record again) |
 | mk/ | make rules for the gm/ID tables and the records outside CI |
 | signoff/ | the sign-off configurations, their locked limits and the pending list |
