@@ -12,8 +12,8 @@ class MeasureError(ValueError):
     """Input that gives no trustworthy figure."""
 
 
-def _vectors(*arrays, length=None):
-    """Equal-length 1-D finite arrays of at least two points."""
+def vectors(*arrays, length=None):
+    """Equal-length 1-D finite arrays of at least `length` points (two if not given)."""
     out = []
     for array in arrays:
         array = np.asarray(array)
@@ -25,8 +25,9 @@ def _vectors(*arrays, length=None):
     lengths = {len(array) for array in out}
     if len(lengths) != 1:
         raise MeasureError(f"vectors of unequal length: {sorted(lengths)}")
-    if lengths.pop() < (length or 2):
-        raise MeasureError("too few points")
+    count, least = lengths.pop(), length or 2
+    if count < least:
+        raise MeasureError(f"too few points: {count}, where {least} are needed")
     return out
 
 
@@ -58,7 +59,7 @@ def lowpass_magnitude(f, k, f0, q):
 
 def corner_3db(f, magnitude):
     """First frequency where the gain has fallen 3 dB below its value at f[0], interpolated on log f."""
-    f, magnitude = _vectors(f, magnitude)
+    f, magnitude = vectors(f, magnitude)
     _increasing(f, "frequency")
     if np.any(f <= 0) or np.any(magnitude <= 0):
         raise MeasureError("frequency and magnitude must be positive")
@@ -117,7 +118,7 @@ def lowpass_fit(f, h, band=2.0, least_points=8):
 
     Phase is not used, so delay in the forward path does not read as Q.
     """
-    f, h = _vectors(f, h)
+    f, h = vectors(f, h)
     magnitude = np.abs(h)
     fc = corner_3db(f, magnitude)
     if f[0] > fc / 4:
@@ -160,7 +161,7 @@ class LineFit:
 
 def line_fit(x, y, full_scale):
     """Least-squares line through y(x) and its largest residual against the line's swing at full_scale."""
-    x, y = _vectors(x, y, length=3)
+    x, y = vectors(x, y, length=3)
     if full_scale <= 0:
         raise MeasureError("full scale must be positive")
     if x.min() > -full_scale * (1 - 1e-6) or x.max() < full_scale * (1 - 1e-6):
@@ -189,7 +190,7 @@ def overshoot_pct(t, v, t0, direction=0, tail=0.1):
     The initial level is the mean before t0, the final level the mean of the last tail of the
     record. direction is +1 or -1 when the step's sign is known, 0 to take it from the levels.
     """
-    t, v = _vectors(t, v)
+    t, v = vectors(t, v)
     _increasing(t, "time")
     if direction not in (-1, 0, 1):
         raise MeasureError("direction is -1, 0 or +1")
@@ -219,7 +220,7 @@ def settling_time(t, v, final, start, tolerance=5e-3, least_hold=0.1):
     Fails when the output leaves the band too near the end of the record to tell, that is when
     it has not held inside for the last least_hold of the time after start.
     """
-    t, v = _vectors(t, v)
+    t, v = vectors(t, v)
     _increasing(t, "time")
     if not t[0] <= start < t[-1]:
         raise MeasureError(f"the start {start:.4g} s is not inside the record {t[0]:.4g} to {t[-1]:.4g} s")
@@ -251,7 +252,7 @@ def tian_loop_gain(v_drive, v_gate, i_probe):
     T is the return ratio: positive at low frequency for negative feedback.
     """
     v_drive, v_gate, i_probe = (np.asarray(a, dtype=complex) for a in (v_drive, v_gate, i_probe))
-    _vectors(v_drive, v_gate, i_probe)
+    vectors(v_drive, v_gate, i_probe)
     if np.any(v_gate == 0) or np.any(i_probe == 1):
         raise MeasureError("a probe quantity is degenerate")
     voltage_ratio = -v_drive / v_gate
@@ -273,7 +274,7 @@ def phase_margin(f, t):
     degrees anywhere between crossings where |T| is above 1, since no margin then describes
     the loop.
     """
-    f, t = _vectors(f, np.asarray(t, dtype=complex))
+    f, t = vectors(f, np.asarray(t, dtype=complex))
     _increasing(f, "frequency")
     magnitude_db = 20 * np.log10(np.maximum(np.abs(t), 1e-300))
     sign = magnitude_db > 0

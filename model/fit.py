@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from bauxite import spicedata
+from bauxite import measure, spicedata
 from model import biquad
 
 BOLTZMANN = 1.380649e-23
@@ -38,19 +38,11 @@ def files(ratio):
 
 
 def _finite(*arrays, least=2):
-    out = []
-    for array in arrays:
-        array = np.asarray(array)
-        if array.ndim != 1:
-            raise FitError(f"expected a 1-D vector, got shape {array.shape}")
-        if not np.all(np.isfinite(array)):
-            raise FitError("a vector holds NaN or infinity")
-        out.append(array)
-    if len({len(array) for array in out}) != 1:
-        raise FitError("vectors of unequal length")
-    if len(out[0]) < least:
-        raise FitError(f"{len(out[0])} points, fewer than the {least} that the fit needs")
-    return out
+    """Equal-length 1-D finite arrays of at least `least` points."""
+    try:
+        return measure.vectors(*arrays, length=least)
+    except measure.MeasureError as error:
+        raise FitError(str(error)) from None
 
 
 # Fits on arrays
