@@ -7,6 +7,9 @@ import numpy as np
 
 from bauxite.measure import MeasureError
 
+# A pure sine leaves only rounding in the harmonics; this share of the fundamental is the floor.
+FLOOR = 1e-15
+
 
 @dataclasses.dataclass(frozen=True)
 class Distortion:
@@ -18,6 +21,12 @@ class Distortion:
     @property
     def thd(self):
         return 10 ** (self.thd_dbc / 20)
+
+    def hd_dbc(self, k):
+        """Harmonic k against the fundamental, dBc, no lower than the floor."""
+        if not 2 <= k <= len(self.amplitudes):
+            raise MeasureError(f"harmonic {k} is not among the 2 to {len(self.amplitudes)} measured")
+        return 20 * math.log10(max(self.amplitudes[k - 1] / self.amplitudes[0], FLOOR))
 
 
 def thd(t, v, f0, periods, harmonics=10, points_per_period=1024):
@@ -56,6 +65,5 @@ def thd(t, v, f0, periods, harmonics=10, points_per_period=1024):
     if amplitudes[0] <= 0:
         raise MeasureError(f"no fundamental at {f0:g} Hz")
     rest = math.sqrt(sum(a * a for a in amplitudes[1:]))
-    # A pure sine leaves only rounding in the harmonics; 1e-15 of the fundamental is the floor.
-    ratio = max(rest / amplitudes[0], 1e-15)
+    ratio = max(rest / amplitudes[0], FLOOR)
     return Distortion(20 * math.log10(ratio), amplitudes, periods, float(start))

@@ -333,11 +333,9 @@ def main(argv=None):
             at = fit.tag(ratio)
             figures |= {f"fc_model_{at}_khz": found[ratio].fc / 1e3, f"q_model_{at}": found[ratio].q,
                         f"noise_model_{at}_uv_rms": found[ratio].noise_rms * 1e6}
-    fundamental = distortion.amplitudes[0]
-    figures |= {f"hd{k}_dbc": 20 * math.log10(max(distortion.amplitudes[k - 1], 1e-15 * fundamental) / fundamental)
-                for k in range(2, 6)}
+    figures |= {f"hd{k}_dbc": distortion.hd_dbc(k) for k in range(2, 6)}
     figures |= {
-        "fund_mv": fundamental * 1e3,
+        "fund_mv": distortion.amplitudes[0] * 1e3,
         "beta_n": ota.beta,
         "beta_err_pct": 100 * params.ratio_error(TOP_RATIO),
         "delay_ns": 0.5 * (ota.tau_inp + ota.tau_inn) * 1e9,
@@ -363,7 +361,7 @@ def main(argv=None):
           "(2/beta_N)(IY/IX), which the fitted Gm already holds and which carries Gm between fitted ratios")
     for ratio, one in sorted(otas.items()):
         print(f"# IY/IX = {ratio:g}: Gm {1e6 * one.gm:.5g} uS (INP {1e6 * biquad.slope(one.inp, 0):.5g}, "
-              f"INN {1e6 * biquad.slope(one.inn, 0):.5g}), beta {one.beta:.4g}, beta error {200 * ratio / one.beta:.3g} %, "
+              f"INN {1e6 * biquad.slope(one.inn, 0):.5g}), beta {one.beta:.4g}, beta error {100 * params.ratio_error(ratio):.3g} %, "
               f"go {1e9 * one.go:.4g} nS, lag INP {1e9 * one.tau_inp:.4g} ns, "
               f"INN {1e9 * one.tau_inn:.4g} ns, Cin INP {1e15 * one.cin_inp:.4g} fF, INN {1e15 * one.cin_inn:.4g} fF, "
               f"Cout {1e15 * one.cout:.4g} fF")

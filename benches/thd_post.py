@@ -4,7 +4,6 @@ After its transient the deck sets `let thd_f0 = ...` and `let thd_periods = ...`
 `wrdata thd.txt v(vout) v(vin) thd_f0 thd_periods`, so both fill columns of their own.
 """
 
-import math
 import sys
 from pathlib import Path
 
@@ -15,11 +14,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bauxite import measure, post, spectrum, spicedata  # noqa: E402
 
 HARMONICS = (2, 3, 4, 5)
-FLOOR = 1e-15  # of the fundamental, as in bauxite.spectrum
-
-
-def dbc(amplitude, fundamental):
-    return 20 * math.log10(max(amplitude / fundamental, FLOOR))
 
 
 def before(t, v, cut):
@@ -44,10 +38,9 @@ def figures(folder):
         source = spectrum.thd(t, vin, f0, periods)
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{table.path}: {error}") from None
-    fundamental = out.amplitudes[0]
     found = [("thd_dbc", out.thd_dbc)]
-    found += [(f"hd{k}_dbc", dbc(out.amplitudes[k - 1], fundamental)) for k in HARMONICS]
-    found += [("fund_mv", 1e3 * fundamental), ("vin_thd_dbc", source.thd_dbc),
+    found += [(f"hd{k}_dbc", out.hd_dbc(k)) for k in HARMONICS]
+    found += [("fund_mv", 1e3 * out.amplitudes[0]), ("vin_thd_dbc", source.thd_dbc),
               ("thd_first_half_dbc", first.thd_dbc), ("thd_second_half_dbc", second.thd_dbc)]
     return found
 

@@ -13,18 +13,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bauxite import measure, post, spectrum, spicedata  # noqa: E402
-from thd_post import HARMONICS, dbc  # noqa: E402
+from thd_post import HARMONICS  # noqa: E402
 
 POINTS = 4096  # of the sine's one period
 
 
 def static_thd(vin, vout, vref, amplitude):
     """(Distortion, slope at vref) of a sine of the amplitude about vref through vout(vin)."""
-    vin, vout = np.asarray(vin, dtype=float), np.asarray(vout, dtype=float)
-    if vin.ndim != 1 or vin.shape != vout.shape or len(vin) < 3:
-        raise measure.MeasureError("the transfer needs two 1-D vectors of one length, three points at least")
-    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
-        raise measure.MeasureError("the transfer holds NaN or infinity")
+    vin, vout = measure.vectors(np.asarray(vin, dtype=float), np.asarray(vout, dtype=float), length=3)
     if np.any(np.diff(vin) <= 0):
         raise measure.MeasureError("v(vin) does not increase monotonically over the sweep")
     if not amplitude > 0:
@@ -45,9 +41,8 @@ def figures(folder):
         out, slope = static_thd(table.real("v(vin)"), table.real("v(vout)"), vref, amplitude)
     except measure.MeasureError as error:
         raise measure.MeasureError(f"{table.path}: {error}") from None
-    fundamental = out.amplitudes[0]
     found = [("static_thd_dbc", out.thd_dbc)]
-    found += [(f"static_hd{k}_dbc", dbc(out.amplitudes[k - 1], fundamental)) for k in HARMONICS]
+    found += [(f"static_hd{k}_dbc", out.hd_dbc(k)) for k in HARMONICS]
     found += [("static_gain", slope)]
     return found
 

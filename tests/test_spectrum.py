@@ -69,3 +69,18 @@ def test_bad_input_fails():
         spectrum.thd(t, x[:-1], F0, periods=2)
     with pytest.raises(MeasureError, match="no fundamental"):
         spectrum.thd(t, np.zeros_like(t), F0, periods=2)
+
+
+def test_harmonic_dbc_known_answer_and_floor():
+    t = np.linspace(0, 2 / F0, 4001)
+    x = np.sin(2 * np.pi * F0 * t) + 0.01 * np.sin(4 * np.pi * F0 * t) + 0.001 * np.sin(6 * np.pi * F0 * t)
+    out = spectrum.thd(t, x, F0, periods=2)
+    assert out.hd_dbc(2) == pytest.approx(-40.0, abs=0.01)
+    assert out.hd_dbc(3) == pytest.approx(-60.0, abs=0.01)
+    assert out.hd_dbc(2) > out.hd_dbc(3)
+    assert spectrum.Distortion(-300.0, (0.5, 0.0), 1, 0.0).hd_dbc(2) == pytest.approx(-300.0)
+    with pytest.raises(MeasureError, match="harmonic 1"):
+        out.hd_dbc(1)
+    with pytest.raises(MeasureError, match="harmonic 11"):
+        out.hd_dbc(11)
+
