@@ -25,7 +25,7 @@ review set it: a serious finding would miss a row of the specification.
        across Rs (1.56 pF as drawn) cancels the lag that grows with fc.
      - rows fc_typical, fc_tracking, q_every_corner (ac bench); gm bench prints Gm phase at
        20 and 200 kHz (tt, schematic: -0.98 deg at IY/IX = 0.1 and 20 kHz, -1.05 deg at 1 and
-       200 kHz). Row model_fc is pending.
+       200 kHz). Row model_fc (model bench), whose model carries the fitted lag of Gm.
    * - R2
      - Offset budget lacked the IB pair and the margin for 30 samples at mean + 3 sigma.
      - serious
@@ -71,8 +71,9 @@ review set it: a serious finding would miss a row of the specification.
    * - R9
      - The HBTs run at 4 to 140 nA, below the card's stated Vbe range.
      - minor
-     - None is possible at these currents. The datasheet will say so.
-     - the datasheet, which is pending
+     - None is possible at these currents. The datasheet says so.
+     - the datasheet's caveats, with the Vbe range of the op bench at each corner of the whole
+       run (``make datasheet``)
    * - C1
      - fast_hot, IY = 1 uA, 0.3 V input: with T held at 0.5 V the gain-cell sinks at A and B
        sit near 0.82 V and leave saturation, and a lin run at IY/IX = 1 alone would not show it.
@@ -143,13 +144,18 @@ review set it: a serious finding would miss a row of the specification.
    * - D6
      - One Gm(vd) curve for all four OTAs doubles even-order terms that cancel in the filter.
      - minor
-     - The model's sweep drives each OTA as it is driven in the filter.
-     - the model bench, which is not written yet (listed in signoff/pending)
+     - The model's sweep drives each OTA as it is driven in the filter: X1 and X3 on INP, X2
+       and X4 on INN, each with its own fitted curve.
+     - the model bench (rows model_fc and thd, our own row model_fc_typical and its fault
+       c2_half_model); its test that the OTA wiring of the filter is the model's loop; the THD
+       record, whose DC transfer on transistors agrees with the model within 2 dB
    * - D7
      - Once the OTA has its layout, a whole run gives extracted figures only.
      - minor
      - The datasheet's schematic column comes from a named earlier run with the wire estimates.
-     - the datasheet, which is not written yet (listed in signoff/pending)
+     - the datasheet's results table, its schematic column from ``make schematic-run`` (the
+       whole configuration on the schematic OTA with the wire-load estimates of ip/ota.sp
+       before the OTA was drawn)
    * - D8
      - The n-well capacitance of M1 and M2 on S1 and S2 is in neither the schematic nor the
        extraction; with it the follower loops had 43.8 deg at fast_hot.
