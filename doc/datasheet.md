@@ -8,8 +8,8 @@ Every figure, table and plot below is read by tools/datasheet.py (`make datashee
 
 | Column | Command | Folder | Commit | Verdict | OTA in the filter |
 |---|---|---|---|---|---|
-| extracted | `signoff run signoff/biquad.toml` | build/signoff/biquad | c3bb183 | OPEN | four copies of the drawn OTA, extracted with selft=0 on each npn13G2 (make extract) |
-| schematic | `make schematic-run (signoff run build/schematic/biquad-schematic.toml)` | build/signoff/biquad-schematic | c3bb183 | FAIL | four copies of the schematic OTA with its wire-load estimates |
+| extracted | `signoff run signoff/biquad.toml` | build/signoff/biquad | ca464ad | OPEN | four copies of the drawn OTA, extracted with selft=0 on each npn13G2 (make extract) |
+| schematic | `make schematic-run (signoff run build/schematic/biquad-schematic.toml)` | build/signoff/biquad-schematic | ca464ad | FAIL | four copies of the schematic OTA with its wire-load estimates |
 
 In both runs the bias block runs on its schematic with its wire-load estimates. The plots come from the extracted run and, where they say so, from the model bench of that run. The schematic run gates nothing; it gives the schematic column, and its verdict is not the design's.
 
@@ -86,25 +86,25 @@ Each cell gives the worst value over the row's corners and where it was found; a
 | output within 5 mV of VREF after VIN returns from 0.3 V and 2.1 V, 10 us each, IY/IX = 1 | at most 20 | us | 6.8873 at slow_cold | 6.9278 at slow_cold | met |
 | model corner frequency at IY/IX = 1, typical | at least 190, at most 210 | kHz | 197.03 at tt | 198.5 at tt | met |
 
-![OTA output current less its least-squares line over +-0.3 V, in percent of the line's output at 0.3 V (lin bench, extracted OTA, signoff run signoff/biquad.toml, commit c3bb183)](datasheet/linearity.png)
+![OTA output current less its least-squares line over +-0.3 V, in percent of the line's output at 0.3 V (lin bench, extracted OTA, signoff run signoff/biquad.toml, commit ca464ad)](datasheet/linearity.png)
 
-*OTA output current less its least-squares line over +-0.3 V, in percent of the line's output at 0.3 V (lin bench, extracted OTA, signoff run signoff/biquad.toml, commit c3bb183)*
+*OTA output current less its least-squares line over +-0.3 V, in percent of the line's output at 0.3 V (lin bench, extracted OTA, signoff run signoff/biquad.toml, commit ca464ad)*
 
-![Gm Rs IX/IY of one OTA at -40, 27 and 105 C (gmtemp bench, extracted OTA, signoff run signoff/biquad.toml, commit c3bb183)](datasheet/gmtemp.png)
+![Gm Rs IX/IY of one OTA at -40, 27 and 105 C (gmtemp bench, extracted OTA, signoff run signoff/biquad.toml, commit ca464ad)](datasheet/gmtemp.png)
 
-*Gm Rs IX/IY of one OTA at -40, 27 and 105 C (gmtemp bench, extracted OTA, signoff run signoff/biquad.toml, commit c3bb183)*
+*Gm Rs IX/IY of one OTA at -40, 27 and 105 C (gmtemp bench, extracted OTA, signoff run signoff/biquad.toml, commit ca464ad)*
 
-![Supply rejection -20 log10 |vout/vdd| against frequency (psrr bench, extracted OTA, signoff run signoff/biquad.toml, commit c3bb183); the row judges it at the dashed line](datasheet/psrr.png)
+![Supply rejection -20 log10 |vout/vdd| against frequency (psrr bench, extracted OTA, signoff run signoff/biquad.toml, commit ca464ad); the row judges it at the dashed line](datasheet/psrr.png)
 
-*Supply rejection -20 log10 |vout/vdd| against frequency (psrr bench, extracted OTA, signoff run signoff/biquad.toml, commit c3bb183); the row judges it at the dashed line*
+*Supply rejection -20 log10 |vout/vdd| against frequency (psrr bench, extracted OTA, signoff run signoff/biquad.toml, commit ca464ad); the row judges it at the dashed line*
 
-![Output after a 10 mV input step at IY/IX = 1 (step bench, extracted OTA, signoff run signoff/biquad.toml, commit c3bb183)](datasheet/step.png)
+![Output after a 10 mV input step at IY/IX = 1 (step bench, extracted OTA, signoff run signoff/biquad.toml, commit ca464ad)](datasheet/step.png)
 
-*Output after a 10 mV input step at IY/IX = 1 (step bench, extracted OTA, signoff run signoff/biquad.toml, commit c3bb183)*
+*Output after a 10 mV input step at IY/IX = 1 (step bench, extracted OTA, signoff run signoff/biquad.toml, commit ca464ad)*
 
 ## Model against transistors
 
-From the model bench of the extracted run (signoff run signoff/biquad.toml, commit c3bb183); the transistor corner is the one that bench measures on the filter.
+From the model bench of the extracted run (signoff run signoff/biquad.toml, commit ca464ad); the transistor corner is the one that bench measures on the filter.
 
 | Corner | fc at IY/IX = 1, model (kHz) | fc, model against transistors (%) | Q at IY/IX = 1, model | output noise, model (uV rms) | THD, model (dBc) |
 |---|---|---|---|---|---|
@@ -142,13 +142,13 @@ The model over IY/IX against the ac bench of the same run:
 | fast_hot | 0.5 | 127.14 | 127.53 | -0.30 | 0.73284 | 0.7279 |
 | fast_hot | 1 | 254.49 | 257.67 | -1.23 | 0.73512 | 0.71768 |
 
-![|H(f)| at tt and IY/IX = 0.1, 0.2, 0.5 and 1: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit c3bb183, dashed: the model from the model bench of the same run](datasheet/response.png)
+![|H(f)| at tt and IY/IX = 0.1, 0.2, 0.5 and 1: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit ca464ad, dashed: the model from the model bench of the same run](datasheet/response.png)
 
-*|H(f)| at tt and IY/IX = 0.1, 0.2, 0.5 and 1: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit c3bb183, dashed: the model from the model bench of the same run*
+*|H(f)| at tt and IY/IX = 0.1, 0.2, 0.5 and 1: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit ca464ad, dashed: the model from the model bench of the same run*
 
-![Corner frequency against IY/IX at each corner: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit c3bb183, dashed: the model](datasheet/fc.png)
+![Corner frequency against IY/IX at each corner: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit ca464ad, dashed: the model](datasheet/fc.png)
 
-*Corner frequency against IY/IX at each corner: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit c3bb183, dashed: the model*
+*Corner frequency against IY/IX at each corner: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit ca464ad, dashed: the model*
 
 ### THD on transistors
 
@@ -196,9 +196,9 @@ From the record of THD of the filter on transistors against the model, [doc/thd.
 
 ## Mismatch
 
-![Input offset of one OTA over the 30 mismatch samples of the offset row at tt (offset bench, extracted OTA, signoff run signoff/biquad.toml, commit c3bb183), with the mean and mean +- 3 sigma](datasheet/offset.png)
+![Input offset of one OTA over the 30 mismatch samples of the offset row at tt (offset bench, extracted OTA, signoff run signoff/biquad.toml, commit ca464ad), with the mean and mean +- 3 sigma](datasheet/offset.png)
 
-*Input offset of one OTA over the 30 mismatch samples of the offset row at tt (offset bench, extracted OTA, signoff run signoff/biquad.toml, commit c3bb183), with the mean and mean +- 3 sigma*
+*Input offset of one OTA over the 30 mismatch samples of the offset row at tt (offset bench, extracted OTA, signoff run signoff/biquad.toml, commit ca464ad), with the mean and mean +- 3 sigma*
 
 From the record of offset and filter spread over mismatch samples, [doc/mismatch.rst](mismatch.rst) (`make mismatch`, on commit 3850fb8):
 
