@@ -23,8 +23,8 @@ $(VENV_READY): requirements.txt
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
 	cp requirements.txt $@
 
-# ac bench at tt: fc, Q and DC gain at each IY/IX
-sim: $(VENV_READY)
+# ac bench at tt: fc, Q and DC gain at each IY/IX, on the filter with four extracted OTAs
+sim: extract
 	signoff sim signoff/biquad.toml ac --corner tt --out build/sim -j 1
 
 test: pytest rules signoff

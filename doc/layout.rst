@@ -243,3 +243,10 @@ It found no violation.
 
 Not run here: the antenna and density rules, and mismatch of the layout's own devices beyond
 what the kit's statistical models give the extracted netlist.
+
+Blocks not drawn
+----------------
+
+The bias block has no layout yet, and the filter runs it on its schematic with estimated wire
+loads. Its locked limits, ``signoff/bias.limits.toml``, are kept as an exact copy of the lock, and
+no configuration includes them until the block is drawn and has a configuration of its own.
