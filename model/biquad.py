@@ -434,6 +434,23 @@ def thd(params, ratio, amplitude=THD_AMPLITUDE, frequency=THD_FREQUENCY, settle=
         raise ModelError(f"IY/IX = {ratio:g}: {error}") from None
 
 
+def static_thd(params, ratio, amplitude=THD_AMPLITUDE, points=1024, harmonics=10):
+    """THD of a sine of this amplitude about VREF taken through the loop's DC transfer vout(vin).
+
+    This is the model at zero frequency: the even terms of X1 and X4 cancel here alone, since at
+    any other frequency VOUT lags VIN.
+    """
+    if not amplitude > 0:
+        raise ModelError(f"the sine needs a positive amplitude, not {amplitude}")
+    t = np.arange(points) / points
+    vout = np.array([dc_point(params, ratio, amplitude * math.sin(2 * math.pi * x))[1] for x in t])
+    try:
+        return spectrum.thd(np.append(t, 1.0), np.append(vout, vout[0]), 1.0, 1, harmonics=harmonics,
+                            points_per_period=points)
+    except measure.MeasureError as error:
+        raise ModelError(f"IY/IX = {ratio:g}: {error}") from None
+
+
 # Figures
 
 @dataclasses.dataclass(frozen=True)

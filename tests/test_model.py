@@ -193,3 +193,27 @@ def test_command_line(tmp_path, capsys):
     assert float(out["beta_err_pct"]) == pytest.approx(0.4)
     with pytest.raises(SystemExit, match="outside the fitted"):
         biquad.main([str(path), "--ratio", "0.5"])
+
+
+def test_static_thd_of_a_square_law_loop():
+    # X1 alone bends: F1 = Gm (vd + b vd^2), the rest straight, go = 0. At DC vout = vin + b vin^2,
+    # so a sine of amplitude A gives HD2 = b A / 2 against the fundamental A.
+    b, amplitude = 0.1, 0.2
+    straight = biquad.linear_ota(GM)
+    bent = dataclasses.replace(straight, inp=(0.0, GM, GM * b))
+    params = biquad.Filter(c_n1=14.1e-12, c_vout=28.2e-12, otas={1.0: bent})
+    found = biquad.static_thd(params, 1.0, amplitude)
+    # X3 holds v1 + b v1^2 = 0 with go = 0, so v1 stays at zero and the bend is X1's alone.
+    assert [biquad.dc_point(params, 1.0, x)[0] for x in (-amplitude, amplitude)] == pytest.approx([0, 0], abs=1e-12)
+    assert found.hd_dbc(2) == pytest.approx(20 * math.log10(b * amplitude / 2), abs=0.05)
+    assert found.hd_dbc(3) < -200
+
+
+def test_static_thd_of_straight_otas_is_at_the_floor():
+    found = biquad.static_thd(filter_of(14.1e-12, 28.2e-12), 1.0, 0.2)
+    assert found.thd_dbc < -200
+
+
+def test_static_thd_needs_a_positive_amplitude():
+    with pytest.raises(biquad.ModelError):
+        biquad.static_thd(filter_of(14.1e-12, 28.2e-12), 1.0, 0.0)
