@@ -156,7 +156,8 @@ The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Python 3.1
 make and patch, and the sign-off command `signoff`. The first make target that needs Python
 makes a venv in build/venv from the pinned packages in requirements.txt, with pip's cache in
 build/pip-cache rather than under HOME, and every recipe runs with the venv's bin first on
-PATH. The main job runs the ac bench at tt and prints fc, Q and the DC gain at each IY/IX:
+PATH. The main job draws and extracts the OTA (`make extract`, half a minute), then runs the ac
+bench at tt on the filter with four extracted OTAs and prints fc, Q and the DC gain at each IY/IX:
 
     make sim
 
@@ -167,8 +168,9 @@ signoff/, and print the pending list:
 
 The last line of a sign-off run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is on the pending list (signoff/pending), which `make test` prints.
-CI (.ci/run) installs the system packages, makes the same venv with `make venv`, checks
-ip/ota.sp against its generator and calls `make test`.
+CI (.ci/run) installs the system packages, runs `make sim` in a fresh clone of the commit with an
+empty HOME, as a new user would, then makes the venv with `make venv`, checks ip/ota.sp against its
+generator and calls `make test`.
 
 ## Model
 
