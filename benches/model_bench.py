@@ -28,12 +28,15 @@ OUT_SWING = 0.3  # OUT from VREF - 0.3 to VREF + 0.3 V for go
 OUT_STEP = 0.05  # V
 DEGREE = 7  # of each Gm(vd) polynomial
 LOAD = 1e-12  # on VOUT, as in every filter bench
-AC_RUN = "lin 10 20k 200k"  # Gm's phase and the pins' capacitance, as the gm bench
+AC_RUN = "lin 10 20k 200k"  # the filter's capacitors
+FC_TOP = 200e3  # Hz, the specification's corner at IY/IX = 1; each ratio's corner is about IY/IX times it
+AC_BAND = (1 / 3, 3)  # Gm's excess and the pins' capacitance, against each ratio's corner
+AC_PER_DECADE = 20
 NOISE_RUN = "dec 20 10 1meg"
 SENSE = 1e6  # V per A of output current, for .noise
 RPPD = "w=1u l=154u b=0"  # as Rs
 RPPD_TOLERANCE = 0.10
-FILTER_FILE = "model_filter_r1.txt"
+FILTER_FILE = "model_filter_r1.txt"  # at TOP_RATIO
 OTA = "ota"
 TOP = "biquad"
 
@@ -53,6 +56,16 @@ class BenchError(Exception):
 
 def ratio_current(ratio):
     return f"{ratio * IX:.6g}"
+
+
+def ac_run(ratio):
+    """The OTA's AC sweep at IY/IX = ratio, about its corner."""
+    low, high = (ratio * FC_TOP * k for k in AC_BAND)
+    return f"dec {AC_PER_DECADE} {low:.6g} {high:.6g}"
+
+
+def filter_file(ratio):
+    return f"model_filter_{fit.tag(ratio)}.txt"
 
 
 def ota_circuit(header, cells, hold_noise=False):
@@ -85,7 +98,7 @@ def ota_deck(header, cells):
     """DC curves, output sweep and AC at each IY/IX."""
     low, high = VREF - SPAN, VREF + SPAN
     hold, inp, inn = fit.HOLD, fit.INP, fit.INN
-    lines = ["* model bench: one OTA, curves, go, Gm phase and pin capacitance at each IY/IX",
+    lines = ["* model bench: one OTA, curves, go, complex Gm and pin capacitance at each IY/IX",
              *ota_circuit(header, cells), ".control", *CONTROL, f"save i({hold}) i({inp}) i({inn})"]
     for ratio in RATIOS:
         name, at = fit.files(ratio), fit.tag(ratio)
@@ -95,11 +108,11 @@ def ota_deck(header, cells):
             f"dc {inn} {low:.6g} {high:.6g} {DC_STEP:g}", ngspice.mark(f"dc_inn_{at}"), f"wrdata {name['dc_inn']} i({hold})",
             f"dc {hold} {-OUT_SWING:g} {OUT_SWING:g} {OUT_STEP:g}", ngspice.mark(f"dc_out_{at}"),
             f"wrdata {name['dc_out']} i({hold})",
-            f"alter {inp} acmag = 1", f"ac {AC_RUN}", ngspice.mark(f"ac_inp_{at}"),
+            f"alter {inp} acmag = 1", f"ac {ac_run(ratio)}", ngspice.mark(f"ac_inp_{at}"),
             f"wrdata {name['ac_inp']} i({hold}) i({inp})", f"alter {inp} acmag = 0",
-            f"alter {inn} acmag = 1", f"ac {AC_RUN}", ngspice.mark(f"ac_inn_{at}"),
+            f"alter {inn} acmag = 1", f"ac {ac_run(ratio)}", ngspice.mark(f"ac_inn_{at}"),
             f"wrdata {name['ac_inn']} i({hold}) i({inn})", f"alter {inn} acmag = 0",
-            f"alter {hold} acmag = 1", f"ac {AC_RUN}", ngspice.mark(f"ac_out_{at}"),
+            f"alter {hold} acmag = 1", f"ac {ac_run(ratio)}", ngspice.mark(f"ac_out_{at}"),
             f"wrdata {name['ac_out']} i({hold})", f"alter {hold} acmag = 0",
         ]
     return "\n".join([*lines, ".endc", ".end", ""])
@@ -224,9 +237,9 @@ def cap_deck(header, found):
 
 
 def filter_deck(header, cells, top):
-    """The filter on transistors at IY/IX = 1, as benches/ac.sp."""
+    """The filter on transistors at each IY/IX, as benches/ac.sp."""
     lines = [
-        "* model bench: the filter's response at IY/IX = 1",
+        "* model bench: the filter's response at each IY/IX",
         f".include {ngspice.quoted(header)}",
         f".include {ngspice.quoted(cells)}",
         f".include {ngspice.quoted(top)}",
@@ -239,14 +252,20 @@ def filter_deck(header, cells, top):
         f"CLOAD vout 0 {LOAD:g}",
         f"XF vdd 0 vin vref vout ix iy {TOP}",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "save v(vin) v(vout)",
-        f"ac dec {biquad.AC_GRID[2]} {biquad.AC_GRID[0]:g} {biquad.AC_GRID[1]:g}", ngspice.mark("filter"),
-        f"wrdata {FILTER_FILE} v(vout) v(vin)", ".endc", ".end", "",
     ]
-    return "\n".join(lines)
+    for ratio in sorted(RATIOS, reverse=True):
+        lines += [f"alter iy dc = {ratio_current(ratio)}",
+                  f"ac dec {biquad.AC_GRID[2]} {biquad.AC_GRID[0]:g} {biquad.AC_GRID[1]:g}",
+                  ngspice.mark(f"filter_{fit.tag(ratio)}"), f"wrdata {filter_file(ratio)} v(vout) v(vin)"]
+    return "\n".join([*lines, ".endc", ".end", ""])
 
 
-def transistor_corner(folder):
-    table = spicedata.read_table(folder / FILTER_FILE)
+def filter_marks():
+    return [f"filter_{fit.tag(ratio)}" for ratio in RATIOS]
+
+
+def transistor_corner(folder, ratio=TOP_RATIO):
+    table = spicedata.read_table(folder / filter_file(ratio))
     vin = table.complex("v(vin)")
     if np.any(vin == 0):
         raise measure.MeasureError(f"{table.path}: v(vin) is zero at some frequency")
@@ -293,7 +312,7 @@ def main(argv=None):
     took["noise"] = run(folder, "model_noise", noise_deck(header, cells), noise_marks())
     took["beta"] = run(folder, "model_beta", beta_deck(header, cells, npn), [f"beta_{fit.tag(r)}" for r in RATIOS])
     took["caps"] = run(folder, "model_caps", cap_deck(header, capacitors), ["caps"])
-    took["filter"] = run(folder, "model_filter", filter_deck(header, cells, args.top), ["filter"])
+    took["filter"] = run(folder, "model_filter", filter_deck(header, cells, args.top), filter_marks())
 
     # rppd must make its thermal noise, or the OTA's noise reads low
     resistance = float(spicedata.read_table(folder / "model_rppd_dc.txt").real("v(rt)")[0]) / 1e-6
@@ -313,7 +332,10 @@ def main(argv=None):
 
     found = {ratio: biquad.figures(params, ratio) for ratio in RATIOS}
     top = found[TOP_RATIO]
-    transistors = transistor_corner(folder)
+    measured = {ratio: transistor_corner(folder, ratio) for ratio in RATIOS}
+    transistors = measured[TOP_RATIO]
+    q_error, q_worst = fit.q_error_pct({ratio: one.q for ratio, one in found.items()},
+                                       {ratio: one.q for ratio, one in measured.items()})
     distortion = biquad.thd(params, TOP_RATIO)
     took["model"] = time.monotonic() - started
 
@@ -322,6 +344,7 @@ def main(argv=None):
         "fc_model_err_pct": 100 * abs(top.fc / transistors.fc - 1),
         "fc_model_khz": top.fc / 1e3,
         "q_model": top.q,
+        "q_model_err_pct": q_error,
         "dc_gain_model_db": top.dc_gain_db,
         "noise_uv_rms": top.noise_rms * 1e6,
         "thd_dbc": distortion.thd_dbc,
@@ -332,7 +355,8 @@ def main(argv=None):
         if ratio != TOP_RATIO:
             at = fit.tag(ratio)
             figures |= {f"fc_model_{at}_khz": found[ratio].fc / 1e3, f"q_model_{at}": found[ratio].q,
-                        f"noise_model_{at}_uv_rms": found[ratio].noise_rms * 1e6}
+                        f"noise_model_{at}_uv_rms": found[ratio].noise_rms * 1e6,
+                        f"q_transistor_{at}": measured[ratio].q}
     figures |= {f"hd{k}_dbc": distortion.hd_dbc(k) for k in range(2, 6)}
     figures |= {
         "fund_mv": distortion.amplitudes[0] * 1e3,
@@ -359,12 +383,18 @@ def main(argv=None):
           f"fund_mv the output's fundamental amplitude")
     print("# beta_n: mean IC/IB of Q3 and Q4 with the inputs at VREF; beta_err_pct the seed paper's equation (8), "
           "(2/beta_N)(IY/IX), which the fitted Gm already holds and which carries Gm between fitted ratios")
+    print(f"# q_model_err_pct: worst 100 |Q model / Q transistors - 1| over IY/IX "
+          f"{', '.join(f'{r:g}' for r in RATIOS)}, at {q_worst:g}; the filter's ac at each, as benches/ac.sp")
+    print("# fc and Q, model against transistors: " + "; ".join(
+        f"{r:g}: {found[r].fc / 1e3:.5g} against {measured[r].fc / 1e3:.5g} kHz, {found[r].q:.4f} against {measured[r].q:.4f}"
+        for r in RATIOS))
     for ratio, one in sorted(otas.items()):
         print(f"# IY/IX = {ratio:g}: Gm {1e6 * one.gm:.5g} uS (INP {1e6 * biquad.slope(one.inp, 0):.5g}, "
               f"INN {1e6 * biquad.slope(one.inn, 0):.5g}), beta {one.beta:.4g}, beta error {100 * params.ratio_error(ratio):.3g} %, "
               f"go {1e9 * one.go:.4g} nS, lag INP {1e9 * one.tau_inp:.4g} ns, "
-              f"INN {1e9 * one.tau_inn:.4g} ns, Cin INP {1e15 * one.cin_inp:.4g} fF, INN {1e15 * one.cin_inn:.4g} fF, "
-              f"Cout {1e15 * one.cout:.4g} fF")
+              f"INN {1e9 * one.tau_inn:.4g} ns, zero INP {1e9 * one.zero_inp:.4g} ns, INN {1e9 * one.zero_inn:.4g} ns, "
+              f"square INP {1e18 * one.square_inp:.4g} ns^2, INN {1e18 * one.square_inn:.4g} ns^2, "
+              f"Cin INP {1e15 * one.cin_inp:.4g} fF, INN {1e15 * one.cin_inn:.4g} fF, Cout {1e15 * one.cout:.4g} fF")
     print(f"# N1 {1e12 * node['n1']:.5g} pF and VOUT {1e12 * node['vout']:.5g} pF of capacitors from {Path(args.top).name} "
           f"at the corner, with {1e12 * LOAD:g} pF of load on VOUT")
     print("# run times: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in took.items()))

@@ -1,10 +1,16 @@
 """Behavioural model of the biquad: four OTAs in a two-integrator loop.
 
-Each OTA is a current iout = F(vd) - go (vout - VREF), vd = v(INP) - v(INN), behind a first-order
-lag of time constant tau, with its input and output capacitance on the nodes that it touches. The
-lag stands for the OTA's excess phase: to first order in w tau it has the phase of a pure delay
-e^{-s tau}, and in the time domain it is one more state. Where the fitted tau is negative, the OTA
-leads (its Rs bypass capacitor outweighs its poles), and the lag becomes the lead 1 - s tau.
+Each OTA is a current iout = F(vd) - go (vout - VREF), vd = v(INP) - v(INN), behind its excess
+E(s), with its input and output capacitance on the nodes that it touches. In small signal
+
+    E(s) = (1 + s z) / (1 + s (tau + z) + s^2 p)
+
+fitted to the complex Gm of one OTA from a third to three times each IY/IX's corner. To first
+order E is the delay e^{-s tau}; z and p carry the rest of |Gm| and its phase near the corner,
+where the Rs bypass capacitor XCS raises |Gm| as it advances its phase, and a lag fitted to phase
+alone would leave |Gm| flat. With z = p = 0, E is the lag 1/(1 + s tau), or the lead 1 - s tau
+where tau is negative. The transient carries that first-order term alone, as one more state,
+since z and p move Gm by terms in w^2 that are small well below the corner.
 F is a polynomial fitted to a DC sweep of one OTA, driven on INP for X1 and X3 and on INN for X2
 and X4, as in the filter, so it carries the gain cell's finite beta and the channel-length
 modulation of the mirrors. Voltages are taken from VREF.
@@ -76,9 +82,12 @@ def slope(coefficients, x):
     return total
 
 
-def excess(s, tau):
-    """The OTA's excess phase: a lag 1/(1 + s tau), or the lead 1 - s tau where tau < 0."""
-    return 1 / (1 + s * tau) if tau >= 0 else 1 - s * tau
+def excess(s, tau, zero=0.0, square=0.0):
+    """The OTA's excess (1 + s zero)/(1 + s (tau + zero) + s^2 square); with no zero or square term,
+    a lag 1/(1 + s tau), or the lead 1 - s tau where tau < 0."""
+    if zero == 0 and square == 0:
+        return 1 / (1 + s * tau) if tau >= 0 else 1 - s * tau
+    return (1 + s * zero) / (1 + s * (tau + zero) + s * s * square)
 
 
 def gain_factor(ratio, beta):
@@ -113,12 +122,22 @@ class Ota:
     beta: float  # IC/IB of the gain cell's Q3 and Q4
     noise_f: tuple = ()  # Hz
     noise_v: tuple = ()  # input-referred density, V/sqrt(Hz)
+    zero_inp: float = 0.0  # zero of the excess driven on INP, s
+    zero_inn: float = 0.0  # on INN, s
+    square_inp: float = 0.0  # s^2 term of the excess's denominator driven on INP, s^2
+    square_inn: float = 0.0  # on INN, s^2
 
     def __post_init__(self):
         numbers = [*self.inp, *self.inn, self.span, self.go, self.tau_inp, self.tau_inn, self.cin_inp, self.cin_inn,
-                   self.cout, self.beta, *self.noise_f, *self.noise_v]
+                   self.cout, self.beta, *self.noise_f, *self.noise_v, self.zero_inp, self.zero_inn, self.square_inp,
+                   self.square_inn]
         if not all(math.isfinite(float(x)) for x in numbers):
             raise ModelError("an OTA parameter is not finite")
+        for drive, tau, zero, square in (("INP", self.tau_inp, self.zero_inp, self.square_inp),
+                                         ("INN", self.tau_inn, self.zero_inn, self.square_inn)):
+            if (zero or square) and not (tau + zero > 0 and square >= 0):
+                raise ModelError(f"the excess driven on {drive} has a pole in the right half-plane "
+                                 f"(tau + zero = {tau + zero:.4g} s, square = {square:.4g} s^2)")
         if self.beta <= 2:
             raise ModelError(f"a gain-cell beta of {self.beta:g} leaves no gain")
         if len(self.inp) < 2 or len(self.inn) < 2:
@@ -148,11 +167,12 @@ class Ota:
         return np.exp(np.interp(np.log(f), np.log(self.noise_f), np.log(self.noise_v)))
 
 
-def linear_ota(gm, go=0.0, tau=0.0, cin=0.0, cout=0.0, span=0.3, noise=None, cubic=0.0, beta=1e12):
+def linear_ota(gm, go=0.0, tau=0.0, cin=0.0, cout=0.0, span=0.3, noise=None, cubic=0.0, beta=1e12, zero=0.0, square=0.0):
     """An OTA with straight curves (INP-driven curve gm (vd + cubic vd^3)) and, optionally, a white noise density."""
     noise_f, noise_v = ((1.0, 1e9), (noise, noise)) if noise else ((), ())
     return Ota(inp=(0.0, gm, 0.0, gm * cubic), inn=(0.0, gm), span=span, go=go, tau_inp=tau, tau_inn=tau,
-               cin_inp=cin, cin_inn=cin, cout=cout, beta=beta, noise_f=noise_f, noise_v=noise_v)
+               cin_inp=cin, cin_inn=cin, cout=cout, beta=beta, noise_f=noise_f, noise_v=noise_v,
+               zero_inp=zero, zero_inn=zero, square_inp=square, square_inn=square)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -174,8 +194,9 @@ class Filter:
         """The OTA at IY/IX = ratio, interpolated between fitted ratios.
 
         Between two fitted ratios, beta, the curves over gain_factor(IY/IX, beta), go over IY/IX,
-        tau times IY/IX and the capacitances go linearly with IY/IX, since Gm, go and 1/tau each
-        follow IY. Noise density goes as a power.
+        tau and zero times IY/IX, square times (IY/IX)^2 and the capacitances go linearly with
+        IY/IX, since Gm, go and the excess's frequencies each follow IY. Noise density goes as a
+        power.
         """
         ratios = sorted(self.otas)
         for known in ratios:
@@ -211,7 +232,11 @@ class Filter:
                    tau_inp=mix(a.tau_inp * low, b.tau_inp * high) / ratio,
                    tau_inn=mix(a.tau_inn * low, b.tau_inn * high) / ratio,
                    cin_inp=mix(a.cin_inp, b.cin_inp), cin_inn=mix(a.cin_inn, b.cin_inn), cout=mix(a.cout, b.cout),
-                   beta=beta, noise_f=noise_f, noise_v=noise_v)
+                   beta=beta, noise_f=noise_f, noise_v=noise_v,
+                   zero_inp=mix(a.zero_inp * low, b.zero_inp * high) / ratio,
+                   zero_inn=mix(a.zero_inn * low, b.zero_inn * high) / ratio,
+                   square_inp=mix(a.square_inp * low**2, b.square_inp * high**2) / ratio**2,
+                   square_inn=mix(a.square_inn * low**2, b.square_inn * high**2) / ratio**2)
 
     def ratio_error(self, ratio):
         """The seed paper's Gm error from finite beta, (2/beta_N)(IY/IX), at IY/IX = ratio."""
@@ -239,6 +264,8 @@ class Loop:
     go: float
     c1: float
     c2: float
+    zero: tuple = (0.0, 0.0, 0.0, 0.0)  # excess zero of X1..X4, s
+    square: tuple = (0.0, 0.0, 0.0, 0.0)  # excess s^2 term of X1..X4, s^2
 
 
 def dc_point(params, ratio, vin=0.0, iterations=50):
@@ -272,13 +299,15 @@ def linearise(params, ratio):
     v1, vout = dc_point(params, ratio)
     g = (slope(ota.inp, 0.0), slope(ota.inn, -v1), slope(ota.inp, v1), slope(ota.inn, -vout))
     tau = (ota.tau_inp, ota.tau_inn, ota.tau_inp, ota.tau_inn)
-    return Loop(v1, vout, g, tau, ota.go, params.c1(ota), params.c2(ota))
+    zero = (ota.zero_inp, ota.zero_inn, ota.zero_inp, ota.zero_inn)
+    square = (ota.square_inp, ota.square_inn, ota.square_inp, ota.square_inn)
+    return Loop(v1, vout, g, tau, ota.go, params.c1(ota), params.c2(ota), zero, square)
 
 
 def _nodes(loop, s):
     """Y of the two nodes (N1, VOUT) at complex frequencies s, and the lagged Gm of each OTA."""
     s = np.asarray(s, dtype=complex)
-    g1, g2, g3, g4 = (g * excess(s, tau) for g, tau in zip(loop.g, loop.tau))
+    g1, g2, g3, g4 = (g * excess(s, *terms) for g, terms in zip(loop.g, zip(loop.tau, loop.zero, loop.square)))
     y11 = s * loop.c1 + 3 * loop.go + g2
     y12 = g4
     y21 = -g3
@@ -481,6 +510,7 @@ OTA_KEYS = {  # field: key in the file, with its unit
     "inp": "iout_inp_a_per_v_pow_k", "inn": "iout_inn_a_per_v_pow_k", "span": "vd_span_v", "go": "go_s",
     "tau_inp": "lag_inp_s", "tau_inn": "lag_inn_s", "cin_inp": "cin_inp_f", "cin_inn": "cin_inn_f", "cout": "cout_f",
     "beta": "beta_n", "noise_f": "noise_frequency_hz", "noise_v": "noise_input_v_per_rthz",
+    "zero_inp": "zero_inp_s", "zero_inn": "zero_inn_s", "square_inp": "square_inp_s2", "square_inn": "square_inn_s2",
 }
 
 

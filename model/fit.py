@@ -108,6 +108,36 @@ def lag(f, gm):
     return float(-np.sum(phase * w) / np.sum(w**2))
 
 
+def excess_terms(f, gm, g0, tolerance=2e-3):
+    """(tau, zero, square) of biquad.excess fitted to Gm(f)/g0, g0 being Gm at DC.
+
+    Least squares on E (1 + s (tau + zero) + s^2 square) = 1 + s zero, which is linear in the
+    three terms. Fails when the fit leaves a pole in the right half-plane or misses Gm(f) by more
+    than tolerance of |Gm| at any frequency.
+    """
+    f, gm = _finite(f, np.asarray(gm, dtype=complex), least=4)
+    if np.any(f <= 0) or not (math.isfinite(g0) and g0 != 0):
+        raise FitError(f"frequencies must be positive and Gm at DC finite and nonzero, not {g0!r}")
+    e = gm / g0
+    s = 2j * math.pi * f
+    columns = np.stack([e * s, (e - 1) * s, e * s * s], axis=1)
+    rows = np.concatenate([columns.real, columns.imag])
+    scale = np.max(np.abs(rows), axis=0)
+    if np.any(scale == 0):
+        raise FitError("Gm does not move with frequency, so its excess has no terms to fit")
+    solution, *_ = np.linalg.lstsq(rows / scale, np.concatenate([(1 - e).real, (1 - e).imag]), rcond=None)
+    tau, zero, square = (float(x) for x in solution / scale)
+    if -1e-9 * (tau + zero) ** 2 < square < 0:
+        square = 0.0  # rounding of a first-order excess
+    if not (tau + zero > 0 and square >= 0):
+        raise FitError(f"the excess fitted to Gm has a pole in the right half-plane "
+                       f"(tau + zero = {tau + zero:.4g} s, square = {square:.4g} s^2)")
+    worst = float(np.max(np.abs(biquad.excess(s, tau, zero, square) / e - 1)))
+    if worst > tolerance:
+        raise FitError(f"the excess misses Gm by {100 * worst:.3g} % between {f.min():.4g} and {f.max():.4g} Hz")
+    return tau, zero, square
+
+
 def capacitance(f, admittance):
     """C of Im(Y) = w C, least squares through the origin, F."""
     f, admittance = _finite(f, np.asarray(admittance, dtype=complex), least=1)
@@ -130,6 +160,25 @@ def thermal_ratio(density, resistance, temp_c):
     if not (density > 0 and resistance > 0 and temp_c > -KELVIN):
         raise FitError(f"a density of {density:g} V/sqrt(Hz) on {resistance:g} Ohm at {temp_c:g} C")
     return float(density**2 / (4 * BOLTZMANN * (temp_c + KELVIN) * resistance))
+
+
+def q_error_pct(model, transistors):
+    """(worst 100 |Q_model / Q_transistors - 1|, the IY/IX where it falls) over the ratios of both.
+
+    model and transistors: {IY/IX: Q}. Fails when they hold unlike ratios or none, or when a Q is
+    no positive finite number.
+    """
+    if not model or set(model) != set(transistors):
+        raise FitError(f"Q of the model at IY/IX {sorted(model)} against the transistors at {sorted(transistors)}")
+    worst = None
+    for ratio in sorted(model):
+        q, q_ref = model[ratio], transistors[ratio]
+        if not all(isinstance(x, (int, float)) and math.isfinite(x) and x > 0 for x in (q, q_ref)):
+            raise FitError(f"IY/IX = {ratio:g}: Q of {q!r} against {q_ref!r}, no positive numbers")
+        error = 100 * abs(q / q_ref - 1)
+        if worst is None or error > worst[0]:
+            worst = (error, ratio)
+    return worst
 
 
 # Fits on tables
@@ -174,11 +223,14 @@ def ota(folder, ratio, vref, span, beta, degree=7):
 
     # AC 1 V on one input: Gm = i(vhold) driven on INP, -i(vhold) on INN, since vd = -v(INN).
     # The source's current flows out of the node, so the node draws -i(source).
+    # Each excess is taken against its own curve's slope at vd = 0, which the model multiplies.
     table = _read(folder / name["ac_inp"])
-    tau_inp = _on(table, lag, table.scale, _column(table, f"i({HOLD})", "complex"))
+    tau_inp, zero_inp, square_inp = _on(table, excess_terms, table.scale, _column(table, f"i({HOLD})", "complex"),
+                                        biquad.slope(inp, 0.0))
     cin_inp = _on(table, capacitance, table.scale, -_column(table, f"i({INP})", "complex"))
     table = _read(folder / name["ac_inn"])
-    tau_inn = _on(table, lag, table.scale, -_column(table, f"i({HOLD})", "complex"))
+    tau_inn, zero_inn, square_inn = _on(table, excess_terms, table.scale, -_column(table, f"i({HOLD})", "complex"),
+                                        biquad.slope(inn, 0.0))
     cin_inn = _on(table, capacitance, table.scale, -_column(table, f"i({INN})", "complex"))
     table = _read(folder / name["ac_out"])
     cout = _on(table, capacitance, table.scale, -_column(table, f"i({HOLD})", "complex"))
@@ -194,7 +246,8 @@ def ota(folder, ratio, vref, span, beta, degree=7):
             raise FitError(f"{folder}: the OTA's {what} is negative ({value:.4g} F) at IY/IX = {ratio:g}")
     return biquad.Ota(inp=inp, inn=inn, span=span, go=go, tau_inp=tau_inp, tau_inn=tau_inn, cin_inp=cin_inp,
                       cin_inn=cin_inn, cout=cout, beta=beta, noise_f=tuple(float(x) for x in noise_f),
-                      noise_v=tuple(float(x) for x in noise_v))
+                      noise_v=tuple(float(x) for x in noise_v), zero_inp=zero_inp, zero_inn=zero_inn,
+                      square_inp=square_inp, square_inn=square_inn)
 
 
 def source_capacitance(path, source):

@@ -49,6 +49,49 @@ def test_pin_capacitance_and_go_land_on_their_nodes():
     assert biquad.dc_gain(params, 1.0) == pytest.approx(GM**2 / ((GM + 3 * go) * go + GM**2), rel=1e-9)
 
 
+W0 = GM / (2 * math.pi * math.sqrt(14.1e-12 * 28.2e-12))  # Hz, f0 of filter_of(14.1e-12, 28.2e-12)
+
+
+@pytest.mark.parametrize("tau", [4e-9, -4e-9])
+def test_q_and_f0_of_a_known_lag(tau):
+    # The same lag tau in all four OTAs moves the Butterworth poles s0 = w0 (-1 + j)/sqrt(2) by
+    # j w0^2 tau to first order, so Q and f0 each rise by w0 tau / sqrt(2): 0.355 % at 4 ns.
+    shift = 2 * math.pi * W0 * tau / math.sqrt(2)
+    assert abs(shift) == pytest.approx(3.546e-3, rel=1e-3)
+    fit = biquad.corner(filter_of(14.1e-12, 28.2e-12, tau=tau), 1.0)
+    assert fit.q == pytest.approx(math.sqrt(0.5) * (1 + shift), rel=2e-4)
+    assert fit.f0 == pytest.approx(W0 * (1 + shift), rel=2e-4)
+
+
+def test_q_and_f0_of_a_known_rise_in_gm():
+    # X2 and X4 (driven on INN) with (1 + s a)/(1 + s a + s^2 p), |Gm| up by w^2 p. At s0 the
+    # terms G e2 in N1 and G e4 in the loop move the poles by -j w0^3 p / sqrt(2), so Q and f0
+    # each fall by w0^2 p / 2: 0.2 % for w0^2 p = 0.004.
+    w0 = 2 * math.pi * W0
+    square = 0.004 / w0**2
+    params = filter_of(14.1e-12, 28.2e-12)
+    bent = dataclasses.replace(params.otas[1.0], zero_inn=1e-9, square_inn=square)
+    params = dataclasses.replace(params, otas={1.0: bent})
+    assert abs(biquad.excess(1j * w0, 0.0, 1e-9, square)) == pytest.approx(1.004, rel=1e-4)
+    fit = biquad.corner(params, 1.0)
+    assert fit.q == pytest.approx(math.sqrt(0.5) * (1 - 0.002), rel=1.5e-4)
+    assert fit.f0 == pytest.approx(W0 * (1 - 0.002), rel=1.5e-4)
+
+
+def test_excess_of_zero_and_square_terms():
+    s = 2j * math.pi * 1e6
+    assert biquad.excess(s, 10e-9, 50e-9, 2e-15) == pytest.approx((1 + s * 50e-9) / (1 + s * 60e-9 + s * s * 2e-15))
+    # to first order the delay e^{-s tau}, whatever the zero and square terms
+    small = 2j * math.pi * 1e3
+    assert np.angle(biquad.excess(small, 10e-9, 50e-9, 2e-15)) == pytest.approx(-2 * math.pi * 1e3 * 10e-9, rel=1e-4)
+
+
+@pytest.mark.parametrize("tau, zero, square", [(10e-9, -20e-9, 1e-15), (10e-9, 50e-9, -1e-15)])
+def test_excess_with_a_right_half_plane_pole_fails(tau, zero, square):
+    with pytest.raises(biquad.ModelError, match="right half-plane"):
+        biquad.linear_ota(GM, tau=tau, zero=zero, square=square)
+
+
 def test_lag_raises_q_and_lead_lowers_it():
     plain = biquad.corner(filter_of(14.1e-12, 28.2e-12), 1.0).q
     lag = biquad.corner(filter_of(14.1e-12, 28.2e-12, tau=20e-9), 1.0).q
@@ -109,7 +152,7 @@ def test_transient_fails_outside_the_fitted_span():
 
 def scaled_ota(ratio, beta, rs=40e3):
     gm = biquad.gain_factor(ratio, beta) / rs
-    return biquad.linear_ota(gm, go=gm / 300, tau=20e-9 / ratio, beta=beta)
+    return biquad.linear_ota(gm, go=gm / 300, tau=20e-9 / ratio, beta=beta, zero=50e-9 / ratio, square=2e-15 / ratio**2)
 
 
 def test_interpolation_carries_gm_by_the_beta_law():
@@ -122,7 +165,10 @@ def test_interpolation_carries_gm_by_the_beta_law():
     # go follows IY alone
     low, high = params.otas[0.1].go / 0.1, params.otas[1.0].go
     assert ota.go == pytest.approx(0.5 * (5 / 9 * low + 4 / 9 * high), rel=1e-12)
+    # the excess's time constants follow IX/IY
     assert ota.tau_inp == pytest.approx(40e-9)
+    assert ota.zero_inn == pytest.approx(100e-9)
+    assert ota.square_inp == pytest.approx(8e-15)
     assert params.ratio_error(0.5) == pytest.approx(1 / beta)
     assert params.ratio_error(1.0) == pytest.approx(0.02)
 
@@ -158,6 +204,9 @@ def good_dict():
 @pytest.mark.parametrize("spoil", [
     lambda d: d["otas"][0].pop("beta_n"),
     lambda d: d["otas"][0].pop("go_s"),
+    lambda d: d["otas"][0].pop("square_inn_s2"),
+    lambda d: d["otas"][0].__setitem__("zero_inp_s", "slow"),
+    lambda d: d["otas"][0].__setitem__("square_inp_s2", -1e-15),
     lambda d: d.pop("n1_outside_otas_f"),
     lambda d: d["otas"][0].__setitem__("go_s", "fast"),
     lambda d: d["otas"][0].__setitem__("lag_inp_s", float("nan")),

@@ -52,6 +52,31 @@ def test_transistor_corner_of_a_butterworth_table(tmp_path):
     assert fit.q == pytest.approx(1 / math.sqrt(2), rel=1e-3)
 
 
+def test_ac_run_spans_each_ratios_corner():
+    assert model_bench.ac_run(1.0) == "dec 20 66666.7 600000"
+    assert model_bench.ac_run(0.1) == "dec 20 6666.67 60000"
+
+
+def test_filter_deck_runs_every_ratio():
+    deck = model_bench.filter_deck("header.spice", "cells.spice", "biquad.sp")
+    for ratio, current in ((1.0, "1e-05"), (0.5, "5e-06"), (0.2, "2e-06"), (0.1, "1e-06")):
+        assert f"alter iy dc = {current}" in deck
+        assert f"wrdata {model_bench.filter_file(ratio)} v(vout) v(vin)" in deck
+    assert model_bench.filter_file(model_bench.TOP_RATIO) == model_bench.FILTER_FILE
+
+
+def test_transistor_corner_at_a_lower_ratio_and_without_its_table(tmp_path):
+    f = np.geomspace(1e3, 2e6, 221)
+    s = 1j * f / 20e3
+    write_wrdata(tmp_path / model_bench.filter_file(0.1), "frequency", f,
+                 {"v(vout)": 1 / (1 + s / 0.75 + s**2), "v(vin)": np.full(len(f), 1 + 0j)})
+    fit = model_bench.transistor_corner(tmp_path, 0.1)
+    assert fit.q == pytest.approx(0.75, rel=1e-3)
+    assert fit.f0 == pytest.approx(20e3, rel=1e-3)
+    with pytest.raises(spicedata.SpiceDataError):
+        model_bench.transistor_corner(tmp_path, 0.2)
+
+
 def test_model_h_reads_back_as_wrdata(tmp_path):
     f = np.array([1e3, 1e4, 1e5])
     model_bench.write_table(tmp_path / "model_h.txt", "frequency", f, {"h_r0p1": [1.0, 0.5, 0.01], "h_r1": [1.0, 1.0, 0.7]})

@@ -11,7 +11,10 @@ SPAN = 0.3
 GM = 25e-6
 CURVE = (-1e-8, GM, -2e-6, -4e-5)  # A/V^k
 TAU = 15e-9
+ZERO = 80e-9
+SQUARE = 6e-15
 F_AC = np.linspace(20e3, 200e3, 10)
+F_BAND = np.geomspace(200e3 / 3, 600e3, 20)  # a third to three times the corner at IY/IX = 1
 
 
 def test_curve_recovers_a_known_polynomial():
@@ -40,6 +43,77 @@ def test_lag_of_a_known_phase_and_its_sign():
     assert fit.lag(F_AC, GM * (1 + 1j * w * TAU)) == pytest.approx(-TAU, rel=2e-3)
     with pytest.raises(fit.FitError, match="phase"):
         fit.lag(F_AC, -GM * np.exp(-1j * w * TAU))
+
+
+@pytest.mark.parametrize("terms", [(TAU, ZERO, SQUARE), (200e-9, -40e-9, 4.5e-15), (-62.5e-9, 125e-9, 0.0)])
+def test_excess_terms_of_a_known_excess(terms):
+    s = 2j * math.pi * F_BAND
+    found = fit.excess_terms(F_BAND, GM * biquad.excess(s, *terms), GM)
+    assert found == pytest.approx(terms, rel=1e-6, abs=1e-20)
+    # Gm of the other sign on INN, taken against its own slope
+    assert fit.excess_terms(F_BAND, -GM * biquad.excess(s, *terms), -GM) == pytest.approx(terms, rel=1e-6, abs=1e-20)
+
+
+def test_excess_terms_of_a_delay_and_a_lead():
+    s = 2j * math.pi * F_BAND
+    tau, zero, square = fit.excess_terms(F_BAND, GM * np.exp(-s * TAU), GM)
+    assert tau == pytest.approx(TAU, rel=1e-6)
+    # a lead network (1 + s 2T)/(1 + s T) reads tau = -T
+    tau, zero, square = fit.excess_terms(F_BAND, GM * (1 + 2 * s * TAU) / (1 + s * TAU), GM)
+    assert (tau, zero, square) == pytest.approx((-TAU, 2 * TAU, 0.0), rel=1e-6, abs=1e-20)
+
+
+def test_excess_terms_that_fit_no_stable_excess_fail():
+    s = 2j * math.pi * F_BAND
+    with pytest.raises(fit.FitError, match="right half-plane"):
+        fit.excess_terms(F_BAND, GM * np.exp(s * TAU), GM)
+    ripple = GM * biquad.excess(s, TAU, ZERO, SQUARE) * (1 + 0.01 * (-1) ** np.arange(len(F_BAND)))
+    with pytest.raises(fit.FitError, match="misses Gm by"):
+        fit.excess_terms(F_BAND, ripple, GM)
+
+
+@pytest.mark.parametrize("f, gm, g0", [
+    (F_BAND[:3], GM * np.ones(3), GM),
+    (F_BAND, np.where(F_BAND > 1e5, np.nan, GM), GM),
+    (F_BAND, GM * np.ones(20), 0.0),
+    (F_BAND, GM * np.ones(20), float("nan")),
+    (-F_BAND, GM * np.ones(20), GM),
+    (F_BAND, GM * np.ones(20), GM),
+])
+def test_excess_terms_of_garbled_input_fail(f, gm, g0):
+    with pytest.raises(fit.FitError):
+        fit.excess_terms(f, gm, g0)
+
+
+def test_q_error_known_answer_and_its_order():
+    # model over transistors: 0.72/0.70 is 2.857 % high, 0.70/0.72 is 2.778 % low
+    assert fit.q_error_pct({1.0: 0.72}, {1.0: 0.70}) == pytest.approx((100 * (0.72 / 0.70 - 1), 1.0), rel=1e-9)
+    assert fit.q_error_pct({1.0: 0.72}, {1.0: 0.70})[0] == pytest.approx(2.857, abs=1e-3)
+    assert fit.q_error_pct({1.0: 0.70}, {1.0: 0.72})[0] == pytest.approx(2.778, abs=1e-3)
+
+
+def test_q_error_picks_the_worst_ratio_in_either_order():
+    transistors = {0.1: 0.70, 0.5: 0.70, 1.0: 0.70}
+    first = fit.q_error_pct({0.1: 0.714, 0.5: 0.701, 1.0: 0.707}, transistors)
+    last = fit.q_error_pct({0.1: 0.707, 0.5: 0.701, 1.0: 0.714}, transistors)
+    assert first == pytest.approx((2.0, 0.1), rel=1e-9)
+    assert last == pytest.approx((2.0, 1.0), rel=1e-9)
+    assert fit.q_error_pct({0.1: 0.707, 1.0: 0.686}, {0.1: 0.70, 1.0: 0.70}) == pytest.approx((2.0, 1.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("model, transistors", [
+    ({}, {}),
+    ({0.1: 0.7}, {0.1: 0.7, 1.0: 0.7}),
+    ({0.1: 0.7, 1.0: 0.7}, {0.1: 0.7}),
+    ({1.0: float("nan")}, {1.0: 0.7}),
+    ({1.0: 0.7}, {1.0: 0.0}),
+    ({1.0: -0.7}, {1.0: 0.7}),
+    ({1.0: "0.7"}, {1.0: 0.7}),
+    ({1.0: None}, {1.0: 0.7}),
+])
+def test_q_error_of_missing_or_garbled_q_fails(model, transistors):
+    with pytest.raises(fit.FitError):
+        fit.q_error_pct(model, transistors)
 
 
 def test_capacitance_of_a_known_admittance():
@@ -83,9 +157,9 @@ def write_ota(folder, ratio, skip=None):
         "dc_inn": ("v-sweep", sweep, {f"i({fit.HOLD})": np.polyval(inn_curve[::-1], VREF - sweep)}),
         "dc_out": ("v-sweep", np.linspace(-0.3, 0.3, 31), {f"i({fit.HOLD})": 1e-8 - 80e-9 * np.linspace(-0.3, 0.3, 31)}),
         # the node draws -i(source); OUT's current is +Gm v(INP) and -Gm v(INN)
-        "ac_inp": ("frequency", F_AC, {f"i({fit.HOLD})": GM * np.exp(-1j * w * TAU),
+        "ac_inp": ("frequency", F_AC, {f"i({fit.HOLD})": GM * biquad.excess(1j * w, TAU, ZERO, SQUARE),
                                        f"i({fit.INP})": -1j * w * 20e-15}),
-        "ac_inn": ("frequency", F_AC, {f"i({fit.HOLD})": -GM * np.exp(-1j * w * 2 * TAU),
+        "ac_inn": ("frequency", F_AC, {f"i({fit.HOLD})": -GM * biquad.excess(1j * w, 2 * TAU, ZERO / 2, 0.0),
                                        f"i({fit.INN})": -1j * w * 15e-15}),
         "ac_out": ("frequency", F_AC, {f"i({fit.HOLD})": -(80e-9 + 1j * w * 60e-15)}),
         "noise": ("frequency", np.geomspace(10, 1e6, 101), {"inoise_spectrum": 1e-7 * np.ones(101)}),
@@ -101,8 +175,8 @@ def test_ota_from_tables(tmp_path):
     ota = fit.ota(tmp_path, 0.5, VREF, SPAN, 400.0, degree=5)
     assert ota.inp[:4] == pytest.approx(CURVE, rel=1e-6, abs=1e-15)
     assert ota.inn[:4] == pytest.approx(inn_curve, rel=1e-6, abs=1e-15)
-    assert ota.tau_inp == pytest.approx(TAU, rel=1e-9)
-    assert ota.tau_inn == pytest.approx(2 * TAU, rel=1e-9)
+    assert (ota.tau_inp, ota.zero_inp, ota.square_inp) == pytest.approx((TAU, ZERO, SQUARE), rel=1e-6)
+    assert (ota.tau_inn, ota.zero_inn, ota.square_inn) == pytest.approx((2 * TAU, ZERO / 2, 0.0), rel=1e-6, abs=1e-20)
     assert ota.cin_inp == pytest.approx(20e-15, rel=1e-9)
     assert ota.cin_inn == pytest.approx(15e-15, rel=1e-9)
     assert ota.cout == pytest.approx(60e-15, rel=1e-9)
