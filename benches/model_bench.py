@@ -20,6 +20,7 @@ VREF = 1.2
 IX = 10e-6
 RATIOS = (0.1, 0.2, 0.5, 1.0)  # IY/IX
 TOP_RATIO = 1.0
+BETA_RATIOS = (0.1, 1.0)  # where Gm Rs IX/IY is printed beside the gain cell's law
 SPAN = 0.3  # |vd| of the curves, V
 # Each DC point of the extracted OTA takes 40 to 60 Newton iterations at slow_cold, so the
 # sweeps are as coarse as the fits allow.
@@ -367,6 +368,10 @@ def main(argv=None):
         "c1_model_pf": params.c1(ota) * 1e12,
         "c2_model_pf": params.c2(ota) * 1e12,
     }
+    for ratio in BETA_RATIOS:
+        at = fit.tag(ratio)
+        figures |= {f"gm_rs_ix_iy_{at}": otas[ratio].gm * resistance / ratio,
+                    f"gm_rs_ix_iy_law_{at}": biquad.gain_factor(ratio, otas[ratio].beta) / ratio}
     for name, value in figures.items():
         if not math.isfinite(value):
             raise BenchError(f"{name} is not finite")
@@ -381,13 +386,16 @@ def main(argv=None):
     print(f"# thd_dbc: {biquad.THD_AMPLITUDE:g} V sine about VREF at {biquad.THD_FREQUENCY / 1e3:g} kHz, "
           f"IY/IX = {TOP_RATIO:g}, over {distortion.periods} periods after settling, 10 harmonics; "
           f"fund_mv the output's fundamental amplitude")
-    print("# beta_n: mean IC/IB of Q3 and Q4 with the inputs at VREF; beta_err_pct the seed paper's equation (8), "
-          "(2/beta_N)(IY/IX), which the fitted Gm already holds and which carries Gm between fitted ratios")
+    print("# beta_n: mean IC/IB of Q3 and Q4 with the inputs at VREF; beta_err_pct this gain cell's "
+          "(1 + IY/IX)/(beta + 1 + IY/IX), which the fitted Gm already holds and which carries Gm between fitted ratios")
     print(f"# q_model_err_pct: worst 100 |Q model / Q transistors - 1| over IY/IX "
           f"{', '.join(f'{r:g}' for r in RATIOS)}, at {q_worst:g}; the filter's ac at each, as benches/ac.sp")
     print("# fc and Q, model against transistors: " + "; ".join(
         f"{r:g}: {found[r].fc / 1e3:.5g} against {measured[r].fc / 1e3:.5g} kHz, {found[r].q:.4f} against {measured[r].q:.4f}"
         for r in RATIOS))
+    print(f"# gm_rs_ix_iy: Gm Rs IX/IY measured, Gm the mean slope of the fitted curves at vd = 0 and Rs the rppd "
+          f"{RPPD} at the corner ({resistance / 1e3:.5g} kOhm); it also holds the mirrors' ratio errors and Rs's bias, "
+          "which the law leaves out. gm_rs_ix_iy_law: this gain cell's beta/(beta + 1 + IY/IX), beta of Q3 and Q4")
     for ratio, one in sorted(otas.items()):
         print(f"# IY/IX = {ratio:g}: Gm {1e6 * one.gm:.5g} uS (INP {1e6 * biquad.slope(one.inp, 0):.5g}, "
               f"INN {1e6 * biquad.slope(one.inn, 0):.5g}), beta {one.beta:.4g}, beta error {100 * params.ratio_error(ratio):.3g} %, "

@@ -28,13 +28,24 @@ C1 and C2 are node totals: the capacitance outside the OTAs (cap_cmim, wire, the
 plus the OTA inputs and outputs on each node. With every slope at Gm and go = tau = 0,
 sC1 v1 = Gm (vin - v1 - vout) and sC2 vout = Gm v1, so w0 = Gm / sqrt(C1 C2) and Q = sqrt(C1 / C2).
 
-Gm = (IY/IX)/Rs holds for an infinite beta. With the gain cell's beta_N, equation (8) of "A BiCMOS
-Linear Operational Transconductance Amplifier" (Park, So, Ryu and Chung) gives
+Gm = (IY/IX)/Rs holds for an infinite beta. In this gain cell the copies MC1 and MC2 draw IX - i
+and IX + i from A and B (i = vd/Rs), and Q3 and Q4 draw their base currents from the same nodes,
+so the diodes Q1 and Q2 carry IX - i + IB3 and IX + i + IB4. The pair's tail T = IY is the sum of
+the emitter currents, IE3,4 = (IY/2)(1 +- y), and IB = IE/(beta + 1). The loop VB, A, T, B gives
+IC1 IC3 = IC2 IC4, so
 
-    Gm = (IY/IX) (1 - (2/beta_N) (IY/IX)) / Rs
+    (1 + y)/(1 - y) = (IX + i + k (1 - y)) / (IX - i + k (1 + y)),   k = IY / (2 (beta + 1))
 
-and the model carries Gm between the fitted ratios by that law, with beta_N read from Q3 and Q4
-at the corner.
+whose terms in y^2 cancel: y = i / (IX + IY/(beta + 1)). The output i3 - i4 = IY y beta/(beta + 1),
+and with r = IY/IX
+
+    Gm Rs = r beta / (beta + 1 + r)  ~  r (1 - (1 + r)/beta)
+
+Equation (8) of "A BiCMOS Linear Operational Transconductance Amplifier" (Park, So, Ryu and Chung),
+r (1 - 2 r/beta), is the same to first order at r = 1 and a fifth of it at r = 0.1: the 1 in
+(1 + r) is the alpha of Q3 and Q4, whose tail is an emitter current, and it does not fall with r.
+The fitted curves carry beta already; the model carries Gm between the fitted ratios by this
+law, with beta read from Q3 and Q4 at the corner.
 
 Each OTA's input-referred noise density e_n(f), from .noise of one OTA, puts Gm e_n into its
 output node. The four OTAs are taken as uncorrelated, although they share the bias block.
@@ -91,8 +102,8 @@ def excess(s, tau, zero=0.0, square=0.0):
 
 
 def gain_factor(ratio, beta):
-    """Gm Rs at IY/IX = ratio for a gain cell of current gain beta, the seed paper's equation (8)."""
-    return ratio * (1 - 2 * ratio / beta)
+    """Gm Rs at IY/IX = ratio for this gain cell with current gain beta: ratio beta / (beta + 1 + ratio)."""
+    return ratio * beta / (beta + 1 + ratio)
 
 
 def decade_grid(start, stop, per_decade):
@@ -239,8 +250,8 @@ class Filter:
                    square_inn=mix(a.square_inn * low**2, b.square_inn * high**2) / ratio**2)
 
     def ratio_error(self, ratio):
-        """The seed paper's Gm error from finite beta, (2/beta_N)(IY/IX), at IY/IX = ratio."""
-        return 2 * ratio / self.ota(ratio).beta
+        """This gain cell's Gm error from finite beta, 1 - Gm Rs IX/IY = (1 + IY/IX)/(beta + 1 + IY/IX)."""
+        return 1 - gain_factor(ratio, self.ota(ratio).beta) / ratio
 
     def c1(self, ota):
         """N1 total: X3's INP, X2's INN and the outputs of X1, X2 and X4."""
@@ -490,7 +501,7 @@ class Figures:
     dc_gain: float
     noise_rms: float  # V, over NOISE_BAND
     gm: float  # at vd = 0, S
-    ratio_error: float  # (2/beta_N)(IY/IX)
+    ratio_error: float  # (1 + IY/IX)/(beta + 1 + IY/IX)
 
     @property
     def dc_gain_db(self):
@@ -574,7 +585,7 @@ def main(argv=None):
         print(f"gm_us = {found.gm * 1e6:.6g}")
         print(f"beta_err_pct = {100 * found.ratio_error:.4g}")
         print(f"# noise integrated from {NOISE_BAND[0]:g} Hz to {NOISE_BAND[1]:g} Hz; Gm at vd = 0 from the fitted curves, "
-              f"beta_err_pct the seed paper's (2/beta_N)(IY/IX) already in them")
+              f"beta_err_pct the gain cell's (1 + IY/IX)/(beta + 1 + IY/IX) already in them")
         if args.thd:
             distortion = thd(params, args.ratio, args.amplitude, args.frequency)
             print(f"thd_dbc = {distortion.thd_dbc:.6g}")

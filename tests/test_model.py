@@ -155,13 +155,27 @@ def scaled_ota(ratio, beta, rs=40e3):
     return biquad.linear_ota(gm, go=gm / 300, tau=20e-9 / ratio, beta=beta, zero=50e-9 / ratio, square=2e-15 / ratio**2)
 
 
+def test_beta_law_of_this_gain_cell():
+    # Gm Rs IX/IY = beta / (beta + 1 + IY/IX), about 1 - (1 + IY/IX)/beta
+    assert biquad.gain_factor(0.1, 100.0) == pytest.approx(0.1 * 100 / 101.1, rel=1e-12)
+    assert biquad.gain_factor(1.0, 100.0) == pytest.approx(100 / 102, rel=1e-12)
+    assert biquad.gain_factor(0.1, 100.0) == pytest.approx(0.1 * (1 - 1.1 / 100), rel=2e-4)
+    assert biquad.gain_factor(1.0, 100.0) == pytest.approx(1 * (1 - 2 / 100), rel=5e-4)
+    # the seed paper's equation (8) reads 0.1 (1 - 0.2/100) at 0.1, 0.9 % above
+    assert biquad.gain_factor(0.1, 100.0) != pytest.approx(0.1 * (1 - 2 * 0.1 / 100), rel=2e-3)
+    params = biquad.Filter(c_n1=14e-12, c_vout=28e-12, otas={0.1: scaled_ota(0.1, 100.0), 1.0: scaled_ota(1.0, 100.0)})
+    assert params.ratio_error(0.1) == pytest.approx(1.1 / 101.1, rel=1e-9)
+    assert params.ratio_error(1.0) == pytest.approx(2 / 102, rel=1e-9)
+
+
 def test_interpolation_carries_gm_by_the_beta_law():
-    # fitted at 0.1 and 1 with beta 50 and 100: at 0.5, beta 72.2 and Gm = 0.5 (1 - 1/72.2) / Rs
+    # fitted at 0.1 and 1 with beta 50 and 100: at 0.5, beta 72.2 and Gm = 0.5 beta / (beta + 1.5) / Rs
     params = biquad.Filter(c_n1=14e-12, c_vout=28e-12, otas={0.1: scaled_ota(0.1, 50.0), 1.0: scaled_ota(1.0, 100.0)})
     beta = 50 + (100 - 50) * (0.5 - 0.1) / 0.9
     ota = params.ota(0.5)
     assert ota.beta == pytest.approx(beta)
-    assert ota.gm == pytest.approx(0.5 * (1 - 1 / beta) / 40e3, rel=1e-12)
+    assert ota.gm == pytest.approx(0.5 * beta / (beta + 1.5) / 40e3, rel=1e-12)
+    assert ota.gm == pytest.approx(0.5 * (1 - 1.5 / beta) / 40e3, rel=1e-3)
     # go follows IY alone
     low, high = params.otas[0.1].go / 0.1, params.otas[1.0].go
     assert ota.go == pytest.approx(0.5 * (5 / 9 * low + 4 / 9 * high), rel=1e-12)
@@ -169,8 +183,8 @@ def test_interpolation_carries_gm_by_the_beta_law():
     assert ota.tau_inp == pytest.approx(40e-9)
     assert ota.zero_inn == pytest.approx(100e-9)
     assert ota.square_inp == pytest.approx(8e-15)
-    assert params.ratio_error(0.5) == pytest.approx(1 / beta)
-    assert params.ratio_error(1.0) == pytest.approx(0.02)
+    assert params.ratio_error(0.5) == pytest.approx(1.5 / (beta + 1.5))
+    assert params.ratio_error(1.0) == pytest.approx(2 / 102)
 
 
 def test_corner_tracks_the_ratio():
@@ -239,7 +253,7 @@ def test_command_line(tmp_path, capsys):
     biquad.main([str(path), "--ratio", "1"])
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if not line.startswith("#"))
     assert float(out["fc_khz"]) == pytest.approx(GM / (2 * math.pi * math.sqrt(2) * 14e-12) / 1e3, rel=2e-3)
-    assert float(out["beta_err_pct"]) == pytest.approx(0.4)
+    assert float(out["beta_err_pct"]) == pytest.approx(100 * 2 / 502, rel=1e-3)
     with pytest.raises(SystemExit, match="outside the fitted"):
         biquad.main([str(path), "--ratio", "0.5"])
 
