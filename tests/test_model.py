@@ -272,6 +272,46 @@ def test_static_thd_of_a_square_law_loop():
     assert found.hd_dbc(3) < -200
 
 
+def x4_pair(b):
+    """INP curve g (x + b x^2) and INN curve g (x - b x^2): X1 and X4 bend alike and cancel."""
+    straight = biquad.linear_ota(GM)
+    return dataclasses.replace(straight, inp=(0.0, GM, GM * b), inn=(0.0, GM, -GM * b))
+
+
+def test_static_thd_cancels_between_x1_and_x4():
+    # X3 holds v1 at zero, so N1 holds F_inp(vin) + F_inn(-vout) = 0: g (vin + b vin^2) =
+    # g (vout + b vout^2) and vout = vin. Writing X4's term as -F_inn(vout) gives HD2 of b A.
+    params = biquad.Filter(c_n1=14.1e-12, c_vout=28.2e-12, otas={1.0: x4_pair(0.1)})
+    found = biquad.static_thd(params, 1.0, 0.2)
+    assert biquad.dc_point(params, 1.0, 0.2)[1] == pytest.approx(0.2, abs=1e-12)
+    assert found.hd_dbc(2) < -200
+    assert found.thd_dbc < -200
+
+
+def test_static_thd_of_x1_and_x4_bent_the_same_way():
+    # INN g (x + b x^2): g (vin + b vin^2) = g (vout - b vout^2), vout = vin + 2 b vin^2 + 4 b^2 vin^3,
+    # so HD2 = b A against the fundamental: -33.98 dBc for b = 0.1 and A = 0.2 V. Writing X4's
+    # term as -F_inn(vout) cancels it.
+    b, amplitude = 0.1, 0.2
+    pair = x4_pair(b)
+    pair = dataclasses.replace(pair, inn=pair.inp)
+    params = biquad.Filter(c_n1=14.1e-12, c_vout=28.2e-12, otas={1.0: pair})
+    found = biquad.static_thd(params, 1.0, amplitude)
+    assert found.hd_dbc(2) == pytest.approx(20 * math.log10(b * amplitude), abs=0.05)
+    assert found.hd_dbc(2) == pytest.approx(-33.98, abs=0.05)
+    assert found.hd_dbc(3) < found.hd_dbc(2) - 20
+
+
+def test_transient_thd_of_x1_and_x4_bent_the_same_way():
+    # as the static case, at 2 kHz, a hundredth of f0
+    b, amplitude = 0.1, 0.2
+    pair = x4_pair(b)
+    pair = dataclasses.replace(pair, inn=pair.inp)
+    params = biquad.Filter(c_n1=14.1e-12, c_vout=28.2e-12, otas={1.0: pair})
+    found = biquad.thd(params, 1.0, amplitude=amplitude, frequency=2e3)
+    assert found.hd_dbc(2) == pytest.approx(-33.98, abs=0.2)
+
+
 def test_static_thd_of_straight_otas_is_at_the_floor():
     found = biquad.static_thd(filter_of(14.1e-12, 28.2e-12), 1.0, 0.2)
     assert found.thd_dbc < -200
