@@ -173,12 +173,24 @@ ip/ota.sp against its generator and calls `make test`.
 ## Model
 
 model/biquad.py is the filter's behavioural model: four OTAs, each a fitted current
-Gm(vd) with its output conductance, excess delay and input and output capacitance, in the
-two-integrator loop with C1 and C2, the gain cell's finite beta as the seed paper's ratio error,
-and each OTA's input-referred noise. The model bench (`signoff sim signoff/biquad.toml model
+Gm(vd) with its output conductance, excess and input and output capacitance, in the
+two-integrator loop with C1 and C2, the gain cell's finite beta by the cell's own law (derived in
+the module's docstring), and each OTA's input-referred noise. The excess is a zero and two poles
+fitted to the complex Gm of one OTA from a third to three times each IY/IX's corner, so that it
+carries |Gm| as well as its phase there. The model bench (`signoff sim signoff/biquad.toml model
 --corner tt`) fits its parameters from block simulations at its corner, writes them to
-model_params.json in its run folder, and compares the model's corner with the filter's ac on
-transistors. A system designer imports the model or calls it from the command line:
+model_params.json in its run folder, and compares the model with the filter's ac on transistors
+at each fitted IY/IX (0.1, 0.2, 0.5 and 1). Among its figures:
+
+| Figure | What it is |
+|---|---|
+| fc_model_err_pct | fc of the model against the transistors at IY/IX = 1 (locked row model_fc) |
+| q_model_err_pct | worst 100 \|Q model / Q transistors - 1\| over the four ratios (our row q_model, at most 1 %) |
+| q_model, q_transistor | Q at IY/IX = 1; q_model_r0p1, q_transistor_r0p1 and so on at the others |
+| gm_rs_ix_iy_r0p1, gm_rs_ix_iy_r1 | measured Gm Rs IX/IY, Rs an rppd of Rs's size at the corner; it also holds the mirrors' ratio errors |
+| gm_rs_ix_iy_law_r0p1, gm_rs_ix_iy_law_r1 | the cell's law, beta/(beta + 1 + IY/IX), with beta of Q3 and Q4 |
+
+A system designer imports the model or calls it from the command line:
 
     from model import biquad
     params = biquad.load("build/signoff/biquad/spec/model/tt/model_params.json")
