@@ -273,7 +273,7 @@ def test_static_thd_of_a_square_law_loop():
 
 
 def x4_pair(b):
-    """INP curve g (x + b x^2) and INN curve g (x - b x^2): X1 and X4 bend alike and cancel."""
+    """INP curve g (x + b x^2) and INN curve g (x - b x^2), so X4's F_inn(-vout) = -g (vout + b vout^2) mirrors X1's."""
     straight = biquad.linear_ota(GM)
     return dataclasses.replace(straight, inp=(0.0, GM, GM * b), inn=(0.0, GM, -GM * b))
 
