@@ -1,10 +1,16 @@
 """Behavioural model of the biquad: four OTAs in a two-integrator loop.
 
-Each OTA is a current iout = F(vd) - go (vout - VREF), vd = v(INP) - v(INN), behind a first-order
-lag of time constant tau, with its input and output capacitance on the nodes that it touches. The
-lag stands for the OTA's excess phase: to first order in w tau it has the phase of a pure delay
-e^{-s tau}, and in the time domain it is one more state. Where the fitted tau is negative, the OTA
-leads (its Rs bypass capacitor outweighs its poles), and the lag becomes the lead 1 - s tau.
+Each OTA is a current iout = F(vd) - go (vout - VREF), vd = v(INP) - v(INN), behind its excess
+E(s), with its input and output capacitance on the nodes that it touches. In small signal
+
+    E(s) = (1 + s z) / (1 + s (tau + z) + s^2 p)
+
+fitted to the complex Gm of one OTA from a third to three times each IY/IX's corner. To first
+order E is the delay e^{-s tau}; z and p carry the rest of |Gm| and its phase near the corner,
+where the Rs bypass capacitor XCS raises |Gm| as it advances its phase, and a lag fitted to phase
+alone would leave |Gm| flat. With z = p = 0, E is the lag 1/(1 + s tau), or the lead 1 - s tau
+where tau is negative. The transient carries that first-order term alone, as one more state,
+since z and p move Gm by terms in w^2 that are small well below the corner.
 F is a polynomial fitted to a DC sweep of one OTA, driven on INP for X1 and X3 and on INN for X2
 and X4, as in the filter, so it carries the gain cell's finite beta and the channel-length
 modulation of the mirrors. Voltages are taken from VREF.
@@ -22,13 +28,24 @@ C1 and C2 are node totals: the capacitance outside the OTAs (cap_cmim, wire, the
 plus the OTA inputs and outputs on each node. With every slope at Gm and go = tau = 0,
 sC1 v1 = Gm (vin - v1 - vout) and sC2 vout = Gm v1, so w0 = Gm / sqrt(C1 C2) and Q = sqrt(C1 / C2).
 
-Gm = (IY/IX)/Rs holds for an infinite beta. With the gain cell's beta_N, equation (8) of "A BiCMOS
-Linear Operational Transconductance Amplifier" (Park, So, Ryu and Chung) gives
+Gm = (IY/IX)/Rs holds for an infinite beta. In this gain cell the copies MC1 and MC2 draw IX - i
+and IX + i from A and B (i = vd/Rs), and Q3 and Q4 draw their base currents from the same nodes,
+so the diodes Q1 and Q2 carry IX - i + IB3 and IX + i + IB4. The pair's tail T = IY is the sum of
+the emitter currents, IE3,4 = (IY/2)(1 +- y), and IB = IE/(beta + 1). The loop VB, A, T, B gives
+IC1 IC3 = IC2 IC4, so
 
-    Gm = (IY/IX) (1 - (2/beta_N) (IY/IX)) / Rs
+    (1 + y)/(1 - y) = (IX + i + k (1 - y)) / (IX - i + k (1 + y)),   k = IY / (2 (beta + 1))
 
-and the model carries Gm between the fitted ratios by that law, with beta_N read from Q3 and Q4
-at the corner.
+whose terms in y^2 cancel: y = i / (IX + IY/(beta + 1)). The output i3 - i4 = IY y beta/(beta + 1),
+and with r = IY/IX
+
+    Gm Rs = r beta / (beta + 1 + r)  ~  r (1 - (1 + r)/beta)
+
+Equation (8) of "A BiCMOS Linear Operational Transconductance Amplifier" (Park, So, Ryu and Chung),
+r (1 - 2 r/beta), is the same to first order at r = 1 and a fifth of it at r = 0.1: the 1 in
+(1 + r) is the alpha of Q3 and Q4, whose tail is an emitter current, and it does not fall with r.
+The fitted curves carry beta already; the model carries Gm between the fitted ratios by this
+law, with beta read from Q3 and Q4 at the corner.
 
 Each OTA's input-referred noise density e_n(f), from .noise of one OTA, puts Gm e_n into its
 output node. The four OTAs are taken as uncorrelated, although they share the bias block.
@@ -76,14 +93,17 @@ def slope(coefficients, x):
     return total
 
 
-def excess(s, tau):
-    """The OTA's excess phase: a lag 1/(1 + s tau), or the lead 1 - s tau where tau < 0."""
-    return 1 / (1 + s * tau) if tau >= 0 else 1 - s * tau
+def excess(s, tau, zero=0.0, square=0.0):
+    """The OTA's excess (1 + s zero)/(1 + s (tau + zero) + s^2 square); with no zero or square term,
+    a lag 1/(1 + s tau), or the lead 1 - s tau where tau < 0."""
+    if zero == 0 and square == 0:
+        return 1 / (1 + s * tau) if tau >= 0 else 1 - s * tau
+    return (1 + s * zero) / (1 + s * (tau + zero) + s * s * square)
 
 
 def gain_factor(ratio, beta):
-    """Gm Rs at IY/IX = ratio for a gain cell of current gain beta, the seed paper's equation (8)."""
-    return ratio * (1 - 2 * ratio / beta)
+    """Gm Rs at IY/IX = ratio for this gain cell with current gain beta: ratio beta / (beta + 1 + ratio)."""
+    return ratio * beta / (beta + 1 + ratio)
 
 
 def decade_grid(start, stop, per_decade):
@@ -113,12 +133,22 @@ class Ota:
     beta: float  # IC/IB of the gain cell's Q3 and Q4
     noise_f: tuple = ()  # Hz
     noise_v: tuple = ()  # input-referred density, V/sqrt(Hz)
+    zero_inp: float = 0.0  # zero of the excess driven on INP, s
+    zero_inn: float = 0.0  # on INN, s
+    square_inp: float = 0.0  # s^2 term of the excess's denominator driven on INP, s^2
+    square_inn: float = 0.0  # on INN, s^2
 
     def __post_init__(self):
         numbers = [*self.inp, *self.inn, self.span, self.go, self.tau_inp, self.tau_inn, self.cin_inp, self.cin_inn,
-                   self.cout, self.beta, *self.noise_f, *self.noise_v]
+                   self.cout, self.beta, *self.noise_f, *self.noise_v, self.zero_inp, self.zero_inn, self.square_inp,
+                   self.square_inn]
         if not all(math.isfinite(float(x)) for x in numbers):
             raise ModelError("an OTA parameter is not finite")
+        for drive, tau, zero, square in (("INP", self.tau_inp, self.zero_inp, self.square_inp),
+                                         ("INN", self.tau_inn, self.zero_inn, self.square_inn)):
+            if (zero or square) and not (tau + zero > 0 and square >= 0):
+                raise ModelError(f"the excess driven on {drive} has a pole in the right half-plane "
+                                 f"(tau + zero = {tau + zero:.4g} s, square = {square:.4g} s^2)")
         if self.beta <= 2:
             raise ModelError(f"a gain-cell beta of {self.beta:g} leaves no gain")
         if len(self.inp) < 2 or len(self.inn) < 2:
@@ -148,11 +178,12 @@ class Ota:
         return np.exp(np.interp(np.log(f), np.log(self.noise_f), np.log(self.noise_v)))
 
 
-def linear_ota(gm, go=0.0, tau=0.0, cin=0.0, cout=0.0, span=0.3, noise=None, cubic=0.0, beta=1e12):
+def linear_ota(gm, go=0.0, tau=0.0, cin=0.0, cout=0.0, span=0.3, noise=None, cubic=0.0, beta=1e12, zero=0.0, square=0.0):
     """An OTA with straight curves (INP-driven curve gm (vd + cubic vd^3)) and, optionally, a white noise density."""
     noise_f, noise_v = ((1.0, 1e9), (noise, noise)) if noise else ((), ())
     return Ota(inp=(0.0, gm, 0.0, gm * cubic), inn=(0.0, gm), span=span, go=go, tau_inp=tau, tau_inn=tau,
-               cin_inp=cin, cin_inn=cin, cout=cout, beta=beta, noise_f=noise_f, noise_v=noise_v)
+               cin_inp=cin, cin_inn=cin, cout=cout, beta=beta, noise_f=noise_f, noise_v=noise_v,
+               zero_inp=zero, zero_inn=zero, square_inp=square, square_inn=square)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -174,8 +205,9 @@ class Filter:
         """The OTA at IY/IX = ratio, interpolated between fitted ratios.
 
         Between two fitted ratios, beta, the curves over gain_factor(IY/IX, beta), go over IY/IX,
-        tau times IY/IX and the capacitances go linearly with IY/IX, since Gm, go and 1/tau each
-        follow IY. Noise density goes as a power.
+        tau and zero times IY/IX, square times (IY/IX)^2 and the capacitances go linearly with
+        IY/IX, since Gm, go and the excess's frequencies each follow IY. Noise density goes as a
+        power.
         """
         ratios = sorted(self.otas)
         for known in ratios:
@@ -211,11 +243,15 @@ class Filter:
                    tau_inp=mix(a.tau_inp * low, b.tau_inp * high) / ratio,
                    tau_inn=mix(a.tau_inn * low, b.tau_inn * high) / ratio,
                    cin_inp=mix(a.cin_inp, b.cin_inp), cin_inn=mix(a.cin_inn, b.cin_inn), cout=mix(a.cout, b.cout),
-                   beta=beta, noise_f=noise_f, noise_v=noise_v)
+                   beta=beta, noise_f=noise_f, noise_v=noise_v,
+                   zero_inp=mix(a.zero_inp * low, b.zero_inp * high) / ratio,
+                   zero_inn=mix(a.zero_inn * low, b.zero_inn * high) / ratio,
+                   square_inp=mix(a.square_inp * low**2, b.square_inp * high**2) / ratio**2,
+                   square_inn=mix(a.square_inn * low**2, b.square_inn * high**2) / ratio**2)
 
     def ratio_error(self, ratio):
-        """The seed paper's Gm error from finite beta, (2/beta_N)(IY/IX), at IY/IX = ratio."""
-        return 2 * ratio / self.ota(ratio).beta
+        """This gain cell's Gm error from finite beta, 1 - Gm Rs IX/IY = (1 + IY/IX)/(beta + 1 + IY/IX)."""
+        return 1 - gain_factor(ratio, self.ota(ratio).beta) / ratio
 
     def c1(self, ota):
         """N1 total: X3's INP, X2's INN and the outputs of X1, X2 and X4."""
@@ -239,6 +275,8 @@ class Loop:
     go: float
     c1: float
     c2: float
+    zero: tuple = (0.0, 0.0, 0.0, 0.0)  # excess zero of X1..X4, s
+    square: tuple = (0.0, 0.0, 0.0, 0.0)  # excess s^2 term of X1..X4, s^2
 
 
 def dc_point(params, ratio, vin=0.0, iterations=50):
@@ -272,13 +310,15 @@ def linearise(params, ratio):
     v1, vout = dc_point(params, ratio)
     g = (slope(ota.inp, 0.0), slope(ota.inn, -v1), slope(ota.inp, v1), slope(ota.inn, -vout))
     tau = (ota.tau_inp, ota.tau_inn, ota.tau_inp, ota.tau_inn)
-    return Loop(v1, vout, g, tau, ota.go, params.c1(ota), params.c2(ota))
+    zero = (ota.zero_inp, ota.zero_inn, ota.zero_inp, ota.zero_inn)
+    square = (ota.square_inp, ota.square_inn, ota.square_inp, ota.square_inn)
+    return Loop(v1, vout, g, tau, ota.go, params.c1(ota), params.c2(ota), zero, square)
 
 
 def _nodes(loop, s):
     """Y of the two nodes (N1, VOUT) at complex frequencies s, and the lagged Gm of each OTA."""
     s = np.asarray(s, dtype=complex)
-    g1, g2, g3, g4 = (g * excess(s, tau) for g, tau in zip(loop.g, loop.tau))
+    g1, g2, g3, g4 = (g * excess(s, *terms) for g, terms in zip(loop.g, zip(loop.tau, loop.zero, loop.square)))
     y11 = s * loop.c1 + 3 * loop.go + g2
     y12 = g4
     y21 = -g3
@@ -461,7 +501,7 @@ class Figures:
     dc_gain: float
     noise_rms: float  # V, over NOISE_BAND
     gm: float  # at vd = 0, S
-    ratio_error: float  # (2/beta_N)(IY/IX)
+    ratio_error: float  # (1 + IY/IX)/(beta + 1 + IY/IX)
 
     @property
     def dc_gain_db(self):
@@ -481,6 +521,7 @@ OTA_KEYS = {  # field: key in the file, with its unit
     "inp": "iout_inp_a_per_v_pow_k", "inn": "iout_inn_a_per_v_pow_k", "span": "vd_span_v", "go": "go_s",
     "tau_inp": "lag_inp_s", "tau_inn": "lag_inn_s", "cin_inp": "cin_inp_f", "cin_inn": "cin_inn_f", "cout": "cout_f",
     "beta": "beta_n", "noise_f": "noise_frequency_hz", "noise_v": "noise_input_v_per_rthz",
+    "zero_inp": "zero_inp_s", "zero_inn": "zero_inn_s", "square_inp": "square_inp_s2", "square_inn": "square_inn_s2",
 }
 
 
@@ -544,7 +585,7 @@ def main(argv=None):
         print(f"gm_us = {found.gm * 1e6:.6g}")
         print(f"beta_err_pct = {100 * found.ratio_error:.4g}")
         print(f"# noise integrated from {NOISE_BAND[0]:g} Hz to {NOISE_BAND[1]:g} Hz; Gm at vd = 0 from the fitted curves, "
-              f"beta_err_pct the seed paper's (2/beta_N)(IY/IX) already in them")
+              f"beta_err_pct the gain cell's (1 + IY/IX)/(beta + 1 + IY/IX) already in them")
         if args.thd:
             distortion = thd(params, args.ratio, args.amplitude, args.frequency)
             print(f"thd_dbc = {distortion.thd_dbc:.6g}")
