@@ -1,12 +1,14 @@
-# THD of the filter on transistors against the model, into doc/thd.rst
-# The transient at half its step runs about 50 minutes on one core, so it stays outside CI.
-# THD_ONLY=tran,tran_half runs only those plans (of tran, tran_half, tran_tol, tran_quarter, static and model); the
-# record reads the others' kept runs.
+# THD of the filter on transistors against the model, at tt, slow_cold and fast_hot, into doc/thd.rst
+# The transients run 25 to 50 minutes each on one core, so they stay outside CI.
+# A plan is KIND@CORNER: tran, tran_quarter, static and model at tt, slow_cold and fast_hot, and the
+# checks tran_half and tran_tol at tt alone. THD_ONLY=tran@slow_cold,model runs that plan and the model
+# at every corner; the record reads the other plans' kept runs.
 THD_ONLY ?=
+THD_JOBS ?= 4
 
 .PHONY: thd thd-report
 thd: $(VENV_READY)
-	$(PYTHON) tools/thd.py --jobs 2 $(if $(THD_ONLY),--only $(THD_ONLY))
+	$(PYTHON) tools/thd.py --jobs $(THD_JOBS) $(if $(THD_ONLY),--only $(THD_ONLY))
 
 # the record again from the kept runs
 thd-report: $(VENV_READY)

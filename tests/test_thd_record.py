@@ -25,7 +25,7 @@ TRAN = {"thd_dbc": -62.0, "hd2_dbc": -70.0, "hd3_dbc": -63.0, "hd4_dbc": -90.0, 
 MODEL = {"thd_dbc": -64.0, "hd2_dbc": -75.0, "hd3_dbc": -64.5, "hd4_dbc": -95.0, "hd5_dbc": -88.0, "fund_mv": 200.1}
 STATIC = {"static_thd_dbc": -80.0, "static_hd2_dbc": -81.0, "static_hd3_dbc": -86.5, "static_gain": 0.9999}
 QUARTER = {**TRAN, "thd_dbc": -71.0, "hd2_dbc": -71.5}
-FIGURES = {"model": MODEL, "static": STATIC, "tran_quarter": QUARTER}
+FIGURES = {"model": MODEL, "static": STATIC, "tran_quarter": QUARTER}  # by kind
 
 
 @pytest.mark.parametrize("word, value", [
@@ -132,75 +132,188 @@ def test_the_deck_matches_the_tool():
 
 def write_run(runs, name, figures=None, status=0, meta=None, log="run.log"):
     """A kept run: its record beside its folder and the log of its figures."""
-    record = {"command": " ".join(thd.command(name)), "commit": "abc1234", "seconds": 1500.0, "status": status,
-              "said": "done"}
+    record = {"command": " ".join(thd.command(name)), "commit": "abc1234", "inputs": thd.inputs(name),
+              "seconds": 1500.0, "status": status, "said": "done"}
     record.update(meta or {})
-    (runs / f"{name}.json").write_text(json.dumps(record))
+    where = thd.folder(name, runs)
+    where.parent.mkdir(parents=True, exist_ok=True)
+    where.with_suffix(".json").write_text(json.dumps(record))
     if figures is not None:
-        folder = runs / name / "spec" / thd.PLANS[name].bench / thd.CORNER
-        folder.mkdir(parents=True)
-        (folder / log).write_text("".join(f"{key} = {value}\n" for key, value in figures.items()))
+        plan = thd.PLANS[name]
+        logs = where / "spec" / plan.bench / plan.corner
+        logs.mkdir(parents=True)
+        (logs / log).write_text("".join(f"{key} = {value}\n" for key, value in figures.items()))
+        if plan.kind == "model":
+            (logs / "model_params.json").write_text("{}")
+
+
+# the model's THD, HD2 and HD3 at DC, 2.5, 10 and 40 kHz
+SPECTRA = {0.0: (-90.0, -95.0, -91.5), 2.5e3: (-80.0, -81.0, -88.0), 10e3: (-64.0, -75.0, -64.5),
+           40e3: (-52.0, -53.0, -60.0)}
+
+
+class FakeDistortion:
+    def __init__(self, thd_dbc, hd2, hd3):
+        self.thd_dbc, self.hd = thd_dbc, {2: hd2, 3: hd3}
+
+    def hd_dbc(self, k):
+        return self.hd[k]
+
+
+@pytest.fixture
+def fake_model(monkeypatch):
+    """biquad.load, thd and static_thd giving SPECTRA; set fake_model[f] = an exception to raise there."""
+    fails = {}
+
+    def distortion(frequency):
+        if frequency in fails:
+            raise fails[frequency]
+        return FakeDistortion(*SPECTRA[frequency])
+
+    monkeypatch.setattr(thd.biquad, "load", lambda path: "params")
+    monkeypatch.setattr(thd.biquad, "static_thd", lambda params, ratio: distortion(0.0))
+    monkeypatch.setattr(thd.biquad, "thd", lambda params, ratio, frequency: distortion(frequency))
+    return fails
 
 
 def test_read_result_of_a_good_run(tmp_path):
-    write_run(tmp_path, "tran", TRAN)
-    result = thd.read_result("tran", tmp_path)
+    write_run(tmp_path, "tran@slow_cold", TRAN)
+    result = thd.read_result("tran@slow_cold", tmp_path)
     assert result.ok and result.state == "figures read"
     assert result.figures["hd3_dbc"] == -63.0
     assert (result.commit, result.seconds) == ("abc1234", 1500.0)
+    assert result.command.endswith("thd --corner slow_cold --out build/thd/slow_cold/tran -j 1")
 
 
-def test_read_result_of_the_model_from_its_command_log(tmp_path):
-    write_run(tmp_path, "model", MODEL, log="command.log")
-    assert thd.read_result("model", tmp_path).figures["thd_dbc"] == -64.0
+def test_a_run_at_one_corner_is_not_read_at_another(tmp_path):
+    write_run(tmp_path, "tran@fast_hot", TRAN)
+    assert thd.read_result("tran@fast_hot", tmp_path).ok
+    for other in ("tran@tt", "tran@slow_cold"):
+        result = thd.read_result(other, tmp_path)
+        assert not result.ok and not result.ran
+        assert f"{thd.PLANS[other].corner}/tran.json is missing" in result.reason
+
+
+def test_read_result_of_the_model_from_its_command_log(tmp_path, fake_model):
+    write_run(tmp_path, "model@tt", MODEL, log="command.log")
+    result = thd.read_result("model@tt", tmp_path)
+    assert result.ok and result.figures["thd_dbc"] == -64.0
+    assert result.spectra[2.5e3] == {"thd": -80.0, "hd2": -81.0, "hd3": -88.0}
+    assert sorted(result.spectra) == [0.0, 2.5e3, 10e3, 40e3]
+
+
+@pytest.mark.parametrize("frequency", [0.0, 2.5e3, 40e3])
+def test_model_without_a_figure_at_one_frequency_fails(tmp_path, fake_model, frequency):
+    fake_model[frequency] = thd.biquad.ModelError("an OTA reached vd = 0.31 V")
+    write_run(tmp_path, "model@fast_hot", MODEL, log="command.log")
+    result = thd.read_result("model@fast_hot", tmp_path)
+    assert not result.ok and result.state == "failed" and result.spectra == {}
+    assert f"no THD at {thd.frequency_words(frequency)}: an OTA reached" in result.reason
+
+
+def test_model_with_a_figure_not_finite_fails(tmp_path, fake_model, monkeypatch):
+    monkeypatch.setitem(SPECTRA, 40e3, (-52.0, math.nan, -60.0))
+    write_run(tmp_path, "model@tt", MODEL, log="command.log")
+    assert "THD at 40 kHz is not finite" in thd.read_result("model@tt", tmp_path).reason
+
+
+def test_model_without_its_parameters_fails(tmp_path):
+    write_run(tmp_path, "model@tt", MODEL, log="command.log")
+    params = thd.folder("model@tt", tmp_path) / "spec" / "model" / "tt" / "model_params.json"
+    params.unlink()
+    assert "parameters can't be read" in thd.read_result("model@tt", tmp_path).reason
+
+
+def test_model_spectra_of_a_fitted_model():
+    params = thd.biquad.Filter(c_n1=10e-12, c_vout=21e-12, otas={1.0: thd.biquad.linear_ota(100e-6, cubic=-0.05)})
+    spectra = thd.model_spectra_of(params)
+    assert sorted(spectra) == [0.0, 2.5e3, 10e3, 40e3]
+    # an odd curve: no even harmonic, the third ruling the THD
+    for figures in spectra.values():
+        assert figures["hd2"] < -200 and figures["thd"] == pytest.approx(figures["hd3"], abs=0.1)
 
 
 def test_read_result_without_record(tmp_path):
-    result = thd.read_result("tran", tmp_path)
+    result = thd.read_result("tran@tt", tmp_path)
     assert not result.ok and not result.ran and result.state == "not run"
-    assert "tran.json is missing" in result.reason
-    assert result.command == " ".join(thd.command("tran"))
+    assert "tt/tran.json is missing" in result.reason
+    assert result.command == " ".join(thd.command("tran@tt"))
 
 
 @pytest.mark.parametrize("text", ["{", "[]", "null", '{"command": "x"}',
-                                  '{"command": "x", "commit": "y", "seconds": "long", "status": 0, "said": ""}'])
+                                  '{"command": "x", "commit": "y", "seconds": "long", "status": 0, "said": "", '
+                                  '"inputs": {}}',
+                                  '{"command": "x", "commit": "y", "seconds": 1, "status": 0, "said": ""}',
+                                  '{"command": "x", "commit": "y", "seconds": 1, "status": 0, "said": "", '
+                                  '"inputs": []}'])
 def test_read_result_of_a_garbled_record(tmp_path, text):
-    (tmp_path / "tran.json").write_text(text)
-    result = thd.read_result("tran", tmp_path)
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "tran.json").write_text(text)
+    result = thd.read_result("tran@tt", tmp_path)
     assert not result.ok and result.state == "failed"
-    assert "tran.json can't be read" in result.reason
+    assert "tt/tran.json can't be read" in result.reason
 
 
 def test_read_result_of_a_failed_run(tmp_path):
-    write_run(tmp_path, "tran_half", TRAN, status=1, meta={"said": "time-out after 240 minutes"})
-    result = thd.read_result("tran_half", tmp_path)
+    write_run(tmp_path, "tran_half@tt", TRAN, status=1, meta={"said": "time-out after 240 minutes"})
+    result = thd.read_result("tran_half@tt", tmp_path)
     assert not result.ok and result.state == "failed"
     assert result.reason == "the run exited with status 1: time-out after 240 minutes"
 
 
+def test_a_run_on_an_earlier_commit_with_the_same_inputs_is_read(tmp_path):
+    write_run(tmp_path, "tran@tt", TRAN, meta={"commit": "0123abc"})
+    result = thd.read_result("tran@tt", tmp_path)
+    assert result.ok and result.commit == "0123abc"
+
+
+@pytest.mark.parametrize("name, changed", [("tran@tt", "ip/ota.sp"), ("tran_half@tt", "build/thd/thd_tran_half.sp"),
+                                           ("static@slow_cold", "benches/thd_static.sp"),
+                                           ("model@fast_hot", "model/biquad.py"),
+                                           ("tran@tt", "signoff/biquad.toml [spice]")])
+def test_a_run_that_read_other_inputs_fails(tmp_path, name, changed):
+    read = thd.inputs(name)
+    assert changed in read
+    write_run(tmp_path, name, TRAN, meta={"inputs": {**read, changed: "0" * 16}})
+    result = thd.read_result(name, tmp_path)
+    assert not result.ok and result.reason == f"it read other inputs than the tree holds: {changed}"
+
+
+def test_inputs_of_each_kind():
+    tran, model = thd.inputs("tran@tt"), thd.inputs("model@tt")
+    assert {"ip/ota.sp", "ip/bias.sp", "ip/biquad.sp", "layout/ota.py", "benches/thd_tran.sp"} <= set(tran)
+    assert "model/biquad.py" in model and "benches/model_bench.py" in model and "benches/thd_tran.sp" not in model
+    assert "model/biquad.py" not in tran
+    assert thd.inputs("tran@tt") == thd.inputs("tran@fast_hot")
+    assert thd.inputs("tran_quarter@tt")["build/thd/thd_tran_quarter.sp"] != tran["benches/thd_tran.sp"]
+
+
 def test_read_result_without_log(tmp_path):
-    write_run(tmp_path, "tran")
-    result = thd.read_result("tran", tmp_path)
+    write_run(tmp_path, "tran@tt")
+    result = thd.read_result("tran@tt", tmp_path)
     assert not result.ok and "can't be read" in result.reason
 
 
 def test_read_result_with_a_garbled_log(tmp_path):
-    write_run(tmp_path, "tran", {**TRAN, "thd_dbc": "nan"})
-    assert "can't be read" in thd.read_result("tran", tmp_path).reason
+    write_run(tmp_path, "tran@tt", {**TRAN, "thd_dbc": "nan"})
+    assert "can't be read" in thd.read_result("tran@tt", tmp_path).reason
 
 
-@pytest.mark.parametrize("name, figures, absent", [("tran", TRAN, "vin_thd_dbc"), ("model", MODEL, "hd5_dbc"),
-                                                   ("model", MODEL, "fund_mv"),
-                                                   ("static", STATIC, "static_hd2_dbc")])
+@pytest.mark.parametrize("name, figures, absent", [("tran@tt", TRAN, "vin_thd_dbc"), ("model@tt", MODEL, "hd5_dbc"),
+                                                   ("model@slow_cold", MODEL, "fund_mv"),
+                                                   ("static@fast_hot", STATIC, "static_hd2_dbc")])
 def test_read_result_with_a_figure_missing(tmp_path, name, figures, absent):
     write_run(tmp_path, name, {key: value for key, value in figures.items() if key != absent})
     result = thd.read_result(name, tmp_path)
     assert not result.ok and result.reason == f"the run printed no {absent}"
 
 
-def good(name, figures):
+def good(name, figures=None):
+    kind = thd.PLANS[name].kind
+    figures = figures if figures is not None else FIGURES.get(kind, TRAN)
+    spectra = {f: dict(zip(thd.PARTS, values)) for f, values in SPECTRA.items()} if kind == "model" else {}
     return thd.Result(name, command=" ".join(thd.command(name)), commit="abc1234", seconds=1500.0,
-                      figures=dict(figures))
+                      figures=dict(figures), spectra=spectra)
 
 
 def missing(name):
@@ -208,19 +321,19 @@ def missing(name):
 
 
 def verdicts(tran, half, tight=None):
-    return {name: holds for name, _, _, holds in thd.checks(tran, half, tight or good("tran_tol", TRAN))}
+    return {name: holds for name, _, _, holds in thd.checks(tran, half, tight or good("tran_tol@tt", TRAN))}
 
 
 def test_checks_hold():
-    found = verdicts(good("tran", TRAN), good("tran_half", {**TRAN, "thd_dbc": -62.8}),
-                     good("tran_tol", {**TRAN, "thd_dbc": -61.3}))
+    found = verdicts(good("tran@tt", TRAN), good("tran_half@tt", {**TRAN, "thd_dbc": -62.8}),
+                     good("tran_tol@tt", {**TRAN, "thd_dbc": -61.3}))
     assert found == {"THD at half the step": True, "THD at a tenth of reltol": True,
                      "THD of v(vin), the source": True, "THD over the window's halves": True}
 
 
 @pytest.mark.parametrize("change", [1.2, -1.2])
 def test_half_step_check_fails_either_way(change):
-    found = verdicts(good("tran", TRAN), good("tran_half", {**TRAN, "thd_dbc": TRAN["thd_dbc"] + change}))
+    found = verdicts(good("tran@tt", TRAN), good("tran_half@tt", {**TRAN, "thd_dbc": TRAN["thd_dbc"] + change}))
     assert not found["THD at half the step"]
     assert found["THD at a tenth of reltol"]
     assert found["THD of v(vin), the source"] and found["THD over the window's halves"]
@@ -228,14 +341,14 @@ def test_half_step_check_fails_either_way(change):
 
 @pytest.mark.parametrize("change", [1.2, -1.2])
 def test_tolerance_check_fails_either_way(change):
-    found = verdicts(good("tran", TRAN), good("tran_half", TRAN),
-                     good("tran_tol", {**TRAN, "thd_dbc": TRAN["thd_dbc"] + change}))
+    found = verdicts(good("tran@tt", TRAN), good("tran_half@tt", TRAN),
+                     good("tran_tol@tt", {**TRAN, "thd_dbc": TRAN["thd_dbc"] + change}))
     assert not found["THD at a tenth of reltol"]
     assert found["THD at half the step"]
 
 
 def test_source_check_fails_near_the_output():
-    found = verdicts(good("tran", {**TRAN, "vin_thd_dbc": -75.0}), good("tran_half", TRAN))
+    found = verdicts(good("tran@tt", {**TRAN, "vin_thd_dbc": -75.0}), good("tran_half@tt", TRAN))
     assert not found["THD of v(vin), the source"]
     assert found["THD at half the step"]
 
@@ -243,65 +356,144 @@ def test_source_check_fails_near_the_output():
 @pytest.mark.parametrize("first, second", [(-60.5, -62.0), (-62.0, -60.5)])
 def test_settling_check_fails_either_way(first, second):
     figures = {**TRAN, "thd_first_half_dbc": first, "thd_second_half_dbc": second}
-    found = verdicts(good("tran", figures), good("tran_half", TRAN))
+    found = verdicts(good("tran@tt", figures), good("tran_half@tt", TRAN))
     assert not found["THD over the window's halves"]
 
 
 @pytest.mark.parametrize("tran_ok", [True, False])
 def test_checks_without_figures_fail(tran_ok):
-    tran = good("tran", TRAN) if tran_ok else missing("tran")
-    rows = thd.checks(tran, missing("tran_half"), good("tran_tol", TRAN))
+    tran = good("tran@tt", TRAN) if tran_ok else missing("tran@tt")
+    rows = thd.checks(tran, missing("tran_half@tt"), good("tran_tol@tt", TRAN))
     assert len(rows) == 4 and not rows[0][3] and rows[0][1] == "missing"
     assert all(holds for _, _, _, holds in rows[1:]) == tran_ok
 
 
 def test_check_without_the_tolerance_run_fails():
-    rows = thd.checks(good("tran", TRAN), good("tran_half", TRAN), missing("tran_tol"))
+    rows = thd.checks(good("tran@tt", TRAN), good("tran_half@tt", TRAN), missing("tran_tol@tt"))
     assert [holds for _, _, _, holds in rows] == [True, False, True, True] and rows[1][1] == "missing"
 
 
+@pytest.mark.parametrize("model, tran, words", [(-64.0, -62.0, ("-2.0", "within")), (-62.0, -64.0, ("+2.0", "within")),
+                                                (-75.0, -62.0, ("-13.0", "misses by 10.0 dB")),
+                                                (-58.0, -62.0, ("+4.0", "misses by 1.0 dB")),
+                                                (-65.0, -62.0, ("-3.0", "within")), (None, -62.0, ("missing",) * 2)])
+def test_agreement(model, tran, words):
+    assert thd.agreement(model, tran) == words
+
+
+def complete():
+    return {name: good(name) for name in thd.PLANS}
+
+
+def row(*cells):
+    return f"   * - {cells[0]}\n" + "".join(f"     - {cell}\n" for cell in cells[1:])
+
+
 def test_document_complete():
-    results = {name: good(name, FIGURES.get(name, TRAN)) for name in thd.PLANS}
+    results = complete()
+    # figures that differ by corner, to show each lands in its own row
+    results["tran@slow_cold"] = good("tran@slow_cold", {**TRAN, "thd_dbc": -55.0, "hd2_dbc": -56.0})
+    results["tran_quarter@fast_hot"] = good("tran_quarter@fast_hot", {**QUARTER, "thd_dbc": -73.3})
+    results["static@slow_cold"] = good("static@slow_cold", {**STATIC, "static_thd_dbc": -77.7})
+    results["model@fast_hot"].spectra[40e3] = {"thd": -49.5, "hd2": -50.5, "hd3": -57.0}
     text, problems = thd.document(results, 10e-9, 1e-4)
     assert problems == []
-    assert "   * - DC transfer, transistors\n     - -80.0\n     - -81.0\n     - -86.5" in text
-    assert "   * - Transistors, 2.5 kHz\n     - -71.0\n     - -71.5\n     - -63.0" in text
-    assert "   * - Model, 10 kHz\n     - -64.0\n     - -75.0\n     - -64.5" in text
     assert "incomplete" not in text and "missing" not in text
     lines = text.split("\n")
     assert lines[0] == thd.TITLE and lines[1] == "=" * len(thd.TITLE)
-    assert "   * - HD3 (dBc)\n     - -63.0\n     - -64.5" in text
-    assert "   * - THD (dBc)\n     - -62.0\n     - -64.0" in text
+    assert "Generated by tools/thd.py" in text
+    # against the model at 10 kHz
+    assert row("tt", "THD", "-62.0", "-64.0", "-2.0", "within") in text
+    assert row("tt", "HD2", "-70.0", "-75.0", "-5.0", "misses by 2.0 dB") in text
+    assert row("slow_cold", "THD", "-55.0", "-64.0", "-9.0", "misses by 6.0 dB") in text
+    assert row("slow_cold", "HD2", "-56.0", "-75.0", "-19.0", "misses by 16.0 dB") in text
+    assert row("fast_hot", "HD3", "-63.0", "-64.5", "-1.5", "within") in text
+    # by frequency
+    assert row("tt", "DC", "-80.0", "-81.0", "-86.5", "-90.0", "-95.0", "-91.5") in text
+    assert row("slow_cold", "DC", "-77.7", "-81.0", "-86.5", "-90.0", "-95.0", "-91.5") in text
+    assert row("fast_hot", "2.5 kHz", "-73.3", "-71.5", "-63.0", "-80.0", "-81.0", "-88.0") in text
+    assert row("slow_cold", "10 kHz", "-55.0", "-56.0", "-63.0", "-64.0", "-75.0", "-64.5") in text
+    assert row("fast_hot", "40 kHz", "not run", "not run", "not run", "-49.5", "-50.5", "-57.0") in text
+    assert row("tt", "40 kHz", "not run", "not run", "not run", "-52.0", "-53.0", "-60.0") in text
+    # checks at tt and the runs
     assert "10,000 points a period" in text
-    assert "reltol = 0.0001," in text and "reltol = 1e-05\n" in text
-    assert text.count("abc1234") == 6 and text.count("25.0 min") == 6
+    assert "reltol = 0.0001," in text and "reltol = 1e-05 must" in text
+    assert text.count("     - holds") == 4
+    assert text.count("abc1234") == 14 and text.count("25.0 min") == 14
+    assert ("``signoff sim build/thd/thd.toml thd_quarter --corner slow_cold --out build/thd/slow_cold/tran_quarter "
+            "-j 1``") in text
 
 
 def test_document_lists_what_is_missing():
-    results = {"tran": good("tran", TRAN), "tran_half": good("tran_half", {**TRAN, "thd_dbc": -58.0}),
-               "tran_tol": good("tran_tol", TRAN), "tran_quarter": good("tran_quarter", QUARTER),
-               "static": good("static", STATIC), "model": missing("model")}
+    results = complete()
+    results["model@slow_cold"] = missing("model@slow_cold")
+    results["tran_half@tt"] = good("tran_half@tt", {**TRAN, "thd_dbc": -58.0})
     text, problems = thd.document(results, 10e-9, 1e-4)
-    assert problems == ["model: no record of a run", "THD at half the step: does not hold (-58.00 dBc, +4.00 dB)"]
-    assert "   * - THD (dBc)\n     - -62.0\n     - missing" in text
-    assert "This record is incomplete:\n\n- model: no record of a run.\n" in text
-    assert "     - not run" in text
+    assert problems == ["model@slow_cold, model: no record of a run",
+                        "THD at half the step: does not hold (-58.00 dBc, +4.00 dB)"]
+    assert row("slow_cold", "THD", "-62.0", "missing", "missing", "missing") in text
+    assert row("tt", "THD", "-62.0", "-64.0", "-2.0", "within") in text
+    assert row("slow_cold", "DC", "-80.0", "-81.0", "-86.5", "missing", "missing", "missing") in text
+    assert "This record is incomplete:\n\n- model@slow_cold, model: no record of a run.\n" in text
+    # the runs table, and the transistors at 40 kHz at each corner
+    assert text.count("     - not run\n") == 1 + 3 * 3
+
+
+@pytest.mark.parametrize("corner", thd.CORNERS)
+def test_document_with_one_corner_missing_fails(corner):
+    results = complete()
+    for name, plan in thd.PLANS.items():
+        if plan.corner == corner:
+            results[name] = missing(name)
+    text, problems = thd.document(results, 10e-9, 1e-4)
+    assert len(problems) == len([p for p in thd.PLANS.values() if p.corner == corner])
+    assert all(f"@{corner}, " in problem for problem in problems)
+    assert row(corner, "THD", "missing", "missing", "missing", "missing") in text
+    assert row(corner, "2.5 kHz", "missing", "missing", "missing", "missing", "missing", "missing") in text
+
+
+def test_document_with_a_model_frequency_missing_fails():
+    results = complete()
+    del results["model@fast_hot"].spectra[2.5e3]
+    text, problems = thd.document(results, 10e-9, 1e-4)
+    assert problems == ["model@fast_hot: no model THD at 2.5 kHz"]
+    assert row("fast_hot", "2.5 kHz", "-71.0", "-71.5", "-63.0", "missing", "missing", "missing") in text
+
+
+def test_document_with_the_bench_and_the_parameters_apart_fails():
+    results = complete()
+    results["model@tt"].figures["thd_dbc"] = -63.0
+    _, problems = thd.document(results, 10e-9, 1e-4)
+    assert problems == ["model@tt: the bench printed -63.00 dBc at 10 kHz, its parameters give -64.00"]
 
 
 def test_document_with_no_runs():
     results = {name: missing(name) for name in thd.PLANS}
     text, problems = thd.document(results, 10e-9, 1e-4)
-    assert len(problems) == 6
-    assert text.count("     - fails") == 4 and text.count("     - not run") == 6
+    assert len(problems) == 14
+    assert text.count("     - fails") == 4 and text.count("     - not run\n") == 14 + 3 * 3
+
+
+def test_plans():
+    assert len(thd.PLANS) == 14
+    kinds = {kind: [plan.corner for plan in thd.PLANS.values() if plan.kind == kind] for kind in thd.KINDS}
+    assert kinds["tran_half"] == kinds["tran_tol"] == ["tt"]
+    for kind in ("tran", "tran_quarter", "static", "model"):
+        assert sorted(kinds[kind]) == sorted(thd.CORNERS) == ["fast_hot", "slow_cold", "tt"]
+    assert list(thd.PLANS)[0] == "tran_half@tt"
+    assert thd.command("model@slow_cold") == ["signoff", "sim", "signoff/biquad.toml", "model", "--corner", "slow_cold",
+                                              "--out", "build/thd/slow_cold/model", "-j", "1"]
 
 
 def test_plan_names_in_run_order():
-    assert thd.plan_names("tran, tran_half") == ["tran_half", "tran"]
-    assert thd.plan_names("tran,tran_tol,tran_half") == ["tran_half", "tran_tol", "tran"]
-    assert thd.plan_names("model") == ["model"]
+    assert thd.plan_names("tran@tt, tran_half@tt") == ["tran_half@tt", "tran@tt"]
+    assert thd.plan_names("model") == ["model@tt", "model@slow_cold", "model@fast_hot"]
+    assert thd.plan_names("tran_quarter@fast_hot,static") == ["tran_quarter@fast_hot", "static@tt",
+                                                               "static@slow_cold", "static@fast_hot"]
+    assert thd.plan_names("tran_half") == ["tran_half@tt"]
 
 
-@pytest.mark.parametrize("text", ["", "tran,bogus", ","])
+@pytest.mark.parametrize("text", ["", "tran,bogus", ",", "tran@ss", "tran_half@fast_hot", "@tt"])
 def test_unknown_plan_fails(text):
     with pytest.raises(Exception, match="plans are"):
         thd.plan_names(text)
@@ -314,16 +506,16 @@ def test_only_runs_the_plans_named(tmp_path, monkeypatch):
     monkeypatch.setattr(thd, "run", lambda name, tree: ran.append((name, tree)))
     monkeypatch.setattr(thd, "read_result", lambda name: missing(name))
     monkeypatch.setattr(thd, "DOC", tmp_path / "thd.rst")
-    with pytest.raises(SystemExit, match="model: no record of a run"):
-        thd.main(["--only", "tran,tran_half", "--jobs", "1"])
-    assert ran == [("tran_half", "abc1234"), ("tran", "abc1234")]
+    with pytest.raises(SystemExit, match="model@tt, model: no record of a run"):
+        thd.main(["--only", "tran@fast_hot,tran_half", "--jobs", "1"])
+    assert ran == [("tran_half@tt", "abc1234"), ("tran@fast_hot", "abc1234")]
     assert "This record is incomplete" in (tmp_path / "thd.rst").read_text()
 
 
 def test_report_runs_nothing(tmp_path, monkeypatch):
     monkeypatch.setattr(thd, "write_inputs", lambda: pytest.fail("inputs written"))
     monkeypatch.setattr(thd, "run", lambda name, tree: pytest.fail("a plan ran"))
-    monkeypatch.setattr(thd, "read_result", lambda name: good(name, FIGURES.get(name, TRAN)))
+    monkeypatch.setattr(thd, "read_result", lambda name: good(name))
     monkeypatch.setattr(thd, "DOC", tmp_path / "thd.rst")
     thd.main(["--report"])
     assert "incomplete" not in (tmp_path / "thd.rst").read_text()
@@ -331,18 +523,21 @@ def test_report_runs_nothing(tmp_path, monkeypatch):
 
 def test_run_keeps_its_record(tmp_path, monkeypatch):
     monkeypatch.setattr(thd, "command", lambda name: [sys.executable, "-c", "print('thd_dbc = -62'); exit(3)"])
-    (tmp_path / "tran").mkdir()
-    (tmp_path / "tran" / "old").write_text("")
-    thd.run("tran", "abc1234", tmp_path)
-    record = json.loads((tmp_path / "tran.json").read_text())
+    where = thd.folder("tran@slow_cold", tmp_path)
+    where.mkdir(parents=True)
+    (where / "old").write_text("")
+    thd.run("tran@slow_cold", "abc1234", tmp_path)
+    record = json.loads((tmp_path / "slow_cold" / "tran.json").read_text())
     assert record["status"] == 3 and record["commit"] == "abc1234" and record["said"] == "thd_dbc = -62"
+    assert record["inputs"] == thd.inputs("tran@slow_cold")
     assert math.isfinite(record["seconds"]) and record["command"].endswith("exit(3)")
-    assert not (tmp_path / "tran").exists()
+    assert not where.exists() and (tmp_path / "slow_cold" / "tran.out").is_file()
 
 
 def test_run_of_a_missing_tool_is_a_failed_record(tmp_path, monkeypatch):
     monkeypatch.setattr(thd, "command", lambda name: [str(tmp_path / "nosuchtool")])
-    (tmp_path / "tran.json").write_text(json.dumps({"status": 0}))
-    thd.run("tran", "abc1234", tmp_path)
-    result = thd.read_result("tran", tmp_path)
+    (tmp_path / "tt").mkdir()
+    (tmp_path / "tt" / "tran.json").write_text(json.dumps({"status": 0}))
+    thd.run("tran@tt", "abc1234", tmp_path)
+    result = thd.read_result("tran@tt", tmp_path)
     assert not result.ok and "status 127" in result.reason

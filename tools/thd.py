@@ -1,19 +1,22 @@
 #!/usr/bin/env python3
-"""THD of the filter on transistors against the model, at tt, into doc/thd.rst.
+"""THD of the filter on transistors against the model, at tt, slow_cold and fast_hot, into doc/thd.rst.
 
 Writes build/thd/thd.toml from signoff/biquad.toml with the thd bench (benches/thd_tran.sp),
 the same deck at half its step, at a tenth of reltol and at a quarter of its frequency, and the
-filter's DC transfer (benches/thd_static.sp), runs the five with `signoff sim` on the filter
-with four extracted OTAs, runs the model bench of signoff/biquad.toml, and records all six. A run that gives no figure, or a numerical check
-that does not hold, is recorded with its reason and makes the tool exit non-zero.
+filter's DC transfer (benches/thd_static.sp). At each corner it runs the thd deck, the quarter
+deck, the DC transfer and the model bench of signoff/biquad.toml, with `signoff sim` on the filter
+with four extracted OTAs; the half step and tenth of reltol run at tt alone. A plan is KIND@CORNER,
+such as tran@slow_cold. A run that gives no figure, or a numerical check that does not hold, is
+recorded with its reason and makes the tool exit non-zero.
 
-Each run keeps its command, commit, time and exit status in build/thd/PLAN.json beside its
-folder, so that --only can run some plans (the model on another tree, say) and --report can
-write the record again from every kept run.
+Each run keeps its command, commit, inputs, time and exit status in build/thd/CORNER/KIND.json
+beside its folder, so that --only can run some plans (the model on another tree, say) and --report
+can write the record again from every kept run whose inputs the tree still holds.
 """
 
 import argparse
 import dataclasses
+import hashlib
 import json
 import math
 import os
@@ -30,6 +33,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from bauxite import configs  # noqa: E402
+from model import biquad  # noqa: E402
 from records import commit, list_table  # noqa: E402
 
 RUNS = ROOT / "build" / "thd"
@@ -38,8 +42,8 @@ DECK = ROOT / "benches" / "thd_tran.sp"
 HALF_DECK = RUNS / "thd_tran_half.sp"
 TOL_DECK = RUNS / "thd_tran_tol.sp"
 QUARTER_DECK = RUNS / "thd_tran_quarter.sp"
+STATIC_DECK = ROOT / "benches" / "thd_static.sp"
 DOC = ROOT / "doc" / "thd.rst"
-CORNER = "tt"
 TITLE = "THD of the filter, transistors against the model"
 F0 = 10e3  # the deck's sine, Hz
 
@@ -79,22 +83,65 @@ minutes = 30
 '''
 
 
+CORNERS = ("tt", "slow_cold", "fast_hot")
+CHECK_CORNER = "tt"  # the numerical checks' corner
+
+
 @dataclasses.dataclass(frozen=True)
-class Plan:
+class Kind:
     config: str  # relative to the root
     bench: str
     words: str
+    corners: tuple
 
 
-# longest first, since two run at once
-PLANS = {
-    "tran_half": Plan(str(CONFIG.relative_to(ROOT)), "thd_half_step", "transistors at half the step"),
-    "tran_tol": Plan(str(CONFIG.relative_to(ROOT)), "thd_tight_tol", "transistors at a tenth of reltol"),
-    "tran": Plan(str(CONFIG.relative_to(ROOT)), "thd", "transistors, four extracted OTAs"),
-    "tran_quarter": Plan(str(CONFIG.relative_to(ROOT)), "thd_quarter", "transistors at a quarter of the frequency"),
-    "static": Plan(str(CONFIG.relative_to(ROOT)), "thd_static", "DC transfer on transistors"),
-    "model": Plan(str(configs.MAIN.relative_to(ROOT)), "model", "model"),
+TT = (CHECK_CORNER,)
+KINDS = {
+    "tran_half": Kind(str(CONFIG.relative_to(ROOT)), "thd_half_step", "transistors at half the step", TT),
+    "tran_tol": Kind(str(CONFIG.relative_to(ROOT)), "thd_tight_tol", "transistors at a tenth of reltol", TT),
+    "tran": Kind(str(CONFIG.relative_to(ROOT)), "thd", "transistors, four extracted OTAs", CORNERS),
+    "tran_quarter": Kind(str(CONFIG.relative_to(ROOT)), "thd_quarter", "transistors at a quarter of the frequency",
+                         CORNERS),
+    "static": Kind(str(CONFIG.relative_to(ROOT)), "thd_static", "DC transfer on transistors", CORNERS),
+    "model": Kind(str(configs.MAIN.relative_to(ROOT)), "model", "model", CORNERS),
 }
+
+
+@dataclasses.dataclass(frozen=True)
+class Plan:
+    kind: str
+    corner: str
+
+    @property
+    def name(self):
+        return f"{self.kind}@{self.corner}"
+
+    @property
+    def config(self):
+        return KINDS[self.kind].config
+
+    @property
+    def bench(self):
+        return KINDS[self.kind].bench
+
+    @property
+    def words(self):
+        return KINDS[self.kind].words
+
+
+def _order():
+    """Every plan, longest first: the half step, then the transients at the slow corner first, then the short runs."""
+    first = [Plan("tran_half", CHECK_CORNER)]
+    for corner in ("slow_cold", "fast_hot", "tt"):
+        first += [Plan("tran", corner), Plan("tran_quarter", corner)]
+    first.insert(first.index(Plan("tran", CHECK_CORNER)) + 1, Plan("tran_tol", CHECK_CORNER))
+    rest = [Plan(kind, corner) for kind in ("static", "model") for corner in CORNERS]
+    plans = first + rest
+    assert sorted(p.name for p in plans) == sorted(f"{k}@{c}" for k, kind in KINDS.items() for c in kind.corners)
+    return {plan.name: plan for plan in plans}
+
+
+PLANS = _order()
 
 # figures that each run must print
 TRAN_FIGURES = ("thd_dbc", "hd2_dbc", "hd3_dbc", "hd4_dbc", "hd5_dbc", "fund_mv", "vin_thd_dbc",
@@ -110,6 +157,13 @@ TOL_TOLERANCE_DB = 1.0  # THD at a tenth of reltol against the figure
 TIGHTEN = 10  # signoff's reltol over that of the tolerance check
 SETTLE_TOLERANCE_DB = 1.0  # the window's two halves
 SOURCE_MARGIN_DB = 20.0  # THD of v(vin) under that of v(vout)
+
+# the model against the transistors
+AGREE_DB = 3.0
+RATIO = 1.0  # IY/IX of the decks
+MODEL_FREQUENCIES = (0.0, F0 / QUARTER, F0, 4 * F0)  # Hz, 0 for DC
+PARTS = ("thd", "hd2", "hd3")
+BENCH_AGREE_DB = 0.05  # the bench's printed THD against the tool's, from the same parameters
 
 _RELTOL = re.compile(r"(?:^|\s)reltol\s*=\s*(\S+)", re.I)
 _TRAN = re.compile(r"^(\s*tran\s+)(\S+)(\s+\S+\s*)$", re.M | re.I)
@@ -136,7 +190,8 @@ def tran_step(deck_text):
     """The step of the deck's one tran line, s."""
     found = _TRAN.findall(deck_text)
     if len(found) != 1:
-        raise RecordError(f"{len(found)} tran lines of the form 'tran STEP STOP' in the thd deck, where one was expected")
+        raise RecordError(f"{len(found)} tran lines of the form 'tran STEP STOP' in the thd deck, "
+                          "where one was expected")
     return spice_number(found[0][1])
 
 
@@ -195,10 +250,51 @@ def quarter_deck(deck_text, divider=QUARTER):
     return ("* thd bench at a quarter of the frequency, generated by tools/thd.py from benches/thd_tran.sp\n" + text)
 
 
+def folder(name, runs=RUNS):
+    """A plan's run folder; its record and output sit beside it."""
+    plan = PLANS[name]
+    return runs / plan.corner / plan.kind
+
+
 def command(name):
     plan = PLANS[name]
-    return ["signoff", "sim", plan.config, plan.bench, "--corner", CORNER, "--out", str((RUNS / name).relative_to(ROOT)),
-            "-j", "1"]
+    return ["signoff", "sim", plan.config, plan.bench, "--corner", plan.corner, "--out",
+            str(folder(name).relative_to(ROOT)), "-j", "1"]
+
+
+def deck_of(kind):
+    """(path, text) of the deck a transistor plan runs, as the tool writes it from the benches."""
+    text = DECK.read_text()
+    made = {"tran_half": (HALF_DECK, half_step_deck),
+            "tran_tol": (TOL_DECK, lambda deck: tight_tol_deck(deck, signoff_reltol() / TIGHTEN)),
+            "tran_quarter": (QUARTER_DECK, quarter_deck)}
+    if kind in made:
+        path, make = made[kind]
+        return path, make(text)
+    path = STATIC_DECK if kind == "static" else DECK
+    return path, path.read_text()
+
+
+def inputs(name):
+    """{file: sha-256} of what a plan's run read and its figures hang on.
+
+    Each plan reads the circuit (ip/, and layout/ota.py for the extracted OTA) under the options of
+    signoff/biquad.toml; a transistor plan its deck and post, the model its code and bench. A kept
+    run is read only while these are the same, whatever commit it ran on.
+    """
+    kind = PLANS[name].kind
+    files = sorted(path for path in (ROOT / "ip").iterdir() if path.is_file()) + [ROOT / "layout" / "ota.py"]
+    if kind == "model":
+        files += sorted((ROOT / "model").glob("*.py")) + [ROOT / "benches" / "model_bench.py"]
+    else:
+        files += sorted((ROOT / "benches").glob("thd_*post.py"))
+    found = {str(path.relative_to(ROOT)): path.read_bytes() for path in files}
+    if kind != "model":
+        path, text = deck_of(kind)
+        found[str(path.relative_to(ROOT))] = text.encode()
+    spice = tomllib.loads(configs.MAIN.read_text()).get("spice", {})
+    found["signoff/biquad.toml [spice]"] = json.dumps(spice, sort_keys=True).encode()
+    return {key: hashlib.sha256(value).hexdigest()[:16] for key, value in found.items()}
 
 
 def last_line(text):
@@ -207,12 +303,15 @@ def last_line(text):
 
 
 def run(name, tree, runs=RUNS):
-    """Run one plan and keep its command, commit, time and exit status beside its folder."""
+    """Run one plan and keep its command, commit, inputs, time and exit status beside its folder."""
     line = command(name)
-    shutil.rmtree(runs / name, ignore_errors=True)
+    where = folder(name, runs)
+    where.parent.mkdir(parents=True, exist_ok=True)
+    shutil.rmtree(where, ignore_errors=True)
     # an old record must not outlive its folder
-    for kept in (runs / f"{name}.json", runs / f"{name}.out"):
+    for kept in (where.with_suffix(".json"), where.with_suffix(".out")):
         kept.unlink(missing_ok=True)
+    read = inputs(name)
     print("$", " ".join(line), flush=True)
     start = time.monotonic()
     try:
@@ -221,10 +320,10 @@ def run(name, tree, runs=RUNS):
     except OSError as error:
         status, said = 127, f"{line[0]} can't be run: {error}"
     seconds = time.monotonic() - start
-    (runs / f"{name}.out").write_text(" ".join(line) + "\n" + said)
-    meta = {"command": " ".join(line), "commit": tree, "seconds": round(seconds, 1), "status": status,
+    where.with_suffix(".out").write_text(" ".join(line) + "\n" + said)
+    meta = {"command": " ".join(line), "commit": tree, "inputs": read, "seconds": round(seconds, 1), "status": status,
             "said": last_line(said)}
-    (runs / f"{name}.json").write_text(json.dumps(meta, indent=1) + "\n")
+    where.with_suffix(".json").write_text(json.dumps(meta, indent=1) + "\n")
     print(f"{name}: exit {status} after {seconds:.0f} s: {meta['said']}", flush=True)
 
 
@@ -235,6 +334,7 @@ class Result:
     commit: str = ""
     seconds: float = math.nan
     figures: dict = dataclasses.field(default_factory=dict)
+    spectra: dict = dataclasses.field(default_factory=dict)  # the model's {frequency: {figure: dBc}}
     reason: str = ""  # empty when every figure was read
     ran: bool = True  # false when no record of a run was kept
 
@@ -249,35 +349,77 @@ class Result:
 
 def read_result(name, runs=RUNS):
     """What one run gave: its figures, or the reason it gave none."""
+    plan = PLANS[name]
     result = Result(name, command=" ".join(command(name)))
-    meta_path = runs / f"{name}.json"
+    meta_path = folder(name, runs).with_suffix(".json")
+    label = f"{plan.corner}/{meta_path.name}"
     if not meta_path.is_file():
-        result.reason = f"no record of a run ({meta_path.name} is missing)"
+        result.reason = f"no record of a run ({label} is missing)"
         result.ran = False
         return result
     try:
         meta = json.loads(meta_path.read_text())
         result.command, result.commit, result.seconds = meta["command"], meta["commit"], float(meta["seconds"])
-        status, said = int(meta["status"]), str(meta["said"])
+        status, said, read = int(meta["status"]), str(meta["said"]), meta["inputs"]
+        if not isinstance(read, dict):
+            raise TypeError("inputs is not a table")
     except (ValueError, KeyError, TypeError) as error:
-        result.reason = f"{meta_path.name} can't be read: {error}"
+        result.reason = f"{label} can't be read: {error}"
         return result
     if status != 0:
         result.reason = f"the run exited with status {status}: {said}"
         return result
-    folder = runs / name / "spec" / PLANS[name].bench / CORNER
+    now = inputs(name)
+    changed = sorted(key for key in set(now) | set(read) if now.get(key) != read.get(key))
+    if changed:
+        result.reason = f"it read other inputs than the tree holds: {', '.join(changed)}"
+        return result
     try:
-        figures = configs.run_figures(folder)
+        figures = configs.run_figures(folder(name, runs) / "spec" / plan.bench / plan.corner)
     except Exception as error:  # a garbled or missing log is a failed run, whatever raised it
         result.reason = f"its figures can't be read: {error}"
         return result
-    needed = {"model": MODEL_FIGURES, "static": STATIC_FIGURES}.get(name, TRAN_FIGURES)
+    needed = {"model": MODEL_FIGURES, "static": STATIC_FIGURES}.get(plan.kind, TRAN_FIGURES)
     missing = [figure for figure in needed if figure not in figures]
     if missing:
         result.reason = f"the run printed no {', '.join(missing)}"
         return result
     result.figures = figures
+    if plan.kind == "model":
+        params = folder(name, runs) / "spec" / plan.bench / plan.corner / "model_params.json"
+        try:
+            result.spectra = model_spectra(params)
+        except RecordError as error:
+            result.figures = {}
+            result.reason = str(error)
     return result
+
+
+def model_spectra(path, ratio=RATIO):
+    """{frequency: {figure: dBc}} of the model fitted into path, at MODEL_FREQUENCIES; 0 is DC."""
+    try:
+        params = biquad.load(path)
+    except biquad.ModelError as error:
+        raise RecordError(f"the model's parameters can't be read: {error}") from None
+    return model_spectra_of(params, ratio)
+
+
+def model_spectra_of(params, ratio=RATIO):
+    """{frequency: {figure: dBc}} of the model at MODEL_FREQUENCIES; 0 is DC."""
+    found = {}
+    for frequency in MODEL_FREQUENCIES:
+        try:
+            if frequency == 0:
+                distortion = biquad.static_thd(params, ratio)
+            else:
+                distortion = biquad.thd(params, ratio, frequency=frequency)
+            figures = {"thd": distortion.thd_dbc, **{f"hd{k}": distortion.hd_dbc(k) for k in (2, 3)}}
+        except Exception as error:  # a model that can't give a figure at one frequency fails its run
+            raise RecordError(f"the model gives no THD at {frequency_words(frequency)}: {error}") from None
+        if not all(math.isfinite(value) for value in figures.values()):
+            raise RecordError(f"the model's THD at {frequency_words(frequency)} is not finite")
+        found[frequency] = figures
+    return found
 
 
 def against(tran, other, check, tolerance):
@@ -318,62 +460,115 @@ def minutes(seconds):
     return "-" if not math.isfinite(seconds) else f"{seconds / 60:.1f} min"
 
 
+def frequency_words(frequency):
+    return "DC" if frequency == 0 else f"{frequency / 1e3:g} kHz"
+
+
+def agreement(model, tran):
+    """(model minus transistors in words, within AGREE_DB or by how much it misses) of two dBc figures."""
+    if model is None or tran is None:
+        return "missing", "missing"
+    change = model - tran
+    miss = abs(change) - AGREE_DB
+    return f"{change:+.1f}", "within" if miss <= 0 else f"misses by {miss:.1f} dB"
+
+
+def transistor_spectra(tran, quarter, static):
+    """{frequency: {figure: dBc}} of the transistors at DC, a quarter of F0 and F0, where the run gave figures."""
+    found = {}
+    if static.ok:
+        found[0.0] = {part: static.figures[f"static_{part}_dbc"] for part in PARTS}
+    for frequency, result in ((F0 / QUARTER, quarter), (F0, tran)):
+        if result.ok:
+            found[frequency] = {part: result.figures[f"{part}_dbc"] for part in PARTS}
+    return found
+
+
 def document(results, step, tolerance):
     """The text of doc/thd.rst and the list of what is missing or does not hold; tolerance is signoff's reltol."""
-    tran, half, tight, model = results["tran"], results["tran_half"], results["tran_tol"], results["model"]
-    quarter, static = results["tran_quarter"], results["static"]
-    runs = (tran, half, tight, quarter, static, model)
-    problems = [f"{PLANS[result.name].words}: {result.reason}" for result in runs if not result.ok]
-    rows = checks(tran, half, tight)
+    problems = [f"{result.name}, {PLANS[result.name].words}: {result.reason}" for result in results.values()
+                if not result.ok]
+    for name, result in results.items():
+        if PLANS[name].kind == "model" and result.ok:
+            absent = [frequency_words(f) for f in MODEL_FREQUENCIES if f not in result.spectra]
+            if absent:
+                problems.append(f"{name}: no model THD at {', '.join(absent)}")
+            elif abs(result.spectra[F0]["thd"] - result.figures["thd_dbc"]) > BENCH_AGREE_DB:
+                problems.append(f"{name}: the bench printed {result.figures['thd_dbc']:.2f} dBc at "
+                                f"{frequency_words(F0)}, its parameters give {result.spectra[F0]['thd']:.2f}")
+    at = {corner: {kind: results[f"{kind}@{corner}"] for kind in KINDS if corner in KINDS[kind].corners}
+          for corner in CORNERS}
+    tt = at[CHECK_CORNER]
+    rows = checks(tt["tran"], tt["tran_half"], tt["tran_tol"])
     problems += [f"{name}: does not hold ({value})" for name, value, _, holds in rows
                  if not holds and value != "missing"]
     out = [TITLE, "=" * len(TITLE), "",
            ".. Generated by tools/thd.py (make thd); do not edit by hand.", "",
-           "We compare the filter's total harmonic distortion at IY/IX = 1 for a 10 kHz sine of 0.2 V amplitude",
-           "about VREF (0.4 Vpp differential) at tt, from two sources. The first is a transient of the filter on",
-           "transistors, with four OTAs extracted from their layout and the bias block on its schematic",
-           "(benches/thd_tran.sp, with the 1 kOhm source, IX = IY = 10 uA and 1 pF load of the ac bench); it takes",
-           "the THD of v(vout) with bauxite.spectrum.thd over its last four whole periods, harmonics 2 to 10. The",
-           "second is the model's solution in the time domain, over whole periods after settling (the model bench",
-           "of signoff/biquad.toml). The specification's stretch row asks -50 dBc or better, from the model. The",
-           "transient is too long for CI, so only `make thd` runs it.", ""]
-    harmonics = sorted({int(HARMONIC.match(name)[1]) for result in (tran, model) if result.ok
-                        for name in result.figures if HARMONIC.match(name)})
-    rows_thd = [["THD (dBc)", cell(tran, "thd_dbc"), cell(model, "thd_dbc")]]
-    rows_thd += [[f"HD{k} (dBc)", cell(tran, f"hd{k}_dbc"), cell(model, f"hd{k}_dbc")] for k in harmonics]
-    rows_thd.append(["Fundamental at VOUT (mV)", cell(tran, "fund_mv"), cell(model, "fund_mv")])
-    out += list_table("THD at tt, IY/IX = 1, 10 kHz, 0.2 V amplitude",
-                 ["Figure", "Transistors (extracted OTAs)", "Model"], rows_thd)
+           "We compare the filter's total harmonic distortion at IY/IX = 1 for a sine of 0.2 V amplitude about",
+           f"VREF (0.4 Vpp differential) at {', '.join(CORNERS[:-1])} and {CORNERS[-1]}, from two sources. The first",
+           "is a transient of the filter on transistors, with four OTAs extracted from their layout and the bias block",
+           "on its schematic (benches/thd_tran.sp, with the 1 kOhm source, IX = IY = 10 uA and 1 pF load of the ac",
+           f"bench), at {F0 / 1e3:g} kHz and at {F0 / QUARTER / 1e3:g} kHz; it takes the THD of v(vout) with "
+           "bauxite.spectrum.thd over",
+           "its last four whole periods, harmonics 2 to 10. The filter's DC transfer on transistors",
+           "(benches/thd_static.sp) gives the THD that the same sine would have through a filter without",
+           "capacitance. The second source is the model, fitted by the model bench of signoff/biquad.toml at",
+           "each corner: from its model_params.json we take the THD of biquad.static_thd at DC and of biquad.thd",
+           f"at {', '.join(frequency_words(f) for f in MODEL_FREQUENCIES[1:-1])} and "
+           f"{frequency_words(MODEL_FREQUENCIES[-1])}, the model's loop solved in time over whole periods",
+           "after settling. The specification's stretch row asks -50 dBc or better, from the model. The",
+           "transients are too long for CI, so only `make thd` runs them.", ""]
+    compare = []
+    for corner in CORNERS:
+        tran, model = at[corner]["tran"], at[corner]["model"]
+        for part in PARTS:
+            mine = tran.figures[f"{part}_dbc"] if tran.ok else None
+            theirs = model.spectra.get(F0, {}).get(part) if model.ok else None
+            compare.append([corner, part.upper(), "missing" if mine is None else f"{mine:.1f}",
+                            "missing" if theirs is None else f"{theirs:.1f}", *agreement(theirs, mine)])
+    out += list_table(f"Transistors against the model at {F0 / 1e3:g} kHz, IY/IX = 1, 0.2 V amplitude",
+                      ["Corner", "Figure", "Transistors (dBc)", "Model (dBc)", "Model minus transistors (dB)",
+                       f"Within {AGREE_DB:g} dB"], compare)
+    out += ["The model is not static. Each OTA is a fitted Gm(vd) with its lag, in the loop with C1 and C2.",
+            "At DC the even terms of X1 and X4 cancel, since X4 feeds back VOUT against VIN; at any other",
+            "frequency VOUT lags VIN, and the residue of that cancellation grows with the frequency. The",
+            "transistors' DC transfer and the deck at a quarter of the frequency, with its step and length",
+            "scaled alike, show how the transistors' THD grows with the frequency beside the model's.", ""]
+    spread = []
+    for corner in CORNERS:
+        mine = transistor_spectra(at[corner]["tran"], at[corner]["tran_quarter"], at[corner]["static"])
+        model = at[corner]["model"]
+        for frequency in MODEL_FREQUENCIES:
+            ran = frequency in (0.0, F0 / QUARTER, F0)
+            row = [corner, frequency_words(frequency)]
+            row += [f"{mine[frequency][part]:.1f}" if frequency in mine else "missing" if ran else "not run"
+                    for part in PARTS]
+            row += [f"{model.spectra[frequency][part]:.1f}" if model.ok and frequency in model.spectra else "missing"
+                    for part in PARTS]
+            spread.append(row)
+    out += list_table("THD by frequency, IY/IX = 1, 0.2 V amplitude",
+                      ["Corner", "Frequency", "Transistors THD (dBc)", "HD2 (dBc)", "HD3 (dBc)", "Model THD (dBc)",
+                       "HD2 (dBc)", "HD3 (dBc)"], spread)
     points = round(1 / (F0 * step))
     out += [f"ngspice takes the deck's step, {step * 1e9:g} ns, as its largest and keeps to it on this slow sine:",
             f"{points:,} points a period of the fundamental and {points // 10:,} of the tenth harmonic, under the",
             f"options of signoff/biquad.toml (reltol = {tolerance:g}, Gear, KLU). We check the numerical floor four",
-            "ways. The same deck at half the step must give the same THD, which shows that the step sets no",
-            f"floor. The step leaves Newton's tolerance as it was, so the same deck at reltol = {tolerance / TIGHTEN:g}",
-            "must give the same THD too. The THD of v(vin), which the source drives through 1 kOhm into the",
-            "filter's input, shows the floor of the record's sampling and of the spectrum, and must lie well",
-            "under that of v(vout). The THD over each half of the window must agree if the output has settled.",
-            ""]
-    out += list_table("Numerical checks of the transient", ["Check", "Figure", "Held to", "Result"],
-                 [[name, value, held, "holds" if holds else "fails"] for name, value, held, holds in rows])
-    out += ["The model's THD comes from DC curves of one OTA in the loop with linear capacitances, so it can",
-            "follow only the part of the transistors' THD that does not depend on frequency. Two more runs of",
-            "the transistors part the two: the filter's DC transfer (benches/thd_static.sp), through which",
-            "the same sine gives the THD of a filter without capacitance, and the thd deck at a quarter of",
-            f"the frequency, {F0 / QUARTER / 1e3:g} kHz, with its step and length scaled alike.", ""]
-    parts = [["DC transfer, transistors", cell(static, "static_thd_dbc"), cell(static, "static_hd2_dbc"),
-              cell(static, "static_hd3_dbc")],
-             [f"Model, {F0 / 1e3:g} kHz", cell(model, "thd_dbc"), cell(model, "hd2_dbc"), cell(model, "hd3_dbc")],
-             [f"Transistors, {F0 / QUARTER / 1e3:g} kHz", cell(quarter, "thd_dbc"), cell(quarter, "hd2_dbc"),
-              cell(quarter, "hd3_dbc")],
-             [f"Transistors, {F0 / 1e3:g} kHz", cell(tran, "thd_dbc"), cell(tran, "hd2_dbc"), cell(tran, "hd3_dbc")]]
-    out += list_table("THD at tt, IY/IX = 1, 0.2 V amplitude, by source and frequency",
-                 ["Source", "THD (dBc)", "HD2 (dBc)", "HD3 (dBc)"], parts)
-    run_rows = []
-    for result in runs:
-        run_rows.append([PLANS[result.name].words, f"``{result.command}``", result.commit or "-", minutes(result.seconds),
-                         result.state])
-    out += list_table("Runs", ["Run", "Command", "Commit", "Run time", "Result"], run_rows)
+            f"ways at {CHECK_CORNER}. The same deck at half the step must give the same THD, which shows that the",
+            "step sets no floor. The step leaves Newton's tolerance as it was, so the same deck at",
+            f"reltol = {tolerance / TIGHTEN:g} must give the same THD too. The THD of v(vin), which the source drives",
+            "through 1 kOhm into the filter's input, shows the floor of the record's sampling and of the",
+            "spectrum, and must lie well under that of v(vout). The THD over each half of the window must agree",
+            "if the output has settled.", ""]
+    out += list_table(f"Numerical checks of the transient at {CHECK_CORNER}, {F0 / 1e3:g} kHz",
+                      ["Check", "Figure", "Held to", "Result"],
+                      [[name, value, held, "holds" if holds else "fails"] for name, value, held, holds in rows])
+    out += ["Each run names the commit of the tree it ran on. The record reads a kept run only while the",
+            "files its figures hang on are those of the tree that writes the record: ip/ and layout/ota.py,",
+            "the options of signoff/biquad.toml, the deck and post of a transistor run, and model/ and",
+            "benches/model_bench.py for the model.", ""]
+    run_rows = [[PLANS[name].words, PLANS[name].corner, f"``{result.command}``", result.commit or "-",
+                 minutes(result.seconds), result.state] for name, result in results.items()]
+    out += list_table("Runs", ["Run", "Corner", "Command", "Commit", "Run time", "Result"], run_rows)
     if problems:
         out += ["This record is incomplete:", ""] + [f"- {problem}." for problem in problems] + [""]
     return "\n".join(out).rstrip("\n") + "\n", problems
@@ -389,19 +584,21 @@ def write_inputs():
 
 
 def plan_names(text):
-    """The plans that --only names, in the order of PLANS."""
-    names = [name.strip() for name in text.split(",") if name.strip()]
-    unknown = [name for name in names if name not in PLANS]
-    if unknown or not names:
-        raise argparse.ArgumentTypeError(f"plans are {', '.join(PLANS)}; not {', '.join(unknown) or 'none'}")
-    return [name for name in PLANS if name in names]
+    """The plans that --only names, in the order of PLANS: KIND@CORNER for one, KIND for each of its corners."""
+    words = [word.strip() for word in text.split(",") if word.strip()]
+    unknown = [word for word in words if word not in PLANS and word not in KINDS]
+    if unknown or not words:
+        raise argparse.ArgumentTypeError(f"plans are {', '.join(KINDS)}, each alone or at a corner as in "
+                                         f"tran@slow_cold ({', '.join(PLANS)}); not {', '.join(unknown) or 'none'}")
+    return [name for name, plan in PLANS.items() if name in words or plan.kind in words]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--jobs", type=int, default=2, help="runs at once, each on one core")
+    parser.add_argument("--jobs", type=int, default=4, help="runs at once, each on one core")
     parser.add_argument("--only", type=plan_names, default=list(PLANS), metavar="PLAN,...",
-                        help=f"run only these plans ({', '.join(PLANS)}); the record reads the others' kept runs")
+                        help=f"run only these plans (of {', '.join(KINDS)}, alone for every corner or as in "
+                             "tran@slow_cold); the record reads the others' kept runs")
     parser.add_argument("--report", action="store_true", help="only rewrite the record from the kept runs")
     args = parser.parse_args(argv)
     if not args.report:

@@ -144,7 +144,7 @@ made at test time, among them an array of the kit's npn13G2 cells with one block
 | tools/latch.py | the filter started on its second DC solution (`make latch`) |
 | tools/nwell.py | loop margin and tracking with the input-pair well capacitance (`make nwell`) |
 | tools/records.py | what the record tools share: the commit a run read, RST list-tables, a row's limits in words |
-| tools/thd.py | THD of the filter on transistors against the model, into doc/thd.rst (`make thd`; `THD_ONLY=tran,tran_half` runs some of the plans tran, tran_half, tran_tol, tran_quarter, static and model, `make thd-report` writes the record again) |
+| tools/thd.py | THD of the filter on transistors against the model at tt, slow_cold and fast_hot, into doc/thd.rst (`make thd`; a plan is KIND@CORNER of tran, tran_quarter, static and model at the three corners and tran_half and tran_tol at tt; `THD_ONLY=tran@slow_cold,model` runs that plan and the model at every corner, `make thd-report` writes the record again from the kept runs) |
 | mk/ | make rules for the gm/ID tables and the records outside CI |
 | signoff/ | the sign-off configurations, their locked limits and the pending list |
 | doc/ | the datasheet and its plots, the records of the crossings, mismatch and layout, the design review table, and one note for each design failure |
