@@ -96,3 +96,26 @@ def test_frozen_netlist_marks_devices_outside_the_group():
 @pytest.mark.parametrize("limits, count", [((None, 3), 2), ((1, None), 1), ((1, 3), 3)])
 def test_outside_counts_both_ends(limits, count):
     assert mismatch.outside([0.5, 2.0, 3.5, 4.0], limits) == count
+
+
+def test_commit_names_the_tree_and_ignores_what_it_is_told(tmp_path, monkeypatch):
+    import subprocess
+
+    import records
+
+    def git(*args):
+        subprocess.run(["git", "-C", str(tmp_path), *args], check=True, capture_output=True)
+
+    git("init", "-q")
+    for name in ("ip.sp", "record.rst"):
+        (tmp_path / name).write_text("one\n")
+    git("add", ".")
+    git("-c", "user.name=x", "-c", "user.email=x@x", "commit", "-q", "-m", "first")
+    monkeypatch.setattr(records, "ROOT", tmp_path)
+    head = records.commit()
+    assert len(head) >= 7 and "uncommitted" not in head
+    (tmp_path / "record.rst").write_text("two\n")
+    assert records.commit() == head + " with uncommitted changes"
+    assert records.commit(ignore=("record.rst",)) == head
+    (tmp_path / "ip.sp").write_text("two\n")
+    assert records.commit(ignore=("record.rst",)) == head + " with uncommitted changes"

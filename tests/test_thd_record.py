@@ -162,17 +162,19 @@ class FakeDistortion:
 
 @pytest.fixture
 def fake_model(monkeypatch):
-    """biquad.load, thd and static_thd giving SPECTRA; set fake_model[f] = an exception to raise there."""
+    """biquad.load, thd and static_thd giving SPECTRA, the finer step 0.01 dB under them; fake_model[f] = an exception
+    raises it at f."""
     fails = {}
 
-    def distortion(frequency):
+    def distortion(frequency, settle=2):
         if frequency in fails:
             raise fails[frequency]
         return FakeDistortion(*SPECTRA[frequency])
 
     monkeypatch.setattr(thd.biquad, "load", lambda path: "params")
     monkeypatch.setattr(thd.biquad, "static_thd", lambda params, ratio: distortion(0.0))
-    monkeypatch.setattr(thd.biquad, "thd", lambda params, ratio, frequency: distortion(frequency))
+    monkeypatch.setattr(thd.biquad, "thd", lambda params, ratio, frequency, settle=2: distortion(frequency, settle))
+    monkeypatch.setattr(thd, "fine_thd", lambda params, frequency, ratio: SPECTRA[frequency][0] - 0.01)
     return fails
 
 
@@ -200,6 +202,17 @@ def test_read_result_of_the_model_from_its_command_log(tmp_path, fake_model):
     assert result.ok and result.figures["thd_dbc"] == -64.0
     assert result.spectra[2.5e3] == {"thd": -80.0, "hd2": -81.0, "hd3": -88.0}
     assert sorted(result.spectra) == [0.0, 2.5e3, 10e3, 40e3]
+    assert result.checks == {2.5e3: (-80.0, -80.01), 10e3: (-64.0, -64.01), 40e3: (-52.0, -52.01)}
+
+
+def test_model_whose_check_can_not_run_fails(tmp_path, fake_model, monkeypatch):
+    def fine(params, frequency, ratio):
+        raise thd.biquad.ModelError("the transient diverged")
+
+    monkeypatch.setattr(thd, "fine_thd", fine)
+    write_run(tmp_path, "model@tt", MODEL, log="command.log")
+    result = thd.read_result("model@tt", tmp_path)
+    assert not result.ok and "checks at 2.5 kHz can't run: the transient diverged" in result.reason
 
 
 @pytest.mark.parametrize("frequency", [0.0, 2.5e3, 40e3])
@@ -224,13 +237,39 @@ def test_model_without_its_parameters_fails(tmp_path):
     assert "parameters can't be read" in thd.read_result("model@tt", tmp_path).reason
 
 
-def test_model_spectra_of_a_fitted_model():
-    params = thd.biquad.Filter(c_n1=10e-12, c_vout=21e-12, otas={1.0: thd.biquad.linear_ota(100e-6, cubic=-0.05)})
+def test_model_spectra_and_checks_of_a_small_model():
+    # C/Gm of 1 us keeps the steps few
+    params = thd.biquad.Filter(c_n1=100e-12, c_vout=210e-12, otas={1.0: thd.biquad.linear_ota(100e-6, cubic=-0.05)})
     spectra = thd.model_spectra_of(params)
     assert sorted(spectra) == [0.0, 2.5e3, 10e3, 40e3]
     # an odd curve: no even harmonic, the third ruling the THD
     for figures in spectra.values():
         assert figures["hd2"] < -200 and figures["thd"] == pytest.approx(figures["hd3"], abs=0.1)
+    found = thd.model_checks(params, spectra)
+    assert sorted(found) == [2.5e3, 10e3, 40e3]
+    for frequency, (settled, fine) in found.items():
+        assert settled == pytest.approx(spectra[frequency]["thd"], abs=0.01)
+        assert fine == pytest.approx(spectra[frequency]["thd"], abs=0.01)
+
+
+@pytest.mark.parametrize("settled, fine, holds", [((0.1, 0.0), (0.0, -0.15), (True, True)),
+                                                  ((0.3, 0.0), (0.0, 0.0), (False, True)),
+                                                  ((-0.3, 0.0), (0.0, 0.0), (False, True)),
+                                                  ((0.0, 0.0), (0.0, 0.25), (True, False)),
+                                                  ((0.0, 0.0), (0.0, -0.25), (True, False))])
+def test_model_check_rows(settled, fine, holds):
+    result = good("model@slow_cold")
+    result.checks[40e3] = (-52.0 + settled[0], -52.0 + fine[1])
+    rows = thd.model_check_rows("slow_cold", result)
+    assert len(rows) == 6 and all(row[0].startswith("slow_cold, ") for row in rows)
+    assert [row[3] for row in rows[4:]] == list(holds) and all(row[3] for row in rows[:4])
+    assert rows[4][0] == "slow_cold, 40 kHz, 6 periods to settle"
+    assert rows[5][1] == f"{-52.0 + fine[1]:.2f} dBc, {fine[1]:+.2f} dB"
+
+
+def test_model_check_rows_without_the_model_fail():
+    rows = thd.model_check_rows("tt", missing("model@tt"))
+    assert len(rows) == 6 and not any(row[3] for row in rows) and {row[1] for row in rows} == {"missing"}
 
 
 def test_read_result_without_record(tmp_path):
@@ -312,8 +351,9 @@ def good(name, figures=None):
     kind = thd.PLANS[name].kind
     figures = figures if figures is not None else FIGURES.get(kind, TRAN)
     spectra = {f: dict(zip(thd.PARTS, values)) for f, values in SPECTRA.items()} if kind == "model" else {}
+    checks = {f: (values[0], values[0] - 0.01) for f, values in SPECTRA.items() if f} if kind == "model" else {}
     return thd.Result(name, command=" ".join(thd.command(name)), commit="abc1234", seconds=1500.0,
-                      figures=dict(figures), spectra=spectra)
+                      figures=dict(figures), spectra=spectra, checks=checks)
 
 
 def missing(name):
@@ -396,6 +436,7 @@ def test_document_complete():
     results["tran_quarter@fast_hot"] = good("tran_quarter@fast_hot", {**QUARTER, "thd_dbc": -73.3})
     results["static@slow_cold"] = good("static@slow_cold", {**STATIC, "static_thd_dbc": -77.7})
     results["model@fast_hot"].spectra[40e3] = {"thd": -49.5, "hd2": -50.5, "hd3": -57.0}
+    results["model@fast_hot"].checks[40e3] = (-49.5, -49.51)
     text, problems = thd.document(results, 10e-9, 1e-4)
     assert problems == []
     assert "incomplete" not in text and "missing" not in text
@@ -416,9 +457,12 @@ def test_document_complete():
     assert row("fast_hot", "40 kHz", "not run", "not run", "not run", "-49.5", "-50.5", "-57.0") in text
     assert row("tt", "40 kHz", "not run", "not run", "not run", "-52.0", "-53.0", "-60.0") in text
     # checks at tt and the runs
-    assert "10,000 points a period" in text
-    assert "reltol = 0.0001," in text and "reltol = 1e-05 must" in text
-    assert text.count("     - holds") == 4
+    flat = " ".join(text.split())
+    assert "10,000 points a period" in flat
+    assert "reltol = 0.0001," in flat and "reltol = 1e-05 must" in flat
+    assert text.count("     - holds") == 4 + 3 * 6
+    assert row("fast_hot, 40 kHz, step of 1/8 of the shortest time constant", "-52.01 dBc, +2.49 dB", "within 0.2 dB",
+               "fails") not in text
     assert text.count("abc1234") == 14 and text.count("25.0 min") == 14
     assert ("``signoff sim build/thd/thd.toml thd_quarter --corner slow_cold --out build/thd/slow_cold/tran_quarter "
             "-j 1``") in text
@@ -460,6 +504,21 @@ def test_document_with_a_model_frequency_missing_fails():
     assert row("fast_hot", "2.5 kHz", "-71.0", "-71.5", "-63.0", "missing", "missing", "missing") in text
 
 
+def test_document_with_a_model_check_missing_fails():
+    results = complete()
+    del results["model@tt"].checks[10e3]
+    text, problems = thd.document(results, 10e-9, 1e-4)
+    assert problems == ["model@tt: no numerical check of the model at 10 kHz"]
+    assert row("tt, 10 kHz, 6 periods to settle", "missing", "within 0.2 dB", "fails") in text
+
+
+def test_document_with_a_model_check_that_fails():
+    results = complete()
+    results["model@slow_cold"].checks[2.5e3] = (-80.5, -80.0)
+    text, problems = thd.document(results, 10e-9, 1e-4)
+    assert problems == ["slow_cold, 2.5 kHz, 6 periods to settle: does not hold (-80.50 dBc, -0.50 dB)"]
+
+
 def test_document_with_the_bench_and_the_parameters_apart_fails():
     results = complete()
     results["model@tt"].figures["thd_dbc"] = -63.0
@@ -471,7 +530,7 @@ def test_document_with_no_runs():
     results = {name: missing(name) for name in thd.PLANS}
     text, problems = thd.document(results, 10e-9, 1e-4)
     assert len(problems) == 14
-    assert text.count("     - fails") == 4 and text.count("     - not run\n") == 14 + 3 * 3
+    assert text.count("     - fails") == 4 + 3 * 6 and text.count("     - not run\n") == 14 + 3 * 3
 
 
 def test_plans():
@@ -481,8 +540,23 @@ def test_plans():
     for kind in ("tran", "tran_quarter", "static", "model"):
         assert sorted(kinds[kind]) == sorted(thd.CORNERS) == ["fast_hot", "slow_cold", "tt"]
     assert list(thd.PLANS)[0] == "tran_half@tt"
-    assert thd.command("model@slow_cold") == ["signoff", "sim", "signoff/biquad.toml", "model", "--corner", "slow_cold",
-                                              "--out", "build/thd/slow_cold/model", "-j", "1"]
+    assert thd.command("model@slow_cold") == ["signoff", "sim", "build/thd/model.toml", "model", "--corner",
+                                              "slow_cold", "--out", "build/thd/slow_cold/model", "-j", "1"]
+
+
+def test_the_model_config_keeps_the_model_bench_and_drops_the_own_rows():
+    text = thd.configs.derived(drop=("fault", "spec"))
+    assert 'name = "model"' in text and "model_fc_typical" not in text and "[[fault]]" not in text
+    assert text.startswith('include = "signoff/biquad.limits.toml"')
+
+
+@pytest.mark.parametrize("text, failed, line", [
+    ("a\nrow thd, missed on the schematic: x\nNot a sign-off. y\n", True, "row thd, missed on the schematic: x"),
+    ("a\nrow thd, missed on the schematic: x\nNot a sign-off. y\n", False, "Not a sign-off. y"),
+    ("a\nb\n\n", True, "b"), ("", True, "no output"),
+    ("ngspice: Error: timestep too small\nNot a sign-off.\n", True, "ngspice: Error: timestep too small")])
+def test_last_line(text, failed, line):
+    assert thd.last_line(text, failed) == line
 
 
 def test_plan_names_in_run_order():
@@ -502,7 +576,7 @@ def test_unknown_plan_fails(text):
 def test_only_runs_the_plans_named(tmp_path, monkeypatch):
     ran = []
     monkeypatch.setattr(thd, "write_inputs", lambda: None)
-    monkeypatch.setattr(thd, "commit", lambda: "abc1234")
+    monkeypatch.setattr(thd, "commit", lambda ignore: "abc1234")
     monkeypatch.setattr(thd, "run", lambda name, tree: ran.append((name, tree)))
     monkeypatch.setattr(thd, "read_result", lambda name: missing(name))
     monkeypatch.setattr(thd, "DOC", tmp_path / "thd.rst")

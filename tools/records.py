@@ -6,11 +6,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def commit():
-    """HEAD's short hash, with a word when tracked files differ from it."""
+def commit(ignore=()):
+    """HEAD's short hash, with a word when tracked files other than those in ignore differ from it.
+
+    A record tool ignores its own output, which no run reads.
+    """
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                            text=True).stdout
+    dirty = [line for line in status.split("\n") if line.strip() and line[3:].strip() not in ignore]
     return (head or "unknown") + (" with uncommitted changes" if dirty else "")
 
 

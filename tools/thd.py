@@ -4,8 +4,10 @@
 Writes build/thd/thd.toml from signoff/biquad.toml with the thd bench (benches/thd_tran.sp),
 the same deck at half its step, at a tenth of reltol and at a quarter of its frequency, and the
 filter's DC transfer (benches/thd_static.sp). At each corner it runs the thd deck, the quarter
-deck, the DC transfer and the model bench of signoff/biquad.toml, with `signoff sim` on the filter
-with four extracted OTAs; the half step and tenth of reltol run at tt alone. A plan is KIND@CORNER,
+deck, the DC transfer and the model bench of signoff/biquad.toml (from build/thd/model.toml), with
+`signoff sim` on the filter with four extracted OTAs; the half step and tenth of reltol run at tt
+alone. From each corner's model_params.json it takes the model's THD at DC, 2.5, 10 and 40 kHz, and
+checks the model's settling and step at each. A plan is KIND@CORNER,
 such as tran@slow_cold. A run that gives no figure, or a numerical check that does not hold, is
 recorded with its reason and makes the tool exit non-zero.
 
@@ -24,6 +26,7 @@ import re
 import shutil
 import subprocess
 import sys
+import textwrap
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -32,12 +35,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from bauxite import configs  # noqa: E402
+from bauxite import configs, spectrum  # noqa: E402
 from model import biquad  # noqa: E402
 from records import commit, list_table  # noqa: E402
 
 RUNS = ROOT / "build" / "thd"
 CONFIG = RUNS / "thd.toml"
+# signoff sim judges every row of a bench at the corner it is given, even a row held to tt alone
+# (model_fc_typical), so the model runs from a copy without the project's own rows.
+MODEL_CONFIG = RUNS / "model.toml"
 DECK = ROOT / "benches" / "thd_tran.sp"
 HALF_DECK = RUNS / "thd_tran_half.sp"
 TOL_DECK = RUNS / "thd_tran_tol.sp"
@@ -103,7 +109,7 @@ KINDS = {
     "tran_quarter": Kind(str(CONFIG.relative_to(ROOT)), "thd_quarter", "transistors at a quarter of the frequency",
                          CORNERS),
     "static": Kind(str(CONFIG.relative_to(ROOT)), "thd_static", "DC transfer on transistors", CORNERS),
-    "model": Kind(str(configs.MAIN.relative_to(ROOT)), "model", "model", CORNERS),
+    "model": Kind(str(MODEL_CONFIG.relative_to(ROOT)), "model", "model", CORNERS),
 }
 
 
@@ -164,7 +170,13 @@ RATIO = 1.0  # IY/IX of the decks
 MODEL_FREQUENCIES = (0.0, F0 / QUARTER, F0, 4 * F0)  # Hz, 0 for DC
 PARTS = ("thd", "hd2", "hd3")
 BENCH_AGREE_DB = 0.05  # the bench's printed THD against the tool's, from the same parameters
+# numerical checks of the model, as biquad.thd takes it: settling, periods and a finer step
+SETTLE, MODEL_PERIODS = 2, 2
+SETTLE_LONGER = 6
+FINER = 8
+MODEL_TOLERANCE_DB = 0.2
 
+_FAULT = re.compile(r"\b(missed|error|failed|fails|time-out)\b", re.I)
 _RELTOL = re.compile(r"(?:^|\s)reltol\s*=\s*(\S+)", re.I)
 _TRAN = re.compile(r"^(\s*tran\s+)(\S+)(\s+\S+\s*)$", re.M | re.I)
 _SINE = re.compile(r"\bsin\(\s*(\S+)\s+(\S+)\s+([^\s)]+)\s*\)", re.I)
@@ -297,8 +309,11 @@ def inputs(name):
     return {key: hashlib.sha256(value).hexdigest()[:16] for key, value in found.items()}
 
 
-def last_line(text):
+def last_line(text, failed=False):
+    """The output's last line; of a failed run, its last line that names a miss or an error, where one does."""
     lines = [line.strip() for line in text.split("\n") if line.strip()]
+    if failed:
+        lines = [line for line in lines if _FAULT.search(line)] or lines
     return lines[-1] if lines else "no output"
 
 
@@ -322,7 +337,7 @@ def run(name, tree, runs=RUNS):
     seconds = time.monotonic() - start
     where.with_suffix(".out").write_text(" ".join(line) + "\n" + said)
     meta = {"command": " ".join(line), "commit": tree, "inputs": read, "seconds": round(seconds, 1), "status": status,
-            "said": last_line(said)}
+            "said": last_line(said, status != 0)}
     where.with_suffix(".json").write_text(json.dumps(meta, indent=1) + "\n")
     print(f"{name}: exit {status} after {seconds:.0f} s: {meta['said']}", flush=True)
 
@@ -335,6 +350,7 @@ class Result:
     seconds: float = math.nan
     figures: dict = dataclasses.field(default_factory=dict)
     spectra: dict = dataclasses.field(default_factory=dict)  # the model's {frequency: {figure: dBc}}
+    checks: dict = dataclasses.field(default_factory=dict)  # the model's {frequency: (settled, finer step) THD}
     reason: str = ""  # empty when every figure was read
     ran: bool = True  # false when no record of a run was kept
 
@@ -388,7 +404,7 @@ def read_result(name, runs=RUNS):
     if plan.kind == "model":
         params = folder(name, runs) / "spec" / plan.bench / plan.corner / "model_params.json"
         try:
-            result.spectra = model_spectra(params)
+            result.spectra, result.checks = model_spectra(params)
         except RecordError as error:
             result.figures = {}
             result.reason = str(error)
@@ -396,12 +412,13 @@ def read_result(name, runs=RUNS):
 
 
 def model_spectra(path, ratio=RATIO):
-    """{frequency: {figure: dBc}} of the model fitted into path, at MODEL_FREQUENCIES; 0 is DC."""
+    """({frequency: {figure: dBc}}, its checks) of the model fitted into path, at MODEL_FREQUENCIES; 0 is DC."""
     try:
         params = biquad.load(path)
     except biquad.ModelError as error:
         raise RecordError(f"the model's parameters can't be read: {error}") from None
-    return model_spectra_of(params, ratio)
+    spectra = model_spectra_of(params, ratio)
+    return spectra, model_checks(params, spectra, ratio)
 
 
 def model_spectra_of(params, ratio=RATIO):
@@ -420,6 +437,57 @@ def model_spectra_of(params, ratio=RATIO):
             raise RecordError(f"the model's THD at {frequency_words(frequency)} is not finite")
         found[frequency] = figures
     return found
+
+
+def fine_thd(params, frequency, ratio=RATIO):
+    """THD of the model's sine at a step of an eighth of its shortest time constant, a finer one than biquad.thd's.
+
+    biquad.thd steps at a quarter of the shortest lag and C/Gm, rounded to whole 1024ths of a period.
+    """
+    ota = params.ota(ratio)
+    constants = [abs(tau) for tau in (ota.tau_inp, ota.tau_inn) if tau]
+    constants += [params.c1(ota) / abs(ota.gm), params.c2(ota) / abs(ota.gm)]
+    period = 1 / frequency
+    per_period = 1024 * max(1, math.ceil(period / (min(constants) / FINER) / 1024))
+    w = 2 * math.pi * frequency
+    t, v = biquad.transient(params, ratio, lambda t: biquad.THD_AMPLITUDE * math.sin(w * t),
+                            (SETTLE + MODEL_PERIODS) * period, period / per_period,
+                            lambda t: biquad.THD_AMPLITUDE * w * math.cos(w * t))
+    return spectrum.thd(t, v, frequency, MODEL_PERIODS, points_per_period=per_period).thd_dbc
+
+
+def model_checks(params, spectra, ratio=RATIO):
+    """{frequency: (THD with longer settling, THD at a finer step)} of the model at each frequency but DC."""
+    found = {}
+    for frequency in MODEL_FREQUENCIES[1:]:
+        try:
+            settled = biquad.thd(params, ratio, frequency=frequency, settle=SETTLE_LONGER).thd_dbc
+            fine = fine_thd(params, frequency, ratio)
+        except Exception as error:  # a check that can't run fails
+            raise RecordError(f"the model's numerical checks at {frequency_words(frequency)} can't run: "
+                              f"{error}") from None
+        found[frequency] = (settled, fine)
+    return found
+
+
+def model_check_rows(corner, result):
+    """[(check, value, held to, holds)] of one corner's model checks; without its figures each check fails."""
+    rows = []
+    for frequency in MODEL_FREQUENCIES[1:]:
+        words = frequency_words(frequency)
+        if not (result.ok and frequency in result.checks and frequency in result.spectra):
+            rows += [(f"{corner}, {words}, {SETTLE_LONGER} periods to settle", "missing",
+                      f"within {MODEL_TOLERANCE_DB:g} dB", False),
+                     (f"{corner}, {words}, step of 1/{FINER} of the shortest time constant", "missing",
+                      f"within {MODEL_TOLERANCE_DB:g} dB", False)]
+            continue
+        base = result.spectra[frequency]["thd"]
+        for value, check in zip(result.checks[frequency], (f"{SETTLE_LONGER} periods to settle",
+                                                           f"step of 1/{FINER} of the shortest time constant")):
+            change = value - base
+            rows.append((f"{corner}, {words}, {check}", f"{value:.2f} dBc, {change:+.2f} dB",
+                         f"within {MODEL_TOLERANCE_DB:g} dB", abs(change) <= MODEL_TOLERANCE_DB))
+    return rows
 
 
 def against(tran, other, check, tolerance):
@@ -484,6 +552,11 @@ def transistor_spectra(tran, quarter, static):
     return found
 
 
+def paragraph(text, width=100):
+    """Lines of one paragraph and the blank line after it."""
+    return textwrap.wrap(text, width, break_on_hyphens=False) + [""]
+
+
 def document(results, step, tolerance):
     """The text of doc/thd.rst and the list of what is missing or does not hold; tolerance is signoff's reltol."""
     problems = [f"{result.name}, {PLANS[result.name].words}: {result.reason}" for result in results.values()
@@ -491,8 +564,11 @@ def document(results, step, tolerance):
     for name, result in results.items():
         if PLANS[name].kind == "model" and result.ok:
             absent = [frequency_words(f) for f in MODEL_FREQUENCIES if f not in result.spectra]
+            unchecked = [frequency_words(f) for f in MODEL_FREQUENCIES[1:] if f not in result.checks]
             if absent:
                 problems.append(f"{name}: no model THD at {', '.join(absent)}")
+            elif unchecked:
+                problems.append(f"{name}: no numerical check of the model at {', '.join(unchecked)}")
             elif abs(result.spectra[F0]["thd"] - result.figures["thd_dbc"]) > BENCH_AGREE_DB:
                 problems.append(f"{name}: the bench printed {result.figures['thd_dbc']:.2f} dBc at "
                                 f"{frequency_words(F0)}, its parameters give {result.spectra[F0]['thd']:.2f}")
@@ -500,24 +576,24 @@ def document(results, step, tolerance):
           for corner in CORNERS}
     tt = at[CHECK_CORNER]
     rows = checks(tt["tran"], tt["tran_half"], tt["tran_tol"])
-    problems += [f"{name}: does not hold ({value})" for name, value, _, holds in rows
+    model_rows = [row for corner in CORNERS for row in model_check_rows(corner, at[corner]["model"])]
+    problems += [f"{name}: does not hold ({value})" for name, value, _, holds in rows + model_rows
                  if not holds and value != "missing"]
-    out = [TITLE, "=" * len(TITLE), "",
-           ".. Generated by tools/thd.py (make thd); do not edit by hand.", "",
-           "We compare the filter's total harmonic distortion at IY/IX = 1 for a sine of 0.2 V amplitude about",
-           f"VREF (0.4 Vpp differential) at {', '.join(CORNERS[:-1])} and {CORNERS[-1]}, from two sources. The first",
-           "is a transient of the filter on transistors, with four OTAs extracted from their layout and the bias block",
-           "on its schematic (benches/thd_tran.sp, with the 1 kOhm source, IX = IY = 10 uA and 1 pF load of the ac",
-           f"bench), at {F0 / 1e3:g} kHz and at {F0 / QUARTER / 1e3:g} kHz; it takes the THD of v(vout) with "
-           "bauxite.spectrum.thd over",
-           "its last four whole periods, harmonics 2 to 10. The filter's DC transfer on transistors",
-           "(benches/thd_static.sp) gives the THD that the same sine would have through a filter without",
-           "capacitance. The second source is the model, fitted by the model bench of signoff/biquad.toml at",
-           "each corner: from its model_params.json we take the THD of biquad.static_thd at DC and of biquad.thd",
-           f"at {', '.join(frequency_words(f) for f in MODEL_FREQUENCIES[1:-1])} and "
-           f"{frequency_words(MODEL_FREQUENCIES[-1])}, the model's loop solved in time over whole periods",
-           "after settling. The specification's stretch row asks -50 dBc or better, from the model. The",
-           "transients are too long for CI, so only `make thd` runs them.", ""]
+    out = [TITLE, "=" * len(TITLE), "", ".. Generated by tools/thd.py (make thd); do not edit by hand.", ""]
+    out += paragraph(
+        "We compare the filter's total harmonic distortion at IY/IX = 1 for a sine of 0.2 V amplitude about VREF "
+        f"(0.4 Vpp differential) at {', '.join(CORNERS[:-1])} and {CORNERS[-1]}, from two sources. The first is a "
+        "transient of the filter on transistors, with four OTAs extracted from their layout and the bias block on "
+        "its schematic (benches/thd_tran.sp, with the 1 kOhm source, IX = IY = 10 uA and 1 pF load of the ac bench), "
+        f"at {F0 / 1e3:g} kHz and at {F0 / QUARTER / 1e3:g} kHz, the latter with its step and length scaled alike; it "
+        "takes the THD of v(vout) with bauxite.spectrum.thd over its last four whole periods, harmonics 2 to 10. The "
+        "filter's DC transfer on transistors (benches/thd_static.sp) gives the THD that the same sine has through a "
+        "filter without capacitance. The second source is the model, fitted by the model bench of "
+        "signoff/biquad.toml at each corner: from its model_params.json we take biquad.static_thd at DC and "
+        f"biquad.thd at {', '.join(frequency_words(f) for f in MODEL_FREQUENCIES[1:-1])} and "
+        f"{frequency_words(MODEL_FREQUENCIES[-1])}, the model's loop solved in time over whole periods after "
+        "settling. The specification's stretch row asks -50 dBc or better, from the model. The transients are too "
+        "long for CI, so only `make thd` runs them.")
     compare = []
     for corner in CORNERS:
         tran, model = at[corner]["tran"], at[corner]["model"]
@@ -529,11 +605,11 @@ def document(results, step, tolerance):
     out += list_table(f"Transistors against the model at {F0 / 1e3:g} kHz, IY/IX = 1, 0.2 V amplitude",
                       ["Corner", "Figure", "Transistors (dBc)", "Model (dBc)", "Model minus transistors (dB)",
                        f"Within {AGREE_DB:g} dB"], compare)
-    out += ["The model is not static. Each OTA is a fitted Gm(vd) with its lag, in the loop with C1 and C2.",
-            "At DC the even terms of X1 and X4 cancel, since X4 feeds back VOUT against VIN; at any other",
-            "frequency VOUT lags VIN, and the residue of that cancellation grows with the frequency. The",
-            "transistors' DC transfer and the deck at a quarter of the frequency, with its step and length",
-            "scaled alike, show how the transistors' THD grows with the frequency beside the model's.", ""]
+    out += paragraph(
+        "The model is not static. Each OTA is a fitted Gm(vd) with its lag or lead, in the loop with C1 and C2. At "
+        "DC the even terms of X1 and X4 cancel; at any other frequency VOUT lags VIN, and the residue of that "
+        "cancellation grows with the frequency. The transistors' DC transfer and their transient at a quarter of "
+        "the frequency show how their THD grows with the frequency, beside the model's.")
     spread = []
     for corner in CORNERS:
         mine = transistor_spectra(at[corner]["tran"], at[corner]["tran_quarter"], at[corner]["static"])
@@ -549,23 +625,33 @@ def document(results, step, tolerance):
     out += list_table("THD by frequency, IY/IX = 1, 0.2 V amplitude",
                       ["Corner", "Frequency", "Transistors THD (dBc)", "HD2 (dBc)", "HD3 (dBc)", "Model THD (dBc)",
                        "HD2 (dBc)", "HD3 (dBc)"], spread)
+    out += paragraph(
+        "biquad.thd steps the model at a quarter of its shortest lag or C/Gm, or finer, and takes two whole periods "
+        "after two to settle. We check both choices at each corner and frequency: the THD with "
+        f"{SETTLE_LONGER} periods to settle, and with a step of 1/{FINER} of the shortest time constant, lag or lead, "
+        f"must each lie within {MODEL_TOLERANCE_DB:g} dB of the figure.")
+    out += list_table("Numerical checks of the model", ["Check", "Figure", "Held to", "Result"],
+                      [[name, value, held, "holds" if holds else "fails"] for name, value, held, holds in model_rows])
     points = round(1 / (F0 * step))
-    out += [f"ngspice takes the deck's step, {step * 1e9:g} ns, as its largest and keeps to it on this slow sine:",
-            f"{points:,} points a period of the fundamental and {points // 10:,} of the tenth harmonic, under the",
-            f"options of signoff/biquad.toml (reltol = {tolerance:g}, Gear, KLU). We check the numerical floor four",
-            f"ways at {CHECK_CORNER}. The same deck at half the step must give the same THD, which shows that the",
-            "step sets no floor. The step leaves Newton's tolerance as it was, so the same deck at",
-            f"reltol = {tolerance / TIGHTEN:g} must give the same THD too. The THD of v(vin), which the source drives",
-            "through 1 kOhm into the filter's input, shows the floor of the record's sampling and of the",
-            "spectrum, and must lie well under that of v(vout). The THD over each half of the window must agree",
-            "if the output has settled.", ""]
+    out += paragraph(
+        f"ngspice takes the deck's step, {step * 1e9:g} ns, as its largest and keeps to it on this slow sine: "
+        f"{points:,} points a period of the fundamental and {points // 10:,} of the tenth harmonic, under the options "
+        f"of signoff/biquad.toml (reltol = {tolerance:g}, Gear, KLU). We check the numerical floor four ways at "
+        f"{CHECK_CORNER}. The same deck at half the step must give the same THD, which shows that the step sets no "
+        "floor. The step leaves Newton's tolerance as it was, so the same deck at "
+        f"reltol = {tolerance / TIGHTEN:g} must give the same THD too. The THD of v(vin), which the source drives "
+        "through 1 kOhm into the filter's input, shows the floor of the record's sampling and of the spectrum, and "
+        "must lie well under that of v(vout). The THD over each half of the window must agree if the output has "
+        "settled.")
     out += list_table(f"Numerical checks of the transient at {CHECK_CORNER}, {F0 / 1e3:g} kHz",
                       ["Check", "Figure", "Held to", "Result"],
                       [[name, value, held, "holds" if holds else "fails"] for name, value, held, holds in rows])
-    out += ["Each run names the commit of the tree it ran on. The record reads a kept run only while the",
-            "files its figures hang on are those of the tree that writes the record: ip/ and layout/ota.py,",
-            "the options of signoff/biquad.toml, the deck and post of a transistor run, and model/ and",
-            "benches/model_bench.py for the model.", ""]
+    out += paragraph(
+        "Each run names the commit of the tree it ran on. The record reads a kept run only while the files its "
+        "figures hang on are those of the tree that writes the record: ip/ and layout/ota.py, the options of "
+        "signoff/biquad.toml, the deck and post of a transistor run, and model/ and benches/model_bench.py for the "
+        "model. The model runs from a copy of signoff/biquad.toml without its own rows, since signoff sim would "
+        "judge the row of the model's corner, held at tt alone, at each corner.")
     run_rows = [[PLANS[name].words, PLANS[name].corner, f"``{result.command}``", result.commit or "-",
                  minutes(result.seconds), result.state] for name, result in results.items()]
     out += list_table("Runs", ["Run", "Corner", "Command", "Commit", "Run time", "Result"], run_rows)
@@ -578,6 +664,8 @@ def write_inputs():
     RUNS.mkdir(parents=True, exist_ok=True)
     CONFIG.write_text("# Generated by tools/thd.py from signoff/biquad.toml for `make thd`; CI does not run it.\n"
                       + configs.derived(extra=BENCHES))
+    MODEL_CONFIG.write_text("# Generated by tools/thd.py from signoff/biquad.toml for `make thd`, without its own "
+                            "rows; CI does not run it.\n" + configs.derived(drop=("fault", "spec")))
     HALF_DECK.write_text(half_step_deck(DECK.read_text()))
     QUARTER_DECK.write_text(quarter_deck(DECK.read_text()))
     TOL_DECK.write_text(tight_tol_deck(DECK.read_text(), signoff_reltol() / TIGHTEN))
@@ -603,7 +691,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if not args.report:
         write_inputs()
-        tree = commit()
+        tree = commit(ignore=(os.path.relpath(DOC, ROOT),))
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             list(pool.map(lambda name: run(name, tree), args.only))
     results = {name: read_result(name) for name in PLANS}
