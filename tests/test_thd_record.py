@@ -252,24 +252,20 @@ def test_model_spectra_and_checks_of_a_small_model():
         assert fine == pytest.approx(spectra[frequency]["thd"], abs=0.01)
 
 
-@pytest.mark.parametrize("settled, fine, holds", [((0.1, 0.0), (0.0, -0.15), (True, True)),
-                                                  ((0.3, 0.0), (0.0, 0.0), (False, True)),
-                                                  ((-0.3, 0.0), (0.0, 0.0), (False, True)),
-                                                  ((0.0, 0.0), (0.0, 0.25), (True, False)),
-                                                  ((0.0, 0.0), (0.0, -0.25), (True, False))])
+@pytest.mark.parametrize("settled, fine, holds", [(0.1, -0.15, True), (0.3, 0.0, False), (-0.3, 0.0, False),
+                                                  (0.0, 0.25, False), (0.0, -0.25, False)])
 def test_model_check_rows(settled, fine, holds):
     result = good("model@slow_cold")
-    result.checks[40e3] = (-52.0 + settled[0], -52.0 + fine[1])
+    result.checks[40e3] = (-52.0 + settled, -52.0 + fine)
     rows = thd.model_check_rows("slow_cold", result)
-    assert len(rows) == 6 and all(row[0].startswith("slow_cold, ") for row in rows)
-    assert [row[3] for row in rows[4:]] == list(holds) and all(row[3] for row in rows[:4])
-    assert rows[4][0] == "slow_cold, 40 kHz, 6 periods to settle"
-    assert rows[5][1] == f"{-52.0 + fine[1]:.2f} dBc, {fine[1]:+.2f} dB"
+    assert [row[:2] for row in rows] == [("slow_cold", "2.5 kHz"), ("slow_cold", "10 kHz"), ("slow_cold", "40 kHz")]
+    assert rows[0] == ("slow_cold", "2.5 kHz", "-80.00", "+0.00", "-0.01", True)
+    assert rows[2] == ("slow_cold", "40 kHz", "-52.00", f"{settled:+.2f}", f"{fine:+.2f}", holds)
 
 
 def test_model_check_rows_without_the_model_fail():
     rows = thd.model_check_rows("tt", missing("model@tt"))
-    assert len(rows) == 6 and not any(row[3] for row in rows) and {row[1] for row in rows} == {"missing"}
+    assert rows == [("tt", words, "missing", "missing", "missing", False) for words in ("2.5 kHz", "10 kHz", "40 kHz")]
 
 
 def test_read_result_without_record(tmp_path):
@@ -460,9 +456,8 @@ def test_document_complete():
     flat = " ".join(text.split())
     assert "10,000 points a period" in flat
     assert "reltol = 0.0001," in flat and "reltol = 1e-05 must" in flat
-    assert text.count("     - holds") == 4 + 3 * 6
-    assert row("fast_hot, 40 kHz, step of 1/8 of the shortest time constant", "-52.01 dBc, +2.49 dB", "within 0.2 dB",
-               "fails") not in text
+    assert text.count("     - holds") == 4 + 3 * 3
+    assert row("fast_hot", "40 kHz", "-49.50", "+0.00", "-0.01", "holds") in text
     assert text.count("abc1234") == 14 and text.count("25.0 min") == 14
     assert ("``signoff sim build/thd/thd.toml thd_quarter --corner slow_cold --out build/thd/slow_cold/tran_quarter "
             "-j 1``") in text
@@ -509,14 +504,16 @@ def test_document_with_a_model_check_missing_fails():
     del results["model@tt"].checks[10e3]
     text, problems = thd.document(results, 10e-9, 1e-4)
     assert problems == ["model@tt: no numerical check of the model at 10 kHz"]
-    assert row("tt, 10 kHz, 6 periods to settle", "missing", "within 0.2 dB", "fails") in text
+    assert row("tt", "10 kHz", "missing", "missing", "missing", "fails") in text
 
 
 def test_document_with_a_model_check_that_fails():
     results = complete()
     results["model@slow_cold"].checks[2.5e3] = (-80.5, -80.0)
     text, problems = thd.document(results, 10e-9, 1e-4)
-    assert problems == ["slow_cold, 2.5 kHz, 6 periods to settle: does not hold (-80.50 dBc, -0.50 dB)"]
+    assert problems == ["the model at slow_cold, 2.5 kHz: does not hold (-80.00 dBc, -0.50 dB with longer settling, "
+                        "+0.00 dB at the finer step)"]
+    assert row("slow_cold", "2.5 kHz", "-80.00", "-0.50", "+0.00", "fails") in text
 
 
 def test_document_with_the_bench_and_the_parameters_apart_fails():
@@ -530,7 +527,7 @@ def test_document_with_no_runs():
     results = {name: missing(name) for name in thd.PLANS}
     text, problems = thd.document(results, 10e-9, 1e-4)
     assert len(problems) == 14
-    assert text.count("     - fails") == 4 + 3 * 6 and text.count("     - not run\n") == 14 + 3 * 3
+    assert text.count("     - fails") == 4 + 3 * 3 and text.count("     - not run\n") == 14 + 3 * 3
 
 
 def test_plans():
