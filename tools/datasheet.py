@@ -638,8 +638,8 @@ def record_section(path, made_by, about, reader, doc_path=DOC):
     return out
 
 
-THD_TABLE = "THD at tt, IY/IX = 1, 10 kHz, 0.2 V amplitude"
-THD_SOURCES_TABLE = "THD at tt, IY/IX = 1, 0.2 V amplitude, by source and frequency"
+THD_TABLE = "Transistors against the model at 10 kHz, IY/IX = 1, 0.2 V amplitude"
+THD_SOURCES_TABLE = "THD by frequency, IY/IX = 1, 0.2 V amplitude"
 THD_NOTE = "the design failure note on the model's THD against the transistors"
 
 
@@ -652,11 +652,13 @@ def record_number(cell):
 
 
 def table_cell(tables, title, first, column):
-    """The cell of a record table whose first cell is first, under the header column; None if there is none."""
+    """The cell of a record table whose first cell is first (or whose first cells are the tuple first), under the
+    header column; None if there is none."""
+    first = (first,) if isinstance(first, str) else tuple(first)
     for name, header, rows in tables:
         if name == title and column in header:
             for row in rows:
-                if row[0] == first:
+                if tuple(row[:len(first)]) == first:
                     return row[header.index(column)]
     return None
 
@@ -667,8 +669,8 @@ def thd_caveat(reader, path=None):
     if not path.is_file():
         return None
     tables = rst_tables(path.read_text())
-    ours = record_number(table_cell(tables, THD_TABLE, "THD (dBc)", "Transistors (extracted OTAs)") or "")
-    model = record_number(table_cell(tables, THD_TABLE, "THD (dBc)", "Model") or "")
+    ours = record_number(table_cell(tables, THD_TABLE, ("tt", "THD"), "Transistors (dBc)") or "")
+    model = record_number(table_cell(tables, THD_TABLE, ("tt", "THD"), "Model (dBc)") or "")
     if ours is None or model is None:
         reader.lack(f"THD at tt on transistors and from the model, from the THD record's table {THD_TABLE!r}")
         return "- Row thd judges the model; the THD record gives no pair of figures at tt to read it against the transistors."
@@ -676,8 +678,8 @@ def thd_caveat(reader, path=None):
     words = (f"- Row thd judges the model. At tt the THD record reads {ours:.1f} dBc on transistors with four extracted "
              f"OTAs against the model's {model:.1f} dBc, so the model lies {abs(ours - model):.1f} dB {side} the "
              "filter.")
-    static = record_number(table_cell(tables, THD_SOURCES_TABLE, "DC transfer, transistors", "THD (dBc)") or "")
-    slow = record_number(table_cell(tables, THD_SOURCES_TABLE, "Transistors, 2.5 kHz", "THD (dBc)") or "")
+    static = record_number(table_cell(tables, THD_SOURCES_TABLE, ("tt", "DC"), "Transistors THD (dBc)") or "")
+    slow = record_number(table_cell(tables, THD_SOURCES_TABLE, ("tt", "2.5 kHz"), "Transistors THD (dBc)") or "")
     if static is not None and slow is not None:
         words += f" The filter's DC transfer gives {static:.1f} dBc and the transient at 2.5 kHz {slow:.1f} dBc"
         words += (f": the part that the model lacks grows with frequency; see {THD_NOTE}." if static < slow < ours

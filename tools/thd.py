@@ -482,7 +482,7 @@ def model_check_rows(corner, result):
             rows.append((corner, words, "missing", "missing", "missing", False))
             continue
         base = result.spectra[frequency]["thd"]
-        changes = [value - base for value in result.checks[frequency]]
+        changes = [round(value - base, 2) + 0.0 for value in result.checks[frequency]]  # + 0.0: no -0.00
         rows.append((corner, words, f"{base:.2f}", *(f"{change:+.2f}" for change in changes),
                      all(abs(change) <= MODEL_TOLERANCE_DB for change in changes)))
     return rows

@@ -85,7 +85,7 @@ The crossings of process, temperature, supply and passives are in the crossing r
 (doc/crossings.rst), the offset and filter spread over mismatch in the mismatch records
 (doc/mismatch.rst), the drawn OTA, its wire capacitance and its rule figures in the OTA
 layout record (doc/layout.rst), and the model's THD against a transient of the filter on
-transistors in the THD record (doc/thd.rst).
+transistors at tt, slow_cold and fast_hot in the THD record (doc/thd.rst).
 
 ![The drawn OTA, 179 by 602 um, from layout/ota.py: the npn13G2 gain-cell array at the top,
 the output mirrors at the bottom](doc/ota_layout.png)
