@@ -1,6 +1,7 @@
 """Model bench: the Python model fitted to one OTA and the filter's capacitors at a corner, against the filter on transistors."""
 
 import argparse
+import dataclasses
 import json
 import math
 import os
@@ -30,6 +31,8 @@ DEGREE = 7  # of each Gm(vd) polynomial
 LOAD = 1e-12  # on VOUT, as in every filter bench
 AC_RUN = "lin 10 20k 200k"  # Gm's phase and the pins' capacitance, as the gm bench
 NOISE_RUN = "dec 20 10 1meg"
+SKEW_INPUTS = (-0.2, -0.1, 0.0, 0.1, 0.2)  # DC vd of the delay's skew, V: the swing of X1 and X4 in the THD test
+SKEW_RUN = "lin 1 10k 10k"  # Gm's delay, well below its poles
 SENSE = 1e6  # V per A of output current, for .noise
 RPPD = "w=1u l=154u b=0"  # as Rs
 RPPD_TOLERANCE = 0.10
@@ -107,6 +110,47 @@ def ota_deck(header, cells):
 
 def ota_marks():
     return [f"{run}_{fit.tag(ratio)}" for ratio in RATIOS for run in ("dc_inp", "dc_inn", "dc_out", "ac_inp", "ac_inn", "ac_out")]
+
+
+LAW_RATIO = min(RATIOS)  # where the skew's slope is taken again for its law in IY/IX
+LAW_INPUT = 0.1  # V, the slope's +-vd
+
+
+def skew_deck(header, cells):
+    """Gm's delay at DC inputs across the span on each drive at IY/IX = TOP_RATIO, and at +-LAW_INPUT at LAW_RATIO."""
+    lines = ["* model bench: one OTA, Gm's delay at DC inputs across the span",
+             *ota_circuit(header, cells), ".control", *CONTROL, f"save i({fit.HOLD})"]
+    for ratio, inputs in skew_runs():
+        lines.append(f"alter iy dc = {ratio_current(ratio)}")
+        for drive, source, sign in (("inp", fit.INP, 1), ("inn", fit.INN, -1)):
+            lines.append(f"alter {source} acmag = 1")
+            for vd in inputs:
+                name = fit.skew_name(drive, vd, ratio)
+                lines += [f"alter {source} dc = {VREF + sign * vd:.6g}", f"ac {SKEW_RUN}", ngspice.mark(Path(name).stem),
+                          f"wrdata {name} i({fit.HOLD})"]
+            lines += [f"alter {source} dc = {VREF:g}", f"alter {source} acmag = 0"]
+    return "\n".join([*lines, ".endc", ".end", ""])
+
+
+def skew_runs():
+    return ((TOP_RATIO, SKEW_INPUTS), (LAW_RATIO, (-LAW_INPUT, LAW_INPUT)))
+
+
+def skew_marks():
+    return [Path(fit.skew_name(drive, vd, ratio)).stem for ratio, inputs in skew_runs() for drive in ("inp", "inn")
+            for vd in inputs]
+
+
+def with_skew(otas, skews, exponents):
+    """Each OTA with its drives' skews, fitted at TOP_RATIO and scaled as (IY/IX)^-p.
+
+    The skew comes from a mirror pole whose current follows IY, which would give p = 1 in weak
+    inversion; the mirror leaves weak inversion as IY rises, so p, fitted per drive from the
+    slopes at LAW_RATIO and TOP_RATIO, comes out below 1.
+    """
+    return {ratio: dataclasses.replace(ota, **{f"skew_{drive}": tuple(c * (ratio / TOP_RATIO) ** -exponents[drive]
+                                                                      for c in skews[drive]) for drive in ("inp", "inn")})
+            for ratio, ota in otas.items()}
 
 
 def noise_deck(header, cells):
@@ -292,6 +336,7 @@ def main(argv=None):
     took["ota"] = run(folder, "model_ota", ota_deck(header, cells), ota_marks())
     took["noise"] = run(folder, "model_noise", noise_deck(header, cells), noise_marks())
     took["beta"] = run(folder, "model_beta", beta_deck(header, cells, npn), [f"beta_{fit.tag(r)}" for r in RATIOS])
+    took["skew"] = run(folder, "model_skew", skew_deck(header, cells), skew_marks())
     took["caps"] = run(folder, "model_caps", cap_deck(header, capacitors), ["caps"])
     took["filter"] = run(folder, "model_filter", filter_deck(header, cells, args.top), ["filter"])
 
@@ -308,6 +353,10 @@ def main(argv=None):
     started = time.monotonic()
     beta = betas(folder, npn)
     otas = {ratio: fit.ota(folder, ratio, VREF, SPAN, beta[ratio], DEGREE) for ratio in RATIOS}
+    skews = {drive: fit.drive_skew(folder, drive, SKEW_INPUTS, TOP_RATIO) for drive in ("inp", "inn")}
+    exponents = {drive: fit.power_law(*(fit.drive_slope(folder, drive, LAW_INPUT, ratio) for ratio in (LAW_RATIO, TOP_RATIO)),
+                                      LAW_RATIO, TOP_RATIO) for drive in ("inp", "inn")}
+    otas = with_skew(otas, skews, exponents)
     node = {name: fit.source_capacitance(folder / "model_caps.txt", f"v{name}") for name in capacitors}
     params = biquad.Filter(c_n1=node["n1"], c_vout=node["vout"] + LOAD, otas=otas, corner=corner)
 
@@ -342,6 +391,10 @@ def main(argv=None):
         "gm_model_us": ota.gm * 1e6,
         "c1_model_pf": params.c1(ota) * 1e12,
         "c2_model_pf": params.c2(ota) * 1e12,
+        "skew_inp_ns_per_v": fit.odd_slope(ota.skew_inp, biquad.THD_AMPLITUDE) * 1e9,
+        "skew_inn_ns_per_v": fit.odd_slope(ota.skew_inn, biquad.THD_AMPLITUDE) * 1e9,
+        "skew_inp_law": exponents["inp"],
+        "skew_inn_law": exponents["inn"],
     }
     for name, value in figures.items():
         if not math.isfinite(value):
@@ -359,6 +412,11 @@ def main(argv=None):
           f"fund_mv the output's fundamental amplitude")
     print("# beta_n: mean IC/IB of Q3 and Q4 with the inputs at VREF; beta_err_pct the seed paper's equation (8), "
           "(2/beta_N)(IY/IX), which the fitted Gm already holds and which carries Gm between fitted ratios")
+    print(f"# skew_inp_ns_per_v, skew_inn_ns_per_v: change of Gm's delay with vd on each drive at IY/IX = {TOP_RATIO:g}, "
+          f"as the slope that gives the same second harmonic for a {biquad.THD_AMPLITUDE:g} V sine; fitted as a "
+          f"polynomial of degree {fit.SKEW_DEGREE} to Gm's phase at {SKEW_RUN.split()[-1]}Hz and DC inputs "
+          f"{SKEW_INPUTS[0]:g} to {SKEW_INPUTS[-1]:g} V; skew_inp_law, skew_inn_law: p of the skew's (IY/IX)^-p "
+          f"law, from its slope over +-{LAW_INPUT:g} V at IY/IX = {LAW_RATIO:g} and {TOP_RATIO:g}")
     for ratio, one in sorted(otas.items()):
         print(f"# IY/IX = {ratio:g}: Gm {1e6 * one.gm:.5g} uS (INP {1e6 * biquad.slope(one.inp, 0):.5g}, "
               f"INN {1e6 * biquad.slope(one.inn, 0):.5g}), beta {one.beta:.4g}, beta error {100 * params.ratio_error(ratio):.3g} %, "

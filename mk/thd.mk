@@ -11,3 +11,12 @@ thd: $(VENV_READY)
 # the record again from the kept runs
 thd-report: $(VENV_READY)
 	$(PYTHON) tools/thd.py --report
+
+# Source of the dynamic second harmonic: one OTA's Gm delay against vd and its second harmonic in a
+# transient, on the extracted OTA and on copies of ip/ota.sp with one part changed, into
+# build/hd2_source/result.json. About an hour on two cores; HD2_SOURCE_FLAGS="--only PLAN,... --corner C".
+HD2_SOURCE_FLAGS ?=
+
+.PHONY: hd2-source
+hd2-source: $(VENV_READY)
+	$(PYTHON) tools/hd2_source.py $(HD2_SOURCE_FLAGS)

@@ -9,6 +9,12 @@ F is a polynomial fitted to a DC sweep of one OTA, driven on INP for X1 and X3 a
 and X4, as in the filter, so it carries the gain cell's finite beta and the channel-length
 modulation of the mirrors. Voltages are taken from VREF.
 
+The lag holds at vd = 0. The OTA's delay also moves with vd, mostly through the NMOS mirror of
+the i4 branch, whose pole follows its current; each drive carries that change as its skew s(vd),
+a polynomial fitted to Gm's phase at a few DC inputs. The skew's odd part puts a current
+-(s1/2) Gm d(vd^2)/dt out of each OTA, which is even in vd, lies 90 deg from the curves' second
+harmonic and does not cancel between X1 and X4, as the curves' even terms do at DC.
+
     X1  INP=VIN   INN=VREF  OUT=N1     vd1 = vin
     X2  INP=VREF  INN=N1    OUT=N1     vd2 = -v1
     X3  INP=N1    INN=VREF  OUT=VOUT   vd3 = v1
@@ -113,10 +119,12 @@ class Ota:
     beta: float  # IC/IB of the gain cell's Q3 and Q4
     noise_f: tuple = ()  # Hz
     noise_v: tuple = ()  # input-referred density, V/sqrt(Hz)
+    skew_inp: tuple = ()  # delay of the INP drive at vd less that at vd = 0, s/V^k for k = 1, 2, ...
+    skew_inn: tuple = ()  # the same of the INN drive
 
     def __post_init__(self):
         numbers = [*self.inp, *self.inn, self.span, self.go, self.tau_inp, self.tau_inn, self.cin_inp, self.cin_inn,
-                   self.cout, self.beta, *self.noise_f, *self.noise_v]
+                   self.cout, self.beta, *self.noise_f, *self.noise_v, *self.skew_inp, *self.skew_inn]
         if not all(math.isfinite(float(x)) for x in numbers):
             raise ModelError("an OTA parameter is not finite")
         if self.beta <= 2:
@@ -136,6 +144,11 @@ class Ota:
     def gm(self):
         """Gm at vd = 0, mean of the two drives, S."""
         return 0.5 * (slope(self.inp, 0.0) + slope(self.inn, 0.0))
+
+    def skew(self, drive, vd):
+        """Delay of a drive ('inp' or 'inn') at vd less that at vd = 0, s."""
+        coefficients = self.skew_inp if drive == "inp" else self.skew_inn
+        return vd * polyval(coefficients, vd) if coefficients else 0.0
 
     def density(self, f):
         """Input-referred noise density at f, interpolated on log-log axes."""
@@ -174,8 +187,8 @@ class Filter:
         """The OTA at IY/IX = ratio, interpolated between fitted ratios.
 
         Between two fitted ratios, beta, the curves over gain_factor(IY/IX, beta), go over IY/IX,
-        tau times IY/IX and the capacitances go linearly with IY/IX, since Gm, go and 1/tau each
-        follow IY. Noise density goes as a power.
+        tau and the delay's skew times IY/IX and the capacitances go linearly with IY/IX, since Gm,
+        go and 1/tau each follow IY. Noise density goes as a power.
         """
         ratios = sorted(self.otas)
         for known in ratios:
@@ -211,7 +224,9 @@ class Filter:
                    tau_inp=mix(a.tau_inp * low, b.tau_inp * high) / ratio,
                    tau_inn=mix(a.tau_inn * low, b.tau_inn * high) / ratio,
                    cin_inp=mix(a.cin_inp, b.cin_inp), cin_inn=mix(a.cin_inn, b.cin_inn), cout=mix(a.cout, b.cout),
-                   beta=beta, noise_f=noise_f, noise_v=noise_v)
+                   beta=beta, noise_f=noise_f, noise_v=noise_v,
+                   skew_inp=skew_mix(a.skew_inp, b.skew_inp, low, high, ratio, mix),
+                   skew_inn=skew_mix(a.skew_inn, b.skew_inn, low, high, ratio, mix))
 
     def ratio_error(self, ratio):
         """The seed paper's Gm error from finite beta, (2/beta_N)(IY/IX), at IY/IX = ratio."""
@@ -224,6 +239,13 @@ class Filter:
     def c2(self, ota):
         """VOUT total: X4's INN and the output of X3."""
         return self.c_vout + ota.cin_inn + ota.cout
+
+
+def skew_mix(x, y, low, high, ratio, mix):
+    """The skew coefficients between two fitted ratios, each times its IY/IX, mixed, over IY/IX."""
+    size = max(len(x), len(y))
+    x, y = np.pad(np.array(x, dtype=float) * low, (0, size - len(x))), np.pad(np.array(y, dtype=float) * high, (0, size - len(y)))
+    return tuple(float(c) / ratio for c in mix(x, y))
 
 
 # Operating point and small signal
@@ -345,9 +367,12 @@ def noise_rms(params, ratio, band=NOISE_BAND, per_decade=200):
 def transient(params, ratio, vin, t_end, dt, vin_slope=None):
     """(t, vout) of the loop driven by vin(t), from its DC point, by fixed-step fourth-order Runge-Kutta.
 
-    vin: a function of time, from VREF; vin_slope its derivative, needed only where an OTA leads
-    and taken by a central difference when not given. vout is from VREF. Raises when an OTA
-    leaves its fitted range.
+    vin: a function of time, from VREF; vin_slope its derivative, needed only where X1 leads or
+    has a skew, and taken by a central difference when not given. vout is from VREF. Raises
+    when an OTA leaves its fitted range.
+
+    An OTA whose delay depends on vd (its skew, s(vd)) puts out F(vd(t - s)), that is, adds
+    -F'(vd) s(vd) dvd/dt; its odd part makes a second harmonic in quadrature with F's.
     """
     ota = params.ota(ratio)
     p, n, go, span = ota.inp, ota.inn, ota.go, ota.span
@@ -355,7 +380,9 @@ def transient(params, ratio, vin, t_end, dt, vin_slope=None):
     tau = (ota.tau_inp, ota.tau_inn, ota.tau_inp, ota.tau_inn)
     lagged = [k for k in range(4) if tau[k] > 0]
     lead = [-min(t, 0.0) for t in tau]
-    if lead[0] and vin_slope is None:
+    drives = ("inp", "inn", "inp", "inn")
+    skewed = [bool(ota.skew_inp if d == "inp" else ota.skew_inn) for d in drives]
+    if (lead[0] or skewed[0]) and vin_slope is None:
         h = dt * 1e-3
 
         def vin_slope(t):
@@ -379,8 +406,9 @@ def transient(params, ratio, vin, t_end, dt, vin_slope=None):
         rhs1 = current[0] + current[1] + current[3] - 3 * go * y[0]
         rhs2 = current[2] - go * y[1]
 
-        # A lead adds tau dF/dt, which holds the node slopes; vd2 = -v1, vd3 = v1, vd4 = -vout.
-        a = [lead[k] * slope(curves[k], drive[k]) if lead[k] else 0.0 for k in range(4)]
+        # A lead adds tau dF/dt and a skew -s dF/dt, which hold the node slopes; vd2 = -v1, vd3 = v1, vd4 = -vout.
+        a = [(lead[k] - ota.skew(drives[k], drive[k])) * slope(curves[k], drive[k]) if lead[k] or skewed[k] else 0.0
+             for k in range(4)]
         if a[0]:
             rhs1 += a[0] * vin_slope(t)
         m11, m12, m21 = c1 + a[1], a[3], -a[2]
@@ -481,6 +509,7 @@ OTA_KEYS = {  # field: key in the file, with its unit
     "inp": "iout_inp_a_per_v_pow_k", "inn": "iout_inn_a_per_v_pow_k", "span": "vd_span_v", "go": "go_s",
     "tau_inp": "lag_inp_s", "tau_inn": "lag_inn_s", "cin_inp": "cin_inp_f", "cin_inn": "cin_inn_f", "cout": "cout_f",
     "beta": "beta_n", "noise_f": "noise_frequency_hz", "noise_v": "noise_input_v_per_rthz",
+    "skew_inp": "delay_skew_inp_s_per_v_pow_k", "skew_inn": "delay_skew_inn_s_per_v_pow_k",
 }
 
 

@@ -13,6 +13,8 @@ KELVIN = 273.15
 HOLD = "vhold"  # holds OUT at VREF; i(vhold) is the current out of OUT
 INP = "vsig"  # drives INP
 INN = "vneg"  # drives INN
+SKEW_DEGREE = 3  # of the delay's change with vd: odd part exact on inputs at +-x
+SKEW_TOLERANCE = 0.1  # the delay polynomial's worst miss, of the delays' range
 
 
 class FitError(ValueError):
@@ -108,6 +110,40 @@ def lag(f, gm):
     return float(-np.sum(phase * w) / np.sum(w**2))
 
 
+def delay(f, gm):
+    """Delay of Gm at one frequency, -phase / w, s; the phase must lie within +-45 deg."""
+    f, gm = _finite(np.atleast_1d(f), np.atleast_1d(np.asarray(gm, dtype=complex)), least=1)
+    if len(f) != 1:
+        raise FitError(f"{len(f)} frequencies where the delay is read at one")
+    if f[0] <= 0 or gm[0] == 0:
+        raise FitError("the frequency must be positive and Gm nonzero")
+    phase = float(np.angle(gm[0]))
+    if abs(phase) > math.pi / 4:
+        raise FitError(f"Gm's phase is {math.degrees(phase):.3g} deg, no small excess phase")
+    return -phase / (2 * math.pi * float(f[0]))
+
+
+def skew(vd, delays, degree=SKEW_DEGREE, tolerance=SKEW_TOLERANCE):
+    """Coefficients c_1..c_degree (s/V^k) of the delay's change with vd, delay(vd) - delay(0).
+
+    A polynomial of this degree, with a free constant, is fitted to the delays at the DC inputs
+    vd. Fails without a point at vd = 0, with too few points, or with a residual above tolerance
+    times the delays' range anywhere.
+    """
+    vd, delays = _finite(vd, delays, least=degree + 2)
+    if not np.any(np.abs(vd) < 1e-9):
+        raise FitError("no delay at vd = 0")
+    if len(np.unique(vd)) < degree + 2:
+        raise FitError(f"{len(np.unique(vd))} distinct inputs for {degree + 1} coefficients and a check")
+    basis = np.vander(vd, degree + 1, increasing=True)
+    coefficients, *_ = np.linalg.lstsq(basis, delays, rcond=None)
+    worst = float(np.max(np.abs(basis @ coefficients - delays)))
+    if worst > tolerance * np.ptp(delays):
+        raise FitError(f"the delay's polynomial of degree {degree} misses by {worst * 1e9:.3g} ns, over "
+                       f"{100 * tolerance:g} % of the delays' range")
+    return tuple(float(c) for c in coefficients[1:])
+
+
 def capacitance(f, admittance):
     """C of Im(Y) = w C, least squares through the origin, F."""
     f, admittance = _finite(f, np.asarray(admittance, dtype=complex), least=1)
@@ -195,6 +231,63 @@ def ota(folder, ratio, vref, span, beta, degree=7):
     return biquad.Ota(inp=inp, inn=inn, span=span, go=go, tau_inp=tau_inp, tau_inn=tau_inn, cin_inp=cin_inp,
                       cin_inn=cin_inn, cout=cout, beta=beta, noise_f=tuple(float(x) for x in noise_f),
                       noise_v=tuple(float(x) for x in noise_v))
+
+
+def skew_name(drive, vd, ratio):
+    """The AC table of one drive ('inp' or 'inn') at one DC input vd, V, at IY/IX = ratio."""
+    return f"model_skew_{tag(ratio)}_{drive}_{'m' if vd < 0 else 'p'}{abs(vd) * 1e3:.0f}mv.txt"
+
+
+def drive_skew(folder, drive, inputs, ratio):
+    """The skew of one drive, from its AC tables at the DC inputs (vd, V): i(vhold) at one frequency, 1 V AC on the drive."""
+    delays = []
+    for vd in inputs:
+        table = _read(folder / skew_name(drive, vd, ratio))
+        gm = _column(table, f"i({HOLD})", "complex") * (1 if drive == "inp" else -1)
+        delays.append(_on(table, delay, table.scale, gm))
+    try:
+        return skew(np.asarray(inputs, dtype=float), np.asarray(delays))
+    except FitError as error:
+        raise FitError(f"{folder}: the {drive.upper()} drive at IY/IX = {ratio:g}: {error}") from None
+
+
+def drive_slope(folder, drive, vd, ratio):
+    """(delay(vd) - delay(-vd)) / (2 vd) of one drive from its AC tables at +-vd, s/V."""
+    if not vd > 0:
+        raise FitError(f"the inputs must be +-vd with vd positive, not {vd}")
+    delays = []
+    for x in (-vd, vd):
+        table = _read(folder / skew_name(drive, x, ratio))
+        gm = _column(table, f"i({HOLD})", "complex") * (1 if drive == "inp" else -1)
+        delays.append(_on(table, delay, table.scale, gm))
+    return (delays[1] - delays[0]) / (2 * vd)
+
+
+def power_law(low, high, ratio_low, ratio_high):
+    """The exponent p of a skew that goes as (IY/IX)^-p, from its slopes at two ratios; both of one sign."""
+    if not (low * high > 0 and 0 < ratio_low < ratio_high):
+        raise FitError(f"skew slopes of {low:.4g} and {high:.4g} s/V at IY/IX = {ratio_low:g} and {ratio_high:g} "
+                       "give no power law")
+    return float(-math.log(high / low) / math.log(ratio_high / ratio_low))
+
+
+def odd_slope(coefficients, amplitude):
+    """The delay slope s1 that makes the same second harmonic as a skew, for a sine of this amplitude.
+
+    Of s(vd) = sum c_k vd^k, the odd terms give the second harmonic of -s(vd) dvd/dt: k = 1 gives
+    s1 = c_1, and k = 3 adds c_3 amplitude^2 / 2, k = 5 adds 5 c_5 amplitude^4 / 16... taken here
+    numerically.
+    """
+    if not amplitude > 0:
+        raise FitError(f"the amplitude must be positive, not {amplitude}")
+    if not coefficients:
+        return 0.0
+    angle = 2 * math.pi * np.arange(256) / 256
+    x = amplitude * np.sin(angle)
+    term = x * biquad.polyval(coefficients, x) * np.cos(angle)  # s(vd) dvd/dt over A w
+    second = 2 * np.mean(term * np.sin(2 * angle))
+    # s1 x x' = (s1 A^2 w / 2) sin 2wt, so s1 = 2 second / A
+    return float(2 * second / amplitude)
 
 
 def source_capacitance(path, source):

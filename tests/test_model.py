@@ -217,3 +217,70 @@ def test_static_thd_of_straight_otas_is_at_the_floor():
 def test_static_thd_needs_a_positive_amplitude():
     with pytest.raises(biquad.ModelError):
         biquad.static_thd(filter_of(14.1e-12, 28.2e-12), 1.0, 0.0)
+
+
+# The delay's skew: -F'(vd) s(vd) dvd/dt, with s(vd) = s1 vd on each drive
+
+def skewed(inp=(), inn=()):
+    ota = dataclasses.replace(biquad.linear_ota(GM), skew_inp=inp, skew_inn=inn)
+    return biquad.Filter(c_n1=14e-12, c_vout=28e-12, otas={1.0: ota})
+
+
+def second_sine(params, frequency, amplitude=0.2):
+    """The sin(2 w t) part of vout, over two periods after two of settling, for vin = amplitude sin(w t)."""
+    period = 1 / frequency
+    w = 2 * math.pi * frequency
+    t, v = biquad.transient(params, 1.0, lambda t: amplitude * math.sin(w * t), 4 * period, period / 2048,
+                            lambda t: amplitude * w * math.cos(w * t))
+    window = t >= 2 * period - 1e-12
+    t, v = t[window][:-1], v[window][:-1]
+    return 2 * np.mean(v * np.sin(2 * w * t))
+
+
+def test_skew_gives_a_known_second_harmonic():
+    # X1 and X4 each put -(Gm s1 / 2) d(vd^2)/dt into N1, and vd4^2 = vout^2 ~ vin^2 well below fc,
+    # so HD2 = A w (s1_inp + s1_inn) / 2: 0.2 V at 2 kHz with 30 ns/V on each gives -82.45 dBc.
+    s1, f = 30e-9, 2e3
+    expected = 20 * math.log10(0.2 * 2 * math.pi * f * 2 * s1 / 2)
+    assert biquad.thd(skewed((s1,), (s1,)), 1.0, 0.2, f).hd_dbc(2) == pytest.approx(expected, abs=0.5)
+    assert biquad.thd(skewed((s1,), ()), 1.0, 0.2, f).hd_dbc(2) == pytest.approx(expected - 6.02, abs=0.5)
+    assert biquad.thd(skewed((), (s1,)), 1.0, 0.2, f).hd_dbc(2) == pytest.approx(expected - 6.02, abs=0.5)
+    # opposite skews on the two drives cancel between X1 and X4
+    assert biquad.thd(skewed((s1,), (-s1,)), 1.0, 0.2, f).hd_dbc(2) < expected - 30
+    # an even skew makes no second harmonic
+    assert biquad.thd(skewed((0.0, 1e-7), (0.0, 1e-7)), 1.0, 0.2, f).hd_dbc(2) < expected - 30
+
+
+def test_skew_second_harmonic_sign():
+    # vout gains -(A^2 w / 2)(s1_inp + s1_inn) sin(2 w t) for a skew that delays as vd rises
+    s1, f = 30e-9, 2e3
+    expected = -(0.2**2) * 2 * math.pi * f / 2 * 2 * s1
+    assert second_sine(skewed((s1,), (s1,)), f) == pytest.approx(expected, rel=0.05)
+    assert second_sine(skewed((-s1,), (-s1,)), f) == pytest.approx(-expected, rel=0.05)
+
+
+def test_skew_between_fitted_ratios_goes_as_the_lag():
+    low = dataclasses.replace(biquad.linear_ota(GM / 10), skew_inp=(40e-9,), skew_inn=(20e-9, 1e-7))
+    high = dataclasses.replace(biquad.linear_ota(GM), skew_inp=(10e-9,), skew_inn=(4e-9,))
+    params = biquad.Filter(c_n1=14e-12, c_vout=28e-12, otas={0.1: low, 1.0: high})
+    half = params.ota(0.55)
+    # times IY/IX, linear: (0.1 * 40 + 1 * 10) / 2 / 0.55 ns/V
+    assert half.skew_inp == pytest.approx(((0.1 * 40e-9 + 10e-9) / 2 / 0.55,))
+    assert half.skew_inn == pytest.approx(((0.1 * 20e-9 + 4e-9) / 2 / 0.55, 0.1 * 1e-7 / 2 / 0.55))
+    assert params.ota(1.0).skew(drive="inn", vd=0.1) == pytest.approx(0.4e-9)
+
+
+def test_skew_round_trips_and_must_be_in_the_file():
+    params = skewed((25e-9, 1e-8, 3e-7), (38e-9,))
+    data = biquad.to_dict(params)
+    assert biquad.from_dict(data) == params
+    data["otas"][0].pop("delay_skew_inn_s_per_v_pow_k")
+    with pytest.raises(biquad.ModelError, match="delay_skew_inn"):
+        biquad.from_dict(data)
+    data = biquad.to_dict(params)
+    data["otas"][0]["delay_skew_inp_s_per_v_pow_k"] = [float("nan")]
+    with pytest.raises(biquad.ModelError, match="not finite"):
+        biquad.from_dict(data)
+    data["otas"][0]["delay_skew_inp_s_per_v_pow_k"] = "slow"
+    with pytest.raises(biquad.ModelError):
+        biquad.from_dict(data)

@@ -136,3 +136,76 @@ def test_source_capacitance(tmp_path):
     assert fit.source_capacitance(path, "vn1") == pytest.approx(14e-12, rel=1e-9)
     with pytest.raises(fit.FitError, match="no capacitor"):
         fit.source_capacitance(path, "vvout")
+
+
+# The delay's skew
+
+SKEW = (30e-9, 40e-9, 150e-9)  # s/V^k, k = 1, 2, 3
+SKEW_VD = np.array([-0.2, -0.1, 0.0, 0.1, 0.2])
+
+
+def delays_of(coefficients, vd, d0=14e-9):
+    return d0 + vd * np.polyval(np.array(coefficients)[::-1], vd)
+
+
+def test_skew_recovers_a_known_cubic():
+    assert fit.skew(SKEW_VD, delays_of(SKEW, SKEW_VD)) == pytest.approx(SKEW, rel=1e-6)
+
+
+def test_skew_fails_without_zero_or_points_or_on_a_bad_fit():
+    with pytest.raises(fit.FitError, match="vd = 0"):
+        fit.skew(SKEW_VD + 0.05, delays_of(SKEW, SKEW_VD))
+    with pytest.raises(fit.FitError, match="too few"):
+        fit.skew(SKEW_VD[1:4], delays_of(SKEW, SKEW_VD[1:4]))
+    with pytest.raises(fit.FitError, match="misses by"):
+        fit.skew(SKEW_VD, np.array([14e-9, 40e-9, 14e-9, 40e-9, 14e-9]))
+    with pytest.raises(fit.FitError):
+        fit.skew(SKEW_VD, np.array([14e-9, np.nan, 14e-9, 16e-9, 18e-9]))
+
+
+def test_delay_of_a_known_phase():
+    w = 2 * math.pi * 10e3
+    assert fit.delay([10e3], [GM * np.exp(-1j * w * TAU)]) == pytest.approx(TAU, rel=1e-9)
+    assert fit.delay([10e3], [GM * np.exp(1j * w * TAU)]) == pytest.approx(-TAU, rel=1e-9)
+    with pytest.raises(fit.FitError, match="phase"):
+        fit.delay([10e3], [-GM])
+    with pytest.raises(fit.FitError, match="one"):
+        fit.delay([10e3, 20e3], [GM, GM])
+
+
+def test_odd_slope_of_a_cubic_skew():
+    # s1 + s3 A^2 / 2; the even term gives no second harmonic
+    assert fit.odd_slope(SKEW, 0.2) == pytest.approx(30e-9 + 150e-9 * 0.04 / 2, rel=1e-9)
+    assert fit.odd_slope((0.0, 40e-9), 0.2) == pytest.approx(0.0, abs=1e-18)
+    assert fit.odd_slope((), 0.2) == 0.0
+    with pytest.raises(fit.FitError):
+        fit.odd_slope(SKEW, 0.0)
+
+
+def test_power_law_of_the_skew():
+    assert fit.power_law(4e-8, 1e-8, 0.1, 1.0) == pytest.approx(math.log10(4))
+    with pytest.raises(fit.FitError, match="no power law"):
+        fit.power_law(-4e-8, 1e-8, 0.1, 1.0)
+
+
+def skew_tables(folder, ratio, coefficients, inputs, sign_inn=1):
+    w = 2 * math.pi * 10e3
+    for drive, sign in (("inp", 1), ("inn", -1)):
+        for vd in inputs:
+            d = float(delays_of(coefficients, np.array(vd)))
+            # 1 V AC on INN makes vd = -1 V, so i(vhold) is -Gm there
+            write_wrdata(folder / fit.skew_name(drive, vd, ratio), "frequency", [10e3],
+                         {f"i({fit.HOLD})": sign * GM * np.exp(-1j * w * d * (sign_inn if drive == "inn" else 1))})
+
+
+def test_drive_skew_and_slope_from_tables(tmp_path):
+    skew_tables(tmp_path, 1.0, SKEW, SKEW_VD)
+    for drive in ("inp", "inn"):
+        assert fit.drive_skew(tmp_path, drive, SKEW_VD, 1.0) == pytest.approx(SKEW, rel=1e-5)
+        assert fit.drive_slope(tmp_path, drive, 0.1, 1.0) == pytest.approx(30e-9 + 150e-9 * 0.01, rel=1e-5)
+    (tmp_path / fit.skew_name("inn", 0.2, 1.0)).write_text("garbled\n")
+    with pytest.raises(fit.FitError):
+        fit.drive_skew(tmp_path, "inn", SKEW_VD, 1.0)
+    (tmp_path / fit.skew_name("inp", -0.1, 1.0)).unlink()
+    with pytest.raises(fit.FitError):
+        fit.drive_slope(tmp_path, "inp", 0.1, 1.0)
