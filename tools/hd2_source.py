@@ -30,6 +30,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -261,7 +262,10 @@ def tran_figures(folder, drive, frequency):
     t, iout = read(folder / "tran.txt")
     found = second(t, iout, frequency, READ_PERIODS, vd, curve)
     return {"fund_ua": found.fundamental * 1e6, "hd2_dbc": found.dbc(found.total), "hd2_static_dbc": found.dbc(found.static),
-            "hd2_dynamic_dbc": found.dbc(found.dynamic), "hd2_dynamic_deg": found.dynamic_deg}
+            "hd2_dynamic_dbc": found.dbc(found.dynamic), "hd2_dynamic_deg": found.dynamic_deg,
+            # against the output's fundamental: the static parts of INP and INN lie 180 deg apart
+            "hd2_static_fund_deg": math.degrees(np.angle(found.static)),
+            "hd2_dynamic_fund_deg": math.degrees(np.angle(found.dynamic))}
 
 
 def bench(argv):
@@ -299,6 +303,7 @@ class Variant:
 
 # A variant other than "extracted" runs on a copy of ip/ota.sp in its own folder, with ip/bias.sp.
 MN56 = r"^(XMN[56] \S+ \S+ \S+ \S+ sg13_hv_nmos) w=30.4u l=10.1u ng=2 as=10.34p ad=10.34p ps=61.5u pd=61.5u"
+G3_CAP = "XCX3 G3 VDD cap_cmim w=36.4u l=36.4u"
 VARIANTS = {
     "extracted": Variant("the extracted OTA"),
     "schematic": Variant("the schematic OTA, ip/ota.sp"),
@@ -308,6 +313,13 @@ VARIANTS = {
                           ((r"^XCC GV VB cap_cmim w=30.4u l=30.4u", "XCC GV VB cap_cmim w=43u l=43u"),)),
     "cap_ab": Variant("ip/ota.sp with 0.3 pF of cap_cmim more on A and on B",
                       added=("XCXA A VSS cap_cmim w=14u l=14u", "XCXB B VSS cap_cmim w=14u l=14u")),
+    # The skew goes as the difference of the two output paths' delays, so a capacitor on G3 that
+    # slows the i3 path by as much as the NMOS mirror slows i4 cancels it; XCS then takes back
+    # the mean delay that it adds.
+    "g3_cap": Variant("ip/ota.sp with 2 pF of cap_cmim from G3 to VDD", added=(G3_CAP,)),
+    "g3_cap_xcs": Variant("ip/ota.sp with 2 pF of cap_cmim from G3 to VDD and XCS from 1.56 to 1.98 pF",
+                          ((r"^XCS CSA CSB cap_cmim w=32.1u l=32.1u", "XCS CSA CSB cap_cmim w=36.2u l=36.2u"),),
+                          added=(G3_CAP,)),
     "half_nmos_mirror": Variant("ip/ota.sp with MN5 and MN6 at half their gate area (L 10.1 to 5.05 um)",
                                 ((MN56, r"\1 w=30.4u l=5.05u ng=2 as=10.34p ad=10.34p ps=61.5u pd=61.5u"),)),
 }
@@ -322,17 +334,20 @@ for _drive in ("inp", "inn"):
 PROJECT_BENCHES = {  # of signoff/biquad.toml, for what a cure moves
     "gm": ("gm_r1_f20k_deg", "gm_r1_f200k_deg", "gm_r1_f20k_us"),
     "power": ("power_mw",),
+    "op": ("sat_margin_mv",),
 }
 
 # plan: (variant, bench); the default set runs at tt
 PLANS = {f"{variant}_{b}": (variant, b) for variant, benches in (
     ("extracted", ("hd2_gm", "hd2_tran_inp_10k", "hd2_tran_inn_10k", "hd2_tran_inp_2k5", "hd2_tran_inn_2k5",
                    "hd2_tran_inn_10k_half_step")),
-    ("schematic", ("hd2_gm", "hd2_tran_inp_10k", "hd2_tran_inn_10k", "gm", "power")),
+    ("schematic", ("hd2_gm", "hd2_tran_inp_10k", "hd2_tran_inn_10k", "gm", "power", "op")),
     ("fast_nmos_mirror", ("hd2_gm", "hd2_tran_inp_10k", "hd2_tran_inn_10k")),
     ("slow_servo", ("hd2_gm",)),
     ("cap_ab", ("hd2_gm",)),
-    ("half_nmos_mirror", ("hd2_gm", "hd2_tran_inn_10k", "gm", "power")),
+    ("half_nmos_mirror", ("hd2_gm", "hd2_tran_inn_10k", "gm", "power", "op")),
+    ("g3_cap", ("hd2_gm", "gm")),
+    ("g3_cap_xcs", ("hd2_gm", "hd2_tran_inp_10k", "hd2_tran_inn_10k", "gm", "power", "op")),
 ) for b in benches}
 
 
@@ -449,13 +464,19 @@ def main(argv=None):
 
     tree = commit()
     load_result()  # a garbled record fails before the runs
+    lock = threading.Lock()
+
+    def one(name):
+        record = run_plan(name, args.corner, tree)
+        # read again each time, since another invocation may have added runs meanwhile
+        with lock:
+            result = load_result()
+            result["runs"][f"{record['corner']}/{record['plan']}"] = record
+            RESULT.write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
+        return record
+
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        records = list(pool.map(lambda name: run_plan(name, args.corner, tree), names))
-    # read again, since another invocation may have added runs meanwhile
-    result = load_result()
-    for record in records:
-        result["runs"][f"{record['corner']}/{record['plan']}"] = record
-    RESULT.write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
+        records = list(pool.map(one, names))
     failed = [f"{r['corner']}/{r['plan']}: {check(r)}" for r in records if check(r)]
     for line in failed:
         print("hd2-source:", line, file=sys.stderr)
