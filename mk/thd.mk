@@ -14,7 +14,7 @@ thd-report: $(VENV_READY)
 
 # Source of the dynamic second harmonic: one OTA's Gm delay against vd and its second harmonic in a
 # transient, on the extracted OTA and on copies of ip/ota.sp with one part changed, into
-# build/hd2_source/result.json. About an hour on two cores; HD2_SOURCE_FLAGS="--only PLAN,... --corner C".
+# build/hd2_source/result.json. About 40 minutes on two cores at tt; HD2_SOURCE_FLAGS="--only PLAN,... --corner C".
 HD2_SOURCE_FLAGS ?=
 
 .PHONY: hd2-source

@@ -9,9 +9,10 @@ F is a polynomial fitted to a DC sweep of one OTA, driven on INP for X1 and X3 a
 and X4, as in the filter, so it carries the gain cell's finite beta and the channel-length
 modulation of the mirrors. Voltages are taken from VREF.
 
-The lag holds at vd = 0. The OTA's delay also moves with vd, mostly through the NMOS mirror of
-the i4 branch, whose pole follows its current; each drive carries that change as its skew s(vd),
-a polynomial fitted to Gm's phase at a few DC inputs. The skew's odd part puts a current
+The lag holds at vd = 0. The OTA's delay also moves with vd: i4 reaches OUT through one mirror
+more than i3, the NMOS mirror, whose pole follows its current, and the skew goes as the two
+paths' difference in delay. Each drive carries it as its skew s(vd), a polynomial fitted to
+Gm's phase at a few DC inputs. The skew's odd part puts a current
 -(s1/2) Gm d(vd^2)/dt out of each OTA, which is even in vd, lies 90 deg from the curves' second
 harmonic and does not cancel between X1 and X4, as the curves' even terms do at DC.
 

@@ -12,7 +12,10 @@ One OTA with the bias block and OUT held at VREF, as the model bench has it, at 
 
 Each plan runs as a command bench under `signoff sim` on a configuration derived from
 signoff/biquad.toml: the extracted OTA, the schematic OTA (ip/ota.sp), or a copy of ip/ota.sp
-with one part changed to test a suspect. The runs and their figures go into
+with one part changed to test a suspect (the NMOS mirror of the i4 branch made fast, the VB
+servo slowed, A and B loaded) or a cure (a capacitor on G3 that equalises the two output
+paths' delays, the NMOS mirror at half its area). The gm, power, op and offset benches of
+signoff/biquad.toml run on the cures for what else they move. The runs and their figures go into
 build/hd2_source/result.json with command, corner, commit and run time. A plan that gives no
 figure, or lacks one, fails the tool.
 
@@ -320,6 +323,11 @@ VARIANTS = {
     "g3_cap_xcs": Variant("ip/ota.sp with 2 pF of cap_cmim from G3 to VDD and XCS from 1.56 to 1.98 pF",
                           ((r"^XCS CSA CSB cap_cmim w=32.1u l=32.1u", "XCS CSA CSB cap_cmim w=36.2u l=36.2u"),),
                           added=(G3_CAP,)),
+    # Half the NMOS mirror's delay taken out and as much put into the i3 path leaves the mean
+    # delay, and so XCS, as they are.
+    "half_nmos_g3_1p": Variant("ip/ota.sp with MN5 and MN6 at half their gate area and 1 pF of cap_cmim from G3 to VDD",
+                               ((MN56, r"\1 w=30.4u l=5.05u ng=2 as=10.34p ad=10.34p ps=61.5u pd=61.5u"),),
+                               added=("XCX3 G3 VDD cap_cmim w=25.7u l=25.7u",)),
     "half_nmos_mirror": Variant("ip/ota.sp with MN5 and MN6 at half their gate area (L 10.1 to 5.05 um)",
                                 ((MN56, r"\1 w=30.4u l=5.05u ng=2 as=10.34p ad=10.34p ps=61.5u pd=61.5u"),)),
 }
@@ -335,19 +343,22 @@ PROJECT_BENCHES = {  # of signoff/biquad.toml, for what a cure moves
     "gm": ("gm_r1_f20k_deg", "gm_r1_f200k_deg", "gm_r1_f20k_us"),
     "power": ("power_mw",),
     "op": ("sat_margin_mv",),
+    "offset": ("vos_mv_mean", "vos_mv_sigma"),  # of OFFSET_SAMPLES mismatch samples
 }
+OFFSET_SAMPLES = 30  # as the specification's offset row
 
 # plan: (variant, bench); the default set runs at tt
 PLANS = {f"{variant}_{b}": (variant, b) for variant, benches in (
     ("extracted", ("hd2_gm", "hd2_tran_inp_10k", "hd2_tran_inn_10k", "hd2_tran_inp_2k5", "hd2_tran_inn_2k5",
                    "hd2_tran_inn_10k_half_step")),
-    ("schematic", ("hd2_gm", "hd2_tran_inp_10k", "hd2_tran_inn_10k", "gm", "power", "op")),
+    ("schematic", ("hd2_gm", "hd2_tran_inp_10k", "hd2_tran_inn_10k", "gm", "power", "op", "offset")),
     ("fast_nmos_mirror", ("hd2_gm", "hd2_tran_inp_10k", "hd2_tran_inn_10k")),
     ("slow_servo", ("hd2_gm",)),
     ("cap_ab", ("hd2_gm",)),
-    ("half_nmos_mirror", ("hd2_gm", "hd2_tran_inn_10k", "gm", "power", "op")),
+    ("half_nmos_mirror", ("hd2_gm", "hd2_tran_inn_10k", "gm", "power", "op", "offset")),
     ("g3_cap", ("hd2_gm", "gm")),
     ("g3_cap_xcs", ("hd2_gm", "hd2_tran_inp_10k", "hd2_tran_inn_10k", "gm", "power", "op")),
+    ("half_nmos_g3_1p", ("hd2_gm", "hd2_tran_inp_10k", "hd2_tran_inn_10k", "gm", "power", "op", "offset")),
 ) for b in benches}
 
 
@@ -417,7 +428,12 @@ def run_plan(plan, corner, tree):
               "command": " ".join(line), "commit": tree, "seconds": round(seconds, 1), "status": status,
               "figures": {}, "reason": ""}
     try:
-        record["figures"] = configs.run_figures(out / "spec" / bench_name / corner)
+        if bench_name == "offset":
+            values = configs.column(configs.sample_figures(out, bench_name, corner, OFFSET_SAMPLES), "vos_mv")
+            mean, sigma = configs.statistics(values)
+            record["figures"] = {"vos_mv_mean": mean, "vos_mv_sigma": sigma}
+        else:
+            record["figures"] = configs.run_figures(out / "spec" / bench_name / corner)
     except configs.ConfigError as error:
         record["reason"] = str(error)
     missing = [name for name in required(bench_name) if name not in record["figures"]]
