@@ -15,6 +15,13 @@ F is a polynomial fitted to a DC sweep of one OTA, driven on INP for X1 and X3 a
 and X4, as in the filter, so it carries the gain cell's finite beta and the channel-length
 modulation of the mirrors. Voltages are taken from VREF.
 
+The excess holds at vd = 0. The OTA's delay also moves with vd: i4 reaches OUT through one mirror
+more than i3, the NMOS mirror, whose pole follows its current, and the skew goes as the two
+paths' difference in delay. Each drive carries it as its skew s(vd), a polynomial fitted to
+Gm's phase at a few DC inputs. The skew's odd part puts a current
+-(s1/2) Gm d(vd^2)/dt out of each OTA, which is even in vd, lies 90 deg from the curves' second
+harmonic and does not cancel between X1 and X4, as the curves' even terms do at DC.
+
     X1  INP=VIN   INN=VREF  OUT=N1     vd1 = vin
     X2  INP=VREF  INN=N1    OUT=N1     vd2 = -v1
     X3  INP=N1    INN=VREF  OUT=VOUT   vd3 = v1
@@ -137,11 +144,13 @@ class Ota:
     zero_inn: float = 0.0  # on INN, s
     square_inp: float = 0.0  # s^2 term of the excess's denominator driven on INP, s^2
     square_inn: float = 0.0  # on INN, s^2
+    skew_inp: tuple = ()  # delay of the INP drive at vd less that at vd = 0, s/V^k for k = 1, 2, ...
+    skew_inn: tuple = ()  # the same of the INN drive
 
     def __post_init__(self):
         numbers = [*self.inp, *self.inn, self.span, self.go, self.tau_inp, self.tau_inn, self.cin_inp, self.cin_inn,
                    self.cout, self.beta, *self.noise_f, *self.noise_v, self.zero_inp, self.zero_inn, self.square_inp,
-                   self.square_inn]
+                   self.square_inn, *self.skew_inp, *self.skew_inn]
         if not all(math.isfinite(float(x)) for x in numbers):
             raise ModelError("an OTA parameter is not finite")
         for drive, tau, zero, square in (("INP", self.tau_inp, self.zero_inp, self.square_inp),
@@ -166,6 +175,11 @@ class Ota:
     def gm(self):
         """Gm at vd = 0, mean of the two drives, S."""
         return 0.5 * (slope(self.inp, 0.0) + slope(self.inn, 0.0))
+
+    def skew(self, drive, vd):
+        """Delay of a drive ('inp' or 'inn') at vd less that at vd = 0, s."""
+        coefficients = self.skew_inp if drive == "inp" else self.skew_inn
+        return vd * polyval(coefficients, vd) if coefficients else 0.0
 
     def density(self, f):
         """Input-referred noise density at f, interpolated on log-log axes."""
@@ -205,9 +219,9 @@ class Filter:
         """The OTA at IY/IX = ratio, interpolated between fitted ratios.
 
         Between two fitted ratios, beta, the curves over gain_factor(IY/IX, beta), go over IY/IX,
-        tau and zero times IY/IX, square times (IY/IX)^2 and the capacitances go linearly with
-        IY/IX, since Gm, go and the excess's frequencies each follow IY. Noise density goes as a
-        power.
+        tau, zero and the delay's skew times IY/IX, square times (IY/IX)^2 and the capacitances go
+        linearly with IY/IX, since Gm, go and the excess's frequencies each follow IY. Noise density
+        goes as a power.
         """
         ratios = sorted(self.otas)
         for known in ratios:
@@ -247,7 +261,9 @@ class Filter:
                    zero_inp=mix(a.zero_inp * low, b.zero_inp * high) / ratio,
                    zero_inn=mix(a.zero_inn * low, b.zero_inn * high) / ratio,
                    square_inp=mix(a.square_inp * low**2, b.square_inp * high**2) / ratio**2,
-                   square_inn=mix(a.square_inn * low**2, b.square_inn * high**2) / ratio**2)
+                   square_inn=mix(a.square_inn * low**2, b.square_inn * high**2) / ratio**2,
+                   skew_inp=skew_mix(a.skew_inp, b.skew_inp, low, high, ratio, mix),
+                   skew_inn=skew_mix(a.skew_inn, b.skew_inn, low, high, ratio, mix))
 
     def ratio_error(self, ratio):
         """This gain cell's Gm error from finite beta, 1 - Gm Rs IX/IY = (1 + IY/IX)/(beta + 1 + IY/IX)."""
@@ -260,6 +276,13 @@ class Filter:
     def c2(self, ota):
         """VOUT total: X4's INN and the output of X3."""
         return self.c_vout + ota.cin_inn + ota.cout
+
+
+def skew_mix(x, y, low, high, ratio, mix):
+    """The skew coefficients between two fitted ratios, each times its IY/IX, mixed, over IY/IX."""
+    size = max(len(x), len(y))
+    x, y = np.pad(np.array(x, dtype=float) * low, (0, size - len(x))), np.pad(np.array(y, dtype=float) * high, (0, size - len(y)))
+    return tuple(float(c) / ratio for c in mix(x, y))
 
 
 # Operating point and small signal
@@ -385,9 +408,12 @@ def noise_rms(params, ratio, band=NOISE_BAND, per_decade=200):
 def transient(params, ratio, vin, t_end, dt, vin_slope=None):
     """(t, vout) of the loop driven by vin(t), from its DC point, by fixed-step fourth-order Runge-Kutta.
 
-    vin: a function of time, from VREF; vin_slope its derivative, needed only where an OTA leads
-    and taken by a central difference when not given. vout is from VREF. Raises when an OTA
-    leaves its fitted range.
+    vin: a function of time, from VREF; vin_slope its derivative, needed only where X1 leads or
+    has a skew, and taken by a central difference when not given. vout is from VREF. Raises
+    when an OTA leaves its fitted range.
+
+    An OTA whose delay depends on vd (its skew, s(vd)) puts out F(vd(t - s)), that is, adds
+    -F'(vd) s(vd) dvd/dt; its odd part makes a second harmonic in quadrature with F's.
     """
     ota = params.ota(ratio)
     p, n, go, span = ota.inp, ota.inn, ota.go, ota.span
@@ -395,7 +421,9 @@ def transient(params, ratio, vin, t_end, dt, vin_slope=None):
     tau = (ota.tau_inp, ota.tau_inn, ota.tau_inp, ota.tau_inn)
     lagged = [k for k in range(4) if tau[k] > 0]
     lead = [-min(t, 0.0) for t in tau]
-    if lead[0] and vin_slope is None:
+    drives = ("inp", "inn", "inp", "inn")
+    skewed = [bool(ota.skew_inp if d == "inp" else ota.skew_inn) for d in drives]
+    if (lead[0] or skewed[0]) and vin_slope is None:
         h = dt * 1e-3
 
         def vin_slope(t):
@@ -419,8 +447,9 @@ def transient(params, ratio, vin, t_end, dt, vin_slope=None):
         rhs1 = current[0] + current[1] + current[3] - 3 * go * y[0]
         rhs2 = current[2] - go * y[1]
 
-        # A lead adds tau dF/dt, which holds the node slopes; vd2 = -v1, vd3 = v1, vd4 = -vout.
-        a = [lead[k] * slope(curves[k], drive[k]) if lead[k] else 0.0 for k in range(4)]
+        # A lead adds tau dF/dt and a skew -s dF/dt, which hold the node slopes; vd2 = -v1, vd3 = v1, vd4 = -vout.
+        a = [(lead[k] - ota.skew(drives[k], drive[k])) * slope(curves[k], drive[k]) if lead[k] or skewed[k] else 0.0
+             for k in range(4)]
         if a[0]:
             rhs1 += a[0] * vin_slope(t)
         m11, m12, m21 = c1 + a[1], a[3], -a[2]
@@ -522,6 +551,7 @@ OTA_KEYS = {  # field: key in the file, with its unit
     "tau_inp": "lag_inp_s", "tau_inn": "lag_inn_s", "cin_inp": "cin_inp_f", "cin_inn": "cin_inn_f", "cout": "cout_f",
     "beta": "beta_n", "noise_f": "noise_frequency_hz", "noise_v": "noise_input_v_per_rthz",
     "zero_inp": "zero_inp_s", "zero_inn": "zero_inn_s", "square_inp": "square_inp_s2", "square_inn": "square_inn_s2",
+    "skew_inp": "delay_skew_inp_s_per_v_pow_k", "skew_inn": "delay_skew_inn_s_per_v_pow_k",
 }
 
 
