@@ -2,7 +2,8 @@
 # The transients run 25 to 50 minutes each on one core, so they stay outside CI.
 # A plan is KIND@CORNER: tran, tran_quarter, static and model at tt, slow_cold and fast_hot, and the
 # checks tran_half and tran_tol at tt alone. THD_ONLY=tran@slow_cold,model runs that plan and the model
-# at every corner; the record reads the other plans' kept runs.
+# at every corner; the record reads the other plans' kept runs, and the one-OTA runs of make hd2-source
+# (build/hd2_source/result.json) for the source of the dynamic second harmonic.
 THD_ONLY ?=
 THD_JOBS ?= 4
 

@@ -421,6 +421,20 @@ def complete():
     return {name: good(name) for name in thd.PLANS}
 
 
+def source():
+    """make hd2-source's runs as its result file holds them, each figure distinct."""
+    runs = {}
+    for number, (corner, variant) in enumerate(thd.SOURCE_SKEWS):
+        runs[f"{corner}/{variant}_hd2_gm"] = {"status": 0, "commit": "def5678", "figures": {
+            "inp_skew_ns_per_v": 20.0 + number, "inn_skew_ns_per_v": 30.0 + number}}
+    for number, (corner, variant, frequency) in enumerate(thd.SOURCE_TRANS):
+        for drive, sign in (("inp", -1), ("inn", 1)):
+            runs[f"{corner}/{variant}_hd2_tran_{drive}_{frequency}"] = {"status": 0, "commit": "def5678", "figures": {
+                "hd2_static_dbc": -70.0 - number, "hd2_dynamic_dbc": -75.0 - number + sign,
+                "hd2_dynamic_fund_deg": -90.0}}
+    return runs
+
+
 def row(*cells):
     return f"   * - {cells[0]}\n" + "".join(f"     - {cell}\n" for cell in cells[1:])
 
@@ -433,7 +447,7 @@ def test_document_complete():
     results["static@slow_cold"] = good("static@slow_cold", {**STATIC, "static_thd_dbc": -77.7})
     results["model@fast_hot"].spectra[40e3] = {"thd": -49.5, "hd2": -50.5, "hd3": -57.0}
     results["model@fast_hot"].checks[40e3] = (-49.5, -49.51)
-    text, problems = thd.document(results, 10e-9, 1e-4)
+    text, problems = thd.document(results, 10e-9, 1e-4, source=source())
     assert problems == []
     assert "incomplete" not in text and "missing" not in text
     lines = text.split("\n")
@@ -467,7 +481,7 @@ def test_document_lists_what_is_missing():
     results = complete()
     results["model@slow_cold"] = missing("model@slow_cold")
     results["tran_half@tt"] = good("tran_half@tt", {**TRAN, "thd_dbc": -58.0})
-    text, problems = thd.document(results, 10e-9, 1e-4)
+    text, problems = thd.document(results, 10e-9, 1e-4, source=source())
     assert problems == ["model@slow_cold, model: no record of a run",
                         "THD at half the step: does not hold (-58.00 dBc, +4.00 dB)"]
     assert row("slow_cold", "THD", "-62.0", "missing", "missing", "missing") in text
@@ -484,7 +498,7 @@ def test_document_with_one_corner_missing_fails(corner):
     for name, plan in thd.PLANS.items():
         if plan.corner == corner:
             results[name] = missing(name)
-    text, problems = thd.document(results, 10e-9, 1e-4)
+    text, problems = thd.document(results, 10e-9, 1e-4, source=source())
     assert len(problems) == len([p for p in thd.PLANS.values() if p.corner == corner])
     assert all(f"@{corner}, " in problem for problem in problems)
     assert row(corner, "THD", "missing", "missing", "missing", "missing") in text
@@ -494,7 +508,7 @@ def test_document_with_one_corner_missing_fails(corner):
 def test_document_with_a_model_frequency_missing_fails():
     results = complete()
     del results["model@fast_hot"].spectra[2.5e3]
-    text, problems = thd.document(results, 10e-9, 1e-4)
+    text, problems = thd.document(results, 10e-9, 1e-4, source=source())
     assert problems == ["model@fast_hot: no model THD at 2.5 kHz"]
     assert row("fast_hot", "2.5 kHz", "-71.0", "-71.5", "-63.0", "missing", "missing", "missing") in text
 
@@ -502,7 +516,7 @@ def test_document_with_a_model_frequency_missing_fails():
 def test_document_with_a_model_check_missing_fails():
     results = complete()
     del results["model@tt"].checks[10e3]
-    text, problems = thd.document(results, 10e-9, 1e-4)
+    text, problems = thd.document(results, 10e-9, 1e-4, source=source())
     assert problems == ["model@tt: no numerical check of the model at 10 kHz"]
     assert row("tt", "10 kHz", "missing", "missing", "missing", "fails") in text
 
@@ -510,7 +524,7 @@ def test_document_with_a_model_check_missing_fails():
 def test_document_with_a_model_check_that_fails():
     results = complete()
     results["model@slow_cold"].checks[2.5e3] = (-80.5, -80.0)
-    text, problems = thd.document(results, 10e-9, 1e-4)
+    text, problems = thd.document(results, 10e-9, 1e-4, source=source())
     assert problems == ["the model at slow_cold, 2.5 kHz: does not hold (-80.00 dBc, -0.50 dB with longer settling, "
                         "+0.00 dB at the finer step)"]
     assert row("slow_cold", "2.5 kHz", "-80.00", "-0.50", "+0.00", "fails") in text
@@ -519,13 +533,13 @@ def test_document_with_a_model_check_that_fails():
 def test_document_with_the_bench_and_the_parameters_apart_fails():
     results = complete()
     results["model@tt"].figures["thd_dbc"] = -63.0
-    _, problems = thd.document(results, 10e-9, 1e-4)
+    _, problems = thd.document(results, 10e-9, 1e-4, source=source())
     assert problems == ["model@tt: the bench printed -63.00 dBc at 10 kHz, its parameters give -64.00"]
 
 
 def test_document_with_no_runs():
     results = {name: missing(name) for name in thd.PLANS}
-    text, problems = thd.document(results, 10e-9, 1e-4)
+    text, problems = thd.document(results, 10e-9, 1e-4, source=source())
     assert len(problems) == 14
     assert text.count("     - fails") == 4 + 3 * 3 and text.count("     - not run\n") == 14 + 3 * 3
 
@@ -588,6 +602,8 @@ def test_report_runs_nothing(tmp_path, monkeypatch):
     monkeypatch.setattr(thd, "run", lambda name, tree: pytest.fail("a plan ran"))
     monkeypatch.setattr(thd, "read_result", lambda name: good(name))
     monkeypatch.setattr(thd, "DOC", tmp_path / "thd.rst")
+    monkeypatch.setattr(thd, "SOURCE", tmp_path / "result.json")
+    (tmp_path / "result.json").write_text(json.dumps({"runs": source()}))
     thd.main(["--report"])
     assert "incomplete" not in (tmp_path / "thd.rst").read_text()
 
@@ -612,3 +628,43 @@ def test_run_of_a_missing_tool_is_a_failed_record(tmp_path, monkeypatch):
     thd.run("tran@tt", "abc1234", tmp_path)
     result = thd.read_result("tran@tt", tmp_path)
     assert not result.ok and "status 127" in result.reason
+
+
+def test_document_gives_the_source_runs():
+    text, problems = thd.document(complete(), 10e-9, 1e-4, source=source())
+    assert problems == []
+    assert row("extracted_hd2_gm", "slow_cold", "21.0", "31.0", "def5678") in text
+    assert row("fast_nmos_mirror_hd2_gm", "tt", "24.0", "34.0", "def5678") in text
+    assert row("extracted_hd2_tran_inp_2k5", "tt", "-71.0", "-77.0", "-90", "def5678") in text
+    assert row("extracted_hd2_tran_inn_10k", "fast_hot", "-73.0", "-77.0", "-90", "def5678") in text
+
+
+def test_document_without_a_source_run_fails():
+    runs = source()
+    del runs["tt/extracted_hd2_gm"]
+    runs["tt/schematic_hd2_tran_inn_10k"]["status"] = 1
+    runs["fast_hot/extracted_hd2_tran_inp_10k"]["figures"].pop("hd2_dynamic_dbc")
+    text, problems = thd.document(complete(), 10e-9, 1e-4, source=runs)
+    assert problems == ["make hd2-source has no run tt/extracted_hd2_gm",
+                        "the run fast_hot/extracted_hd2_tran_inp_10k of make hd2-source gave no hd2_static_dbc, "
+                        "hd2_dynamic_dbc, hd2_dynamic_fund_deg",
+                        "the run tt/schematic_hd2_tran_inn_10k of make hd2-source gave no hd2_static_dbc, "
+                        "hd2_dynamic_dbc, hd2_dynamic_fund_deg"]
+    assert row("extracted_hd2_gm", "tt", "missing", "missing", "-") in text
+    assert "This record is incomplete:" in text
+
+
+@pytest.mark.parametrize("content", [None, "", "{", '{"runs": []}', '{"other": {}}'])
+def test_source_file_missing_or_garbled_fails(tmp_path, content):
+    path = tmp_path / "result.json"
+    if content is not None:
+        path.write_text(content)
+    runs, reason = thd.source_runs(path)
+    assert runs == {} and "make hd2-source" in reason
+
+
+def test_document_without_the_source_file_names_it_once(tmp_path, monkeypatch):
+    monkeypatch.setattr(thd, "SOURCE", tmp_path / "result.json")
+    text, problems = thd.document(complete(), 10e-9, 1e-4)
+    assert len(problems) == 1 and "result.json (make hd2-source) can't be read" in problems[0]
+    assert row("extracted_hd2_gm", "tt", "missing", "missing", "-") in text

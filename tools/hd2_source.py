@@ -341,6 +341,7 @@ for _drive in ("inp", "inn"):
         BENCHES[f"hd2_tran_{_drive}_{_label}"] = (f"tran --drive {_drive} --frequency {_f:g} --step {_step:g}", TRAN_FIGURES)
 PROJECT_BENCHES = {  # of signoff/biquad.toml, for what a cure moves
     "gm": ("gm_r1_f20k_deg", "gm_r1_f200k_deg", "gm_r1_f20k_us"),
+    "ac": ("fc_tracking_err_pct", "q_err_pct"),
     "power": ("power_mw",),
     "op": ("sat_margin_mv",),
     "offset": ("vos_mv_mean", "vos_mv_sigma"),  # of OFFSET_SAMPLES mismatch samples
@@ -351,14 +352,14 @@ OFFSET_SAMPLES = 30  # as the specification's offset row
 PLANS = {f"{variant}_{b}": (variant, b) for variant, benches in (
     ("extracted", ("hd2_gm", "hd2_tran_inp_10k", "hd2_tran_inn_10k", "hd2_tran_inp_2k5", "hd2_tran_inn_2k5",
                    "hd2_tran_inn_10k_half_step")),
-    ("schematic", ("hd2_gm", "hd2_tran_inp_10k", "hd2_tran_inn_10k", "gm", "power", "op", "offset")),
+    ("schematic", ("hd2_gm", "hd2_tran_inp_10k", "hd2_tran_inn_10k", "gm", "ac", "power", "op", "offset")),
     ("fast_nmos_mirror", ("hd2_gm", "hd2_tran_inp_10k", "hd2_tran_inn_10k")),
     ("slow_servo", ("hd2_gm",)),
     ("cap_ab", ("hd2_gm",)),
     ("half_nmos_mirror", ("hd2_gm", "hd2_tran_inn_10k", "gm", "power", "op", "offset")),
     ("g3_cap", ("hd2_gm", "gm")),
-    ("g3_cap_xcs", ("hd2_gm", "hd2_tran_inp_10k", "hd2_tran_inn_10k", "gm", "power", "op")),
-    ("half_nmos_g3_1p", ("hd2_gm", "hd2_tran_inp_10k", "hd2_tran_inn_10k", "gm", "power", "op", "offset")),
+    ("g3_cap_xcs", ("hd2_gm", "hd2_tran_inp_10k", "hd2_tran_inn_10k", "gm", "ac", "power", "op")),
+    ("half_nmos_g3_1p", ("hd2_gm", "hd2_tran_inp_10k", "hd2_tran_inn_10k", "gm", "ac", "power", "op", "offset")),
 ) for b in benches}
 
 

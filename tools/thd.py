@@ -50,6 +50,7 @@ TOL_DECK = RUNS / "thd_tran_tol.sp"
 QUARTER_DECK = RUNS / "thd_tran_quarter.sp"
 STATIC_DECK = ROOT / "benches" / "thd_static.sp"
 DOC = ROOT / "doc" / "thd.rst"
+SOURCE = ROOT / "build" / "hd2_source" / "result.json"  # make hd2-source
 TITLE = "THD of the filter, transistors against the model"
 F0 = 10e3  # the deck's sine, Hz
 
@@ -555,8 +556,93 @@ def paragraph(text, width=100):
     return textwrap.wrap(text, width, break_on_hyphens=False) + [""]
 
 
-def document(results, step, tolerance):
-    """The text of doc/thd.rst and the list of what is missing or does not hold; tolerance is signoff's reltol."""
+
+# One-OTA runs of make hd2-source that the record cites: (corner, variant)
+SOURCE_SKEWS = (("tt", "extracted"), ("slow_cold", "extracted"), ("fast_hot", "extracted"), ("tt", "schematic"),
+                ("tt", "fast_nmos_mirror"), ("tt", "slow_servo"), ("tt", "cap_ab"))
+SOURCE_TRANS = (("tt", "extracted", "10k"), ("tt", "extracted", "2k5"), ("slow_cold", "extracted", "10k"),
+                ("fast_hot", "extracted", "10k"), ("tt", "schematic", "10k"), ("tt", "fast_nmos_mirror", "10k"))
+
+
+def source_runs(path):
+    """{corner/plan: record} of make hd2-source's result file; {} and the reason where it can't be read."""
+    try:
+        runs = json.loads(Path(path).read_text())["runs"]
+        if not isinstance(runs, dict):
+            raise TypeError("runs is no table")
+        return runs, ""
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        return {}, f"{os.path.relpath(path, ROOT)} (make hd2-source) can't be read: {error}"
+
+
+def source_figures(runs, key, names):
+    """(figures, commit) of one source run, or a reason where it is missing, failed or lacks a figure."""
+    record = runs.get(key)
+    if not isinstance(record, dict):
+        return None, f"make hd2-source has no run {key}"
+    figures = record.get("figures") or {}
+    if record.get("status") != 0 or any(not isinstance(figures.get(name), (int, float)) for name in names):
+        return None, f"the run {key} of make hd2-source gave no {', '.join(names)}"
+    return figures, record.get("commit") or "-"
+
+
+def source_section(runs, problems):
+    """The record's lines on the source of the dynamic second harmonic, from make hd2-source's runs."""
+    out = paragraph(
+        "The transistors' HD2 grows in proportion to the frequency and lies 90 deg from the static term, so it comes "
+        "from a delay or a charge that is even in vd and does not cancel between X1 (driven on INP) and X4 (driven on "
+        "INN). `make hd2-source` (tools/hd2_source.py) finds it on one OTA with the bias block at IY/IX = 1 and OUT "
+        "held at VREF. Its gm plan reads Gm's delay at 10 kHz at DC inputs across +-0.3 V, and gives the delay's "
+        "skew, its slope in vd about zero. Its tran plans drive a 0.2 V sine on INP or on INN and part the output "
+        "current's second harmonic into the static one of the DC curve and the dynamic rest.")
+    rows = []
+    for corner, variant in SOURCE_SKEWS:
+        key = f"{corner}/{variant}_hd2_gm"
+        figures, found = source_figures(runs, key, ("inp_skew_ns_per_v", "inn_skew_ns_per_v"))
+        if figures is None:
+            problems.append(found)
+            rows.append([f"{variant}_hd2_gm", corner, "missing", "missing", "-"])
+            continue
+        rows.append([f"{variant}_hd2_gm", corner, f"{figures['inp_skew_ns_per_v']:.1f}",
+                     f"{figures['inn_skew_ns_per_v']:.1f}", found])
+    out += list_table("Skew of one OTA's delay at IY/IX = 1, 10 kHz (make hd2-source, gm plans)",
+                      ["Run", "Corner", "INP (ns/V)", "INN (ns/V)", "Commit"], rows)
+    rows = []
+    names = ("hd2_static_dbc", "hd2_dynamic_dbc", "hd2_dynamic_fund_deg")
+    for corner, variant, frequency in SOURCE_TRANS:
+        for drive in ("inp", "inn"):
+            key = f"{corner}/{variant}_hd2_tran_{drive}_{frequency}"
+            figures, found = source_figures(runs, key, names)
+            if figures is None:
+                problems.append(found)
+                rows.append([key.split("/")[1], corner, "missing", "missing", "missing", "-"])
+                continue
+            rows.append([key.split("/")[1], corner, f"{figures['hd2_static_dbc']:.1f}",
+                         f"{figures['hd2_dynamic_dbc']:.1f}", f"{figures['hd2_dynamic_fund_deg']:.0f}", found])
+    out += list_table("Second harmonic of one OTA's output current, 0.2 V sine, OUT held (make hd2-source, tran plans)",
+                      ["Run", "Corner", "Static HD2 (dBc)", "Dynamic HD2 (dBc)", "Dynamic against the fundamental (deg)",
+                       "Commit"], rows)
+    out += paragraph(
+        "The runs on the extracted OTA show the source. Its delay moves with vd with one sign on both drives, and "
+        "the dynamic parts lie in phase on INP and INN (about -90 deg against the fundamental) while the static "
+        "parts lie 180 deg apart: the static parts cancel in the filter and the dynamic parts add. From 10 kHz to "
+        "2.5 kHz the dynamic parts fall by 12 dB, in proportion to the frequency. The mechanism is the output fold. "
+        "The i4 branch reaches OUT through the NMOS mirror MN5 and MN6, one mirror more than i3. A mirror's delay "
+        "falls as its current rises, and i4 falls as i3 rises, so the OTA's delay moves with vd by the difference "
+        "of the two paths' delays. The run fast_nmos_mirror, on a copy of ip/ota.sp whose MN5 and MN6 are made "
+        "fast (W/L 6u/2u), takes the skew and the dynamic part away and leaves the static part. Doubling the VB "
+        "servo's Miller capacitor (slow_servo) or loading A and B with 0.3 pF each (cap_ab) leaves the skew as on "
+        "the schematic OTA, so neither the servo nor the gain-cell diodes are the source. The model carries the "
+        "skew of each drive, fitted by the model bench from Gm's phase at five DC inputs at its corner; the "
+        "design failure note on the model's THD against the transistors gives the cures that were tried.")
+    return out
+
+
+def document(results, step, tolerance, source=None):
+    """The text of doc/thd.rst and the list of what is missing or does not hold; tolerance is signoff's reltol.
+
+    source: {corner/plan: record} of make hd2-source, read from its result file when not given.
+    """
     problems = [f"{result.name}, {PLANS[result.name].words}: {result.reason}" for result in results.values()
                 if not result.ok]
     for name, result in results.items():
@@ -608,11 +694,18 @@ def document(results, step, tolerance):
     out += list_table(f"Transistors against the model at {F0 / 1e3:g} kHz, IY/IX = 1, 0.2 V amplitude",
                       ["Corner", "Figure", "Transistors (dBc)", "Model (dBc)", "Model minus transistors (dB)",
                        f"Within {AGREE_DB:g} dB"], compare)
+    if source is None:
+        source, reason = source_runs(SOURCE)
+        if reason:
+            problems.append(reason)
+    # an unread result file is one problem, not one for each run it lacks
+    out += source_section(source, problems if source else [])
     out += paragraph(
-        "The model is not static. Each OTA is a fitted Gm(vd) with its lag or lead, in the loop with C1 and C2. At "
-        "DC the even terms of X1 and X4 cancel; at any other frequency VOUT lags VIN, and the residue of that "
-        "cancellation grows with the frequency. The transistors' DC transfer and their transient at a quarter of "
-        "the frequency show how their THD grows with the frequency, beside the model's.")
+        "The model is not static. Each OTA is a fitted Gm(vd) with its excess and the skew of its delay, in the loop "
+        "with C1 and C2. At DC the even terms of X1 and X4 cancel; at any other frequency VOUT lags VIN and leaves a "
+        "residue of that cancellation, and the skew adds a second harmonic in proportion to the frequency. The "
+        "transistors' DC transfer and their transient at a quarter of the frequency show how their THD grows with "
+        "the frequency, beside the model's.")
     spread = []
     for corner in CORNERS:
         mine = transistor_spectra(at[corner]["tran"], at[corner]["tran_quarter"], at[corner]["static"])

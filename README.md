@@ -145,6 +145,7 @@ made at test time, among them an array of the kit's npn13G2 cells with one block
 | tools/nwell.py | loop margin and tracking with the input-pair well capacitance (`make nwell`) |
 | tools/records.py | what the record tools share: the commit a run read, RST list-tables, a row's limits in words |
 | tools/thd.py | THD of the filter on transistors against the model at tt, slow_cold and fast_hot, into doc/thd.rst (`make thd`; a plan is KIND@CORNER of tran, tran_quarter, static and model at the three corners and tran_half and tran_tol at tt; `THD_ONLY=tran@slow_cold,model` runs that plan and the model at every corner, `make thd-report` writes the record again from the kept runs) |
+| tools/hd2_source.py | the source of the dynamic second harmonic, from one OTA's Gm delay against vd and its output current's second harmonic, on the extracted OTA and on copies of ip/ota.sp with one part changed, into build/hd2_source/result.json, which the THD record reads (`make hd2-source`) |
 | mk/ | make rules for the gm/ID tables and the records outside CI |
 | signoff/ | the sign-off configurations, their locked limits and the pending list |
 | doc/ | the datasheet and its plots, the records of the crossings, mismatch and layout, the design review table, and one note for each design failure |
