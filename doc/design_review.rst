@@ -4,9 +4,11 @@ Design review
 The plan of the filter was reviewed before any circuit was drawn, by working concrete cases
 through it at the worst corner. A second reading of the plan later added three cases (C1 to
 C3), and the plan's layout, model and datasheet sections were read against the as-built
-netlists before the OTA was drawn (D1 to D8). This table keeps each finding, its fix and the
-run that covers it. Severity is as the
-review set it: a serious finding would miss a row of the specification.
+netlists before the OTA was drawn (D1 to D8). A third reading, of the built filter's model
+against its equations and the transistors, added M1 to M5. This table keeps each finding, its
+fix and the run that covers it. Severity is as the review set it: a serious finding would miss a
+row of the specification. The third reading set none, and we give its findings the severity
+that this rule gives them.
 
 .. list-table::
    :header-rows: 1
@@ -165,3 +167,47 @@ review set it: a serious finding would miss a row of the specification.
        note on the follower loops with the input-pair wells).
      - ``make nwell`` on commit ec01699, loop and ac benches at the three corners with
        50 fF and with 80 fF per node; the test of ``tools/nwell.py``
+   * - M1
+     - The transistors' HD2 is dynamic (tt, 10 kHz: -68.6 dBc against the model's -83.6 dBc;
+       -79.3 dBc at 2.5 kHz) and the model did not carry it.
+     - minor
+     - ``make hd2-source`` found the source on one extracted OTA with OUT held: Gm's delay moves
+       with vd (22.9 ns/V on INP, 36.0 ns/V on INN at tt) through the i4 branch's NMOS mirror,
+       which i3 does not pass. The model carries each drive's delay skew, fitted by the model bench
+       at its corner. Circuit cures were tried and not taken (design failure note on the model's
+       THD against the transistors).
+     - the THD record (``make thd``, three corners): the model within 0.1 dB of the transistors'
+       THD at 10 kHz at tt, slow_cold and fast_hot, and its section on the source; the model's
+       tests of the skew
+   * - M2
+     - The model is not static, though the record said so: its X1 and X4 even terms cancel only
+       at DC.
+     - minor
+     - The record gives the model's THD at DC (``biquad.static_thd``) and at 2.5, 10 and 40 kHz at
+       each corner, beside the transistors' at DC, 2.5 and 10 kHz.
+     - the THD record's table of THD by frequency; the tests of ``biquad.static_thd``
+   * - M3
+     - The finite-beta error printed was the seed paper's equation (8), not this cell's, five times
+       off at IY/IX = 0.1.
+     - minor
+     - The cell's law, Gm Rs = (IY/IX) beta / (beta + 1 + IY/IX), is derived in model/biquad.py and
+       carries Gm between fitted ratios. The model bench prints the measured Gm Rs IX/IY at
+       IY/IX = 0.1 and 1 beside it.
+     - the model bench at each corner (figures gm_rs_ix_iy_r0p1, gm_rs_ix_iy_r1 and their law); the
+       test of the law at both ratios
+   * - M4
+     - The model read Q 2.2 % over the transistors at IY/IX = 1 (0.710 against 0.695 at tt), and
+       Q was never compared.
+     - minor
+     - Each OTA's excess is a zero and two poles fitted to complex Gm from a third to three times
+       each ratio's corner, so it carries the rise of abs(Gm) from XCS (design failure note on the
+       model's Q).
+     - our own row q_model (model bench, every corner, at most 1 % over the four ratios)
+   * - M5
+     - Tests would pass a factor of 2 in Q and X4's term written as -F(vout).
+     - minor
+     - Tests of Q and f0 against a known lag and a known rise in abs(Gm); an OTA pair with INP
+       g(x + b x^2) and INN g(x - b x^2) gives no HD2 at DC, and with INN g(x + b x^2) the known
+       HD2, through the DC transfer and the transient.
+     - tests/test_model.py (test_q_and_f0_of_a_known_lag, test_static_thd_cancels_between_x1_and_x4,
+       test_static_thd_of_x1_and_x4_bent_the_same_way, test_transient_thd_of_x1_and_x4_bent_the_same_way)

@@ -180,7 +180,9 @@ Gm(vd) with its output conductance, excess and input and output capacitance, in 
 two-integrator loop with C1 and C2, the gain cell's finite beta by the cell's own law (derived in
 the module's docstring), and each OTA's input-referred noise. The excess is a zero and two poles
 fitted to the complex Gm of one OTA from a third to three times each IY/IX's corner, so that it
-carries |Gm| as well as its phase there. The model bench (`signoff sim signoff/biquad.toml model
+carries |Gm| as well as its phase there. Each OTA's delay also moves with vd, through the NMOS
+mirror that the i4 branch passes and i3 does not, and the model carries that skew for each drive,
+since it sets the filter's second harmonic at any frequency but DC. The model bench (`signoff sim signoff/biquad.toml model
 --corner tt`) fits its parameters from block simulations at its corner, writes them to
 model_params.json in its run folder, and compares the model with the filter's ac on transistors
 at each fitted IY/IX (0.1, 0.2, 0.5 and 1). Among its figures:
@@ -192,6 +194,8 @@ at each fitted IY/IX (0.1, 0.2, 0.5 and 1). Among its figures:
 | q_model, q_transistor | Q at IY/IX = 1; q_model_r0p1, q_transistor_r0p1 and so on at the others |
 | gm_rs_ix_iy_r0p1, gm_rs_ix_iy_r1 | measured Gm Rs IX/IY, Rs an rppd of Rs's size at the corner; it also holds the mirrors' ratio errors |
 | gm_rs_ix_iy_law_r0p1, gm_rs_ix_iy_law_r1 | the cell's law, beta/(beta + 1 + IY/IX), with beta of Q3 and Q4 |
+| skew_inp_ns_per_v, skew_inn_ns_per_v | the change of Gm's delay with vd on each drive at IY/IX = 1, fitted from Gm's phase at five DC inputs |
+| thd_dbc | THD of the model for the specification's sine (row thd, stretch) |
 
 A system designer imports the model or calls it from the command line:
 
@@ -199,6 +203,7 @@ A system designer imports the model or calls it from the command line:
     params = biquad.load("build/signoff/biquad/spec/model/tt/model_params.json")
     biquad.figures(params, 0.5)          # fc, Q, DC gain, output noise at IY/IX = 0.5
     biquad.thd(params, 1.0)              # THD for a 0.2 V sine at 10 kHz
+    biquad.static_thd(params, 1.0)       # the same sine through the DC transfer
 
     python3 -m model.biquad PARAMS.json --ratio 0.5
     python3 -m model.biquad PARAMS.json --ratio 1 --thd
