@@ -583,6 +583,11 @@ def test_thd_caveat_known_answer_and_sign(tmp_path):
     assert "-85.0 dBc and the transient at 2.5 kHz -79.3 dBc: the part that the model lacks grows" in words
     words = datasheet.thd_caveat(whole, thd_record(tmp_path / "thd.rst", ours="-83.5", model="-68.6"))
     assert "14.9 dB over the filter" in words and "grows with frequency" not in words
+    words = datasheet.thd_caveat(whole, thd_record(tmp_path / "thd.rst", model="-68.5"))
+    assert "0.1 dB over the filter" in words and "lacks" not in words
+    assert "grows with frequency, and the model follows it through each OTA's delay skew" in words
+    words = datasheet.thd_caveat(whole, thd_record(tmp_path / "thd.rst", model="-71.7"))
+    assert "3.1 dB under the filter" in words and "the part that the model lacks grows" in words
 
 
 def test_thd_caveat_without_a_figure(tmp_path):

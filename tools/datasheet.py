@@ -641,6 +641,7 @@ def record_section(path, made_by, about, reader, doc_path=DOC):
 THD_TABLE = "Transistors against the model at 10 kHz, IY/IX = 1, 0.2 V amplitude"
 THD_SOURCES_TABLE = "THD by frequency, IY/IX = 1, 0.2 V amplitude"
 THD_NOTE = "the design failure note on the model's THD against the transistors"
+THD_AGREE_DB = 3.0  # the THD record's aim for the model against the transistors
 
 
 def record_number(cell):
@@ -682,8 +683,13 @@ def thd_caveat(reader, path=None):
     slow = record_number(table_cell(tables, THD_SOURCES_TABLE, ("tt", "2.5 kHz"), "Transistors THD (dBc)") or "")
     if static is not None and slow is not None:
         words += f" The filter's DC transfer gives {static:.1f} dBc and the transient at 2.5 kHz {slow:.1f} dBc"
-        words += (f": the part that the model lacks grows with frequency; see {THD_NOTE}." if static < slow < ours
-                  else ".")
+        if not static < slow < ours:
+            words += "."
+        elif model < ours - THD_AGREE_DB:
+            words += f": the part that the model lacks grows with frequency; see {THD_NOTE}."
+        else:
+            words += (": the filter's THD grows with frequency, and the model follows it through each OTA's delay skew; "
+                      f"see {THD_NOTE}.")
     return words
 
 

@@ -8,8 +8,8 @@ Every figure, table and plot below is read by tools/datasheet.py (`make datashee
 
 | Column | Command | Folder | Commit | Verdict | OTA in the filter |
 |---|---|---|---|---|---|
-| extracted | `signoff run signoff/biquad.toml` | build/signoff/biquad | ca464ad | OPEN | four copies of the drawn OTA, extracted with selft=0 on each npn13G2 (make extract) |
-| schematic | `make schematic-run (signoff run build/schematic/biquad-schematic.toml)` | build/signoff/biquad-schematic | ca464ad | FAIL | four copies of the schematic OTA with its wire-load estimates |
+| extracted | `signoff run signoff/biquad.toml` | build/signoff/biquad | e708233 | OPEN | four copies of the drawn OTA, extracted with selft=0 on each npn13G2 (make extract) |
+| schematic | `make schematic-run (signoff run build/schematic/biquad-schematic.toml)` | build/signoff/biquad-schematic | e708233 | FAIL | four copies of the schematic OTA with its wire-load estimates |
 
 In both runs the bias block runs on its schematic with its wire-load estimates. The plots come from the extracted run and, where they say so, from the model bench of that run. The schematic run gates nothing; it gives the schematic column, and its verdict is not the design's.
 
@@ -80,37 +80,38 @@ Each cell gives the worst value over the row's corners and where it was found; a
 | 10 mV step overshoot of the filter output at IY/IX = 1, where excess phase is largest | at most 10 | % | 4.815 at fast_hot | 5.1182 at fast_hot | met |
 | phase margin of each local feedback loop in the OTA (follower loops, VB servo) | at least 45 | deg | 58.271 at fast_hot | 52.987 at fast_hot | met |
 | output within 5 mV of its final value after the supply ramp ends, IY/IX = 1 | at most 50 | us | 5.857 at slow_cold | 5.8466 at slow_cold | met |
-| model corner frequency against the transistors at IY/IX = 1 | at most 5 | % | 1.0516 at fast_hot | 1.2341 at fast_hot | met |
-| THD for 0.4 Vpp differential input at 10 kHz, IY/IX = 1, from the model | at most -50 | dBc | -69.527 at fast_hot | -69.523 at fast_hot | met (stretch, gates nothing) |
+| model corner frequency against the transistors at IY/IX = 1 | at most 5 | % | 0.044615 at fast_hot | 0.063724 at fast_hot | met |
+| THD for 0.4 Vpp differential input at 10 kHz, IY/IX = 1, from the model | at most -50 | dBc | -65.268 at fast_hot | -64.941 at fast_hot | met (stretch, gates nothing) |
 | least saturation margin of any device, at every corner | at least 0 | mV | -15.179 at fast_hot, missed | -13.027 at fast_hot, missed | missed; pending, see Caveats |
 | output within 5 mV of VREF after VIN returns from 0.3 V and 2.1 V, 10 us each, IY/IX = 1 | at most 20 | us | 6.8873 at slow_cold | 6.9278 at slow_cold | met |
-| model corner frequency at IY/IX = 1, typical | at least 190, at most 210 | kHz | 197.03 at tt | 198.5 at tt | met |
+| model corner frequency at IY/IX = 1, typical | at least 190, at most 210 | kHz | 198.94 at tt | 200.46 at tt | met |
+| model Q against the transistors, worst over IY/IX 0.1 to 1 | at most 1 | % | 0.023326 at slow_cold | 0.029071 at slow_cold | met |
 
-![OTA output current less its least-squares line over +-0.3 V, in percent of the line's output at 0.3 V (lin bench, extracted OTA, signoff run signoff/biquad.toml, commit ca464ad)](datasheet/linearity.png)
+![OTA output current less its least-squares line over +-0.3 V, in percent of the line's output at 0.3 V (lin bench, extracted OTA, signoff run signoff/biquad.toml, commit e708233)](datasheet/linearity.png)
 
-*OTA output current less its least-squares line over +-0.3 V, in percent of the line's output at 0.3 V (lin bench, extracted OTA, signoff run signoff/biquad.toml, commit ca464ad)*
+*OTA output current less its least-squares line over +-0.3 V, in percent of the line's output at 0.3 V (lin bench, extracted OTA, signoff run signoff/biquad.toml, commit e708233)*
 
-![Gm Rs IX/IY of one OTA at -40, 27 and 105 C (gmtemp bench, extracted OTA, signoff run signoff/biquad.toml, commit ca464ad)](datasheet/gmtemp.png)
+![Gm Rs IX/IY of one OTA at -40, 27 and 105 C (gmtemp bench, extracted OTA, signoff run signoff/biquad.toml, commit e708233)](datasheet/gmtemp.png)
 
-*Gm Rs IX/IY of one OTA at -40, 27 and 105 C (gmtemp bench, extracted OTA, signoff run signoff/biquad.toml, commit ca464ad)*
+*Gm Rs IX/IY of one OTA at -40, 27 and 105 C (gmtemp bench, extracted OTA, signoff run signoff/biquad.toml, commit e708233)*
 
-![Supply rejection -20 log10 |vout/vdd| against frequency (psrr bench, extracted OTA, signoff run signoff/biquad.toml, commit ca464ad); the row judges it at the dashed line](datasheet/psrr.png)
+![Supply rejection -20 log10 |vout/vdd| against frequency (psrr bench, extracted OTA, signoff run signoff/biquad.toml, commit e708233); the row judges it at the dashed line](datasheet/psrr.png)
 
-*Supply rejection -20 log10 |vout/vdd| against frequency (psrr bench, extracted OTA, signoff run signoff/biquad.toml, commit ca464ad); the row judges it at the dashed line*
+*Supply rejection -20 log10 |vout/vdd| against frequency (psrr bench, extracted OTA, signoff run signoff/biquad.toml, commit e708233); the row judges it at the dashed line*
 
-![Output after a 10 mV input step at IY/IX = 1 (step bench, extracted OTA, signoff run signoff/biquad.toml, commit ca464ad)](datasheet/step.png)
+![Output after a 10 mV input step at IY/IX = 1 (step bench, extracted OTA, signoff run signoff/biquad.toml, commit e708233)](datasheet/step.png)
 
-*Output after a 10 mV input step at IY/IX = 1 (step bench, extracted OTA, signoff run signoff/biquad.toml, commit ca464ad)*
+*Output after a 10 mV input step at IY/IX = 1 (step bench, extracted OTA, signoff run signoff/biquad.toml, commit e708233)*
 
 ## Model against transistors
 
-From the model bench of the extracted run (signoff run signoff/biquad.toml, commit ca464ad); the transistor corner is the one that bench measures on the filter.
+From the model bench of the extracted run (signoff run signoff/biquad.toml, commit e708233); the transistor corner is the one that bench measures on the filter.
 
 | Corner | fc at IY/IX = 1, model (kHz) | fc, model against transistors (%) | Q at IY/IX = 1, model | output noise, model (uV rms) | THD, model (dBc) |
 |---|---|---|---|---|---|
-| tt | 198.5 | 1.0252 | 0.71021 | 143.57 | -83.546 |
-| slow_cold | 160.47 | 0.78719 | 0.6985 | 134.43 | -85 |
-| fast_hot | 254.49 | 1.2341 | 0.73512 | 155.85 | -69.523 |
+| tt | 200.46 | 0.048077 | 0.69531 | 145.05 | -68.494 |
+| slow_cold | 161.68 | 0.037423 | 0.68496 | 135.82 | -70.776 |
+| fast_hot | 257.51 | 0.063724 | 0.71758 | 157.62 | -64.941 |
 
 The model bench at tt describes these figures as follows:
 
@@ -121,51 +122,114 @@ The fitted OTA and the filter's capacitors at each corner, as the model bench pr
 
 | Corner | OTA Gm at IY/IX = 1 (uS) | gain-cell beta | Gm error from finite beta (%) | OTA excess delay (ns) | C1 (pF) | C2 (pF) |
 |---|---|---|---|---|---|---|
-| tt | 25.176 | 540.92 | 0.36974 | 14.644 | 14.379 | 29.258 |
-| slow_cold | 23.096 | 547.7 | 0.36516 | -6.2749 | 15.787 | 32.06 |
-| fast_hot | 27.594 | 669.41 | 0.29877 | 38.513 | 12.972 | 26.456 |
+| tt | 25.176 | 540.92 | 0.36838 | 14.045 | 14.379 | 29.258 |
+| slow_cold | 23.096 | 547.7 | 0.36384 | -7.3035 | 15.787 | 32.06 |
+| fast_hot | 27.594 | 669.41 | 0.29788 | 38.194 | 12.972 | 26.456 |
 
 The model over IY/IX against the ac bench of the same run:
 
 | Corner | IY/IX | fc, model (kHz) | fc, transistors (kHz) | fc, model against transistors (%) | Q, model | Q, transistors |
 |---|---|---|---|---|---|---|
-| tt | 0.1 | 20.179 | 20.186 | -0.03 | 0.71446 | 0.71415 |
-| tt | 0.2 | 40.429 | 40.444 | -0.04 | 0.71573 | 0.71498 |
-| tt | 0.5 | 100.81 | 101.01 | -0.19 | 0.71544 | 0.71165 |
-| tt | 1 | 198.5 | 200.56 | -1.03 | 0.71021 | 0.69517 |
-| slow_cold | 0.1 | 16.636 | 16.638 | -0.01 | 0.70988 | 0.7097 |
-| slow_cold | 0.2 | 33.225 | 33.23 | -0.01 | 0.70982 | 0.70926 |
-| slow_cold | 0.5 | 82.19 | 82.316 | -0.15 | 0.70661 | 0.70324 |
-| slow_cold | 1 | 160.47 | 161.74 | -0.79 | 0.6985 | 0.68476 |
-| fast_hot | 0.1 | 25.039 | 25.067 | -0.11 | 0.72249 | 0.72203 |
-| fast_hot | 0.2 | 50.42 | 50.469 | -0.10 | 0.72679 | 0.72547 |
-| fast_hot | 0.5 | 127.14 | 127.53 | -0.30 | 0.73284 | 0.7279 |
-| fast_hot | 1 | 254.49 | 257.67 | -1.23 | 0.73512 | 0.71768 |
+| tt | 0.1 | 20.185 | 20.186 | -0.00 | 0.71415 | 0.71415 |
+| tt | 0.2 | 40.442 | 40.444 | -0.00 | 0.71498 | 0.71498 |
+| tt | 0.5 | 100.99 | 101.01 | -0.01 | 0.71165 | 0.71165 |
+| tt | 1 | 200.46 | 200.56 | -0.05 | 0.69531 | 0.69517 |
+| slow_cold | 0.1 | 16.637 | 16.638 | -0.00 | 0.70969 | 0.7097 |
+| slow_cold | 0.2 | 33.228 | 33.23 | -0.00 | 0.70925 | 0.70926 |
+| slow_cold | 0.5 | 82.309 | 82.316 | -0.01 | 0.70325 | 0.70324 |
+| slow_cold | 1 | 161.68 | 161.74 | -0.04 | 0.68496 | 0.68476 |
+| fast_hot | 0.1 | 25.066 | 25.067 | -0.00 | 0.72202 | 0.72203 |
+| fast_hot | 0.2 | 50.465 | 50.469 | -0.01 | 0.72546 | 0.72547 |
+| fast_hot | 0.5 | 127.5 | 127.53 | -0.02 | 0.72787 | 0.7279 |
+| fast_hot | 1 | 257.51 | 257.67 | -0.06 | 0.71758 | 0.71768 |
 
-![|H(f)| at tt and IY/IX = 0.1, 0.2, 0.5 and 1: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit ca464ad, dashed: the model from the model bench of the same run](datasheet/response.png)
+![|H(f)| at tt and IY/IX = 0.1, 0.2, 0.5 and 1: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit e708233, dashed: the model from the model bench of the same run](datasheet/response.png)
 
-*|H(f)| at tt and IY/IX = 0.1, 0.2, 0.5 and 1: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit ca464ad, dashed: the model from the model bench of the same run*
+*|H(f)| at tt and IY/IX = 0.1, 0.2, 0.5 and 1: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit e708233, dashed: the model from the model bench of the same run*
 
-![Corner frequency against IY/IX at each corner: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit ca464ad, dashed: the model](datasheet/fc.png)
+![Corner frequency against IY/IX at each corner: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit e708233, dashed: the model](datasheet/fc.png)
 
-*Corner frequency against IY/IX at each corner: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit ca464ad, dashed: the model*
+*Corner frequency against IY/IX at each corner: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit e708233, dashed: the model*
 
 ### THD on transistors
 
 From the record of THD of the filter on transistors against the model, [doc/thd.rst](thd.rst) (`make thd`):
 
-*THD at tt, IY/IX = 1, 10 kHz, 0.2 V amplitude*
+*Transistors against the model at 10 kHz, IY/IX = 1, 0.2 V amplitude*
 
-| Figure | Transistors (extracted OTAs) | Model |
-|---|---|---|
-| THD (dBc) | -68.6 | -83.5 |
-| HD2 (dBc) | -68.6 | -83.6 |
-| HD3 (dBc) | -89.4 | -103.8 |
-| HD4 (dBc) | -94.3 | -119.4 |
-| HD5 (dBc) | -109.7 | -125.2 |
-| Fundamental at VOUT (mV) | 200.0 | 200.0 |
+| Corner | Figure | Transistors (dBc) | Model (dBc) | Model minus transistors (dB) | Within 3 dB |
+|---|---|---|---|---|---|
+| tt | THD | -68.6 | -68.5 | +0.1 | within |
+| tt | HD2 | -68.6 | -68.5 | +0.1 | within |
+| tt | HD3 | -89.4 | -89.0 | +0.4 | within |
+| slow_cold | THD | -70.9 | -70.8 | +0.1 | within |
+| slow_cold | HD2 | -70.9 | -70.8 | +0.1 | within |
+| slow_cold | HD3 | -91.0 | -90.3 | +0.7 | within |
+| fast_hot | THD | -65.0 | -64.9 | +0.0 | within |
+| fast_hot | HD2 | -65.0 | -65.0 | +0.0 | within |
+| fast_hot | HD3 | -87.3 | -86.7 | +0.6 | within |
 
-*Numerical checks of the transient*
+*Skew of one OTA's delay at IY/IX = 1, 10 kHz (make hd2-source, gm plans)*
+
+| Run | Corner | INP (ns/V) | INN (ns/V) | Commit |
+|---|---|---|---|---|
+| extracted_hd2_gm | tt | 22.9 | 36.0 | 5f27679 |
+| extracted_hd2_gm | slow_cold | 19.1 | 32.1 | 5f27679 |
+| extracted_hd2_gm | fast_hot | 27.4 | 40.5 | 5f27679 |
+| schematic_hd2_gm | tt | 26.7 | 29.7 | 5f27679 |
+| fast_nmos_mirror_hd2_gm | tt | 0.1 | 3.1 | 5f27679 |
+| slow_servo_hd2_gm | tt | 26.7 | 29.7 | 5f27679 |
+| cap_ab_hd2_gm | tt | 26.7 | 29.7 | 5f27679 |
+
+*Second harmonic of one OTA's output current, 0.2 V sine, OUT held (make hd2-source, tran plans)*
+
+| Run | Corner | Static HD2 (dBc) | Dynamic HD2 (dBc) | Dynamic against the fundamental (deg) | Commit |
+|---|---|---|---|---|---|
+| extracted_hd2_tran_inp_10k | tt | -74.0 | -75.9 | -91 | 5f27679 |
+| extracted_hd2_tran_inn_10k | tt | -71.8 | -72.3 | -91 | 5f27679 |
+| extracted_hd2_tran_inp_2k5 | tt | -74.0 | -87.9 | -90 | 5f27679 |
+| extracted_hd2_tran_inn_2k5 | tt | -71.8 | -84.3 | -90 | 5f27679 |
+| extracted_hd2_tran_inp_10k | slow_cold | -70.0 | -77.6 | -91 | 5f27679 |
+| extracted_hd2_tran_inn_10k | slow_cold | -69.8 | -73.4 | -91 | 5f27679 |
+| extracted_hd2_tran_inp_10k | fast_hot | -87.0 | -74.1 | -91 | 5f27679 |
+| extracted_hd2_tran_inn_10k | fast_hot | -68.5 | -71.1 | -91 | 5f27679 |
+| schematic_hd2_tran_inp_10k | tt | -74.0 | -74.8 | -91 | 5f27679 |
+| schematic_hd2_tran_inn_10k | tt | -71.8 | -73.9 | -91 | 5f27679 |
+| fast_nmos_mirror_hd2_tran_inp_10k | tt | -74.4 | -115.7 | -90 | 5f27679 |
+| fast_nmos_mirror_hd2_tran_inn_10k | tt | -71.5 | -93.9 | -90 | 5f27679 |
+
+*THD by frequency, IY/IX = 1, 0.2 V amplitude*
+
+| Corner | Frequency | Transistors THD (dBc) | HD2 (dBc) | HD3 (dBc) | Model THD (dBc) | HD2 (dBc) | HD3 (dBc) |
+|---|---|---|---|---|---|---|---|
+| tt | DC | -85.0 | -85.0 | -144.8 | -84.8 | -84.8 | -119.2 |
+| tt | 2.5 kHz | -79.3 | -79.3 | -111.1 | -79.2 | -79.2 | -114.0 |
+| tt | 10 kHz | -68.6 | -68.6 | -89.4 | -68.5 | -68.5 | -89.0 |
+| tt | 40 kHz | not run | not run | not run | -57.1 | -57.8 | -65.5 |
+| slow_cold | DC | -103.7 | -103.7 | -146.3 | -102.5 | -102.5 | -126.9 |
+| slow_cold | 2.5 kHz | -82.8 | -82.8 | -115.0 | -82.7 | -82.7 | -112.5 |
+| slow_cold | 10 kHz | -70.9 | -70.9 | -91.0 | -70.8 | -70.8 | -90.3 |
+| slow_cold | 40 kHz | not run | not run | not run | -60.0 | -60.8 | -67.8 |
+| fast_hot | DC | -69.6 | -69.6 | -151.1 | -69.5 | -69.5 | -125.9 |
+| fast_hot | 2.5 kHz | -69.1 | -69.1 | -107.9 | -69.0 | -69.0 | -110.0 |
+| fast_hot | 10 kHz | -65.0 | -65.0 | -87.3 | -64.9 | -65.0 | -86.7 |
+| fast_hot | 40 kHz | not run | not run | not run | -54.6 | -55.3 | -62.9 |
+
+*Numerical checks of the model, each held within 0.2 dB*
+
+| Corner | Frequency | THD (dBc) | 6 periods to settle (dB) | Step of 1/8 of the shortest time constant (dB) | Result |
+|---|---|---|---|---|---|
+| tt | 2.5 kHz | -79.21 | +0.00 | +0.00 | holds |
+| tt | 10 kHz | -68.49 | +0.00 | +0.00 | holds |
+| tt | 40 kHz | -57.09 | +0.00 | +0.00 | holds |
+| slow_cold | 2.5 kHz | -82.72 | +0.00 | +0.00 | holds |
+| slow_cold | 10 kHz | -70.78 | +0.00 | +0.00 | holds |
+| slow_cold | 40 kHz | -60.05 | +0.00 | +0.00 | holds |
+| fast_hot | 2.5 kHz | -69.03 | +0.00 | +0.00 | holds |
+| fast_hot | 10 kHz | -64.94 | +0.00 | +0.00 | holds |
+| fast_hot | 40 kHz | -54.60 | +0.00 | +0.00 | holds |
+
+*Numerical checks of the transient at tt, 10 kHz*
 
 | Check | Figure | Held to | Result |
 |---|---|---|---|
@@ -174,31 +238,30 @@ From the record of THD of the filter on transistors against the model, [doc/thd.
 | THD of v(vin), the source | -154.7 dBc, 86.1 dB under v(vout) | 20 dB under v(vout) | holds |
 | THD over the window's halves | -68.56 and -68.56 dBc | within 1 dB | holds |
 
-*THD at tt, IY/IX = 1, 0.2 V amplitude, by source and frequency*
-
-| Source | THD (dBc) | HD2 (dBc) | HD3 (dBc) |
-|---|---|---|---|
-| DC transfer, transistors | -85.0 | -85.0 | -144.8 |
-| Model, 10 kHz | -83.5 | -83.6 | -103.8 |
-| Transistors, 2.5 kHz | -79.3 | -79.3 | -111.1 |
-| Transistors, 10 kHz | -68.6 | -68.6 | -89.4 |
-
 *Runs*
 
-| Run | Command | Commit | Run time | Result |
-|---|---|---|---|---|
-| transistors, four extracted OTAs | ``signoff sim build/thd/thd.toml thd --corner tt --out build/thd/tran -j 1`` | fd95c8a | 23.2 min | figures read |
-| transistors at half the step | ``signoff sim build/thd/thd.toml thd_half_step --corner tt --out build/thd/tran_half -j 1`` | 3db26fb | 45.8 min | figures read |
-| transistors at a tenth of reltol | ``signoff sim build/thd/thd.toml thd_tight_tol --corner tt --out build/thd/tran_tol -j 1`` | fd95c8a | 23.4 min | figures read |
-| transistors at a quarter of the frequency | ``signoff sim build/thd/thd.toml thd_quarter --corner tt --out build/thd/tran_quarter -j 1`` | fd95c8a | 23.1 min | figures read |
-| DC transfer on transistors | ``signoff sim build/thd/thd.toml thd_static --corner tt --out build/thd/static -j 1`` | fd95c8a | 0.4 min | figures read |
-| model | ``signoff sim signoff/biquad.toml model --corner tt --out build/thd/model -j 1`` | fd95c8a | 2.0 min | figures read |
+| Run | Corner | Command | Commit | Run time | Result |
+|---|---|---|---|---|---|
+| transistors at half the step | tt | ``signoff sim build/thd/thd.toml thd_half_step --corner tt --out build/thd/tt/tran_half -j 1`` | fc778a2 | 48.6 min | figures read |
+| transistors, four extracted OTAs | slow_cold | ``signoff sim build/thd/thd.toml thd --corner slow_cold --out build/thd/slow_cold/tran -j 1`` | fc778a2 | 27.7 min | figures read |
+| transistors at a quarter of the frequency | slow_cold | ``signoff sim build/thd/thd.toml thd_quarter --corner slow_cold --out build/thd/slow_cold/tran_quarter -j 1`` | fc778a2 | 27.4 min | figures read |
+| transistors, four extracted OTAs | fast_hot | ``signoff sim build/thd/thd.toml thd --corner fast_hot --out build/thd/fast_hot/tran -j 1`` | fc778a2 | 27.6 min | figures read |
+| transistors at a quarter of the frequency | fast_hot | ``signoff sim build/thd/thd.toml thd_quarter --corner fast_hot --out build/thd/fast_hot/tran_quarter -j 1`` | fc778a2 | 27.4 min | figures read |
+| transistors, four extracted OTAs | tt | ``signoff sim build/thd/thd.toml thd --corner tt --out build/thd/tt/tran -j 1`` | fc778a2 | 21.9 min | figures read |
+| transistors at a tenth of reltol | tt | ``signoff sim build/thd/thd.toml thd_tight_tol --corner tt --out build/thd/tt/tran_tol -j 1`` | fc778a2 | 21.3 min | figures read |
+| transistors at a quarter of the frequency | tt | ``signoff sim build/thd/thd.toml thd_quarter --corner tt --out build/thd/tt/tran_quarter -j 1`` | fc778a2 | 21.4 min | figures read |
+| DC transfer on transistors | tt | ``signoff sim build/thd/thd.toml thd_static --corner tt --out build/thd/tt/static -j 1`` | fc778a2 | 0.6 min | figures read |
+| DC transfer on transistors | slow_cold | ``signoff sim build/thd/thd.toml thd_static --corner slow_cold --out build/thd/slow_cold/static -j 1`` | fc778a2 | 0.8 min | figures read |
+| DC transfer on transistors | fast_hot | ``signoff sim build/thd/thd.toml thd_static --corner fast_hot --out build/thd/fast_hot/static -j 1`` | fc778a2 | 0.4 min | figures read |
+| model | tt | ``signoff sim build/thd/model.toml model --corner tt --out build/thd/tt/model -j 1`` | 238d14f | 3.0 min | figures read |
+| model | slow_cold | ``signoff sim build/thd/model.toml model --corner slow_cold --out build/thd/slow_cold/model -j 1`` | 238d14f | 5.3 min | figures read |
+| model | fast_hot | ``signoff sim build/thd/model.toml model --corner fast_hot --out build/thd/fast_hot/model -j 1`` | 238d14f | 2.8 min | figures read |
 
 ## Mismatch
 
-![Input offset of one OTA over the 30 mismatch samples of the offset row at tt (offset bench, extracted OTA, signoff run signoff/biquad.toml, commit ca464ad), with the mean and mean +- 3 sigma](datasheet/offset.png)
+![Input offset of one OTA over the 30 mismatch samples of the offset row at tt (offset bench, extracted OTA, signoff run signoff/biquad.toml, commit e708233), with the mean and mean +- 3 sigma](datasheet/offset.png)
 
-*Input offset of one OTA over the 30 mismatch samples of the offset row at tt (offset bench, extracted OTA, signoff run signoff/biquad.toml, commit ca464ad), with the mean and mean +- 3 sigma*
+*Input offset of one OTA over the 30 mismatch samples of the offset row at tt (offset bench, extracted OTA, signoff run signoff/biquad.toml, commit e708233), with the mean and mean +- 3 sigma*
 
 From the record of offset and filter spread over mismatch samples, [doc/mismatch.rst](mismatch.rst) (`make mismatch`, on commit 3850fb8):
 
@@ -233,5 +296,5 @@ From the record of offset and filter spread over mismatch samples, [doc/mismatch
 - The npn13G2 of the OTAs run below the Vbe range over which the kit's card is stated valid. The design review found: "The HBTs run at 4 to 140 nA, below the card's stated Vbe range" (R9). Over the op bench's points of the extracted run (VIN at VREF and VREF +- 0.3 V, IY/IX = 0.1 and 1), Vbe lies from 0.482 to 0.613 V at tt, 0.626 to 0.722 V at slow_cold and 0.299 to 0.479 V at fast_hot, against the card's 0.65 to 0.96 V. The temperature row (gm_tempco) and the offset row rest on the card below that range; read them with this caveat.
 - The absolute corner follows the spread of rppd and cap_cmim, which are not trimmed, so row fc_typical is judged at tt only. IY/IX sets the corner relative to that spread. At IY/IX = 1 the extracted run's ac bench reads 200.6 kHz at tt, 161.7 kHz at slow_cold, 257.7 kHz at fast_hot.
 - Row fc_tracking misses on the schematic OTA with its wire-load estimates (3.1703 % at slow_cold) and meets on the extracted OTA (2.8647 % at slow_cold), the view that the filter signs off on.
-- Row thd judges the model. At tt the THD record reads -68.6 dBc on transistors with four extracted OTAs against the model's -83.5 dBc, so the model lies 14.9 dB under the filter. The filter's DC transfer gives -85.0 dBc and the transient at 2.5 kHz -79.3 dBc: the part that the model lacks grows with frequency; see the design failure note on the model's THD against the transistors.
+- Row thd judges the model. At tt the THD record reads -68.6 dBc on transistors with four extracted OTAs against the model's -68.5 dBc, so the model lies 0.1 dB over the filter. The filter's DC transfer gives -85.0 dBc and the transient at 2.5 kHz -79.3 dBc: the filter's THD grows with frequency, and the model follows it through each OTA's delay skew; see the design failure note on the model's THD against the transistors.
 - Row headroom_every_corner is pending: -13.0 mV at fast_hot (MP4C at IY/IX = 1, VIN = 0.9 V; op bench, extracted OTA), and -11.8 mV at the crossing ff, 105 C, 3.0 V; best -11.8 mV on the schematic after three recorded attempts, given up for corner tracking; at 105 C the output mirrors have no saturation window for a cascode bias that is fixed at each IY, see the note on output-mirror headroom.
