@@ -29,8 +29,8 @@ class Distortion:
         return 20 * math.log10(max(self.amplitudes[k - 1] / self.amplitudes[0], FLOOR))
 
 
-def thd(t, v, f0, periods, harmonics=10, points_per_period=1024):
-    """THD of v(t) at fundamental f0 over its last `periods` whole periods.
+def phasors(t, v, f0, periods, count=10, points_per_period=1024):
+    """Complex amplitudes of harmonics 1 to count of v(t) over its last `periods` whole periods, and where the window begins.
 
     The window is resampled on a uniform grid by linear interpolation, so an ngspice transient
     with its own time steps can be read. The DFT then has each harmonic on a bin of its own and
@@ -49,21 +49,27 @@ def thd(t, v, f0, periods, harmonics=10, points_per_period=1024):
         raise MeasureError(f"the fundamental must be a positive frequency, not {f0}")
     if int(periods) != periods or periods < 1:
         raise MeasureError(f"periods must be a whole number of at least 1, not {periods}")
-    if harmonics < 2 or 2 * harmonics >= points_per_period:
-        raise MeasureError(f"{harmonics} harmonics need more than {2 * harmonics} points a period")
+    if count < 2 or 2 * count >= points_per_period:
+        raise MeasureError(f"{count} harmonics need more than {2 * count} points a period")
     periods = int(periods)
     span = periods / f0
     start = t[-1] - span
     # A window that begins before the record, less a rounding error, has no data to read.
     if start < t[0] - 1e-9 * span:
         raise MeasureError(f"the record lasts {t[-1] - t[0]:.6g} s, shorter than {periods} periods of {f0:g} Hz")
-    count = periods * points_per_period
-    grid = start + span * np.arange(count) / count
-    samples = np.interp(grid, t, v)
-    spectrum = np.fft.rfft(samples) * 2 / count
-    amplitudes = tuple(float(abs(spectrum[k * periods])) for k in range(1, harmonics + 1))
-    if amplitudes[0] <= 0:
+    samples = periods * points_per_period
+    grid = start + span * np.arange(samples) / samples
+    spectrum = np.fft.rfft(np.interp(grid, t, v)) * 2 / samples
+    found = tuple(complex(spectrum[k * periods]) for k in range(1, count + 1))
+    if abs(found[0]) == 0:
         raise MeasureError(f"no fundamental at {f0:g} Hz")
+    return found, float(start)
+
+
+def thd(t, v, f0, periods, harmonics=10, points_per_period=1024):
+    """THD of v(t) at fundamental f0 over its last `periods` whole periods, from phasors."""
+    found, start = phasors(t, v, f0, periods, harmonics, points_per_period)
+    amplitudes = tuple(abs(x) for x in found)
     rest = math.sqrt(sum(a * a for a in amplitudes[1:]))
     ratio = max(rest / amplitudes[0], FLOOR)
-    return Distortion(20 * math.log10(ratio), amplitudes, periods, float(start))
+    return Distortion(20 * math.log10(ratio), amplitudes, int(periods), start)

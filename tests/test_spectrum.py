@@ -84,3 +84,27 @@ def test_harmonic_dbc_known_answer_and_floor():
     with pytest.raises(MeasureError, match="harmonic 11"):
         out.hd_dbc(11)
 
+
+
+def test_phasors_known_amplitude_and_phase():
+    # 0.2 cos(w t + 0.3) + 0.01 cos(2 w t - 1.1), read over the last two whole periods
+    t = np.linspace(0, 5 / F0, 20001)
+    w = 2 * math.pi * F0
+    v = 0.2 * np.cos(w * t + 0.3) + 0.01 * np.cos(2 * w * t - 1.1)
+    found, start = spectrum.phasors(t, v, F0, 2, count=3)
+    assert start == pytest.approx(3 / F0)
+    # the window starts at a whole period, so each phase is as written
+    assert found[0] == pytest.approx(0.2 * np.exp(0.3j), abs=1e-6)
+    assert found[1] == pytest.approx(0.01 * np.exp(-1.1j), abs=1e-6)
+    assert abs(found[2]) < 1e-8
+
+
+@pytest.mark.parametrize("t, v, periods", [
+    (np.linspace(0, 1e-4, 10), np.zeros(9), 1),
+    (np.linspace(0, 1e-4, 10), np.full(10, np.nan), 1),
+    (np.linspace(0, 1e-4, 100), np.sin(2 * math.pi * F0 * np.linspace(0, 1e-4, 100)), 2),
+    (np.linspace(0, 1e-4, 100), np.zeros(100), 1),
+])
+def test_phasors_of_garbled_or_short_input_fail(t, v, periods):
+    with pytest.raises(MeasureError):
+        spectrum.phasors(t, v, F0, periods)

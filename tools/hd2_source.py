@@ -44,7 +44,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
-from bauxite import configs, measure, ngspice, spicedata  # noqa: E402
+from bauxite import configs, measure, ngspice, spectrum, spicedata  # noqa: E402
 
 RUNS = ROOT / "build" / "hd2_source"
 RESULT = RUNS / "result.json"
@@ -71,30 +71,10 @@ def phasors(t, v, f0, periods, harmonics=HARMONICS, points_per_period=POINTS):
 
     Harmonic k of a + b cos(k w t + p) reads b e^{jp}, against a fundamental in cos(w t).
     """
-    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
-    if t.ndim != 1 or v.ndim != 1 or len(t) != len(v) or len(t) < 2:
-        raise SourceError(f"time and value must be 1-D vectors of one length, not {t.shape} and {v.shape}")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise SourceError("a vector holds NaN or infinity")
-    if np.any(np.diff(t) <= 0):
-        raise SourceError("time does not increase monotonically")
-    if not (math.isfinite(f0) and f0 > 0):
-        raise SourceError(f"the fundamental must be a positive frequency, not {f0}")
-    if int(periods) != periods or periods < 1:
-        raise SourceError(f"periods must be a whole number of at least 1, not {periods}")
-    if harmonics < 2 or 2 * harmonics >= points_per_period:
-        raise SourceError(f"{harmonics} harmonics need more than {2 * harmonics} points a period")
-    periods = int(periods)
-    span = periods / f0
-    start = t[-1] - span
-    if start < t[0] - 1e-9 * span:
-        raise SourceError(f"the record lasts {t[-1] - t[0]:.6g} s, shorter than {periods} periods of {f0:g} Hz")
-    count = periods * points_per_period
-    grid = start + span * np.arange(count) / count
-    spectrum = np.fft.rfft(np.interp(grid, t, v)) * 2 / count
-    found = np.array([spectrum[k * periods] for k in range(1, harmonics + 1)])
-    if abs(found[0]) == 0:
-        raise SourceError(f"no fundamental at {f0:g} Hz")
+    try:
+        found, _ = spectrum.phasors(t, v, f0, periods, harmonics, points_per_period)
+    except measure.MeasureError as error:
+        raise SourceError(str(error)) from None
     # the window starts at `start`; take phases from t = 0 of the fundamental's cosine
     turn = np.exp(-1j * np.angle(found[0]))
     return tuple(complex(found[k - 1] * turn**k) for k in range(1, harmonics + 1))
@@ -135,8 +115,8 @@ def static_curve(vd, iout, amplitude, points=POINTS):
         raise SourceError(f"the DC curve {vd[0]:.4g} to {vd[-1]:.4g} V does not cover +-{amplitude:g} V")
     angle = 2 * math.pi * np.arange(points) / points
     samples = np.interp(amplitude * np.cos(angle), vd, iout)
-    spectrum = np.fft.rfft(samples) * 2 / points
-    return complex(spectrum[1]), complex(spectrum[2])
+    bins = np.fft.rfft(samples) * 2 / points
+    return complex(bins[1]), complex(bins[2])
 
 
 def second(t, iout, f0, periods, vd, curve, amplitude=AMPLITUDE):
@@ -176,8 +156,8 @@ def skew_figures(vd, gm, f):
         raise SourceError(f"the inputs do not cover +-{AMPLITUDE:g} V")
     # -g s(vd) dvd/dt against g A w: the harmonic of s(vd) cos over w = 1
     term = -(np.interp(x, vd, delay) - delay[zero]) * AMPLITUDE * np.cos(angle)
-    spectrum = np.fft.rfft(term) * 2 / POINTS
-    per_radian = abs(spectrum[2]) / AMPLITUDE  # times w gives HD2
+    bins = np.fft.rfft(term) * 2 / POINTS
+    per_radian = abs(bins[2]) / AMPLITUDE  # times w gives HD2
     w = 2 * math.pi * 10e3
     return {"delay_ns": delay[zero] * 1e9, "skew_ns_per_v": near[1] / (2 * near[0]) * 1e9,
             "hd2_pred_dbc": 20 * math.log10(max(per_radian * w, 1e-15)), "gm_us": abs(gm[zero]) * 1e6}
