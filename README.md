@@ -40,17 +40,19 @@ caveats, with plots of each.
 
 The tables below are the spec/table.md of one whole sign-off run on each configuration:
 `signoff run signoff/biquad.toml -j 3` and `signoff run signoff/ota.toml -j 2` on commit
-ca464ad.
+c6f20ff.
 In `signoff run signoff/biquad.toml` every row runs on the filter with four copies of the drawn
 OTA, extracted with its wire capacitance and selft=0 on each npn13G2 (`make extract`); only the
 bias block, which has no layout, runs on its schematic with estimated wire loads. signoff's status
 column reads "on the schematic" for every row of that configuration because the bias block is in
 each deck; each run's cells.spice holds the OTA as "extracted by the project". The run ended
-SIGNOFF OPEN, with 16 of 17 rows met and the three named faults (c2_half, cascode_vdd and
+SIGNOFF OPEN, with 17 of 18 rows met and the three named faults (c2_half, cascode_vdd and
 c2_half_model) each caught. The one miss is our own row headroom_every_corner, at fast_hot by
 13.0 mV in the output mirrors (see the design failure note on output-mirror headroom); it is on
-the pending list with its reason. The model rows are met at every corner, and the thd stretch row
-reads -69.5 dBc at its worst; the last three rows are our own.
+the pending list with its reason. The model rows are met at every corner: the model's fc lies
+within 0.07 % and its Q within 0.03 % of the transistors', and the thd stretch row reads
+-64.9 dBc at its worst, within 0.1 dB of the filter's transient at each corner (THD record). The
+last four rows are our own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -67,11 +69,12 @@ reads -69.5 dBc at its worst; the last three rows are our own.
 | 10 mV step overshoot of the filter output at IY/IX = 1, where excess phase is largest | at most 10 | 5.1182 | % | fast_hot | 3.8239 | 5.1182 | met on the schematic |
 | phase margin of each local feedback loop in the OTA (follower loops, VB servo) | at least 45 | 52.987 | deg | fast_hot | 52.987 | 55.326 | met on the schematic |
 | output within 5 mV of its final value after the supply ramp ends, IY/IX = 1 | at most 50 | 5.8466 | us | slow_cold | 2.1839 | 5.8466 | met on the schematic |
-| model corner frequency against the transistors at IY/IX = 1 | at most 5 | 1.2341 | % | fast_hot | 0.78719 | 1.2341 | met on the schematic |
-| THD for 0.4 Vpp differential input at 10 kHz, IY/IX = 1, from the model | at most -50 | -69.523 | dBc | fast_hot | -85 | -69.523 | met on the schematic (stretch) |
+| model corner frequency against the transistors at IY/IX = 1 | at most 5 | 0.063724 | % | fast_hot | 0.037423 | 0.063724 | met on the schematic |
+| THD for 0.4 Vpp differential input at 10 kHz, IY/IX = 1, from the model | at most -50 | -64.941 | dBc | fast_hot | -70.776 | -64.941 | met on the schematic (stretch) |
 | least saturation margin of any device, at every corner | at least 0 | -13.027 | mV | fast_hot | -13.027 | 45.439 | missed on the schematic |
 | output within 5 mV of VREF after VIN returns from 0.3 V and 2.1 V, 10 us each, IY/IX = 1 | at most 20 | 6.9278 | us | slow_cold | 4.7887 | 6.9278 | met on the schematic |
-| model corner frequency at IY/IX = 1, typical | at least 190, at most 210 | 198.5 | kHz | tt | 198.5 | 198.5 | met on the schematic |
+| model corner frequency at IY/IX = 1, typical | at least 190, at most 210 | 200.46 | kHz | tt | 200.46 | 200.46 | met on the schematic |
+| model Q against the transistors, worst over IY/IX 0.1 to 1 | at most 1 | 0.029071 | % | slow_cold | 0.014225 | 0.029071 | met on the schematic |
 
 `signoff run signoff/ota.toml` judges the drawn OTA alone: the kit's DRC, LVS (614 devices and
 7 ports), extraction and the lin bench on the extracted OTA at the three corners. It ended

@@ -8,8 +8,8 @@ Every figure, table and plot below is read by tools/datasheet.py (`make datashee
 
 | Column | Command | Folder | Commit | Verdict | OTA in the filter |
 |---|---|---|---|---|---|
-| extracted | `signoff run signoff/biquad.toml` | build/signoff/biquad | e708233 | OPEN | four copies of the drawn OTA, extracted with selft=0 on each npn13G2 (make extract) |
-| schematic | `make schematic-run (signoff run build/schematic/biquad-schematic.toml)` | build/signoff/biquad-schematic | e708233 | FAIL | four copies of the schematic OTA with its wire-load estimates |
+| extracted | `signoff run signoff/biquad.toml` | build/signoff/biquad | c6f20ff | OPEN | four copies of the drawn OTA, extracted with selft=0 on each npn13G2 (make extract) |
+| schematic | `make schematic-run (signoff run build/schematic/biquad-schematic.toml)` | build/signoff/biquad-schematic | c6f20ff | FAIL | four copies of the schematic OTA with its wire-load estimates |
 
 In both runs the bias block runs on its schematic with its wire-load estimates. The plots come from the extracted run and, where they say so, from the model bench of that run. The schematic run gates nothing; it gives the schematic column, and its verdict is not the design's.
 
@@ -87,25 +87,25 @@ Each cell gives the worst value over the row's corners and where it was found; a
 | model corner frequency at IY/IX = 1, typical | at least 190, at most 210 | kHz | 198.94 at tt | 200.46 at tt | met |
 | model Q against the transistors, worst over IY/IX 0.1 to 1 | at most 1 | % | 0.023326 at slow_cold | 0.029071 at slow_cold | met |
 
-![OTA output current less its least-squares line over +-0.3 V, in percent of the line's output at 0.3 V (lin bench, extracted OTA, signoff run signoff/biquad.toml, commit e708233)](datasheet/linearity.png)
+![OTA output current less its least-squares line over +-0.3 V, in percent of the line's output at 0.3 V (lin bench, extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff)](datasheet/linearity.png)
 
-*OTA output current less its least-squares line over +-0.3 V, in percent of the line's output at 0.3 V (lin bench, extracted OTA, signoff run signoff/biquad.toml, commit e708233)*
+*OTA output current less its least-squares line over +-0.3 V, in percent of the line's output at 0.3 V (lin bench, extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff)*
 
-![Gm Rs IX/IY of one OTA at -40, 27 and 105 C (gmtemp bench, extracted OTA, signoff run signoff/biquad.toml, commit e708233)](datasheet/gmtemp.png)
+![Gm Rs IX/IY of one OTA at -40, 27 and 105 C (gmtemp bench, extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff)](datasheet/gmtemp.png)
 
-*Gm Rs IX/IY of one OTA at -40, 27 and 105 C (gmtemp bench, extracted OTA, signoff run signoff/biquad.toml, commit e708233)*
+*Gm Rs IX/IY of one OTA at -40, 27 and 105 C (gmtemp bench, extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff)*
 
-![Supply rejection -20 log10 |vout/vdd| against frequency (psrr bench, extracted OTA, signoff run signoff/biquad.toml, commit e708233); the row judges it at the dashed line](datasheet/psrr.png)
+![Supply rejection -20 log10 |vout/vdd| against frequency (psrr bench, extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff); the row judges it at the dashed line](datasheet/psrr.png)
 
-*Supply rejection -20 log10 |vout/vdd| against frequency (psrr bench, extracted OTA, signoff run signoff/biquad.toml, commit e708233); the row judges it at the dashed line*
+*Supply rejection -20 log10 |vout/vdd| against frequency (psrr bench, extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff); the row judges it at the dashed line*
 
-![Output after a 10 mV input step at IY/IX = 1 (step bench, extracted OTA, signoff run signoff/biquad.toml, commit e708233)](datasheet/step.png)
+![Output after a 10 mV input step at IY/IX = 1 (step bench, extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff)](datasheet/step.png)
 
-*Output after a 10 mV input step at IY/IX = 1 (step bench, extracted OTA, signoff run signoff/biquad.toml, commit e708233)*
+*Output after a 10 mV input step at IY/IX = 1 (step bench, extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff)*
 
 ## Model against transistors
 
-From the model bench of the extracted run (signoff run signoff/biquad.toml, commit e708233); the transistor corner is the one that bench measures on the filter.
+From the model bench of the extracted run (signoff run signoff/biquad.toml, commit c6f20ff); the transistor corner is the one that bench measures on the filter.
 
 | Corner | fc at IY/IX = 1, model (kHz) | fc, model against transistors (%) | Q at IY/IX = 1, model | output noise, model (uV rms) | THD, model (dBc) |
 |---|---|---|---|---|---|
@@ -143,13 +143,13 @@ The model over IY/IX against the ac bench of the same run:
 | fast_hot | 0.5 | 127.5 | 127.53 | -0.02 | 0.72787 | 0.7279 |
 | fast_hot | 1 | 257.51 | 257.67 | -0.06 | 0.71758 | 0.71768 |
 
-![|H(f)| at tt and IY/IX = 0.1, 0.2, 0.5 and 1: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit e708233, dashed: the model from the model bench of the same run](datasheet/response.png)
+![|H(f)| at tt and IY/IX = 0.1, 0.2, 0.5 and 1: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff, dashed: the model from the model bench of the same run](datasheet/response.png)
 
-*|H(f)| at tt and IY/IX = 0.1, 0.2, 0.5 and 1: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit e708233, dashed: the model from the model bench of the same run*
+*|H(f)| at tt and IY/IX = 0.1, 0.2, 0.5 and 1: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff, dashed: the model from the model bench of the same run*
 
-![Corner frequency against IY/IX at each corner: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit e708233, dashed: the model](datasheet/fc.png)
+![Corner frequency against IY/IX at each corner: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff, dashed: the model](datasheet/fc.png)
 
-*Corner frequency against IY/IX at each corner: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit e708233, dashed: the model*
+*Corner frequency against IY/IX at each corner: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff, dashed: the model*
 
 ### THD on transistors
 
@@ -259,9 +259,9 @@ From the record of THD of the filter on transistors against the model, [doc/thd.
 
 ## Mismatch
 
-![Input offset of one OTA over the 30 mismatch samples of the offset row at tt (offset bench, extracted OTA, signoff run signoff/biquad.toml, commit e708233), with the mean and mean +- 3 sigma](datasheet/offset.png)
+![Input offset of one OTA over the 30 mismatch samples of the offset row at tt (offset bench, extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff), with the mean and mean +- 3 sigma](datasheet/offset.png)
 
-*Input offset of one OTA over the 30 mismatch samples of the offset row at tt (offset bench, extracted OTA, signoff run signoff/biquad.toml, commit e708233), with the mean and mean +- 3 sigma*
+*Input offset of one OTA over the 30 mismatch samples of the offset row at tt (offset bench, extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff), with the mean and mean +- 3 sigma*
 
 From the record of offset and filter spread over mismatch samples, [doc/mismatch.rst](mismatch.rst) (`make mismatch`, on commit 3850fb8):
 
