@@ -94,22 +94,6 @@ def output_conductance(vout, iout):
     return go
 
 
-def lag(f, gm):
-    """Time constant of a first-order lag with the least-squares phase of Gm(f), s.
-
-    The phase is fitted as -w tau through the origin. Each phase must lie within +-45 deg, where
-    lag and delay agree.
-    """
-    f, gm = _finite(f, np.asarray(gm, dtype=complex), least=1)
-    if np.any(f <= 0) or np.any(gm == 0):
-        raise FitError("frequencies must be positive and Gm nonzero")
-    phase = np.angle(gm)
-    if np.any(np.abs(phase) > math.pi / 4):
-        raise FitError(f"Gm's phase reaches {math.degrees(np.max(np.abs(phase))):.3g} deg, no small excess phase")
-    w = 2 * math.pi * f
-    return float(-np.sum(phase * w) / np.sum(w**2))
-
-
 def excess_terms(f, gm, g0, tolerance=2e-3):
     """(tau, zero, square) of biquad.excess fitted to Gm(f)/g0, g0 being Gm at DC.
 

@@ -36,15 +36,6 @@ def test_curve_fails_on_a_short_sweep_or_few_points_or_a_kink():
         fit.curve(vd, GM * np.abs(vd) + GM * vd, SPAN)
 
 
-def test_lag_of_a_known_phase_and_its_sign():
-    w = 2 * math.pi * F_AC
-    assert fit.lag(F_AC, GM / (1 + 1j * w * TAU)) == pytest.approx(TAU, rel=2e-3)
-    assert fit.lag(F_AC, GM * np.exp(-1j * w * TAU)) == pytest.approx(TAU, rel=1e-9)
-    assert fit.lag(F_AC, GM * (1 + 1j * w * TAU)) == pytest.approx(-TAU, rel=2e-3)
-    with pytest.raises(fit.FitError, match="phase"):
-        fit.lag(F_AC, -GM * np.exp(-1j * w * TAU))
-
-
 @pytest.mark.parametrize("terms", [(TAU, ZERO, SQUARE), (200e-9, -40e-9, 4.5e-15), (-62.5e-9, 125e-9, 0.0)])
 def test_excess_terms_of_a_known_excess(terms):
     s = 2j * math.pi * F_BAND
