@@ -136,14 +136,21 @@ def skew_deck(header, cells):
              *ota_circuit(header, cells), ".control", *CONTROL, f"save i({fit.HOLD})"]
     for ratio, inputs in skew_runs():
         lines.append(f"alter iy dc = {ratio_current(ratio)}")
-        for drive, source, sign in (("inp", fit.INP, 1), ("inn", fit.INN, -1)):
-            lines.append(f"alter {source} acmag = 1")
-            for vd in inputs:
-                name = fit.skew_name(drive, vd, ratio)
-                lines += [f"alter {source} dc = {VREF + sign * vd:.6g}", f"ac {SKEW_RUN}", ngspice.mark(Path(name).stem),
-                          f"wrdata {name} i({fit.HOLD})"]
-            lines += [f"alter {source} dc = {VREF:g}", f"alter {source} acmag = 0"]
+        lines += drive_sweeps(inputs, SKEW_RUN, lambda drive, vd: fit.skew_name(drive, vd, ratio))
     return "\n".join([*lines, ".endc", ".end", ""])
+
+
+def drive_sweeps(inputs, run, name):
+    """Control lines: an AC run at each DC input vd on each drive, INP then INN, into the table name(drive, vd)."""
+    lines = []
+    for drive, source, sign in (("inp", fit.INP, 1), ("inn", fit.INN, -1)):
+        lines.append(f"alter {source} acmag = 1")
+        for vd in inputs:
+            table = name(drive, vd)
+            lines += [f"alter {source} dc = {VREF + sign * vd:.6g}", f"ac {run}", ngspice.mark(Path(table).stem),
+                      f"wrdata {table} i({fit.HOLD})"]
+        lines += [f"alter {source} dc = {VREF:g}", f"alter {source} acmag = 0"]
+    return lines
 
 
 def skew_runs():

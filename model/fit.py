@@ -275,13 +275,16 @@ def skew_name(drive, vd, ratio):
     return f"model_skew_{tag(ratio)}_{drive}_{'m' if vd < 0 else 'p'}{abs(vd) * 1e3:.0f}mv.txt"
 
 
+def drive_delay(folder, drive, vd, ratio):
+    """Gm's delay of one drive at one DC input, from its AC table: i(vhold) at one frequency, 1 V AC on the drive."""
+    table = _read(folder / skew_name(drive, vd, ratio))
+    gm = _column(table, f"i({HOLD})", "complex") * (1 if drive == "inp" else -1)
+    return _on(table, delay, table.scale, gm)
+
+
 def drive_skew(folder, drive, inputs, ratio):
-    """The skew of one drive, from its AC tables at the DC inputs (vd, V): i(vhold) at one frequency, 1 V AC on the drive."""
-    delays = []
-    for vd in inputs:
-        table = _read(folder / skew_name(drive, vd, ratio))
-        gm = _column(table, f"i({HOLD})", "complex") * (1 if drive == "inp" else -1)
-        delays.append(_on(table, delay, table.scale, gm))
+    """The skew of one drive, from its AC tables at the DC inputs (vd, V)."""
+    delays = [drive_delay(folder, drive, vd, ratio) for vd in inputs]
     try:
         return skew(np.asarray(inputs, dtype=float), np.asarray(delays))
     except FitError as error:
@@ -292,12 +295,8 @@ def drive_slope(folder, drive, vd, ratio):
     """(delay(vd) - delay(-vd)) / (2 vd) of one drive from its AC tables at +-vd, s/V."""
     if not vd > 0:
         raise FitError(f"the inputs must be +-vd with vd positive, not {vd}")
-    delays = []
-    for x in (-vd, vd):
-        table = _read(folder / skew_name(drive, x, ratio))
-        gm = _column(table, f"i({HOLD})", "complex") * (1 if drive == "inp" else -1)
-        delays.append(_on(table, delay, table.scale, gm))
-    return (delays[1] - delays[0]) / (2 * vd)
+    low, high = (drive_delay(folder, drive, x, ratio) for x in (-vd, vd))
+    return (high - low) / (2 * vd)
 
 
 def power_law(low, high, ratio_low, ratio_high):

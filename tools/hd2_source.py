@@ -43,8 +43,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from bauxite import configs, measure, ngspice, spectrum, spicedata  # noqa: E402
+import model_bench  # noqa: E402
 
 RUNS = ROOT / "build" / "hd2_source"
 RESULT = RUNS / "result.json"
@@ -167,9 +169,6 @@ def skew_figures(vd, gm, f):
 
 def circuit(header, cells):
     """One OTA with the bias block and idle bias copies; INP on VSIG, INN on VNEG, OUT held at VREF by VHOLD."""
-    sys.path.insert(0, str(ROOT / "benches"))
-    import model_bench  # noqa: E402
-
     return model_bench.ota_circuit(header, cells)
 
 
@@ -180,13 +179,7 @@ def gm_deck(header, cells):
     """Gm from 1 kHz to 1 MHz at each DC input, on each drive."""
     lines = ["* hd2 source: Gm at DC inputs across +-0.3 V, on INP and on INN", *circuit(header, cells),
              ".control", *CONTROL]
-    for drive, source, sign in (("inp", "vsig", 1), ("inn", "vneg", -1)):
-        lines.append(f"alter {source} acmag = 1")
-        for vd in SKEW_INPUTS:
-            name = gm_name(drive, vd)
-            lines += [f"alter {source} dc = {VREF + sign * vd:.6g}", "ac dec 10 1k 1meg", ngspice.mark(Path(name).stem),
-                      f"wrdata {name} i(vhold)"]
-        lines += [f"alter {source} dc = {VREF:g}", f"alter {source} acmag = 0"]
+    lines += model_bench.drive_sweeps(SKEW_INPUTS, "dec 10 1k 1meg", gm_name)
     return "\n".join([*lines, ".endc", ".end", ""])
 
 
