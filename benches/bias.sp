@@ -7,7 +7,7 @@ VSS vss 0 0
 IX vdd ix 10u
 IY vdd iy {iy}
 
-XDUT vdd vss ix iy ixo1 ixo2 ixo3 ixo4 iyo1 iyo2 iyo3 iyo4 bias
+XDUT vdd vss ix iy ixo1 ixo2 ixo3 ixo4 ixo5 ixo6 iyo1 iyo2 iyo3 iyo4 iyo5 iyo6 bias
 
 * loads as in the OTA, each read through a 0 V source
 XLX1 lx1 lx1 vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u

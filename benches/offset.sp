@@ -12,7 +12,7 @@ RSIG vref inp 1k
 IX vdd ix 10u
 IY vdd iy {10u * ratio}
 
-XB vdd 0 ix iy ixi1 ixi2 ixi3 ixi4 iyi1 iyi2 iyi3 iyi4 bias
+XB vdd 0 ix iy ixi1 ixi2 ixi3 ixi4 ixi5 ixi6 iyi1 iyi2 iyi3 iyi4 iyi5 iyi6 bias
 XDUT vdd 0 inp out out ixi1 iyi1 ota
 
 * idle copies into diodes like the OTA's IYI load

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the npn13G2 arrays of the OTA gain cell into ip/ota.sp, between its markers."""
+"""Write the npn13G2 arrays of the OTA gain cell into ip/ota_core.sp, between its markers."""
 import sys
 from pathlib import Path
 
@@ -31,13 +31,13 @@ def lines():
 def splice(text):
     head, found, rest = text.partition(BEGIN)
     if not found or END not in rest:
-        raise SystemExit("ip/ota.sp has no gain cell markers")
+        raise SystemExit("ip/ota_core.sp has no gain cell markers")
     tail = rest.split(END, 1)[1]
     return head + "\n".join(lines()) + tail
 
 
 def main():
-    path = Path(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).with_name("ota.sp"))
+    path = Path(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).with_name("ota_core.sp"))
     path.write_text(splice(path.read_text()))
 
 
