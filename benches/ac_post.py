@@ -1,7 +1,8 @@
 """Post of the ac bench: corner, Q and DC gain of the filter at each IY/IX.
 
 The deck writes ac_r0.1.txt, ac_r0.2.txt, ac_r0.5.txt and ac_r1.txt with
-`wrdata FILE v(vout) v(vin)` after each AC run.
+`wrdata FILE v(vout) v(vin)` after each AC run. The fully differential filter's deck writes its
+differential output and input as the vectors vout and vin, and its post runs with --differential.
 """
 
 import sys
@@ -19,16 +20,21 @@ def tag(ratio):
     return f"{ratio:g}".replace(".", "p")
 
 
-def figures(folder):
+SINGLE_ENDED = ("v(vout)", "v(vin)")
+DIFFERENTIAL = ("vout", "vin")
+
+
+def figures(folder, vectors=SINGLE_ENDED):
     """[(name, value)] of the bench's figures, from the files in folder."""
+    output, source = vectors
     fits = {}
     for ratio in RATIOS:
         table = spicedata.read_table(Path(folder) / f"ac_r{ratio:g}.txt")
-        vin = table.complex("v(vin)")
+        vin = table.complex(source)
         if (vin == 0).any():
-            raise measure.MeasureError(f"{table.path}: v(vin) is zero at some frequency")
+            raise measure.MeasureError(f"{table.path}: {source} is zero at some frequency")
         try:
-            fits[ratio] = measure.lowpass_fit(table.scale, table.complex("v(vout)") / vin)
+            fits[ratio] = measure.lowpass_fit(table.scale, table.complex(output) / vin)
         except measure.MeasureError as error:
             raise measure.MeasureError(f"{table.path}: {error}") from None
     top = fits[1.0]
@@ -46,4 +52,7 @@ def figures(folder):
 
 
 if __name__ == "__main__":
-    post.run("ac_post", figures)
+    chosen = DIFFERENTIAL if sys.argv[1:] == ["--differential"] else SINGLE_ENDED
+    if sys.argv[1:] not in ([], ["--differential"]):
+        sys.exit(f"ac_post: unknown arguments {' '.join(sys.argv[1:])}")
+    post.run("ac_post", lambda folder: figures(folder, chosen))
