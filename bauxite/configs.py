@@ -66,6 +66,16 @@ def derived(text=None, schematic=None, extra="", drop=("fault",)):
     return result
 
 
+# The cell ota and the files of its schematic, as signoff/biquad.toml lists them
+OTA_FILES = ("ota.sp", "ota_core.sp")
+
+
+def ota_cell(folder):
+    """A [[cell]] table that gives the cell ota its schematic from copies of OTA_FILES in folder, relative to the root."""
+    files = ", ".join(f'"{(Path(folder) / name).relative_to(ROOT)}"' for name in OTA_FILES)
+    return f'[[cell]]\nname = "ota"\nschematic = [{files}]\n'
+
+
 def run_figures(folder):
     """{figure: value} that one bench run printed, from its deck's, post's or command's log."""
     folder = Path(folder)

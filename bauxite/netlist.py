@@ -341,3 +341,32 @@ def shorted(mos):
     """(working, dummies) of a list of Placed MOS; a dummy has its drain and source on one net."""
     working = [one for one in mos if one.nets[0] != one.nets[2]]
     return working, [one for one in mos if one.nets[0] == one.nets[2]]
+
+
+def flat_cell(netlist, name, separator="_"):
+    """One subcircuit as a flat one: every kit device below it, nets and names joined by separator.
+
+    A net xcore.d1 of the hierarchy becomes xcore_d1, as an extraction of the drawn cell names it,
+    so that a bench finds the same nets on the schematic and on the extraction. Element names keep
+    their own letter first.
+    """
+    cell = netlist.subcircuit(name)
+    ports = {port.lower() for port in cell.ports}
+    written = {net.lower() for element in cell.elements for net in element.nodes}
+    body, names = [], set()
+    for one in flatten(netlist, cell.elements):
+        # a two-terminal element's value stands among its nodes as read, and stays as written
+        count = 2 if one.element.letter in "rclvi" else len(one.nets)
+        nets = [net.replace(".", separator) for net in one.nets[:count]] + one.element.nodes[count:]
+        for before, after in zip(one.nets[:count], nets):
+            if before != after and (after in written or after in ports):
+                raise NetlistError(f"{one.element.source}: net {before} of {name} flattens to {after}, which {name} already has")
+        joined = separator.join(one.path)
+        letter = one.element.name[0]
+        element_name = one.element.name if len(one.path) == 1 else (
+            joined if joined[0].lower() == letter.lower() else f"{letter}{separator}{joined}")
+        if element_name.lower() in names:
+            raise NetlistError(f"{one.element.source}: {element_name} appears twice in the flat {name}")
+        names.add(element_name.lower())
+        body.append(Element(element_name, nets, one.element.model, one.element.params, one.element.source))
+    return Subcircuit(cell.name, list(cell.ports), list(cell.header_params), body, cell.source)

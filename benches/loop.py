@@ -9,12 +9,13 @@ sys.path.insert(0, str(ROOT))
 
 from bauxite import measure, netlist, ngspice, spicedata  # noqa: E402
 
-# (loop, gate net, drain net) of each feedback device in the cell ota
-# MF1 and MF2 reach S1 and S2 through their cascodes MF1C and MF2C.
+# (loop, gate net, drain net) of each feedback device in the cell ota, flattened
+# MF1, MF2 and MPV are in XCORE (ip/ota_core.sp). The flat schematic names its nets as the
+# extraction does, xcore_d1 for xcore.d1. MF1 and MF2 reach S1 and S2 through their cascodes.
 LOOPS = (
-    ("fvf1", "D1", "S1"),
-    ("fvf2", "D2", "S2"),
-    ("servo", "GV", "VB"),
+    ("fvf1", "xcore_d1", "s1"),
+    ("fvf2", "xcore_d2", "s2"),
+    ("servo", "xcore_gv", "vb"),
 )
 VREF = 1.2
 INPUTS = (-0.3, 0.0, 0.3)  # INP - VREF
@@ -177,7 +178,7 @@ def main(argv=None):
     parser.parse_args(argv)
     folder, header, cells = ngspice.environment()
     circuit = netlist.read(cells)
-    cell = circuit.subcircuit("ota")
+    cell = netlist.flat_cell(circuit, "ota")
     circuit.subcircuit("bias")
     margins, failures = [], []
     for loop, gate, drain in LOOPS:

@@ -114,8 +114,8 @@ that this rule gives them.
      - The cascode fault patched ``ip/ota.sp`` only, which the filter no longer simulates once
        the OTA has its layout.
      - serious
-     - The fault patches the layout script and ``ip/ota.sp`` together and rebuilds the GDS and
-       its extraction (``build = "make extract"``).
+     - The fault patches the layout script and the netlist of MN3C and MN4C together and
+       rebuilds the GDS and its extraction (``build = "make extract"``).
      - fault cascode_vdd
    * - D3
      - Shorted dummies stay in the extracted netlist and read 0 - vdss, below zero.

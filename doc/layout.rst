@@ -1,14 +1,15 @@
 OTA layout
 ==========
 
-The OTA cell ``ota`` of ``ip/ota.sp`` is drawn by one gdstk script, ``layout/ota.py``
-(``make gds``), which writes ``build/gds/ota.gds`` and the picture ``doc/ota_layout.png``.
+The OTA cell ``ota`` of ``ip/ota.sp`` and its core ``ota_core`` of ``ip/ota_core.sp`` are drawn
+as one flat cell by one gdstk script, ``layout/ota.py`` (``make gds``), which writes
+``build/gds/ota.gds`` and the picture ``doc/ota_layout.png``.
 Every MOS, rppd and cap_cmim is a PCell of the kit's library SG13_dev (nmosHV, pmosHV, rppd,
 cmim, ptap1, ntap1), made one at a time by the klayout module from PyPI, written to
 ``build/gds/pcells/`` and read into gdstk. The kit's PCell library imports psutil, so
 requirements.txt pins it beside klayout and gdstk. Each npn13G2 is the kit's fixed cell from
 ``sg13g2_pr.gds``. The script places devices in rows and draws every wire itself on fixed
-tracks. Device sizes stand in one table at the top of the script, beside their ``ip/ota.sp``
+tracks. Device sizes stand in one table at the top of the script, beside their netlist
 names, so a size change is one edit there and one in the netlist.
 
 The cell is 179 by 602 um (108,077 um2 by LVS). It has 64 MOS, 36 rppd (52 drawn units, see
@@ -86,8 +87,8 @@ Matching and schematic forms
 ----------------------------
 
 Each finger of an interdigitated pair is its own PCell unit, and the input pair's halves
-are two units each. LVS merges parallel devices and compares total W, so ``ip/ota.sp`` keeps
-its one line per device. Dummies have drain, gate and source on their rail (on S1 or S2 in
+are two units each. LVS merges parallel devices and compares total W, so the netlists keep
+their one line per device. Dummies have drain, gate and source on their rail (on S1 or S2 in
 the input-pair wells), and LVS drops them. The resistor dummies have both ends on VSS.
 
 The long resistors are drawn as equal series units: RRB as 7 of 74.84 um, RCF as 5 of
@@ -99,7 +100,7 @@ chain keeps the schematic's resistance. A throwaway deck of both forms, run with
 earlier RRB of 6 units (237.29 kOhm at tt); the present RRB, RCF, RF and RC chains were not
 run that way.
 LVS merges the series units and compares the sum of their lengths, 0.31 % short of the
-schematic's at most (RCF), so ``ip/ota.sp`` is unchanged there too.
+schematic's at most (RCF), so the netlists are unchanged there too.
 
 The wire-load estimates CW1 to CW15 have left ``ip/ota.sp``, since the extraction replaces
 them and LVS refuses ideal elements.
@@ -150,8 +151,9 @@ Wire capacitance from the extracted layout (``make extract`` in .ci/run on commi
 
 Other nets from the same netlist, summed the same way (fF): S1 101, S2 92, D1 37, D2 35,
 F1 31, F2 29, H1 32, H2 29, K1 12, K2 13, E1 11, E2 11, C3 128, C4 127, GV 49, G3 152, G4 147,
-G5 133, OUT 49. Most of these exceed the schematic's old estimates (10 fF on S1 and S2, 5 fF on
-D1 and D2). Neither view holds the n-well capacitance of M1 and M2 on S1 and S2; see below.
+G5 133, OUT 49. The extraction names a net inside the core with the prefix ``xcore_``, as
+``xcore_d1`` for D1. Most of these exceed the schematic's old estimates (10 fF on S1 and S2,
+5 fF on D1 and D2). Neither view holds the n-well capacitance of M1 and M2 on S1 and S2; see below.
 
 Input-pair wells
 ----------------

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the OTA cell `ota` of ip/ota.sp: build/gds/ota.gds and doc/ota_layout.png."""
+"""Draw the cell `ota` of ip/ota.sp with its core of ip/ota_core.sp, flat: build/gds/ota.gds and doc/ota_layout.png."""
 
 import math
 import os
@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "gds"
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
-# Device sizes, as in ip/ota.sp
+# Device sizes, as in ip/ota.sp and ip/ota_core.sp
 # MOS: name: (type, w, l, ng, drain, gate, source), w in um over all fingers
 CASCODE_GATE = "VCN"  # MN3C/MN4C gate wire
 

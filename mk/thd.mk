@@ -16,7 +16,7 @@ thd-report: $(VENV_READY)
 	$(PYTHON) tools/thd.py --report
 
 # Source of the dynamic second harmonic: one OTA's Gm delay against vd and its second harmonic in a
-# transient, on the extracted OTA and on copies of ip/ota.sp with one part changed, into
+# transient, on the extracted OTA and on copies of ip/ota.sp and ip/ota_core.sp with one part changed, into
 # build/hd2_source/result.json. About 40 minutes on two cores at tt; HD2_SOURCE_FLAGS="--only PLAN,... --corner C".
 HD2_SOURCE_FLAGS ?=
 

@@ -61,6 +61,18 @@ def test_derived_with_broken_extra_fails():
         configs.derived(MAIN, extra="[[corner]\nname = 1")
 
 
+def test_ota_files_are_those_of_the_main_configuration():
+    cells = {cell["name"]: cell for cell in tomllib.loads(configs.MAIN.read_text())["cell"]}
+    assert [path.split("/")[-1] for path in cells["ota"]["schematic"]] == list(configs.OTA_FILES)
+
+
+def test_ota_cell_names_copies_in_a_folder():
+    text = configs.derived(schematic="build/x/{cell}.sp", drop=("fault", "cell"), extra=configs.ota_cell(configs.ROOT / "build" / "x"))
+    assert tomllib.loads(text)["cell"] == [{"name": "ota", "schematic": ["build/x/ota.sp", "build/x/ota_core.sp"]}]
+    with pytest.raises(ValueError):
+        configs.ota_cell("/nowhere/x")
+
+
 def write_sample(folder, text, log="run.log"):
     folder.mkdir(parents=True)
     (folder / log).write_text(text)

@@ -312,8 +312,20 @@ def test_historic_estimates_fit_this_ota():
     commit, loads = schematic_run.historic_estimates()
     assert len(loads.strip().split("\n")) == 15
     assert "CW7 VB VSS 80f" in loads.split("\n")
-    text = schematic_run.with_wire_loads((schematic_run.ROOT / "ip" / "ota.sp").read_text(), loads, commit)
-    assert text.count("\nCW") == 15 and f"before commit {commit}" in text
+    texts = schematic_run.schematic_ota()
+    assert sum(text.count("\nCW") for text in texts.values()) == 15
+    assert all(f"before commit {commit}" in text for text in texts.values())
+    # nets inside the core carry their estimates there, the others on the OTA
+    assert "\nCW14 GV VSS 5f\n" in texts["ota_core.sp"] and "\nCW7 VB VSS 80f\n" in texts["ota.sp"]
+
+
+def test_wire_loads_split_between_ota_and_core():
+    core = ".subckt ota_core VSS S1 D1\nXM1 D1 INP S1 S1 sg13_hv_pmos w=20u l=2u\nXM3 GV X Y Y sg13_hv_pmos w=1u l=1u\n.ends ota_core\n"
+    texts = {"ota.sp": OTA, "ota_core.sp": core}
+    found = schematic_run.split_loads(texts, "CW1 S1 VSS 10f\nCW14 GV VSS 5f\n")
+    assert found == {"ota.sp": "CW1 S1 VSS 10f\n", "ota_core.sp": "CW14 GV VSS 5f\n"}
+    with pytest.raises(schematic_run.SchematicRunError, match="CW9"):
+        schematic_run.split_loads(texts, "CW9 NOWHERE VSS 5f\n")
 
 
 def test_no_drawn_commit_fails(tmp_path, monkeypatch):
@@ -346,7 +358,7 @@ def test_schematic_run_outcome(tmp_path, monkeypatch):
 
 # HBT Vbe against the card
 
-CELLS = """.subckt bias VDD VSS IX IY IXI1 IXI2 IXI3 IXI4 IYI1 IYI2 IYI3 IYI4
+CELLS = """.subckt bias VDD VSS IX IY IXI1 IXI2 IXI3 IXI4 IXI5 IXI6 IYI1 IYI2 IYI3 IYI4 IYI5 IYI6
 RB IX VSS 1k
 .ends bias
 .subckt ota VDD VSS INP INN OUT IXI IYI

@@ -1,11 +1,13 @@
 import json
 import math
+import tomllib
 
 import numpy as np
 import pytest
 
 import hd2_source
 import model_bench
+from bauxite import configs
 from model import biquad
 
 F0 = 10e3
@@ -82,16 +84,38 @@ def test_skew_figures_of_a_known_skew():
 
 def test_variant_edit_that_matches_nothing_fails():
     variant = hd2_source.Variant("test", ((r"^XNOTHERE .*$", "x"),))
+    texts = {"ota.sp": ".subckt ota a b\nXC c ota_core\n.ends ota\n", "ota_core.sp": ".subckt ota_core c\nXM1 a b c d e\n.ends ota_core\n"}
     with pytest.raises(hd2_source.SourceError, match="matches"):
-        hd2_source.variant_netlist(variant, ".subckt ota a b\nXM1 a b c d e\n.ends ota\n")
-    added = hd2_source.variant_netlist(hd2_source.Variant("test", added=("C1 a 0 1p",)), ".subckt ota a b\n.ends ota\n")
-    assert added.endswith("C1 a 0 1p\n.ends ota\n")
+        hd2_source.variant_netlists(variant, texts)
+    added = hd2_source.variant_netlists(hd2_source.Variant("test", added=("C1 a 0 1p",)), texts)
+    assert added["ota.sp"].endswith("C1 a 0 1p\n.ends ota\n") and added["ota_core.sp"] == texts["ota_core.sp"]
+    with pytest.raises(hd2_source.SourceError, match="single"):
+        hd2_source.variant_netlists(hd2_source.Variant("test", added=("C1 a 0 1p",)), {"ota_core.sp": texts["ota_core.sp"]})
 
 
 def test_every_variant_edit_applies_to_the_ota():
-    source = (hd2_source.ROOT / "ip" / "ota.sp").read_text()
+    sources = {name: (hd2_source.ROOT / "ip" / name).read_text() for name in ("ota.sp", "ota_core.sp")}
     for variant in hd2_source.VARIANTS.values():
-        assert hd2_source.variant_netlist(variant, source) != source or not (variant.edits or variant.added)
+        assert hd2_source.variant_netlists(variant, sources) != sources or not (variant.edits or variant.added)
+    # the servo's Miller capacitor is in the core
+    changed = hd2_source.variant_netlists(hd2_source.VARIANTS["slow_servo"], sources)
+    assert changed["ota.sp"] == sources["ota.sp"] and "XCC GV VB cap_cmim w=43u l=43u" in changed["ota_core.sp"]
+
+
+def test_each_variant_writes_its_own_configuration(tmp_path, monkeypatch):
+    (tmp_path / "ip").mkdir()
+    for name in ("ota.sp", "ota_core.sp", "bias.sp"):
+        (tmp_path / "ip" / name).write_text((hd2_source.ROOT / "ip" / name).read_text())
+    monkeypatch.setattr(configs, "ROOT", tmp_path)
+    monkeypatch.setattr(hd2_source, "ROOT", tmp_path)
+    monkeypatch.setattr(hd2_source, "RUNS", tmp_path / "build" / "hd2_source")
+    paths = [hd2_source.write_config(name) for name in ("schematic", "slow_servo")]
+    assert paths == ["build/hd2_source/schematic.toml", "build/hd2_source/slow_servo.toml"]
+    folder = "build/hd2_source/netlists/slow_servo"
+    config = tomllib.loads((tmp_path / paths[1]).read_text())
+    assert config["cell"] == [{"name": "ota", "schematic": [f"{folder}/ota.sp", f"{folder}/ota_core.sp"]}]
+    assert "XCC GV VB cap_cmim w=43u l=43u" in (tmp_path / folder / "ota_core.sp").read_text()
+    assert "w=43u" not in (tmp_path / "build/hd2_source/netlists/schematic/ota_core.sp").read_text()
 
 
 def test_record_without_its_figures_fails(tmp_path):

@@ -10,7 +10,7 @@ from conftest import ROOT, write_wrdata
 
 @pytest.fixture(scope="module")
 def ota():
-    return netlist.read(ROOT / "ip" / "ota.sp").subcircuit("ota")
+    return netlist.flat_cell(netlist.read(ROOT / "ip" / "ota.sp", ROOT / "ip" / "ota_core.sp"), "ota")
 
 
 def names(elements):
@@ -18,11 +18,12 @@ def names(elements):
 
 
 def test_feedback_devices_of_the_ota(ota):
-    assert names(loop.feedback_devices(ota, "D1", "S1")) == ["XMF1"]
-    assert names(loop.feedback_devices(ota, "D2", "S2")) == ["XMF2"]
-    assert names(loop.feedback_devices(ota, "GV", "VB")) == ["XMPV"]
+    assert names(loop.feedback_devices(ota, "xcore_d1", "S1")) == ["xcore_xmf1"]
+    assert names(loop.feedback_devices(ota, "xcore_d2", "S2")) == ["xcore_xmf2"]
+    assert names(loop.feedback_devices(ota, "xcore_gv", "VB")) == ["xcore_xmpv"]
+    assert [row[1:] for row in loop.LOOPS] == [("xcore_d1", "s1"), ("xcore_d2", "s2"), ("xcore_gv", "vb")]
     with pytest.raises(netlist.NetlistError, match="no MOS"):
-        loop.feedback_devices(ota, "D1", "VB")
+        loop.feedback_devices(ota, "xcore_d1", "VB")
 
 
 def test_feedback_devices_unlike_pieces_fail(tmp_path):
@@ -34,20 +35,20 @@ def test_feedback_devices_unlike_pieces_fail(tmp_path):
 
 
 def test_broken_cell_moves_gate_and_miller_capacitor(ota):
-    text = loop.broken_cell(ota, "ota_loop_servo", "GV", "VB")
+    text = loop.broken_cell(ota, "ota_loop_servo", "xcore_gv", "vb")
     lines = text.split("\n")
-    assert lines[0] == ".subckt ota_loop_servo VDD VSS INP INN OUT IXI IYI loop_gate GV"
-    assert any(line.startswith("XMPV VB loop_gate VDD VDD sg13_hv_pmos") for line in lines)
-    assert any(line.startswith("XCC loop_gate VB cap_cmim") for line in lines)
+    assert lines[0] == ".subckt ota_loop_servo VDD VSS INP INN OUT IXI IYI loop_gate xcore_gv"
+    assert any(line.startswith("xcore_xmpv vb loop_gate vdd vdd sg13_hv_pmos") for line in lines)
+    assert any(line.startswith("xcore_xcc loop_gate vb cap_cmim") for line in lines)
     # the servo's own devices stay on GV
-    assert any(line.startswith("XMPL2 GV SL VDD VDD") for line in lines)
+    assert any(line.startswith("xcore_xmpl2 xcore_gv xcore_sl vdd vdd") for line in lines)
     assert lines[-2] == ".ends ota_loop_servo"
 
 
 def test_broken_cell_follower_keeps_copies_on_the_gate_net(ota):
-    lines = loop.broken_cell(ota, "ota_loop_fvf1", "D1", "S1").split("\n")
-    assert any(line.startswith("XMF1 F1 loop_gate K1 VSS") for line in lines)
-    assert any(line.startswith("XMC1 H1 D1 E1 VSS") for line in lines)
+    lines = loop.broken_cell(ota, "ota_loop_fvf1", "xcore_d1", "s1").split("\n")
+    assert any(line.startswith("xcore_xmf1 xcore_f1 loop_gate xcore_k1 vss") for line in lines)
+    assert any(line.startswith("xcore_xmc1 xcore_h1 xcore_d1 xcore_e1 vss") for line in lines)
 
 
 def test_broken_cell_refuses_ports_and_unknown_nets(ota):
@@ -58,7 +59,7 @@ def test_broken_cell_refuses_ports_and_unknown_nets(ota):
 
 
 def test_deck_holds_probe_and_all_points(ota):
-    text = loop.deck("h.spice", "c.spice", ota, "servo", "GV", "VB")
+    text = loop.deck("h.spice", "c.spice", ota, "servo", "xcore_gv", "vb")
     assert "VPROBE loop_gate loop_drive dc 0 ac 1" in text
     assert "IPROBE 0 loop_gate dc 0 ac 0" in text
     assert "XDUT vdd 0 inp vref out ixi1 iyi1 loop_gate loop_drive ota_loop_servo" in text

@@ -19,7 +19,7 @@ def loop_file(tmp_path, *edits):
 
 
 def test_loop_capacitors_of_the_filter():
-    found = model_bench.loop_capacitors(netlist.read(ROOT / "ip" / "ota.sp", ROOT / "ip" / "bias.sp", ROOT / "ip" / "biquad.sp"))
+    found = model_bench.loop_capacitors(netlist.read(ROOT / "ip" / "ota.sp", ROOT / "ip" / "ota_core.sp", ROOT / "ip" / "bias.sp", ROOT / "ip" / "biquad.sp"))
     assert sorted(one.name for one in found["n1"]) == ["CW1", "XC1A", "XC1B", "XC1C", "XC1D"]
     assert len(found["vout"]) == 9
 

@@ -5,10 +5,30 @@ from conftest import CASES, ROOT
 
 
 def test_gain_cell_has_512_separate_npn():
-    count = netlist.count_npn(netlist.read(ROOT / "ip" / "ota.sp"), "ota")
+    count = netlist.count_npn(netlist.read(ROOT / "ip" / "ota.sp", ROOT / "ip" / "ota_core.sp"), "ota")
     assert count.separate == 512
     assert count.merged == []
     assert count.heated == 0
+
+
+def test_flat_cell_names_nets_as_the_extraction(tmp_path):
+    path = tmp_path / "two.sp"
+    path.write_text(".subckt top A B\nXC A B core\nCW1 A 0 1f\n.ends top\n"
+                    ".subckt core P Q\nXM1 D1 P Q 0 sg13_hv_nmos w=1u l=1u\nC1 D1 Q 2f\n.ends core\n")
+    flat = netlist.flat_cell(netlist.read(path), "top")
+    assert flat.ports == ["A", "B"]
+    assert [one.text() for one in flat.elements] == ["xc_xm1 xc_d1 a b 0 sg13_hv_nmos w=1u l=1u", "C_xc_c1 xc_d1 b 2f", "CW1 a 0 1f"]
+    # a net that the hierarchy already has under the flat name fails
+    path.write_text(path.read_text().replace("CW1 A 0 1f", "CW1 xc_d1 0 1f"))
+    with pytest.raises(netlist.NetlistError, match="already has"):
+        netlist.flat_cell(netlist.read(path), "top")
+
+
+def test_flat_ota_finds_the_feedback_nets_of_the_extraction():
+    flat = netlist.flat_cell(netlist.read(ROOT / "ip" / "ota.sp", ROOT / "ip" / "ota_core.sp"), "ota")
+    nets = {net for one in flat.elements for net in one.nodes}
+    assert {"xcore_d1", "xcore_d2", "xcore_gv", "s1", "s2", "vb"} <= nets
+    assert len([one for one in flat.elements if one.kind == "npn"]) == 512
 
 
 def test_merged_npn_are_flagged():

@@ -101,7 +101,7 @@ def test_deck_sweeps_iy_down_from_the_intended_point():
 
 
 def test_npn_count_of_the_filter():
-    circuit = netlist.read(ROOT / "ip" / "ota.sp", ROOT / "ip" / "bias.sp", ROOT / "ip" / "biquad.sp")
+    circuit = netlist.read(ROOT / "ip" / "ota.sp", ROOT / "ip" / "ota_core.sp", ROOT / "ip" / "bias.sp", ROOT / "ip" / "biquad.sp")
     counts = op.npn_counts(circuit)
     assert sorted(counts) == ["X1", "X2", "X3", "X4"]
     assert all(count.separate == 512 for count in counts.values())

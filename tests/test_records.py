@@ -1,3 +1,5 @@
+import tomllib
+
 import numpy as np
 import pytest
 
@@ -91,6 +93,42 @@ def test_frozen_netlist_marks_devices_outside_the_group():
     assert lines[3] == "CW1 S1 VSS 10f"
     _, varied = offset_groups.frozen(text)
     assert varied == 0
+
+
+def copied_ip(tmp_path, monkeypatch, module):
+    """The tree's ip/ files in tmp_path, with the module and bauxite.configs rooted there."""
+    (tmp_path / "ip").mkdir()
+    for name in ("ota.sp", "ota_core.sp", "bias.sp"):
+        (tmp_path / "ip" / name).write_text((configs.ROOT / "ip" / name).read_text())
+    monkeypatch.setattr(configs, "ROOT", tmp_path)
+    monkeypatch.setattr(module, "ROOT", tmp_path)
+
+
+def test_offset_group_spans_the_ota_and_its_core(tmp_path, monkeypatch):
+    copied_ip(tmp_path, monkeypatch, offset_groups)
+    monkeypatch.setattr(offset_groups, "OUT", tmp_path / "build" / "offset_groups")
+    config, varied = offset_groups.write_group("input_pair")
+    # M1, M2 and RS in the core, RCS1 and RCS2 in the OTA
+    assert varied == 5
+    folder = tmp_path / "build" / "offset_groups" / "input_pair"
+    cells = tomllib.loads(config.read_text())["cell"]
+    assert cells == [{"name": "ota", "schematic": ["build/offset_groups/input_pair/ota.sp",
+                                                   "build/offset_groups/input_pair/ota_core.sp"]}]
+    core = (folder / "ota_core.sp").read_text()
+    assert "\nXM1 D1 INP S1 S1 sg13_hv_pmos w=20u l=2u ng=4 as=3.4p ad=3.4p ps=25.4u pd=25.4u $" in core
+    assert "XMF1 F1 D1 K1 VSS sg13_hv_nmos w=16u l=2u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u mm_ok=0 $" in core
+    assert "XRCS1 S1 CSA VSS rppd w=0.5u l=38.5u b=0 $" in (folder / "ota.sp").read_text()
+    assert "mm_ok" not in next(line for line in (folder / "ota.sp").read_text().split("\n") if line.startswith("XCORE"))
+    _, varied = offset_groups.write_group("servo")
+    assert varied == 11
+
+
+def test_offset_group_of_no_device_fails(tmp_path, monkeypatch):
+    copied_ip(tmp_path, monkeypatch, offset_groups)
+    monkeypatch.setattr(offset_groups, "OUT", tmp_path / "build" / "offset_groups")
+    monkeypatch.setitem(offset_groups.GROUPS, "nothing", ("ota", r"XNOTHERE"))
+    with pytest.raises(SystemExit, match="matches no device"):
+        offset_groups.write_group("nothing")
 
 
 @pytest.mark.parametrize("limits, count", [((None, 3), 2), ((1, None), 1), ((1, 3), 3)])

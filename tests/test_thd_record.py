@@ -316,7 +316,7 @@ def test_a_run_that_read_other_inputs_fails(tmp_path, name, changed):
 
 def test_inputs_of_each_kind():
     tran, model = thd.inputs("tran@tt"), thd.inputs("model@tt")
-    assert {"ip/ota.sp", "ip/bias.sp", "ip/biquad.sp", "layout/ota.py", "benches/thd_tran.sp"} <= set(tran)
+    assert {"ip/ota.sp", "ip/ota_core.sp", "ip/bias.sp", "ip/biquad.sp", "layout/ota.py", "benches/thd_tran.sp"} <= set(tran)
     assert "model/biquad.py" in model and "benches/model_bench.py" in model and "benches/thd_tran.sp" not in model
     assert "model/biquad.py" not in tran
     assert thd.inputs("tran@tt") == thd.inputs("tran@fast_hot")

@@ -298,16 +298,17 @@ def tree_commit():
 
 
 def schematic_netlist_current():
-    """Fails unless build/schematic/ota.sp is what tools/schematic_run.py writes from this tree's ip/ota.sp."""
-    path = schematic_run.FOLDER / "ota.sp"
-    if not path.is_file():
-        raise DatasheetError(f"{show(path)}: no such file; run make schematic-run")
+    """Fails unless build/schematic/ota.sp and ota_core.sp are what tools/schematic_run.py writes from this tree's ip/."""
     try:
         expected = schematic_run.schematic_ota()
     except schematic_run.SchematicRunError as error:
         raise DatasheetError(str(error)) from None
-    if path.read_text() != expected:
-        raise DatasheetError(f"{show(path)} is not ip/ota.sp of this tree with the wire-load estimates; run make schematic-run")
+    for name, text in expected.items():
+        path = schematic_run.FOLDER / name
+        if not path.is_file():
+            raise DatasheetError(f"{show(path)}: no such file; run make schematic-run")
+        if path.read_text() != text:
+            raise DatasheetError(f"{show(path)} is not ip/{name} of this tree with the wire-load estimates; run make schematic-run")
 
 
 def open_run(folder, column, command, rows, partial):

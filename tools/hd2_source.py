@@ -11,13 +11,13 @@ One OTA with the bias block and OUT held at VREF, as the model bench has it, at 
   same deck, and their difference (the dynamic part) with its phase against the static one.
 
 Each plan runs as a command bench under `signoff sim` on a configuration derived from
-signoff/biquad.toml: the extracted OTA, the schematic OTA (ip/ota.sp), or a copy of ip/ota.sp
-with one part changed to test a suspect (the NMOS mirror of the i4 branch made fast, the VB
-servo slowed, A and B loaded) or a cure (a capacitor on G3 that equalises the two output
-paths' delays, the NMOS mirror at half its area). The gm, power, op and offset benches of
-signoff/biquad.toml run on the cures for what else they move. The runs and their figures go into
-build/hd2_source/result.json with command, corner, commit and run time. A plan that gives no
-figure, or lacks one, fails the tool.
+signoff/biquad.toml: the extracted OTA, the schematic OTA (ip/ota.sp with ip/ota_core.sp), or
+copies of those two files with one part changed to test a suspect (the NMOS mirror of the i4
+branch made fast, the VB servo slowed, A and B loaded) or a cure (a capacitor on G3 that
+equalises the two output paths' delays, the NMOS mirror at half its area). The gm, power, op
+and offset benches of signoff/biquad.toml run on the cures for what else they move. The runs
+and their figures go into build/hd2_source/result.json with command, corner, commit and run
+time. A plan that gives no figure, or lacks one, fails the tool.
 
     python3 tools/hd2_source.py                      every plan at tt
     python3 tools/hd2_source.py --only ext_gm,sch_gm some plans
@@ -273,19 +273,19 @@ def bench(argv):
 @dataclasses.dataclass(frozen=True)
 class Variant:
     words: str
-    edits: tuple = ()  # (pattern, replacement) on lines of ip/ota.sp, each must match
+    edits: tuple = ()  # (pattern, replacement) on lines of ip/ota.sp or ip/ota_core.sp, each must match
     added: tuple = ()  # lines before .ends ota
 
 
-# A variant other than "extracted" runs on a copy of ip/ota.sp in its own folder, with ip/bias.sp.
+# A variant other than "extracted" runs on copies of ip/ota.sp and ip/ota_core.sp in its own folder, with ip/bias.sp.
 MN56 = r"^(XMN[56] \S+ \S+ \S+ \S+ sg13_hv_nmos) w=30.4u l=10.1u ng=2 as=10.34p ad=10.34p ps=61.5u pd=61.5u"
 G3_CAP = "XCX3 G3 VDD cap_cmim w=36.4u l=36.4u"
 VARIANTS = {
     "extracted": Variant("the extracted OTA"),
-    "schematic": Variant("the schematic OTA, ip/ota.sp"),
+    "schematic": Variant("the schematic OTA, ip/ota.sp with ip/ota_core.sp"),
     "fast_nmos_mirror": Variant("ip/ota.sp with the i4 branch's NMOS mirror MN5, MN6 made fast (W/L 6u/2u)",
                                 ((MN56, r"\1 w=6u l=2u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u"),)),
-    "slow_servo": Variant("ip/ota.sp with the VB servo's Miller capacitor XCC doubled",
+    "slow_servo": Variant("ip/ota_core.sp with the VB servo's Miller capacitor XCC doubled",
                           ((r"^XCC GV VB cap_cmim w=30.4u l=30.4u", "XCC GV VB cap_cmim w=43u l=43u"),)),
     "cap_ab": Variant("ip/ota.sp with 0.3 pF of cap_cmim more on A and on B",
                       added=("XCXA A VSS cap_cmim w=14u l=14u", "XCXB B VSS cap_cmim w=14u l=14u")),
@@ -336,18 +336,26 @@ PLANS = {f"{variant}_{b}": (variant, b) for variant, benches in (
 ) for b in benches}
 
 
-def variant_netlist(variant, text):
-    """ip/ota.sp with a variant's edits; an edit that matches no line fails."""
+def variant_netlists(variant, texts):
+    """{file: text} of ip/ota.sp and ip/ota_core.sp with a variant's edits; an edit that matches no line of either fails.
+
+    Added lines go before '.ends ota', on nets of the cell ota.
+    """
+    texts = dict(texts)
     for pattern, replacement in variant.edits:
-        text, count = re.subn(pattern, replacement, text, flags=re.M)
-        if count == 0:
-            raise SourceError(f"no line of ip/ota.sp matches {pattern}")
+        total = 0
+        for name, text in texts.items():
+            texts[name], count = re.subn(pattern, replacement, text, flags=re.M)
+            total += count
+        if total == 0:
+            raise SourceError(f"no line of {' or '.join(f'ip/{name}' for name in texts)} matches {pattern}")
     if variant.added:
         end = re.compile(r"^\.ends[ \t]+ota[ \t]*$", re.M | re.I)
-        if len(end.findall(text)) != 1:
-            raise SourceError("ip/ota.sp has no single '.ends ota'")
-        text = end.sub(lambda _: "\n".join(variant.added) + "\n.ends ota", text)
-    return text
+        holders = [name for name, text in texts.items() if end.search(text)]
+        if len(holders) != 1 or len(end.findall(texts[holders[0]])) != 1:
+            raise SourceError("the OTA's files have no single '.ends ota'")
+        texts[holders[0]] = end.sub(lambda _: "\n".join(variant.added) + "\n.ends ota", texts[holders[0]])
+    return texts
 
 
 def bench_toml():
@@ -368,12 +376,12 @@ def write_config(name):
     else:
         folder = RUNS / "netlists" / name
         folder.mkdir(parents=True, exist_ok=True)
-        source = (ROOT / "ip" / "ota.sp").read_text()
-        (folder / "ota.sp").write_text(f"* Generated by tools/hd2_source.py from ip/ota.sp: {variant.words}\n"
-                                       + variant_netlist(variant, source))
+        sources = {file: (ROOT / "ip" / file).read_text() for file in configs.OTA_FILES}
+        for file, netlist in variant_netlists(variant, sources).items():
+            (folder / file).write_text(f"* Generated by tools/hd2_source.py from ip/{file}: {variant.words}\n" + netlist)
         shutil.copyfile(ROOT / "ip" / "bias.sp", folder / "bias.sp")
         text = configs.derived(schematic=str((folder / "{cell}.sp").relative_to(ROOT)), drop=("fault", "cell"),
-                               extra=bench_toml())
+                               extra=bench_toml() + "\n" + configs.ota_cell(folder))
     path = RUNS / f"{name}.toml"
     path.write_text(head + text)
     return str(path.relative_to(ROOT))

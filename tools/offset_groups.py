@@ -18,9 +18,9 @@ sys.path.insert(0, str(ROOT))
 from bauxite import configs  # noqa: E402
 
 OUT = ROOT / "build" / "offset_groups"
-CELLS = ("ota", "bias")
+FILES = {"ota.sp": "ota", "ota_core.sp": "ota", "bias.sp": "bias"}  # file in ip/: the cell it belongs to
 
-# group: (cell, instance names)
+# group: (cell, instance names), the cell ota with its core
 GROUPS = {
     "gain_cell": ("ota", r"XQ[1-4]_\d+"),
     "output_mirrors": ("ota", r"XM(P3|P3C|P3O|P3OC|P4|P4C|P4O|P4OC|N5|N5C|N6|N6C)"),
@@ -59,14 +59,15 @@ def write_group(name):
     folder = OUT / name
     folder.mkdir(parents=True, exist_ok=True)
     varied = 0
-    for one in CELLS:
-        text, count = frozen((ROOT / "ip" / f"{one}.sp").read_text(), pattern if one == cell else None)
-        (folder / f"{one}.sp").write_text(text)
+    for file, owner in FILES.items():
+        text, count = frozen((ROOT / "ip" / file).read_text(), pattern if owner == cell else None)
+        (folder / file).write_text(text)
         varied += count
     if not varied:
         raise SystemExit(f"group {name} matches no device of {cell}")
     config = folder / f"offset_{name}.toml"
-    config.write_text(configs.derived(schematic=str((folder / "{cell}.sp").relative_to(ROOT))))
+    config.write_text(configs.derived(schematic=str((folder / "{cell}.sp").relative_to(ROOT)), drop=("fault", "cell"),
+                                      extra=configs.ota_cell(folder)))
     return config, varied
 
 

@@ -130,8 +130,10 @@ made at test time, among them an array of the kit's npn13G2 cells with one block
 
 | Path | Contents |
 |---|---|
-| ip/ota.sp, ip/bias.sp | the two leaf cells, hand-written SPICE except the gain-cell arrays |
-| ip/gen_gaincell.py | writes the 4 x 128 npn13G2 gain-cell instances into ip/ota.sp |
+| ip/ota.sp | the OTA, hand-written SPICE: its core as XCORE, the lead network and the single-ended output stage |
+| ip/ota_core.sp | the OTA's core: transconductor, VB servo, gain cell and Q3/Q4 cascodes, hand-written except the gain-cell arrays |
+| ip/bias.sp | the bias block, hand-written SPICE: six cascoded copies each of IX and IY, of which the filter ties the last two to VDD |
+| ip/gen_gaincell.py | writes the 4 x 128 npn13G2 gain-cell instances into ip/ota_core.sp |
 | ip/biquad.sp | the filter: bias block, four OTAs, C1 and C2 |
 | benches/ | ngspice decks and the Python command benches and post-processors |
 | model/biquad.py, model/fit.py | the behavioural model of the filter and the fit of its parameters to block simulations |
@@ -148,7 +150,7 @@ made at test time, among them an array of the kit's npn13G2 cells with one block
 | tools/nwell.py | loop margin and tracking with the input-pair well capacitance (`make nwell`) |
 | tools/records.py | what the record tools share: the commit a run read, RST list-tables, a row's limits in words |
 | tools/thd.py | THD of the filter on transistors against the model at tt, slow_cold and fast_hot, into doc/thd.rst (`make thd`; a plan is KIND@CORNER of tran, tran_quarter, static and model at the three corners and tran_half and tran_tol at tt; `THD_ONLY=tran@slow_cold,model` runs that plan and the model at every corner, `make thd-report` writes the record again from the kept runs) |
-| tools/hd2_source.py | the source of the dynamic second harmonic, from one OTA's Gm delay against vd and its output current's second harmonic, on the extracted OTA and on copies of ip/ota.sp with one part changed, into build/hd2_source/result.json, which the THD record reads (`make hd2-source`) |
+| tools/hd2_source.py | the source of the dynamic second harmonic, from one OTA's Gm delay against vd and its output current's second harmonic, on the extracted OTA and on copies of ip/ota.sp and ip/ota_core.sp with one part changed, into build/hd2_source/result.json, which the THD record reads (`make hd2-source`) |
 | mk/ | make rules for the gm/ID tables and the records outside CI |
 | signoff/ | the sign-off configurations, their locked limits and the pending list |
 | doc/ | the datasheet and its plots, the records of the crossings, mismatch and layout, the design review table, and one note for each design failure |
@@ -173,8 +175,8 @@ signoff/, and print the pending list:
 The last line of a sign-off run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is on the pending list (signoff/pending), which `make test` prints.
 CI (.ci/run) installs the system packages, runs `make sim` in a fresh clone of the commit with an
-empty HOME, as a new user would, then makes the venv with `make venv`, checks ip/ota.sp against its
-generator and calls `make test`.
+empty HOME, as a new user would, then makes the venv with `make venv`, checks ip/ota_core.sp
+against its generator and calls `make test`.
 
 ## Model
 
