@@ -10,8 +10,7 @@ IY vdd iy 10u
 * OUT held at VREF, i(vout) is the output current
 VOUT out vref 0
 
-* copies 5 and 6 tied to VDD, as in the filter
-XB vdd 0 ix iy ixi1 ixi2 ixi3 ixi4 vdd vdd iyi1 iyi2 iyi3 iyi4 vdd vdd bias
+XB vdd 0 ix iy ixi1 ixi2 ixi3 ixi4 iyi1 iyi2 iyi3 iyi4 bias
 XDUT vdd 0 inp vref out ixi1 iyi1 ota
 
 * idle copies into diodes like the OTA's IYI load

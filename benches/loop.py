@@ -134,7 +134,7 @@ def deck(header, cells, cell, loop, gate, drain):
         f"IX vdd ix {IX:g}",
         f"IY vdd iy {IX:g}",
         "* copies that no OTA takes are tied to VDD",
-        "XBIAS vdd 0 ix iy ixi1 vdd vdd vdd vdd vdd iyi1 vdd vdd vdd vdd vdd bias",
+        "XBIAS vdd 0 ix iy ixi1 vdd vdd vdd iyi1 vdd vdd vdd bias",
         f"XDUT {' '.join(ports)} {GATE} {DRIVE} {name}",
         "VHOLD out vref 0",
         *probe_lines(DRIVE, GATE),

@@ -84,8 +84,7 @@ def ota_circuit(header, cells, hold_noise=False):
         f"IX vdd ix {IX:g}",
         f"IY vdd iy {IX:g}",
         f"{fit.HOLD.upper()} out vref dc 0 ac 0",
-        "* copies 5 and 6 tied to VDD, as in the filter",
-        "XB vdd 0 ix iy ixi1 ixi2 ixi3 ixi4 vdd vdd iyi1 iyi2 iyi3 iyi4 vdd vdd bias",
+        "XB vdd 0 ix iy ixi1 ixi2 ixi3 ixi4 iyi1 iyi2 iyi3 iyi4 bias",
         f"XDUT vdd 0 inp inn out ixi1 iyi1 {OTA}",
         *IDLE_COPIES,
     ]

@@ -12,8 +12,7 @@ RSIG vref inp 1k
 IX vdd ix 10u
 IY vdd iy {10u * ratio}
 
-* copies 5 and 6 tied to VDD, as in the filter
-XB vdd 0 ix iy ixi1 ixi2 ixi3 ixi4 vdd vdd iyi1 iyi2 iyi3 iyi4 vdd vdd bias
+XB vdd 0 ix iy ixi1 ixi2 ixi3 ixi4 iyi1 iyi2 iyi3 iyi4 bias
 XDUT vdd 0 inp out out ixi1 iyi1 ota
 
 * idle copies into diodes like the OTA's IYI load

@@ -1,6 +1,5 @@
-* Bias distribution: six cascoded copies each of IX and IY
-* Copies 1 to 4 feed the OTAs, 5 and 6 the common-mode feedback of biquad_fd; biquad ties 5 and 6 to VDD.
-.subckt bias VDD VSS IX IY IXI1 IXI2 IXI3 IXI4 IXI5 IXI6 IYI1 IYI2 IYI3 IYI4 IYI5 IYI6
+* Bias distribution: four cascoded copies each of IX and IY
+.subckt bias VDD VSS IX IY IXI1 IXI2 IXI3 IXI4 IYI1 IYI2 IYI3 IYI4
 
 * IX input, wide-swing cascoded diode
 * The IX pin is the cascode gate. RBX lifts it 0.5 V above GX, so the cascode bias costs
@@ -27,12 +26,6 @@ XRX3 SX3 VSS VSS rppd w=2u l=309u b=0
 XMCX4 IXI4 IX DX4 VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMX4 DX4 GX SX4 VSS sg13_hv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XRX4 SX4 VSS VSS rppd w=2u l=309u b=0
-XMCX5 IXI5 IX DX5 VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMX5 DX5 GX SX5 VSS sg13_hv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XRX5 SX5 VSS VSS rppd w=2u l=309u b=0
-XMCX6 IXI6 IX DX6 VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMX6 DX6 GX SX6 VSS sg13_hv_nmos w=10u l=10u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XRX6 SX6 VSS VSS rppd w=2u l=309u b=0
 
 * IY input, stacked diodes
 * A cascode gate made from IX can't serve IY. Over a decade of IY the input cascode leaves
@@ -54,12 +47,6 @@ XRY3 SY3 VSS VSS rppd w=2u l=309u b=0
 XMCY4 IYI4 IY DY4 VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMY4 DY4 GY SY4 VSS sg13_hv_nmos w=80u l=10u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 XRY4 SY4 VSS VSS rppd w=2u l=309u b=0
-XMCY5 IYI5 IY DY5 VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMY5 DY5 GY SY5 VSS sg13_hv_nmos w=80u l=10u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XRY5 SY5 VSS VSS rppd w=2u l=309u b=0
-XMCY6 IYI6 IY DY6 VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMY6 DY6 GY SY6 VSS sg13_hv_nmos w=80u l=10u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
-XRY6 SY6 VSS VSS rppd w=2u l=309u b=0
 
 * wire estimates
 CWIX IX VSS 5f
@@ -71,26 +58,18 @@ CWDX1 DX1 VSS 2f
 CWDX2 DX2 VSS 2f
 CWDX3 DX3 VSS 2f
 CWDX4 DX4 VSS 2f
-CWDX5 DX5 VSS 2f
-CWDX6 DX6 VSS 2f
 CWDY1 DY1 VSS 2f
 CWDY2 DY2 VSS 2f
 CWDY3 DY3 VSS 2f
 CWDY4 DY4 VSS 2f
-CWDY5 DY5 VSS 2f
-CWDY6 DY6 VSS 2f
 CWSX0 SX0 VSS 2f
 CWSX1 SX1 VSS 2f
 CWSX2 SX2 VSS 2f
 CWSX3 SX3 VSS 2f
 CWSX4 SX4 VSS 2f
-CWSX5 SX5 VSS 2f
-CWSX6 SX6 VSS 2f
 CWSY0 SY0 VSS 2f
 CWSY1 SY1 VSS 2f
 CWSY2 SY2 VSS 2f
 CWSY3 SY3 VSS 2f
 CWSY4 SY4 VSS 2f
-CWSY5 SY5 VSS 2f
-CWSY6 SY6 VSS 2f
 .ends

@@ -2,8 +2,7 @@
 * Hand-written. Instantiates the cells bias and ota.
 
 .subckt biquad VDD VSS VIN VREF VOUT IX IY
-* The copies for the common-mode feedback of biquad_fd are tied to VDD, which keeps them saturated.
-XB VDD VSS IX IY IXI1 IXI2 IXI3 IXI4 VDD VDD IYI1 IYI2 IYI3 IYI4 VDD VDD bias
+XB VDD VSS IX IY IXI1 IXI2 IXI3 IXI4 IYI1 IYI2 IYI3 IYI4 bias
 
 * input
 X1 VDD VSS VIN VREF N1 IXI1 IYI1 ota

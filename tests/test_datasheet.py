@@ -358,7 +358,7 @@ def test_schematic_run_outcome(tmp_path, monkeypatch):
 
 # HBT Vbe against the card
 
-CELLS = """.subckt bias VDD VSS IX IY IXI1 IXI2 IXI3 IXI4 IXI5 IXI6 IYI1 IYI2 IYI3 IYI4 IYI5 IYI6
+CELLS = """.subckt bias VDD VSS IX IY IXI1 IXI2 IXI3 IXI4 IYI1 IYI2 IYI3 IYI4
 RB IX VSS 1k
 .ends bias
 .subckt ota VDD VSS INP INN OUT IXI IYI

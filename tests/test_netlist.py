@@ -126,3 +126,21 @@ def test_number():
     assert netlist.number("1meg") == pytest.approx(1e6)
     assert netlist.number("{2}") == 2
     assert netlist.number("{2*64}") is None
+
+
+def test_bias_fd_is_bias_with_two_more_copies():
+    circuit = netlist.read(ROOT / "ip" / "bias.sp", ROOT / "ip" / "bias_fd.sp")
+    bias, bias_fd = circuit.subcircuit("bias"), circuit.subcircuit("bias_fd")
+    four = [one.text() for one in bias.elements]
+    six = [one.text() for one in bias_fd.elements]
+    # every element of bias, unchanged and in its order
+    assert [line for line in six if line in four] == four
+    # copies 5 and 6 repeat copy 4, with its name and nets renumbered
+
+    def renumbered(one, copy):
+        words = [word[:-1] + copy if word.endswith("4") else word for word in [one.name, *one.nodes]]
+        return netlist.Element(words[0], words[1:], one.model, one.params, one.source).text()
+
+    expected = [renumbered(one, copy) for copy in "56" for one in bias.elements if one.name.endswith("4")]
+    assert sorted(line for line in six if line not in four) == sorted(expected)
+    assert bias_fd.ports == bias.ports[:8] + ["IXI5", "IXI6"] + bias.ports[8:] + ["IYI5", "IYI6"]

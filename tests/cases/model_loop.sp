@@ -3,12 +3,12 @@
 R1 INP INN 1meg
 .ends ota
 
-.subckt bias VDD VSS IX IY IXI1 IXI2 IXI3 IXI4 IXI5 IXI6 IYI1 IYI2 IYI3 IYI4 IYI5 IYI6
+.subckt bias VDD VSS IX IY IXI1 IXI2 IXI3 IXI4 IYI1 IYI2 IYI3 IYI4
 R1 IX IY 1meg
 .ends bias
 
 .subckt biquad VDD VSS VIN VREF VOUT IX IY
-XB VDD VSS IX IY IXI1 IXI2 IXI3 IXI4 VDD VDD IYI1 IYI2 IYI3 IYI4 VDD VDD bias
+XB VDD VSS IX IY IXI1 IXI2 IXI3 IXI4 IYI1 IYI2 IYI3 IYI4 bias
 X1 VDD VSS VIN VREF N1 IXI1 IYI1 ota
 X2 VDD VSS VREF N1 N1 IXI2 IYI2 ota
 X3 VDD VSS N1 VREF VOUT IXI3 IYI3 ota

@@ -132,7 +132,8 @@ made at test time, among them an array of the kit's npn13G2 cells with one block
 |---|---|
 | ip/ota.sp | the OTA, hand-written SPICE: its core as XCORE, the lead network and the single-ended output stage |
 | ip/ota_core.sp | the OTA's core: transconductor, VB servo, gain cell and Q3/Q4 cascodes, hand-written except the gain-cell arrays |
-| ip/bias.sp | the bias block, hand-written SPICE: six cascoded copies each of IX and IY, of which the filter ties the last two to VDD |
+| ip/bias.sp | the bias block, hand-written SPICE: four cascoded copies each of IX and IY, one for each OTA |
+| ip/bias_fd.sp | the bias block of the fully differential filter: ip/bias.sp with two more copies each of IX and IY for its common-mode feedback |
 | ip/gen_gaincell.py | writes the 4 x 128 npn13G2 gain-cell instances into ip/ota_core.sp |
 | ip/biquad.sp | the filter: bias block, four OTAs, C1 and C2 |
 | benches/ | ngspice decks and the Python command benches and post-processors |
