@@ -1,8 +1,8 @@
 * biquad_fd: fully differential second-order gm-C Butterworth low-pass, fc = 200 kHz at IY/IX = 1
-* Hand-written. Instantiates the cells bias, ota_fd and cmfb.
+* Hand-written. Instantiates the cells bias_fd, ota_fd and cmfb.
 
 .subckt biquad_fd VDD VSS VINP VINN VREF VOUTP VOUTN IX IY
-XB VDD VSS IX IY IXI1 IXI2 IXI3 IXI4 IXI5 IXI6 IYI1 IYI2 IYI3 IYI4 IYI5 IYI6 bias
+XB VDD VSS IX IY IXI1 IXI2 IXI3 IXI4 IXI5 IXI6 IYI1 IYI2 IYI3 IYI4 IYI5 IYI6 bias_fd
 
 * input
 X1 VDD VSS VINP VINN N1P N1N CMC1 IXI1 IYI1 ota_fd

@@ -36,10 +36,18 @@ XMEA DA FM IYI VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7
 XMEB DB FR IYI VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ as MEA
 XMLA DA DA VDD VDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ W/L 2 load
 XMLB DB DB VDD VDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ as MLA
-XMLC CMC DA VDD VDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ copy of MLA into the CMC diode
+XMLC CMC DA VDD VDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ copy of MLA, IA into CMC
 
-* CMC diode, IY/2 at balance; the trim sinks of ota_fd are W/L 1 and take 0.1 IY each
-XMNC CMC CMC VSS VSS sg13_hv_nmos w=40u l=8u ng=4 as=13.6p ad=13.6p ps=81.4u pd=81.4u $ W/L 5
+* bleed of 0.75 IB from CMC
+* The CMC diode carries IA - 0.75 IB: 0.125 IY at balance and up to IY, 8 times as much. With
+* IA alone (2 times) Newton found no operating point for the whole filter: its path needs the
+* trims to sink several times their share before the outputs settle.
+XMLD NB DB VDD VDD sg13_hv_pmos w=6u l=4u as=2.04p ad=2.04p ps=12.7u pd=12.7u $ W/L 1.5, 0.75 of MLB
+XMND NB NB VSS VSS sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ W/L 1
+XMNB CMC NB VSS VSS sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ as MND
+
+* CMC diode, 0.125 IY at balance; the trim sinks of ota_fd are W/L 1 and take 0.1 IY each
+XMNC CMC CMC VSS VSS sg13_hv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ W/L 1.25
 
 * wire load estimates
 CW1 FM VSS 10f
