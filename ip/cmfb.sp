@@ -17,10 +17,12 @@ XRPX4 VDD PS4 VSS rppd w=0.5u l=77u b=0
 * follower sources, one unit each
 XMUP FP IXI PUP VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ unit as MPX1
 XMUN FN IXI PUN VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMUR FR IXI PUR VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMUR FRH IXI PUR VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMUT NT IXI PUT VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ boost tail reference
 XRUP VDD PUP VSS rppd w=0.5u l=77u b=0
 XRUN VDD PUN VSS rppd w=0.5u l=77u b=0
 XRUR VDD PUR VSS rppd w=0.5u l=77u b=0
+XRUT VDD PUT VSS rppd w=0.5u l=77u b=0
 
 * PMOS source followers, wells tied to sources
 XMFP VSS SENP FP FP sg13_hv_pmos w=20u l=2u ng=4 as=3.4p ad=3.4p ps=25.4u pd=25.4u $ as M1 of the OTA, low Vsg for headroom
@@ -45,6 +47,20 @@ XMLC CMC DA VDD VDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $
 XMLD NB DB VDD VDD sg13_hv_pmos w=6u l=4u as=2.04p ad=2.04p ps=12.7u pd=12.7u $ W/L 1.5, 0.75 of MLB
 XMND NB NB VSS VSS sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ W/L 1
 XMNB CMC NB VSS VSS sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ as MND
+
+* boost pair, idle within 0.3 V of balance
+* It adds up to IX into CMC when FM is well above FR. Newton's path to the whole
+* filter's operating point passes states where the outputs source far more than their share,
+* and without it the operating point was not found at IY/IX = 0.1 and 0.5.
+XRFH FRH FR VSS rppd w=0.5u l=231u b=0 $ 120 kOhm, FRH = FR + 0.3 V
+XMNT NT NT NTS VSS sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ W/L 0.5 diode, one IX unit
+XRNT NTS VSS VSS rppd w=0.5u l=77u b=0 $ 0.1 V degeneration
+XMBT TB NT NBS VSS sg13_hv_nmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ W/L 2, 4 units, IX
+XRBT NBS VSS VSS rppd w=2u l=77u b=0 $ 10 kOhm, 0.1 V at IX
+XMBA DE FM TB VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ as MEA, 3 nA at balance
+XMBB VDD FRH TB VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ as MBA
+XMLE DE DE VDD VDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ as MLA
+XMLF CMC DE VDD VDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ copy of MLE into CMC
 
 * CMC diode, 0.125 IY at balance; the trim sinks of ota_fd are W/L 1 and take 0.1 IY each
 XMNC CMC CMC VSS VSS sg13_hv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ W/L 1.25
