@@ -34,8 +34,12 @@ XRDP FP FM VSS rppd w=0.5u l=385u b=0 $ 200 kOhm, 0.75 uA of the 2.5 uA follower
 XRDN FN FM VSS rppd w=0.5u l=385u b=0 $ as RDP
 
 * error pair, tail IY from the bias block at IYI
-XMEA DA FM IYI VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ W/L 10, weak inversion at IY/2
-XMEB DB FR IYI VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ as MEA
+* RSA and RSB hold the common-mode loop's gain at IY = 10 uA to that at 1 uA; without them the
+* loop of N1 crossed over above the CMC pole and rang into a limit cycle after start-up.
+XMEA DA FM SEA VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ W/L 10, weak inversion at IY/2
+XMEB DB FR SEB VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ as MEA
+XRSA SEA IYI VSS rppd w=0.5u l=77u b=0 $ 40 kOhm, 0.2 V at IY/2 = 5 uA
+XRSB SEB IYI VSS rppd w=0.5u l=77u b=0 $ as RSA
 XMLA DA DA VDD VDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ W/L 2 load
 XMLB DB DB VDD VDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ as MLA
 XMLC CMC DA VDD VDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ copy of MLA, IA into CMC
