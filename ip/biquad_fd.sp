@@ -18,7 +18,7 @@ XCM2 VDD VSS VOUTP VOUTN VREF CMC2 IXI6 IYI6 cmfb
 
 * C1 = 2 CF1 + CG1, CF1 in two halves with their plates swapped
 XCF1A N1P N1N cap_cmim w=41.0u l=41.0u $ 2.53 pF
-XCF1B N1N N1P cap_cmim w=44.9u l=44.9u $ as CF1A
+XCF1B N1N N1P cap_cmim w=41.0u l=41.0u $ as CF1A
 XCG1P N1P VSS cap_cmim w=51.6u l=51.6u $ 4 pF, common-mode loop margin of N1
 XCG1N N1N VSS cap_cmim w=51.6u l=51.6u $ as CG1P
 
