@@ -5,7 +5,8 @@ The plan of the filter was reviewed before any circuit was drawn, by working con
 through it at the worst corner. A second reading of the plan later added three cases (C1 to
 C3), and the plan's layout, model and datasheet sections were read against the as-built
 netlists before the OTA was drawn (D1 to D8). A third reading, of the built filter's model
-against its equations and the transistors, added M1 to M5. This table keeps each finding, its
+against its equations and the transistors, added M1 to M5, and a reading of the plan of the
+fully differential filter, biquad_fd, against the built OTA added F1 to F5. This table keeps each finding, its
 fix and the run that covers it. Severity is as the review set it: a serious finding would miss a
 row of the specification. The third reading set none, and we give its findings the severity
 that this rule gives them.
@@ -211,3 +212,41 @@ that this rule gives them.
        HD2, through the DC transfer and the transient.
      - tests/test_model.py (test_q_and_f0_of_a_known_lag, test_static_thd_cancels_between_x1_and_x4,
        test_static_thd_of_x1_and_x4_bent_the_same_way, test_transient_thd_of_x1_and_x4_bent_the_same_way)
+   * - F1
+     - A sense pair on each output of biquad_fd is linear over about 2 n VT (+-52 mV at -40 C)
+       against each output's +-0.15 V, so the common-mode error grows from about 20 to 120 mV at
+       +-0.3 V differential input.
+     - serious
+     - ip/cmfb.sp senses linearly first: PMOS followers on SENP and SENN into an rppd divider, a
+       follower on VCM, and an error pair that sees only the common-mode error.
+     - our own row cm_every_corner (op bench of biquad_fd, IY/IX = 0.1 and 1, VIN_d 0 and
+       +-0.3 V, every corner)
+   * - F2
+     - A common-mode loop inside each OTA has no place to be broken, and N1's loop crosses over
+       5 to 9 times higher than VOUT's.
+     - serious
+     - One cmfb for each node pair drives the trim sinks of its OTAs through CMC; CG1 and the
+       error pair's degeneration are set from the loop of N1 (design failure note on the
+       common-mode limit cycle).
+     - row loop_margin of biquad_fd (loop bench: both common-mode loops broken at CMC with a
+       Tian probe at IY/IX = 0.1 and 1, at rest and at +-0.3 V)
+   * - F3
+     - With the error pair's inputs swapped, a common-mode loop is positive but still has a DC
+       solution near VREF, which Newton finds.
+     - serious
+     - The tran bench prints the common mode of N1 and VOUT over its last 10 us.
+     - our own row startup_common_mode and the fault cmfb_swapped of signoff/biquad_fd.toml
+   * - F4
+     - XCS was sized for a lag that included the MN5/MN6 mirror, which ota_fd does not have, so
+       tracking moves 1.5 to 3 % toward slow_cold.
+     - serious
+     - XCS derived again for ota_fd from the gm bench's phase at slow_cold and fast_hot.
+     - row fc_tracking of biquad_fd (ac bench, every corner)
+   * - F5
+     - A symmetric filter's nominal supply rejection is solver rounding, and a mismatch row at tt
+       only never meets the worst corner.
+     - minor
+     - Supply rejection of biquad_fd is locked on 30 mismatch samples at every corner, with no
+       nominal row; the output common mode per volt of supply is our own row.
+     - row psrr of biquad_fd (psrr bench, 30 samples at each corner) and our own row on the
+       common mode per volt of supply

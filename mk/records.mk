@@ -1,5 +1,5 @@
 # Records outside CI: crossings, mismatch, the second DC solution and the offset split
-.PHONY: crossings mismatch latch offset-groups
+.PHONY: crossings mismatch latch offset-groups rails
 
 # each block's shortest benches at the crossing points, into doc/crossings.rst
 crossings:
@@ -16,3 +16,7 @@ latch:
 # offset with mismatch on one device group at a time
 offset-groups:
 	$(PYTHON) tools/offset_groups.py --samples 100 --jobs 4
+
+# biquad_fd started with its node pairs at a rail (doc/fd-startup.rst)
+rails:
+	$(PYTHON) tools/rails.py
