@@ -121,6 +121,72 @@ def test_tran_post_needs_final_value(tmp_path):
         tran_post.figures(tmp_path)
 
 
+def write_ac_differential(folder, corners, qs):
+    f = np.logspace(3, 6.5, 701)
+    for ratio in ac_post.RATIOS:
+        vin = 1.0 + 0.2j
+        write_wrdata(folder / f"ac_r{ratio:g}.txt", "frequency", f,
+                     {"vout": vin * lowpass(f, corners[ratio], qs[ratio]), "vin": np.full(len(f), vin)})
+
+
+def test_ac_post_differential_reads_vout_and_vin(tmp_path):
+    corners = {ratio: 200e3 * ratio for ratio in ac_post.RATIOS}
+    corners[1.0] = 205e3
+    write_ac_differential(tmp_path, corners, dict.fromkeys(ac_post.RATIOS, 1 / math.sqrt(2)))
+    found = dict(ac_post.figures(tmp_path, ac_post.DIFFERENTIAL))
+    assert found["fc_top_khz"] == pytest.approx(205, rel=2e-3)
+    assert found["fc_tracking_err_pct"] == pytest.approx(100 * (1 - 200 / 205), rel=1e-2)
+    with pytest.raises(spicedata.SpiceDataError):
+        ac_post.figures(tmp_path)
+
+
+def write_tran_fd(folder, vout_cm, n1_cm, t_end=100e-6, final=0.0):
+    t = np.linspace(0, t_end, 10001)
+    ramp_end = 10e-6
+    vd = final * (1 - np.exp(-np.maximum(t - ramp_end, 0) / 2e-6))
+    write_wrdata(folder / "tran.txt", "time", t, {
+        "v(voutp)": vout_cm + vd / 2, "v(voutn)": vout_cm - vd / 2,
+        "v(xf.n1p)": np.full(len(t), n1_cm), "v(xf.n1n)": np.full(len(t), n1_cm),
+        "ramp_end": np.full(len(t), ramp_end)})
+    (folder / "tran_final.txt").write_text(f" vout              vout\n {final:.10e}  {final:.10e}\n")
+
+
+@pytest.mark.parametrize("vout_cm, n1_cm, worst", [(1.23, 1.19, 30), (1.19, 1.23, 30), (1.2, 1.2, 0)])
+def test_tran_post_differential_common_mode(tmp_path, vout_cm, n1_cm, worst):
+    write_tran_fd(tmp_path, vout_cm, n1_cm, final=0.1)
+    found = dict(tran_post.figures_differential(tmp_path))
+    assert found["cm_err_mv"] == pytest.approx(worst, abs=1e-6)
+    assert found["vout_cm_err_mv"] == pytest.approx(1e3 * abs(vout_cm - 1.2), abs=1e-6)
+    assert found["n1_cm_err_mv"] == pytest.approx(1e3 * abs(n1_cm - 1.2), abs=1e-6)
+    # 0.1 V (1 - exp(-x / 2 us)) comes within 5 mV of 0.1 V at x = 2 us ln 20
+    assert found["settle_us"] == pytest.approx(2 * math.log(20), rel=5e-3)
+
+
+def test_tran_post_common_mode_takes_the_last_10_us_only(tmp_path):
+    t = np.linspace(0, 100e-6, 10001)
+    cm = np.where(t < 89e-6, 2.0, 1.21)
+    write_wrdata(tmp_path / "tran.txt", "time", t, {
+        "v(voutp)": cm, "v(voutn)": cm, "v(xf.n1p)": np.full(len(t), 1.2), "v(xf.n1n)": np.full(len(t), 1.2),
+        "ramp_end": np.full(len(t), 10e-6)})
+    (tmp_path / "tran_final.txt").write_text(" vout              vout\n 0.0000000000e+00  0.0000000000e+00\n")
+    assert dict(tran_post.figures_differential(tmp_path))["cm_err_mv"] == pytest.approx(10, abs=1e-6)
+
+
+def test_tran_post_differential_short_run_fails(tmp_path):
+    write_tran_fd(tmp_path, 1.2, 1.2, t_end=8e-6)
+    with pytest.raises(measure.MeasureError):
+        tran_post.figures_differential(tmp_path)
+
+
+def test_tran_post_differential_needs_n1(tmp_path):
+    t = np.linspace(0, 100e-6, 101)
+    write_wrdata(tmp_path / "tran.txt", "time", t, {"v(voutp)": np.full(len(t), 1.2), "v(voutn)": np.full(len(t), 1.2),
+                                                    "ramp_end": np.full(len(t), 10e-6)})
+    (tmp_path / "tran_final.txt").write_text(" vout              vout\n 0.0000000000e+00  0.0000000000e+00\n")
+    with pytest.raises(spicedata.SpiceDataError):
+        tran_post.figures_differential(tmp_path)
+
+
 def write_overload(folder, start, tau, t_end=50e-6, columns=("return_t0", "vref_level")):
     t = np.linspace(0, t_end, 5001)
     t0 = 22.3e-6
