@@ -4,9 +4,10 @@ After its transient the deck sets the ramp's end with `let ramp_end = ...` and w
 `wrdata tran.txt v(vout) ramp_end`; after a separate operating point it writes
 `wrdata tran_final.txt v(vout)`.
 
-The fully differential filter's deck writes v(voutp), v(voutn), v(xf.n1p) and v(xf.n1n) and
-its final differential output as the vector vout; its post runs with --differential and also
-prints the worst common-mode error of each node pair over the last 10 us against VREF.
+The fully differential filter's deck writes v(voutp), v(voutn), v(xf.n1p) and v(xf.n1n) and no
+final value; its post runs with --differential, takes the differential output's mean over the
+last 10 us as the final value, and also prints the worst common-mode error of each node pair
+over the last 10 us against VREF.
 """
 
 import sys
@@ -33,20 +34,25 @@ def figures(folder):
     return [("settle_us", settle * 1e6)]
 
 
-def cm_error(time, plus, minus, window=CM_WINDOW, vref=VREF):
-    """Largest |(plus + minus)/2 - vref| over the last window of time."""
+def last(time, window=CM_WINDOW):
+    """Mask of the last window of time."""
     if len(time) == 0 or time[-1] - time[0] < window:
         raise measure.MeasureError(f"the run is shorter than the {window * 1e6:g} us window")
-    inside = time >= time[-1] - window
+    return time >= time[-1] - window
+
+
+def cm_error(time, plus, minus, window=CM_WINDOW, vref=VREF):
+    """Largest |(plus + minus)/2 - vref| over the last window of time."""
+    inside = last(time, window)
     return float(abs((plus[inside] + minus[inside]) / 2 - vref).max())
 
 
 def figures_differential(folder):
     table = spicedata.read_table(Path(folder) / "tran.txt")
     ramp_end = spicedata.read_constant(table, "ramp_end")
-    final = spicedata.read_single(Path(folder) / "tran_final.txt", "vout")
     vout = table.real("v(voutp)") - table.real("v(voutn)")
     try:
+        final = float(vout[last(table.scale)].mean())
         settle = measure.settling_time(table.scale, vout, final, ramp_end, TOLERANCE)
         errors = {
             name: cm_error(table.scale, table.real(plus), table.real(minus))

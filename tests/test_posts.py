@@ -148,7 +148,6 @@ def write_tran_fd(folder, vout_cm, n1_cm, t_end=100e-6, final=0.0):
         "v(voutp)": vout_cm + vd / 2, "v(voutn)": vout_cm - vd / 2,
         "v(xf.n1p)": np.full(len(t), n1_cm), "v(xf.n1n)": np.full(len(t), n1_cm),
         "ramp_end": np.full(len(t), ramp_end)})
-    (folder / "tran_final.txt").write_text(f" vout              vout\n {final:.10e}  {final:.10e}\n")
 
 
 @pytest.mark.parametrize("vout_cm, n1_cm, worst", [(1.23, 1.19, 30), (1.19, 1.23, 30), (1.2, 1.2, 0)])
@@ -168,7 +167,6 @@ def test_tran_post_common_mode_takes_the_last_10_us_only(tmp_path):
     write_wrdata(tmp_path / "tran.txt", "time", t, {
         "v(voutp)": cm, "v(voutn)": cm, "v(xf.n1p)": np.full(len(t), 1.2), "v(xf.n1n)": np.full(len(t), 1.2),
         "ramp_end": np.full(len(t), 10e-6)})
-    (tmp_path / "tran_final.txt").write_text(" vout              vout\n 0.0000000000e+00  0.0000000000e+00\n")
     assert dict(tran_post.figures_differential(tmp_path))["cm_err_mv"] == pytest.approx(10, abs=1e-6)
 
 
@@ -182,7 +180,6 @@ def test_tran_post_differential_needs_n1(tmp_path):
     t = np.linspace(0, 100e-6, 101)
     write_wrdata(tmp_path / "tran.txt", "time", t, {"v(voutp)": np.full(len(t), 1.2), "v(voutn)": np.full(len(t), 1.2),
                                                     "ramp_end": np.full(len(t), 10e-6)})
-    (tmp_path / "tran_final.txt").write_text(" vout              vout\n 0.0000000000e+00  0.0000000000e+00\n")
     with pytest.raises(spicedata.SpiceDataError):
         tran_post.figures_differential(tmp_path)
 

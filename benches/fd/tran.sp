@@ -21,14 +21,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* final value
-save v(voutp) v(voutn)
-op
-let vout = v(voutp) - v(voutn)
-wrdata tran_final.txt vout
-destroy all
-
 * start-up
+* The final value is the mean of the differential output over the last 10 us, not an operating
+* point: with a positive common-mode loop the operating point may not be found, and the start-up
+* must still show where the common mode goes.
 * The step is held at 20 ns as in the single-ended deck, which stopped with 'timestep too small'
 * at 100 ns.
 save v(voutp) v(voutn) v(xf.n1p) v(xf.n1n)
