@@ -93,6 +93,56 @@ transistors at tt, slow_cold and fast_hot in the THD record (doc/thd.rst).
 ![The drawn OTA, 179 by 602 um, from layout/ota.py: the npn13G2 gain-cell array at the top,
 the output mirrors at the bottom](doc/ota_layout.png)
 
+## Fully differential filter (biquad_fd)
+
+biquad_fd is the second product: the same filter with differential inputs and outputs, for a
+sense signal that is itself a difference on a common mode that the switching moves. It cancels
+the even-order distortion that sets the single-ended filter's THD and sees the supply as common
+mode. Each ota_fd shares the single-ended OTA's core (ip/ota_core.sp) and gives +id/2 into OUTP
+and -id/2 into OUTN through PMOS cascode mirrors; NMOS cascode sinks of 0.4 IY on each output
+take most of the common-mode current, and a trim sink of 0.1 IY on each output has its gate on
+CMC. One cmfb for each node pair senses it through PMOS followers and an rppd divider, compares
+the mean with VREF in a degenerated error pair, and drives CMC. A floating CF across each node
+pair, in halves with their plates swapped, and a grounded CG on each side make C = 2 CF + CG:
+C1 = 14.1 pF and C2 = 28.1 pF with the 1 pF loads, 30.6 pF of cap_cmim in all. The whole filter
+runs on its schematic with estimated wire loads; nothing of it is drawn yet.
+
+```
+                 +-----------+  N1P, N1N   +-----------+  VOUTP, VOUTN
+  VINP, VINN --->| X1 input  |=====+======>| X3 integ  |=====+=====> VOUTP, VOUTN (1 pF each)
+                 +-----------+     |       +-----------+     |
+                              CF1, CG1     +-----------+  CF2, CG2
+                                   |<======| X2 damp   |<=== N1 (outputs crossed)
+                                   |       +-----------+     |
+                                   +<======| X4 integ  |<====+ VOUT (outputs crossed)
+                                   |       +-----------+     |
+                             [ CM1: cmfb ]               [ CM2: cmfb ]
+                             CMC1 -> X1, X2, X4          CMC2 -> X3
+  IX, IY --> [ bias_fd: six IX and IY copies ] --> X1..X4, CM1, CM2     VREF --> VCM of CM1, CM2
+```
+
+| Port | Direction | Range |
+|---|---|---|
+| VINP, VINN | input | each VREF +- 0.15 V (+-0.3 V differential), 1 kOhm source each |
+| VREF | input | 1.2 V, gates only |
+| VOUTP, VOUTN | output | each VREF +- 0.15 V into 1 pF |
+| IX, IY | bias input | as biquad |
+| VDD, VSS | supply | 3.0 to 3.6 V |
+
+| cmfb port | Direction | Use |
+|---|---|---|
+| SENP, SENN | input | the node pair, gates only |
+| VCM | input | common-mode target, from VREF, gates only |
+| CMC | output | to the trim sinks of the node pair's OTAs |
+| IXI | bias | an IX copy from bias_fd: followers and boost pair |
+| IYI | bias | an IY copy from bias_fd: the error pair's tail, so that CMC's balance scales with IY |
+| VDD, VSS | supply | |
+
+FD_RESULTS
+
+The start-up from both rails is recorded in doc/fd-startup.rst, and the design failures of the
+first cut in doc/failures/ (the operating point, the common-mode limit cycle).
+
 ## Layout rules
 
 Besides the kit's DRC, we measure two of its rules on the drawn OTA with our own script,
@@ -136,6 +186,11 @@ made at test time, among them an array of the kit's npn13G2 cells with one block
 | ip/bias_fd.sp | the bias block of the fully differential filter: ip/bias.sp with two more copies each of IX and IY for its common-mode feedback |
 | ip/gen_gaincell.py | writes the 4 x 128 npn13G2 gain-cell instances into ip/ota_core.sp |
 | ip/biquad.sp | the filter: bias block, four OTAs, C1 and C2 |
+| ip/ota_fd.sp | the fully differential OTA, hand-written SPICE: its core as XCORE, the lead network, PMOS cascode mirrors to OUTP and OUTN and NMOS cascode sinks with trims on CMC |
+| ip/cmfb.sp | the common-mode feedback of one node pair, hand-written SPICE: followers, an rppd divider, an error pair with a bleed, and a boost pair |
+| ip/biquad_fd.sp | the fully differential filter: bias_fd, four ota_fd, two cmfb, floating and grounded capacitors |
+| benches/fd/ | the decks and command benches of the fully differential filter |
+| tools/rails.py | biquad_fd started with its node pairs at a rail (`make rails`) |
 | benches/ | ngspice decks and the Python command benches and post-processors |
 | model/biquad.py, model/fit.py | the behavioural model of the filter and the fit of its parameters to block simulations |
 | bauxite/ | netlist reading, ngspice runs and the measurements the benches share |
