@@ -1,4 +1,7 @@
 import math
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -84,6 +87,58 @@ def test_lin_post_short_sweep_fails(tmp_path):
         write_wrdata(tmp_path / f"lin_r{ratio:g}.txt", "v-sweep", vd, {"i(vout)": 1e-6 * vd})
     with pytest.raises(measure.MeasureError, match="does not span"):
         lin_post.figures(tmp_path)
+
+
+def write_lin_differential(folder, bends, gm_top=25e-6):
+    """Differential output current i(voutp) - i(voutn), with a cubic bend at each ratio."""
+    vd = np.linspace(-0.3, 0.3, 121)
+    for ratio in lin_post.RATIOS:
+        gm = gm_top * ratio
+        write_wrdata(folder / f"lin_r{ratio:g}.txt", "v-sweep", vd, {"iout": gm * (vd + bends[ratio] * vd**3 / 0.09)})
+
+
+@pytest.mark.parametrize("bent", [0.1, 1.0])
+def test_lin_post_differential_worst_ratio(tmp_path, bent):
+    bends = dict.fromkeys(lin_post.RATIOS, 0.0)
+    bends[bent] = 0.02
+    write_lin_differential(tmp_path, bends)
+    found = dict(lin_post.figures(tmp_path, lin_post.DIFFERENTIAL))
+    u = np.linspace(-1, 1, 121)
+    k = np.sum(u**4) / np.sum(u**2)
+    assert found["gm_lin_err_pct"] == pytest.approx(100 * 0.02 * (1 - k) / (1 + 0.02 * k), rel=1e-6)
+    other = 1.0 if bent == 0.1 else 0.1
+    assert found[f"gm_lin_err_r{lin_post.tag(other)}_pct"] == pytest.approx(0, abs=1e-6)
+    # Gm of the differential current, positive, 25 uS at the top ratio and a tenth of it below
+    assert found["gm_r1_us"] == pytest.approx(25 * (1 + 0.02 * k if bent == 1.0 else 1), rel=1e-6)
+    assert found["gm_r0p1_us"] == pytest.approx(2.5 * (1 + 0.02 * k if bent == 0.1 else 1), rel=1e-6)
+
+
+def test_lin_post_reads_only_its_own_current(tmp_path):
+    write_lin_differential(tmp_path, dict.fromkeys(lin_post.RATIOS, 0.0))
+    with pytest.raises(spicedata.SpiceDataError, match=r"no column i\(vout\)"):
+        lin_post.figures(tmp_path)
+    write_lin(tmp_path, dict.fromkeys(lin_post.RATIOS, 0.0))
+    with pytest.raises(spicedata.SpiceDataError, match="no column iout"):
+        lin_post.figures(tmp_path, lin_post.DIFFERENTIAL)
+
+
+def run_lin_post(folder, *arguments):
+    return subprocess.run([sys.executable, str(Path(lin_post.__file__)), *arguments], env={"SIGNOFF_DIR": str(folder)},
+                          capture_output=True, text=True)
+
+
+def test_lin_post_script_flag(tmp_path):
+    write_lin_differential(tmp_path, dict.fromkeys(lin_post.RATIOS, 0.0))
+    done = run_lin_post(tmp_path, "--differential")
+    assert done.returncode == 0, done.stderr
+    assert "gm_r1_us = 25\n" in done.stdout
+    done = run_lin_post(tmp_path)
+    assert done.returncode != 0 and "no column i(vout)" in done.stderr
+    done = run_lin_post(tmp_path, "--diff")
+    assert done.returncode != 0 and "unknown arguments --diff" in done.stderr
+    (tmp_path / "lin_r1.txt").write_text(" v-sweep iout\n 0.1 2.5e-6 7\n")
+    done = run_lin_post(tmp_path, "--differential")
+    assert done.returncode != 0 and "lin_r1.txt" in done.stderr
 
 
 def test_step_post_overshoot(tmp_path):
