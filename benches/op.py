@@ -7,14 +7,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bauxite import netlist, ngspice, spicedata  # noqa: E402
+from bauxite import netlist, ngspice, oppoint, spicedata  # noqa: E402
 
 VREF = 1.2
 INPUTS = (-0.3, 0.0, 0.3)  # VIN - VREF
 RATIOS = (1.0, 0.1)  # IY/IX, in sweep order
 IX = 10e-6
 IY_STEPS = 18  # 10 uA down to 1 uA in 0.5 uA steps
-NPN_VCE_LEAST = 0.4
 NPN_PER_OTA = 512
 TOP = "xfilter"
 OTA = "ota"
@@ -42,12 +41,6 @@ def results_file(vin):
 def bench_elements():
     """The bench's instance of the filter, as the flattening sees it."""
     return [netlist.Element(TOP, ["vdd", "0", "vin", "vref", "vout", "ix", "iy"], "biquad", [], "op bench")]
-
-
-def saved_nodes(npn):
-    """Collector and emitter nets of every npn, less ground."""
-    nodes = {net for one in npn for net in (one.nets[0], one.nets[2])}
-    return sorted(nodes - {"0"})
 
 
 def deck(header, cells, top, mos, npn, vin):
@@ -79,8 +72,7 @@ def deck(header, cells, top, mos, npn, vin):
         "CLOAD vout 0 1p",
         f"{TOP.upper()} vdd 0 vin vref vout ix iy biquad",
         f".nodeset v(vout)={level:.6g} v({TOP}.n1)={VREF}",
-        *(f".save v({node})" for node in saved_nodes(npn)),
-        *(f".save @{one.spice_name}[vds] @{one.spice_name}[vdss]" for one in mos),
+        *oppoint.save_lines(mos, npn),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -99,17 +91,11 @@ def by_point(tables):
 
     tables: {VIN - VREF: Table}.
     """
-    currents = sweep_currents()
     found = {}
     for vin in INPUTS:
-        table = tables[vin]
-        if table.rows != len(currents):
-            raise ngspice.SimulationError(f"{table.path}: {table.rows} rows where the sweep has {len(currents)} points")
-        for row, current in enumerate(currents):
-            if abs(table.scale[row] - current) > 1e-3 * IX:
-                raise ngspice.SimulationError(f"{table.path}: row {row + 1} is at IY = {table.scale[row]:.6g} A, not {current:.6g} A")
-        for ratio, row in ((RATIOS[0], 0), (RATIOS[-1], len(currents) - 1)):
-            found[label(vin, ratio)] = {name: float(table.real(name)[row]) for name in table.names}
+        rows = oppoint.sweep_rows(tables[vin], sweep_currents(), 1e-3 * IX)
+        for ratio, row in ((RATIOS[0], rows[0]), (RATIOS[-1], rows[-1])):
+            found[label(vin, ratio)] = row
     return found
 
 
@@ -118,63 +104,20 @@ def margins(found, mos, npn):
 
     found: {point label: {vector name: value}}. Node voltages may be named with or without v().
     """
-    least, largest = None, None
-    for name, vin, ratio in points():
+    for name, _, _ in points():
         if name not in found:
             raise ngspice.SimulationError(f"no results at {name}")
-        values = found[name]
-
-        def take(vector):
-            if vector == "0":
-                return 0.0
-            for key in (vector, f"v({vector})"):
-                if key in values:
-                    return values[key]
-            raise ngspice.SimulationError(f"at {name}, ngspice wrote no value for {vector}")
-
-        where = f"VIN = {vin:.2f} V, IY/IX = {ratio:g}"
-        for one in mos:
-            vds, vdss = take(f"@{one.spice_name}[vds]"), take(f"@{one.spice_name}[vdss]")
-            margin = abs(vds) - abs(vdss)
-            if least is None or margin < least[0]:
-                least = (margin, f"{one.name} ({one.element.model}), |vds| {abs(vds):.4f} V, |vdss| {abs(vdss):.4f} V, at {where}")
-        for one in npn:
-            vce = take(one.nets[0]) - take(one.nets[2])
-            if least is None or vce - NPN_VCE_LEAST < least[0]:
-                least = (vce - NPN_VCE_LEAST, f"{one.name} ({one.element.model}), vce {vce:.4f} V, at {where}")
-            if largest is None or vce > largest[0]:
-                largest = (vce, f"{one.name} at {where}")
-    if least is None or largest is None:
-        raise ngspice.SimulationError("no MOS or no npn to judge")
-    return least, largest
+    return oppoint.saturation([(f"VIN = {vin:.2f} V, IY/IX = {ratio:g}", found[name]) for name, vin, ratio in points()], mos, npn)
 
 
 def npn_counts(circuit):
     """{OTA instance of the filter: NpnCount}, with any m on the instance itself among the merged."""
-    top = circuit.subcircuit("biquad")
-    counts = {}
-    for element in top.elements:
-        if element.letter == "x" and element.model.lower() == OTA:
-            count = netlist.count_npn(circuit, OTA)
-            copies = element.param("m")
-            if copies is not None and netlist.number(copies) != 1:
-                count = netlist.NpnCount(count.separate, [*count.merged, f"{element.name} has m={copies}"], count.heated)
-            counts[element.name] = count
-    if not counts:
-        raise netlist.NetlistError(f"the filter instantiates no {OTA}")
-    return counts
+    return oppoint.npn_counts(circuit, "biquad", OTA)
 
 
 def count_faults(counts):
     """Messages for every OTA that has other than NPN_PER_OTA separate npn13G2."""
-    faults = []
-    for name, count in counts.items():
-        if count.separate != NPN_PER_OTA:
-            faults.append(f"{name} has {count.separate} separate npn13G2, not {NPN_PER_OTA}")
-        faults += [f"{name}: {message}, so its copies share one mismatch draw" for message in count.merged]
-        if count.heated:
-            faults.append(f"{name} has {count.heated} npn13G2 without selft=0, whose thermal nodes stall the operating point")
-    return faults
+    return oppoint.count_faults(counts, NPN_PER_OTA)
 
 
 def main(argv=None):
@@ -192,26 +135,14 @@ def main(argv=None):
     if faults:
         raise netlist.NetlistError("; ".join(faults[:4]))
 
-    mos, npn = netlist.mos_and_npn(circuit, bench_elements())
-    # Dummies at the ends of matched rows stay in an extracted netlist, where they would read 0 - vdss.
-    mos, dummies = netlist.shorted(mos)
-    print(f"mos_dummies = {len(dummies)}")
-    if dummies:
-        print(f"# skipped {len(dummies)} MOS with drain and source on one net, such as {dummies[0].name}")
-    if not mos or not npn:
-        raise netlist.NetlistError(f"the filter holds {len(mos)} MOS and {len(npn)} npn13G2; both must be there")
+    mos, npn = oppoint.devices(circuit, bench_elements())
     for vin in INPUTS:
         path = folder / results_file(vin).replace(".txt", ".sp")
         path.write_text(deck(header, cells, args.top, mos, npn, vin))
         ngspice.run(path, path.with_suffix(".log"))
     found = by_point({vin: spicedata.read_table(folder / results_file(vin)) for vin in INPUTS})
     least, largest = margins(found, mos, npn)
-    print(f"# {len(mos)} MOS and {len(npn)} npn13G2 at {len(found)} points")
-    print(f"sat_margin_mv = {least[0] * 1e3:.4f}")
-    print(f"# sat_margin_mv set by {least[1]}")
-    print(f"npn_vce_max_v = {largest[0]:.5f}")
-    print(f"# npn_vce_max_v set by {largest[1]}")
-
+    oppoint.print_saturation(least, largest, f"{len(mos)} MOS and {len(npn)} npn13G2 at {len(found)} points")
 
 if __name__ == "__main__":
     try:

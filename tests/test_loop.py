@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import loop
-from bauxite import measure, netlist, spicedata
+from bauxite import loops, measure, netlist, spicedata
 from conftest import ROOT, write_wrdata
 
 
@@ -18,12 +18,12 @@ def names(elements):
 
 
 def test_feedback_devices_of_the_ota(ota):
-    assert names(loop.feedback_devices(ota, "xcore_d1", "S1")) == ["xcore_xmf1"]
-    assert names(loop.feedback_devices(ota, "xcore_d2", "S2")) == ["xcore_xmf2"]
-    assert names(loop.feedback_devices(ota, "xcore_gv", "VB")) == ["xcore_xmpv"]
+    assert names(loops.feedback_devices(ota, "xcore_d1", "S1")) == ["xcore_xmf1"]
+    assert names(loops.feedback_devices(ota, "xcore_d2", "S2")) == ["xcore_xmf2"]
+    assert names(loops.feedback_devices(ota, "xcore_gv", "VB")) == ["xcore_xmpv"]
     assert [row[1:] for row in loop.LOOPS] == [("xcore_d1", "s1"), ("xcore_d2", "s2"), ("xcore_gv", "vb")]
     with pytest.raises(netlist.NetlistError, match="no MOS"):
-        loop.feedback_devices(ota, "xcore_d1", "VB")
+        loops.feedback_devices(ota, "xcore_d1", "VB")
 
 
 def test_feedback_devices_unlike_pieces_fail(tmp_path):
@@ -31,11 +31,11 @@ def test_feedback_devices_unlike_pieces_fail(tmp_path):
     path.write_text(".subckt c A B\nXM1 D G S 0 sg13_hv_nmos w=1u l=1u\nXM2 D G T 0 sg13_hv_nmos w=1u l=1u\n.ends c\n")
     cell = netlist.read(path).subcircuit("c")
     with pytest.raises(netlist.NetlistError, match="several unlike"):
-        loop.feedback_devices(cell, "G", "D")
+        loops.feedback_devices(cell, "G", "D")
 
 
 def test_broken_cell_moves_gate_and_miller_capacitor(ota):
-    text = loop.broken_cell(ota, "ota_loop_servo", "xcore_gv", "vb")
+    text = loops.broken_cell(ota, "ota_loop_servo", "xcore_gv", "vb")
     lines = text.split("\n")
     assert lines[0] == ".subckt ota_loop_servo VDD VSS INP INN OUT IXI IYI loop_gate xcore_gv"
     assert any(line.startswith("xcore_xmpv vb loop_gate vdd vdd sg13_hv_pmos") for line in lines)
@@ -46,16 +46,16 @@ def test_broken_cell_moves_gate_and_miller_capacitor(ota):
 
 
 def test_broken_cell_follower_keeps_copies_on_the_gate_net(ota):
-    lines = loop.broken_cell(ota, "ota_loop_fvf1", "xcore_d1", "s1").split("\n")
+    lines = loops.broken_cell(ota, "ota_loop_fvf1", "xcore_d1", "s1").split("\n")
     assert any(line.startswith("xcore_xmf1 xcore_f1 loop_gate xcore_k1 vss") for line in lines)
     assert any(line.startswith("xcore_xmc1 xcore_h1 xcore_d1 xcore_e1 vss") for line in lines)
 
 
 def test_broken_cell_refuses_ports_and_unknown_nets(ota):
     with pytest.raises(netlist.NetlistError, match="is a port"):
-        loop.broken_cell(ota, "x", "INP", "S1")
+        loops.broken_cell(ota, "x", "INP", "S1")
     with pytest.raises(netlist.NetlistError, match="no net"):
-        loop.broken_cell(ota, "x", "NOWHERE", "S1")
+        loops.broken_cell(ota, "x", "NOWHERE", "S1")
 
 
 def test_deck_holds_probe_and_all_points(ota):
@@ -69,7 +69,7 @@ def test_deck_holds_probe_and_all_points(ota):
 
 
 def write_point(folder, stem, f, v_drive, v_gate, i_probe):
-    write_wrdata(folder / f"{stem}_voltage.txt", "frequency", f, {f"v({loop.DRIVE})": v_drive, f"v({loop.GATE})": v_gate})
+    write_wrdata(folder / f"{stem}_voltage.txt", "frequency", f, {f"v({loops.DRIVE})": v_drive, f"v({loops.GATE})": v_gate})
     write_wrdata(folder / f"{stem}_current.txt", "frequency", f, {"i(vprobe)": i_probe})
 
 
@@ -78,7 +78,7 @@ def test_loop_gain_from_files(tmp_path):
     f = np.logspace(2, 9, 71)
     t = 1e3 / (1 + 1j * f / 1e4) / (1 + 1j * f / 1e8)
     write_point(tmp_path, "p", f, -t, np.ones(len(f), complex), np.ones(len(f), complex) * (1 - 1e-7))
-    frequency, gain = loop.loop_gain(tmp_path, "p")
+    frequency, gain = loops.loop_gain(tmp_path, "p")
     np.testing.assert_allclose(frequency, f)
     np.testing.assert_allclose(gain, t, rtol=2e-4)
     crossing = measure.phase_margin(frequency, gain)
@@ -88,20 +88,20 @@ def test_loop_gain_from_files(tmp_path):
 def test_loop_gain_unlike_runs_fail(tmp_path):
     f = np.logspace(2, 9, 71)
     ones = np.ones(len(f), complex)
-    write_wrdata(tmp_path / "p_voltage.txt", "frequency", f, {f"v({loop.DRIVE})": ones, f"v({loop.GATE})": ones})
+    write_wrdata(tmp_path / "p_voltage.txt", "frequency", f, {f"v({loops.DRIVE})": ones, f"v({loops.GATE})": ones})
     write_wrdata(tmp_path / "p_current.txt", "frequency", f[:-1], {"i(vprobe)": ones[:-1]})
     with pytest.raises(spicedata.SpiceDataError, match="unlike frequencies"):
-        loop.loop_gain(tmp_path, "p")
+        loops.loop_gain(tmp_path, "p")
     (tmp_path / "p_current.txt").unlink()
     with pytest.raises(spicedata.SpiceDataError, match="no such file"):
-        loop.loop_gain(tmp_path, "p")
+        loops.loop_gain(tmp_path, "p")
 
 
 def test_least_margins_in_both_orders():
     margins = [("fvf1", "a", 60.0), ("fvf1", "b", 50.0), ("servo", "a", 70.0)]
     for order in (margins, margins[::-1]):
-        per_loop, least = loop.least_margins(order)
+        per_loop, least = loops.least_margins(order)
         assert per_loop["fvf1"][0] == 50.0 and per_loop["servo"][0] == 70.0
         assert least == (50.0, "fvf1", "b")
     with pytest.raises(measure.MeasureError):
-        loop.least_margins([])
+        loops.least_margins([])
