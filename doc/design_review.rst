@@ -219,7 +219,7 @@ that this rule gives them.
      - serious
      - ip/cmfb.sp senses linearly first: PMOS followers on SENP and SENN into an rppd divider, a
        follower on VCM, and an error pair that sees only the common-mode error.
-     - our own row cm_every_corner (op bench of biquad_fd, IY/IX = 0.1 and 1, VIN_d 0 and
+     - our own row output_cm (op bench of biquad_fd, IY/IX = 0.1 and 1, VIN_d 0 and
        +-0.3 V, every corner)
    * - F2
      - A common-mode loop inside each OTA has no place to be broken, and N1's loop crosses over

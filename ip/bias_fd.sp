@@ -56,11 +56,13 @@ XRY3 SY3 VSS VSS rppd w=2u l=309u b=0
 XMCY4 IYI4 IY DY4 VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 XMY4 DY4 GY SY4 VSS sg13_hv_nmos w=80u l=10u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 XRY4 SY4 VSS VSS rppd w=2u l=309u b=0
-XMCY5 IYI5 IY DY5 VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMY5 DY5 GY SY5 VSS sg13_hv_nmos w=80u l=10u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+* IY copies for the common-mode feedback, without a cascode
+* The error pair's tail sits near 0.8 V, where a cascoded copy is out of saturation. Its current
+* sets only where CMC balances, which the common-mode loop trims, so a copy a few percent off
+* costs a few millivolts of common mode.
+XMY5 IYI5 GY SY5 VSS sg13_hv_nmos w=80u l=10u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ as MY1, no cascode
 XRY5 SY5 VSS VSS rppd w=2u l=309u b=0
-XMCY6 IYI6 IY DY6 VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
-XMY6 DY6 GY SY6 VSS sg13_hv_nmos w=80u l=10u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+XMY6 IYI6 GY SY6 VSS sg13_hv_nmos w=80u l=10u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u $ as MY5
 XRY6 SY6 VSS VSS rppd w=2u l=309u b=0
 
 * wire estimates
@@ -79,8 +81,6 @@ CWDY1 DY1 VSS 2f
 CWDY2 DY2 VSS 2f
 CWDY3 DY3 VSS 2f
 CWDY4 DY4 VSS 2f
-CWDY5 DY5 VSS 2f
-CWDY6 DY6 VSS 2f
 CWSX0 SX0 VSS 2f
 CWSX1 SX1 VSS 2f
 CWSX2 SX2 VSS 2f

@@ -17,16 +17,16 @@ XCM1 VDD VSS N1P N1N VREF CMC1 IXI5 IYI5 cmfb
 XCM2 VDD VSS VOUTP VOUTN VREF CMC2 IXI6 IYI6 cmfb
 
 * C1 = 2 CF1 + CG1, CF1 in two halves with their plates swapped
-XCF1A N1P N1N cap_cmim w=41.3u l=41.3u $ 2.56 pF
-XCF1B N1N N1P cap_cmim w=41.3u l=41.3u $ as CF1A
+XCF1A N1P N1N cap_cmim w=40.9u l=40.9u $ 2.51 pF
+XCF1B N1N N1P cap_cmim w=40.9u l=40.9u $ as CF1A
 XCG1P N1P VSS cap_cmim w=51.6u l=51.6u $ 4 pF, common-mode loop margin of N1
 XCG1N N1N VSS cap_cmim w=51.6u l=51.6u $ as CG1P
 
 * C2 = 2 CF2 + CG2 + the 1 pF load, CF2 in four units, two of each orientation
-XCF2A VOUTP VOUTN cap_cmim w=46.7u l=46.7u $ 3.28 pF
-XCF2B VOUTN VOUTP cap_cmim w=46.7u l=46.7u $ as CF2A
-XCF2C VOUTP VOUTN cap_cmim w=46.7u l=46.7u $ as CF2A
-XCF2D VOUTN VOUTP cap_cmim w=46.7u l=46.7u $ as CF2A
+XCF2A VOUTP VOUTN cap_cmim w=46.3u l=46.3u $ 3.23 pF
+XCF2B VOUTN VOUTP cap_cmim w=46.3u l=46.3u $ as CF2A
+XCF2C VOUTP VOUTN cap_cmim w=46.3u l=46.3u $ as CF2A
+XCF2D VOUTN VOUTP cap_cmim w=46.3u l=46.3u $ as CF2A
 XCG2P VOUTP VSS cap_cmim w=36.5u l=36.5u $ 2 pF, common-mode loop margin of VOUT
 XCG2N VOUTN VSS cap_cmim w=36.5u l=36.5u $ as CG2P
 

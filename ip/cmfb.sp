@@ -44,30 +44,30 @@ XMLA DA DA VDD VDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ 
 XMLB DB DB VDD VDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ as MLA
 XMLC CMC DA VDD VDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ copy of MLA, IA into CMC
 
-* bleed of 0.75 IB from CMC
-* The CMC diode carries IA - 0.75 IB: 0.125 IY at balance and up to IY, 8 times as much. With
+* bleed of 0.5 IB from CMC
+* The CMC diode carries IA - 0.5 IB: 0.25 IY at balance and up to IY, 4 times as much. With
 * IA alone (2 times) Newton found no operating point for the whole filter: its path needs the
 * trims to sink several times their share before the outputs settle.
-XMLD NB DB VDD VDD sg13_hv_pmos w=6u l=4u as=2.04p ad=2.04p ps=12.7u pd=12.7u $ W/L 1.5, 0.75 of MLB
+XMLD NB DB VDD VDD sg13_hv_pmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ W/L 1, 0.5 of MLB
 XMND NB NB VSS VSS sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ W/L 1
 XMNB CMC NB VSS VSS sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ as MND
 
 * boost pair, idle within 0.3 V of balance
-* It adds up to IX into CMC when FM is well above FR. Newton's path to the whole
+* It adds up to 2 IX into CMC when FM is well above FR. Newton's path to the whole
 * filter's operating point passes states where the outputs source far more than their share,
 * and without it the operating point was not found at IY/IX = 0.1 and 0.5.
 XRFH FRH FR VSS rppd w=0.5u l=231u b=0 $ 120 kOhm, FRH = FR + 0.3 V
 XMNT NT NT NTS VSS sg13_hv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ W/L 0.5 diode, one IX unit
 XRNT NTS VSS VSS rppd w=0.5u l=77u b=0 $ 0.1 V degeneration
-XMBT TB NT NBS VSS sg13_hv_nmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ W/L 2, 4 units, IX
-XRBT NBS VSS VSS rppd w=2u l=77u b=0 $ 10 kOhm, 0.1 V at IX
+XMBT TB NT NBS VSS sg13_hv_nmos w=32u l=8u ng=4 as=5.44p ad=5.44p ps=32.7u pd=32.7u $ W/L 4, 8 units, 2 IX
+XRBT NBS VSS VSS rppd w=4u l=77u b=0 $ 5 kOhm, 0.1 V at 2 IX
 XMBA DE FM TB VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ as MEA, 3 nA at balance
 XMBB VDD FRH TB VSS sg13_hv_nmos w=20u l=2u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ as MBA
 XMLE DE DE VDD VDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ as MLA
 XMLF CMC DE VDD VDD sg13_hv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ copy of MLE into CMC
 
-* CMC diode, 0.125 IY at balance; the trim sinks of ota_fd are W/L 1 and take 0.1 IY each
-XMNC CMC CMC VSS VSS sg13_hv_nmos w=10u l=8u as=3.4p ad=3.4p ps=20.7u pd=20.7u $ W/L 1.25
+* CMC diode, 0.25 IY at balance; the trim sinks of ota_fd are W/L 1 and take 0.1 IY each
+XMNC CMC CMC VSS VSS sg13_hv_nmos w=20u l=8u ng=2 as=6.8p ad=6.8p ps=40.7u pd=40.7u $ W/L 2.5
 
 * wire load estimates
 CW1 FM VSS 10f

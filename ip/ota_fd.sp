@@ -44,7 +44,7 @@ XMP4OC OUTN VCP M4O VDD sg13_hv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=40.7u pd
 * common-mode sinks, 0.4 IY fixed and 0.1 IY trimmed on each output
 XMSP SP NY VSS VSS sg13_hv_nmos w=32u l=8u ng=4 as=10.88p ad=10.88p ps=64.7u pd=64.7u $ W/L 4, 0.4 IY from MNY at W/L 10
 XMSN SN NY VSS VSS sg13_hv_nmos w=32u l=8u ng=4 as=10.88p ad=10.88p ps=64.7u pd=64.7u $ as MSP
-XMTP SP CMC VSS VSS sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ W/L 1, 0.1 IY from the cmfb diode at W/L 1.25 and 0.125 IY
+XMTP SP CMC VSS VSS sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ W/L 1, 0.1 IY from the cmfb diode at W/L 2.5 and 0.25 IY
 XMTN SN CMC VSS VSS sg13_hv_nmos w=8u l=8u as=2.72p ad=2.72p ps=16.7u pd=16.7u $ as MTP
 XMSPC OUTP VCN2 SP VSS sg13_hv_nmos w=32u l=1u ng=4 as=10.88p ad=10.88p ps=64.7u pd=64.7u $ W/L 32, weak inversion as MN5C in ota
 XMSNC OUTN VCN2 SN VSS sg13_hv_nmos w=32u l=1u ng=4 as=10.88p ad=10.88p ps=64.7u pd=64.7u $ as MSPC

@@ -135,12 +135,21 @@ def test_bias_fd_is_bias_with_two_more_copies():
     six = [one.text() for one in bias_fd.elements]
     # every element of bias, unchanged and in its order
     assert [line for line in six if line in four] == four
-    # copies 5 and 6 repeat copy 4, with its name and nets renumbered
+    # copies 5 and 6 repeat copy 4, with its name and nets renumbered, except that the IY copies
+    # for the common-mode feedback have no cascode: MY drains straight into IYI
 
     def renumbered(one, copy):
         words = [word[:-1] + copy if word.endswith("4") else word for word in [one.name, *one.nodes]]
-        return netlist.Element(words[0], words[1:], one.model, one.params, one.source).text()
+        return netlist.Element(words[0], words[1:], one.model, one.params, one.source)
 
-    expected = [renumbered(one, copy) for copy in "56" for one in bias.elements if one.name.endswith("4")]
+    expected = []
+    for copy in "56":
+        for one in bias.elements:
+            if not one.name.endswith("4") or one.name.upper() in ("XMCY4", "CWDY4"):
+                continue
+            made = renumbered(one, copy)
+            if made.name.upper() == f"XMY{copy}":
+                made = netlist.Element(made.name, [f"IYI{copy}", *made.nodes[1:]], made.model, made.params, made.source)
+            expected.append(made.text())
     assert sorted(line for line in six if line not in four) == sorted(expected)
     assert bias_fd.ports == bias.ports[:8] + ["IXI5", "IXI6"] + bias.ports[8:] + ["IYI5", "IYI6"]

@@ -46,3 +46,11 @@ budget of cap_cmim allows reads 15.7 deg. The gain-bandwidth of the N1 loop has 
 smaller current gain from the CMC diode to the trims, or a degenerated error pair) with the
 pole at CMC moved up, and CG then sized for what is left. CG2 near 5 pF holds VOUT at tt.
 A larger CG also adds to C1 or C2, so CF must shrink with it to keep fc and Q.
+
+Fix: 40 kOhm of rppd under each device of the error pair, CG1 at 4 pF a side, and the CMC
+diode's bleed cut from 0.75 IB to 0.5 IB, so the diode carries 0.25 IY at W/L 2.5: the pair's
+gm and the current gain from the diode to the trims both fell, and the pole at CMC rose. The
+boost pair went to 2 IX so that the operating point still converges at every IY/IX. The loop
+bench at tt (schematic, with the boost pair still at IX, which is idle there) read 59.7 deg on N1 and 79.3 deg on VOUT,
+worst over IY/IX = 0.1 and 1 and VIN_d 0 and +-0.3 V; slow_cold and fast_hot are in the whole
+run.

@@ -26,6 +26,7 @@ At fast_hot the same run also finds MP3C and MP4C of X1 and X4 at -14.9 mV (vds 
 0.2 mV under the bench's least Vce of 0.4 V (IY/IX = 0.1, +-0.3 V). Q1 and Q2 are diode-connected, so their Vce is
 their Vbe. All other devices keep at least 32 mV at tt and 45 mV at slow_cold.
 
-Fix: not made yet. The tail needs about 0.35 V more at IY = 10 uA: a level shift between the
-divider and the error pair, a tail copy that needs less compliance for the cmfb, or a PMOS
-error pair.
+Fix: copies 5 and 6 of IY in bias_fd, which feed the error pairs' tails, have no cascode, so
+they need about 0.55 V instead of 1.35 V. Their current only sets where CMC balances, which the
+loop trims. The op bench at tt (schematic) then read a least margin of 32.5 mV, in MP3 and MP4,
+and the tail copies are no longer the worst devices.
