@@ -1,4 +1,7 @@
 import math
+import os
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -9,7 +12,7 @@ import overload_post
 import step_post
 import tran_post
 from bauxite import measure, post, spicedata
-from conftest import write_wrdata
+from conftest import ROOT, write_wrdata
 
 
 def lowpass(f, f0, q):
@@ -97,6 +100,32 @@ def test_step_post_overshoot(tmp_path):
     assert found["overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta**2)), rel=2e-3)
 
 
+def write_step_fd(folder, rest, step, zeta=0.5):
+    t = np.linspace(0, 40e-6, 8001)
+    t0, w = 5e-6, 2 * math.pi * 200e3
+    x = np.maximum(t - t0, 0)
+    wd = w * math.sqrt(1 - zeta**2)
+    y = 1 - np.exp(-zeta * w * x) * (np.cos(wd * x) + zeta / math.sqrt(1 - zeta**2) * np.sin(wd * x))
+    write_wrdata(folder / "step.txt", "time", t, {"vout": rest + step * y, "step_t0": np.full(len(t), t0)})
+
+
+@pytest.mark.parametrize("step", [0.01, -0.01])
+def test_step_post_differential_overshoot_either_sign(tmp_path, step):
+    # an offset of 3 mV at rest, and the step either way
+    write_step_fd(tmp_path, 3e-3, step, zeta=0.6)
+    found = dict(step_post.figures(tmp_path, step_post.DIFFERENTIAL))
+    assert found["overshoot_pct"] == pytest.approx(100 * math.exp(-math.pi * 0.6 / math.sqrt(1 - 0.6**2)), rel=2e-3)
+
+
+def test_step_post_differential_needs_its_vector(tmp_path):
+    write_step_fd(tmp_path, 0.0, 0.01)
+    with pytest.raises(spicedata.SpiceDataError, match="no column v\\(vout\\)"):
+        step_post.figures(tmp_path)
+    (tmp_path / "step.txt").write_text(" time vout step_t0\n 0 0 5e-6\n 1e-5 0.01\n")
+    with pytest.raises(spicedata.SpiceDataError, match="fields where the header has"):
+        step_post.figures(tmp_path, step_post.DIFFERENTIAL)
+
+
 def test_step_post_garbled_fails(tmp_path):
     (tmp_path / "step.txt").write_text(" time v(vout) step_t0\n 0 1.2 1e-6\n 1e-6 x 1e-6\n")
     with pytest.raises(spicedata.SpiceDataError, match="not a number"):
@@ -150,6 +179,94 @@ def test_overload_post_missing_reference_fails(tmp_path):
     write_overload(tmp_path, 1.5, 3e-6, columns=("return_t0",))
     with pytest.raises(spicedata.SpiceDataError, match="no column vref_level"):
         overload_post.figures(tmp_path)
+
+
+def write_overload_fd(folder, start, tau, rest, columns=("return_t0", "rest_level")):
+    t = np.linspace(0, 50e-6, 5001)
+    t0 = 22.3e-6
+    vout = np.where(t < 2e-6, rest, np.where(t < 12e-6, -0.7, 0.6))
+    vout = np.where(t >= t0, rest + (start - rest) * np.exp(-(t - t0) / tau), vout)
+    vectors = {"vout": vout, "return_t0": np.full(len(t), t0), "rest_level": np.full(len(t), rest)}
+    write_wrdata(folder / "overload.txt", "time", t, {name: vectors[name] for name in ("vout", *columns)})
+
+
+@pytest.mark.parametrize("start", [0.3, -0.3])
+def test_overload_post_differential_recovery_to_rest(tmp_path, start):
+    # rest 4 mV off zero: the output recovers to its rest, not to zero
+    rest = 4e-3
+    write_overload_fd(tmp_path, start, 3e-6, rest)
+    found = dict(overload_post.figures(tmp_path, overload_post.DIFFERENTIAL))
+    assert found["recovery_us"] == pytest.approx(3 * math.log(abs(start - rest) / 5e-3), rel=2e-3)
+    assert found["overload_vout_min_v"] == pytest.approx(-0.7)
+    assert found["overload_vout_max_v"] == pytest.approx(0.6)
+
+
+def test_overload_post_differential_reference_matters(tmp_path):
+    # settled 8 mV from zero: recovered against a rest of 8 mV, never against zero
+    write_overload_fd(tmp_path, 0.3, 3e-6, 8e-3)
+    found = dict(overload_post.figures(tmp_path, overload_post.DIFFERENTIAL))
+    assert found["recovery_us"] == pytest.approx(3 * math.log(0.292 / 5e-3), rel=2e-3)
+    table = (tmp_path / "overload.txt").read_text().split("\n")
+    rest_column = table[0].split().index("rest_level")
+    rows = [line.split() for line in table[1:] if line.strip()]
+    for row in rows:
+        row[rest_column] = "0"
+    (tmp_path / "overload.txt").write_text("\n".join([table[0]] + [" ".join(row) for row in rows]) + "\n")
+    with pytest.raises(measure.MeasureError, match="end of the record"):
+        overload_post.figures(tmp_path, overload_post.DIFFERENTIAL)
+
+
+def test_overload_post_differential_missing_rest_fails(tmp_path):
+    write_overload_fd(tmp_path, 0.3, 3e-6, 0.0, columns=("return_t0",))
+    with pytest.raises(spicedata.SpiceDataError, match="no column rest_level"):
+        overload_post.figures(tmp_path, overload_post.DIFFERENTIAL)
+
+
+CLEAN_LOG = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\npower_mw = 1.7\n"
+FALLBACK_LOG = "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\n" \
+               "Note: Transient op finished successfully\npower_mw = 1.7\n"
+FAILED_LOG = "Warning: source stepping failed\n\nError: The operating point could not be simulated successfully.\n"
+
+
+def test_check_log_passes_a_converged_run(tmp_path):
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
+    post.check_log(tmp_path)
+
+
+@pytest.mark.parametrize("text, message", [(FALLBACK_LOG, "transient fallback"), (FAILED_LOG, "operating point failed")])
+def test_check_log_fails_a_bad_operating_point(tmp_path, text, message):
+    (tmp_path / "run.log").write_text(text)
+    with pytest.raises(measure.MeasureError, match=message):
+        post.check_log(tmp_path)
+
+
+def test_check_log_missing_log_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        post.check_log(tmp_path)
+
+
+def run_log_post(folder, *arguments):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "log_post.py"), *arguments],
+                          env=environment, capture_output=True, text=True)
+
+
+def test_log_post_fails_on_fallback_and_passes_a_clean_log(tmp_path):
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
+    clean = run_log_post(tmp_path)
+    assert clean.returncode == 0 and clean.stdout == ""
+    (tmp_path / "run.log").write_text(FALLBACK_LOG)
+    bad = run_log_post(tmp_path)
+    assert bad.returncode != 0 and "transient fallback" in bad.stderr
+    assert run_log_post(tmp_path, "--differential").returncode != 0
+
+
+def test_post_runner_checks_the_log_when_asked(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text(FALLBACK_LOG)
+    post.run("x_post", lambda folder: [("gain_db", 0.0)])
+    with pytest.raises(SystemExit, match="x_post: .*transient fallback"):
+        post.run("x_post", lambda folder: [("gain_db", 0.0)], log="run.log")
 
 
 def test_post_runner_prints_figures(monkeypatch, capsys, tmp_path):
