@@ -1,11 +1,8 @@
 import math
-import subprocess
-import sys
-from pathlib import Path
-
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
