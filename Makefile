@@ -32,14 +32,22 @@ test: pytest rules signoff
 pytest: $(VENV_READY)
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration, whole. OPEN passes (exit 0), FAIL and ERROR stop make.
-# The drawn OTA signs off on its own extraction, so that is built first.
+# Every configuration, whole, all at once, each into its own log, printed in turn when all end.
+# OPEN passes (exit 0), FAIL and ERROR stop make. The drawn OTA signs off on its own extraction,
+# so that is built first. One run's tail would leave most cores idle, so the runs share them.
 signoff: extract
+	@mkdir -p build/runs
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"; cat signoff/pending
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/runs/$$name.log 2>&1; echo $$? > build/runs/$$name.rc ) & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/runs/$$name.log; \
+	  test "$$(cat build/runs/$$name.rc)" = 0 || failed=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$failed
 
 # OTA gain-cell arrays
 gaincell: $(VENV_READY)

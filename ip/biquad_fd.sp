@@ -17,10 +17,10 @@ XCM1 VDD VSS N1P N1N VREF CMC1 IXI5 IYI5 cmfb
 XCM2 VDD VSS VOUTP VOUTN VREF CMC2 IXI6 IYI6 cmfb
 
 * C1 = 2 CF1 + CG1, CF1 in two halves with their plates swapped
-XCF1A N1P N1N cap_cmim w=40.9u l=40.9u $ 2.51 pF
-XCF1B N1N N1P cap_cmim w=40.9u l=40.9u $ as CF1A
-XCG1P N1P VSS cap_cmim w=51.6u l=51.6u $ 4 pF, common-mode loop margin of N1
-XCG1N N1N VSS cap_cmim w=51.6u l=51.6u $ as CG1P
+XCF1A N1P N1N cap_cmim w=36.9u l=36.9u $ 2.06 pF
+XCF1B N1N N1P cap_cmim w=36.9u l=36.9u $ as CF1A
+XCG1P N1P VSS cap_cmim w=63.2u l=63.2u $ 6 pF, common-mode loop margin of N1
+XCG1N N1N VSS cap_cmim w=63.2u l=63.2u $ as CG1P
 
 * C2 = 2 CF2 + CG2 + the 1 pF load, CF2 in four units, two of each orientation
 XCF2A VOUTP VOUTN cap_cmim w=46.3u l=46.3u $ 3.23 pF

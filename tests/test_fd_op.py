@@ -28,8 +28,8 @@ def all_points(default, **special):
 
 def test_points_and_sweep():
     assert len(fd_op.points()) == 6
-    assert fd_op.sweep_currents()[0] == pytest.approx(10e-6)
-    assert fd_op.sweep_currents()[-1] == pytest.approx(1e-6)
+    assert fd_op.sweep_currents()[0] == pytest.approx(1e-6)
+    assert fd_op.sweep_currents()[-1] == pytest.approx(10e-6)
 
 
 def test_cm_errors_known_answer_and_sign():
@@ -72,8 +72,9 @@ def tables(tmp_path, currents=None, inputs=fd_op.INPUTS):
 
 def test_by_point_takes_end_rows(tmp_path):
     found = fd_op.by_point(tables(tmp_path))
-    assert found["vdp0p3_r1"]["v(voutp)"] == pytest.approx(1.3)
-    assert found["vdm0p3_r0p1"]["v(voutp)"] == pytest.approx(1.7)
+    # the sweep runs from IY/IX = 0.1 (first row, 1 V + vd) to 1 (last row, 2 V + vd)
+    assert found["vdp0p3_r1"]["v(voutp)"] == pytest.approx(2.3)
+    assert found["vdm0p3_r0p1"]["v(voutp)"] == pytest.approx(0.7)
 
 
 def test_by_point_rejects_wrong_or_missing_sweeps(tmp_path):
@@ -111,7 +112,7 @@ def test_deck_sweeps_and_sets_the_pairs():
     assert "XFILTER vdd 0 vinp vinn vref voutp voutn ix iy biquad_fd" in text
     assert ".nodeset v(xfilter.n1p)=1.2 v(xfilter.n1n)=1.2 v(voutp)=1.2 v(voutn)=1.2" in text
     assert ".save v(voutn)" in text and ".save v(xfilter.x1.c)" in text
-    assert text.count("dc iy 1e-05 1e-06 -5e-07") == 1
+    assert text.count("dc iy 1e-06 1e-05 5e-07") == 1
     assert "wrdata op_vdp0p3.txt all" in text
 
 

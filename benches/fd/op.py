@@ -11,9 +11,9 @@ from bauxite import netlist, ngspice, oppoint, spicedata  # noqa: E402
 
 VREF = 1.2
 INPUTS = (-0.3, 0.0, 0.3)  # differential input, split +-half about VREF
-RATIOS = (1.0, 0.1)  # IY/IX, in sweep order
+RATIOS = (0.1, 1.0)  # IY/IX, in sweep order
 IX = 10e-6
-IY_STEPS = 18  # 10 uA down to 1 uA in 0.5 uA steps
+IY_STEPS = 18  # 1 uA up to 10 uA in 0.5 uA steps
 NPN_PER_OTA = 512
 TOP = "xfilter"
 OTA = "ota_fd"
@@ -38,9 +38,9 @@ def points():
 
 
 def sweep_currents():
-    """IY at each row of one sweep, from IY/IX = 1 down to 0.1."""
-    top, bottom = RATIOS[0] * IX, RATIOS[-1] * IX
-    return [top + (bottom - top) * step / IY_STEPS for step in range(IY_STEPS + 1)]
+    """IY at each row of one sweep, from IY/IX = 0.1 up to 1."""
+    first, last = RATIOS[0] * IX, RATIOS[-1] * IX
+    return [first + (last - first) * step / IY_STEPS for step in range(IY_STEPS + 1)]
 
 
 def results_file(vd):
@@ -53,7 +53,10 @@ def bench_elements():
 
 
 def deck(header, cells, top, mos, npn, vd):
-    """One DC sweep at a differential input vd, walking IY down from 10 uA as the single-ended op bench does.
+    """One DC sweep at a differential input vd, walking IY up from 1 uA.
+
+    Newton found no operating point at 10 uA, VIN_d = 0 and slow_cold from the nodesets alone,
+    where it finds one at 1 uA and the sweep carries it up.
 
     Nodesets put both node pairs at VREF, as the ac bench does, where the common-mode loops hold them.
     """

@@ -225,7 +225,8 @@ bench at tt on the filter with four extracted OTAs and prints fc, Q and the DC g
     make sim
 
 The tests run the pytest suite and then `signoff run` whole on each configuration in
-signoff/, and print the pending list:
+signoff/, all at once so that they share the cores, print each run's log in turn (kept in
+build/runs/) and then the pending list:
 
     make test
 
