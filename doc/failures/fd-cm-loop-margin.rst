@@ -52,5 +52,7 @@ diode's bleed cut from 0.75 IB to 0.5 IB, so the diode carries 0.25 IY at W/L 2.
 gm and the current gain from the diode to the trims both fell, and the pole at CMC rose. The
 boost pair went to 2 IX so that the operating point still converges at every IY/IX. The loop
 bench at tt (schematic, with the boost pair still at IX, which is idle there) read 59.7 deg on N1 and 79.3 deg on VOUT,
-worst over IY/IX = 0.1 and 1 and VIN_d 0 and +-0.3 V; slow_cold and fast_hot are in the whole
-run.
+worst over IY/IX = 0.1 and 1 and VIN_d 0 and +-0.3 V. The first whole run then read 40.4 deg on
+N1 at fast_hot, IY/IX = 0.1 and rest, crossing over at 418 kHz near the CMC pole, whose diode
+carries only 0.25 uA there; CG1 went from 4 to 6 pF a side, with CF1 at 2.06 pF a half to keep
+C1.

@@ -14,5 +14,6 @@ holds at every IY.
 Fix: 40 kOhm of rppd under each device of the error pair (RSA, RSB), which cuts the pair's gm
 about sixfold at IY = 10 uA and 1.6 times at 1 uA, and CG1 from 2 to 4 pF a side, with CF1 from
 3.03 to 2.53 pF a half so that C1 stayed 14.1 pF (CF1 was later set to 2.67 pF a half for fc and
-Q, with the lead capacitor of ota_fd derived again). After the kick the
+Q, with the lead capacitor of ota_fd derived again, and CG1 later went to 6 pF, as the note on
+the common-mode loop margins tells). After the kick the
 common mode of N1 settled within 2 mV by 5 us at IY/IX = 0.1 and 1 (scratch deck, tt).

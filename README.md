@@ -104,8 +104,9 @@ take most of the common-mode current, and a trim sink of 0.1 IY on each output h
 CMC. One cmfb for each node pair senses it through PMOS followers and an rppd divider, compares
 the mean with VREF in a degenerated error pair, and drives CMC. A floating CF across each node
 pair, in halves with their plates swapped, and a grounded CG on each side make C = 2 CF + CG:
-C1 = 14.7 pF and C2 = 28.4 pF with the 1 pF loads, 30.0 pF of cap_cmim in all (C1 and C2
-were set on the ac bench at tt for 200 kHz and Q = 0.7071 once XCS was derived again). The whole filter
+C1 = 14.2 pF and C2 = 28.8 pF with the 1 pF loads, 33.0 pF of cap_cmim in all (C1 and C2
+were set on the ac bench at tt for 200 kHz and Q = 0.7071 once XCS was derived again, and CG1
+from the common-mode loop of N1). The whole filter
 runs on its schematic with estimated wire loads; nothing of it is drawn yet.
 
 ```
