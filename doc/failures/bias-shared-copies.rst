@@ -9,7 +9,8 @@ OTAs in the netlist, so every mismatch draw of the OTAs moved, and the offset ro
 read 17.674 mV at mean + 3 sigma where they had read -18.238 mV at mean - 3 sigma.
 
 Fix: ip/bias.sp keeps its four copies, and the six-copy block is a cell of its own, bias_fd in
-ip/bias_fd.sp. A test holds bias_fd to bias with copies 5 and 6 made as copy 4. The benches at
+ip/bias_fd.sp. A test holds bias_fd to bias with copies 5 and 6 made as copy 4, except that
+the IY copies 5 and 6 later lost their cascode (note on the cmfb tail headroom). The benches at
 tt gave the figures of commit 122608d again. Only round-off remains, up to 1e-4 of a figure
 (lin at fast_hot 0.087097 against 0.087088 %), from the extraction's net names, now xcore_d1 for
 D1: the tree of 122608d with the new extraction gives the new figures.

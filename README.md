@@ -107,7 +107,10 @@ pair, in halves with their plates swapped, and a grounded CG on each side make C
 C1 = 14.2 pF and C2 = 28.8 pF with the 1 pF loads, 33.0 pF of cap_cmim in all (C1 and C2
 were set on the ac bench at tt for 200 kHz and Q = 0.7071 once XCS was derived again, and CG1
 from the common-mode loop of N1). The whole filter
-runs on its schematic with estimated wire loads; nothing of it is drawn yet.
+runs on its schematic with estimated wire loads; nothing of it is drawn yet. Its bias block,
+bias_fd, is ip/bias.sp with two more IX copies and two IY copies without a cascode for the
+cmfb; it is a cell of its own because copies added to the single-ended filter's block cost
+that filter power and moved its mismatch draws (design failure note on the shared bias copies).
 
 ```
                  +-----------+  N1P, N1N   +-----------+  VOUTP, VOUTN
@@ -185,7 +188,7 @@ made at test time, among them an array of the kit's npn13G2 cells with one block
 | ip/ota.sp | the OTA, hand-written SPICE: its core as XCORE, the lead network and the single-ended output stage |
 | ip/ota_core.sp | the OTA's core: transconductor, VB servo, gain cell and Q3/Q4 cascodes, hand-written except the gain-cell arrays |
 | ip/bias.sp | the bias block, hand-written SPICE: four cascoded copies each of IX and IY, one for each OTA |
-| ip/bias_fd.sp | the bias block of the fully differential filter: ip/bias.sp with two more copies each of IX and IY for its common-mode feedback |
+| ip/bias_fd.sp | the bias block of the fully differential filter: ip/bias.sp with two more IX copies and two uncascoded IY copies for its common-mode feedback |
 | ip/gen_gaincell.py | writes the 4 x 128 npn13G2 gain-cell instances into ip/ota_core.sp |
 | ip/biquad.sp | the filter: bias block, four OTAs, C1 and C2 |
 | ip/ota_fd.sp | the fully differential OTA, hand-written SPICE: its core as XCORE, the lead network, PMOS cascode mirrors to OUTP and OUTN and NMOS cascode sinks with trims on CMC |
