@@ -17,14 +17,14 @@ IY/IX = 1. CI does not run it.
      - At 60 us
      - Differential output at 60 us
    * - all four at VSS (0 V)
-     - 1.2069 V, 1.2069 V
-     - 1.2069 V, 1.2069 V
+     - 1.2097 V, 1.2097 V
+     - 1.2097 V, 1.2097 V
      - 0.0 mV
    * - all four at VDD (3.3 V)
-     - 1.2069 V, 1.2069 V
-     - 1.2069 V, 1.2069 V
+     - 1.2097 V, 1.2097 V
+     - 1.2097 V, 1.2097 V
      - 0.0 mV
 
-Both starts settle to the operating point within 10 us; the 6.9 mV between the common mode and
-VREF is the loop's static error at IY = 10 uA, as in the tran bench. These figures come from the
-schematic with the estimated wire loads, on the netlists of commit ffbdfc5, at tt only.
+Both starts settle to the operating point within 10 us; the 9.7 mV between the common mode and
+VREF is the loop's static error at IY = 10 uA, as in the tran bench at tt. These figures come from the
+schematic with the estimated wire loads, on the netlists of commit f8e22d2, at tt only.
