@@ -2,7 +2,8 @@ Common-mode loops of biquad_fd short of margin
 ==============================================
 
 The first loop bench of biquad_fd (``signoff sim signoff/biquad_fd.toml loop --corner
-CORNER``, schematic) breaks each common-mode loop at its CMC net with a Tian probe, the
+CORNER``, schematic), on the cmfb whose CMC diode then carried 0.125 IY with no degeneration
+in its error pair, breaks each common-mode loop at its CMC net with a Tian probe, the
 cmfb on the driving side and the trim gates of the OTAs on the other. Both loops read far
 below the 45 deg of row loop_margin; the N1 loop is unstable. The margins hardly move with
 the differential input (within 0.1 deg from 0 to +-0.3 V), so the followers of the cmfb do
@@ -27,7 +28,7 @@ CMC, the N1 loop read -116 deg at 1 MHz against -139 deg with them. Even without
 gates, the stage from DA to CMC has a pole near 3 MHz. The N1 loop, whose trims carry three
 times the current of VOUT's, is the worse.
 
-Fix: not made yet. We tried these on scratch copies at tt, differential input 0:
+We first tried these on scratch copies at tt, differential input 0:
 
 =======================================================  ==============  ==============
 Change                                                   IY/IX = 1       IY/IX = 0.1

@@ -105,5 +105,5 @@ not hold. XCS is derived again on ota_fd's extraction once it is drawn. RCS1 and
 
 Runs: ``signoff sim signoff/biquad_fd.toml gm --corner CORNER`` for ota_fd, ``signoff sim
 signoff/biquad.toml gm --corner CORNER`` (extracted, ``make extract``) and the same with
-``--schematic`` for ota. The filter's ac bench of biquad_fd did not reach an operating point at
-the time, so fc_tracking of biquad_fd is still to be read on the filter.
+``--schematic`` for ota. On the filter, fc_tracking of biquad_fd then read 0.63 % at tt and
+2.15 % at slow_cold, its worst corner (whole run of signoff/biquad_fd.toml, in the README).
