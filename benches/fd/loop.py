@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -20,6 +21,7 @@ VREF = 1.2
 INPUTS = (-0.3, 0.0, 0.3)  # differential input, split +-half about VREF
 RATIOS = (1.0, 0.1)  # IY/IX
 IX = 10e-6
+JOBS = 2  # ngspice runs at once
 OTA_SWEEP = "dec 40 100 1e11"
 FILTER_SWEEP = "dec 20 100 1e9"  # 20 points a decade read the margins as 40 do, within 0.05 deg
 NODES = ("n1p", "n1n", "voutp", "voutn")  # held at VREF by nodesets, as in benches/fd/ac.sp
@@ -140,15 +142,18 @@ def main(argv=None):
         circuit.subcircuit(name)
     cell = netlist.flat_cell(circuit, "ota_fd")
     top = circuit.subcircuit("biquad_fd")
-    margins, failures = [], []
-    for loop, gate, drain in OTA_LOOPS:
-        found, missed = run_loop(folder, loop, ota_deck(header, cells, cell, loop, gate, drain))
-        margins += found
-        failures += missed
+    decks = []
     for loop, net in CM_LOOPS:
         text, moved = filter_deck(header, cells, top, loop, net)
         print(f"# {loop} drives {' '.join(moved)} from {net}")
-        found, missed = run_loop(folder, loop, text)
+        decks.append((loop, text))
+    decks += [(loop, ota_deck(header, cells, cell, loop, gate, drain)) for loop, gate, drain in OTA_LOOPS]
+    # The two filter decks take minutes each and the OTA decks seconds, so the decks run two at
+    # a time, each ngspice run on one thread; results are gathered in the order above.
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        results = list(pool.map(lambda job: run_loop(folder, *job), decks))
+    margins, failures = [], []
+    for found, missed in results:
         margins += found
         failures += missed
     report(margins, failures, (len(OTA_LOOPS) + len(CM_LOOPS)) * len(points()), every=True)

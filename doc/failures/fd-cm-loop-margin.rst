@@ -56,4 +56,5 @@ bench at tt (schematic, with the boost pair still at IX, which is idle there) re
 worst over IY/IX = 0.1 and 1 and VIN_d 0 and +-0.3 V. The first whole run then read 40.4 deg on
 N1 at fast_hot, IY/IX = 0.1 and rest, crossing over at 418 kHz near the CMC pole, whose diode
 carries only 0.25 uA there; CG1 went from 4 to 6 pF a side, with CF1 at 2.06 pF a half to keep
-C1.
+C1. The whole run on commit 3a141e1 then read 62.9,
+70.6 and 52.1 deg on N1 and 76.6, 80.3 and 70.9 deg on VOUT at tt, slow_cold and fast_hot.

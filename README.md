@@ -96,9 +96,9 @@ the output mirrors at the bottom](doc/ota_layout.png)
 ## Fully differential filter (biquad_fd)
 
 biquad_fd is the second product: the same filter with differential inputs and outputs, for a
-sense signal that is itself a difference on a common mode that the switching moves. It cancels
-the even-order distortion that sets the single-ended filter's THD and sees the supply as common
-mode. Each ota_fd shares the single-ended OTA's core (ip/ota_core.sp) and gives +id/2 into OUTP
+sense signal that is itself a difference on a common mode that the switching moves. By its
+symmetry it cancels the even-order distortion that sets the single-ended filter's THD (not yet
+measured: the THD row comes from the model) and sees the supply as common mode. Each ota_fd shares the single-ended OTA's core (ip/ota_core.sp) and gives +id/2 into OUTP
 and -id/2 into OUTN through PMOS cascode mirrors; NMOS cascode sinks of 0.4 IY on each output
 take most of the common-mode current, and a trim sink of 0.1 IY on each output has its gate on
 CMC. One cmfb for each node pair senses it through PMOS followers and an rppd divider, compares
@@ -143,7 +143,43 @@ that filter power and moved its mismatch draws (design failure note on the share
 | IYI | bias | an IY copy from bias_fd: the error pair's tail, so that CMC's balance scales with IY |
 | VDD, VSS | supply | |
 
-FD_RESULTS
+### Results of biquad_fd
+
+The table below is the spec/table.md of the whole run `signoff run signoff/biquad_fd.toml` on
+commit 3a141e1, with every block on its schematic and estimated wire loads. It ended SIGNOFF
+OPEN: 17 of the 19 judged rows were met, the other two stand on the pending list, and the two
+named faults (c2_half_fd on fc_typical, cmfb_swapped on startup_common_mode) were each caught.
+The pending rows are the model row, since the model covers the single-ended filter only, and
+our own headroom_every_corner, missed at fast_hot by 14.9 mV in the core's output-mirror
+cascode MP4C, as in the single-ended filter. The stretch row thd has no bench yet for the same
+reason as the model row. The startup row reads 0 us because the nominal circuit's differential
+output stays at zero through the supply ramp; the common mode after start-up is held by our own
+row startup_common_mode. In the loop row the common-mode loops read 62.9, 70.6 and 52.1 deg
+(N1) and 76.6, 80.3 and 70.9 deg (VOUT) at tt, slow_cold and fast_hot; the VB servo sets the
+worst. The last five rows are our own.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Butterworth corner of the differential response at IY/IX = 1, typical | at least 190, at most 210 | 200.48 | kHz | tt | 200.48 | 200.48 | met on the schematic |
+| Q of the differential response departs from 0.7071 over IY/IX 0.1 to 1 | at most 5 | 2.1521 | % | fast_hot | 0.95365 | 2.1521 | met on the schematic |
+| corner frequency tracks IY/IX from 0.1 to 1, against IY/IX = 1 | at most 3 | 2.1506 | % | slow_cold | 0.63013 | 2.1506 | met on the schematic |
+| OTA differential output current departs from its best-fit line over +-0.3 V differential input | at most 2 | 0.060392 | % | fast_hot | 0.010022 | 0.060392 | met on the schematic |
+| Gm*Rs*IX/IY from -40 to 105 C, against its 27 C value | at most 3 | 0.37267 | % | fast_hot | 0.09368 | 0.37267 | met on the schematic |
+| supply rejection, -20 log10 \|vout_d/vdd\| at 1 MHz with unity passband gain, IY/IX = 1, on each of 30 mismatch samples | at least 30 | 80.053 | dB | fast_hot sample 4 | 80.053 | 102.33 | met on the schematic |
+| OTA differential input offset at IY/IX = 0.1, the worst end, untrimmed, mean +- 3 sigma | at least -20, at most 20 | -18.764 | mV | tt, 3sigma of 30 samples | -18.764 | 17.711 | met on the schematic |
+| supply power at IY/IX = 1, typical | at most 2.4 | 1.9784 | mW | tt | 1.9784 | 1.9784 | met on the schematic |
+| least saturation margin of any device at 3.0 V, slow, -40 C | at least 0 | 45.424 | mV | slow_cold | 45.424 | 45.424 | met on the schematic |
+| largest npn collector-emitter voltage at 3.6 V, 105 C | at most 1.5 | 0.55844 | V | fast_hot | 0.55844 | 0.55844 | met on the schematic |
+| 10 mV differential step overshoot of the filter output at IY/IX = 1 | at most 10 | 4.9818 | % | fast_hot | 4.1289 | 4.9818 | met on the schematic |
+| phase margin of each feedback loop: follower loops, VB servo, and the common-mode loops of N1 and VOUT in the filter | at least 45 | 48.321 | deg | fast_hot | 48.321 | 51.449 | met on the schematic |
+| differential output within 5 mV of its final value after the supply ramp ends, IY/IX = 1 | at most 50 | 0 | us | tt | 0 | 0 | met on the schematic |
+| model corner frequency against the transistors at IY/IX = 1 | at most 5 |  | % |  |  |  | not measured |
+| THD for 0.4 Vpp differential input at 10 kHz, IY/IX = 1, from the model | at most -50 |  | dBc |  |  |  | not measured (stretch) |
+| common mode of N1 and of VOUT within 50 mV of VREF over the last 10 us of the start-up transient, IY/IX = 1 | at most 50 | 21.128 | mV | slow_cold | 9.7407 | 21.128 | met on the schematic |
+| least saturation margin of any device, at every corner | at least 0 | -14.856 | mV | fast_hot | -14.856 | 45.424 | missed on the schematic |
+| common mode of N1 and of VOUT against VREF, worst \|error\| over IY/IX 0.1 and 1 and differential input 0 and +-0.3 V | at most 50 | 34.494 | mV | fast_hot | 11.637 | 34.494 | met on the schematic |
+| output common-mode supply rejection, -20 log10 \|vout_cm/vdd\| at 1 MHz, IY/IX = 1, on each of 30 mismatch samples | at least 21.6 | 32.373 | dB | slow_cold sample 4 | 32.373 | 38.913 | met on the schematic |
+| differential output within 5 mV of its rest after VINP and VINN return from 0.3 V and 2.1 V and swapped, 10 us each, IY/IX = 1 | at most 20 | 6.7933 | us | slow_cold | 4.6923 | 6.7933 | met on the schematic |
 
 The start-up from both rails is recorded in doc/fd-startup.rst, and the design failures of the
 first cut in doc/failures/ (the operating point, the common-mode limit cycle).
