@@ -140,6 +140,24 @@ def least_margins(margins):
     return per_loop, min(per_loop.values(), key=lambda one: one[0])
 
 
+def point_label(vd, ratio):
+    """Label of a loop point at input vd and IY/IX ratio, as the decks name their runs."""
+    return f"vd{vd:+.1f}_r{ratio:g}".replace("+", "p").replace("-", "m").replace(".", "p")
+
+
+def run_loop(folder, loop, text, points, where):
+    """Write and run one loop deck in folder and measure its loop at every point.
+
+    points: [(label, vd, ratio)]; where(vd, ratio) words a point for the report. Returns
+    measure_points' ([(loop, where, margin)], [message]).
+    """
+    path = folder / f"loop_{loop}.sp"
+    path.write_text(text)
+    log = ngspice.run(path, folder / f"loop_{loop}.log")
+    ngspice.sections(log, [f"{label}_{run}" for label, _, _ in points for run in ("voltage", "current")])
+    return measure_points(folder, loop, [(f"loop_{loop}_{label}", where(vd, ratio)) for label, vd, ratio in points])
+
+
 def measure_points(folder, loop, stems):
     """Margins and failures of one loop's points.
 

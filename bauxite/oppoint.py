@@ -27,6 +27,11 @@ def take(values, vector, where):
     raise ngspice.SimulationError(f"at {where}, ngspice wrote no value for {vector}")
 
 
+def sweep_currents(first, last, steps):
+    """IY at each of steps + 1 evenly spaced rows of a DC sweep from first to last."""
+    return [first + (last - first) * step / steps for step in range(steps + 1)]
+
+
 def sweep_rows(table, currents, tolerance):
     """{vector name: value} of each row of a DC sweep, after checking that row k is at currents[k]."""
     if table.rows != len(currents):

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bauxite import loops, measure, netlist, ngspice, spicedata  # noqa: E402
-from bauxite.loops import DRIVE, GATE, broken_cell, measure_points, probe_lines, report  # noqa: E402
+from bauxite.loops import DRIVE, GATE, broken_cell, probe_lines, report  # noqa: E402
 
 LOOPS = loops.CORE_LOOPS
 VREF = 1.2
@@ -20,8 +20,7 @@ SWEEP = "dec 40 100 1e11"
 
 def points():
     """(label, INP - VREF, IY/IX) of each operating point."""
-    return [(f"vd{vd:+.1f}_r{ratio:g}".replace("+", "p").replace("-", "m").replace(".", "p"), vd, ratio)
-            for ratio in RATIOS for vd in INPUTS]
+    return [(loops.point_label(vd, ratio), vd, ratio) for ratio in RATIOS for vd in INPUTS]
 
 
 def injection_runs(label, stem):
@@ -80,11 +79,7 @@ def main(argv=None):
     circuit.subcircuit("bias")
     margins, failures = [], []
     for loop, gate, drain in LOOPS:
-        path = folder / f"loop_{loop}.sp"
-        path.write_text(deck(header, cells, cell, loop, gate, drain))
-        text = ngspice.run(path, folder / f"loop_{loop}.log")
-        ngspice.sections(text, [f"{label}_{run}" for label, _, _ in points() for run in ("voltage", "current")])
-        found, missed = measure_points(folder, loop, [(f"loop_{loop}_{label}", where(vd, ratio)) for label, vd, ratio in points()])
+        found, missed = loops.run_loop(folder, loop, deck(header, cells, cell, loop, gate, drain), points(), where)
         margins += found
         failures += missed
     report(margins, failures, len(LOOPS) * len(points()))

@@ -30,8 +30,7 @@ def points():
 
 def sweep_currents():
     """IY at each row of one sweep, from IY/IX = 1 down to 0.1."""
-    top, bottom = RATIOS[0] * IX, RATIOS[-1] * IX
-    return [top + (bottom - top) * step / IY_STEPS for step in range(IY_STEPS + 1)]
+    return oppoint.sweep_currents(RATIOS[0] * IX, RATIOS[-1] * IX, IY_STEPS)
 
 
 def results_file(vin):

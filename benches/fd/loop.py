@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 
 from bauxite import loops, measure, netlist, ngspice, spicedata  # noqa: E402
-from bauxite.loops import DRIVE, GATE, broken_cell, broken_net, measure_points, probe_lines, report  # noqa: E402
+from bauxite.loops import DRIVE, GATE, broken_cell, broken_net, probe_lines, report  # noqa: E402
 
 OTA_LOOPS = loops.CORE_LOOPS
 # (loop, CMC net of biquad_fd); each is broken between its cmfb and the trim gates of its OTAs
@@ -29,8 +29,7 @@ NODES = ("n1p", "n1n", "voutp", "voutn")  # held at VREF by nodesets, as in benc
 
 def points():
     """(label, differential input, IY/IX) of each operating point."""
-    return [(f"vd{vd:+.1f}_r{ratio:g}".replace("+", "p").replace("-", "m").replace(".", "p"), vd, ratio)
-            for ratio in RATIOS for vd in INPUTS]
+    return [(loops.point_label(vd, ratio), vd, ratio) for ratio in RATIOS for vd in INPUTS]
 
 
 def where(vd, ratio):
@@ -123,15 +122,6 @@ def filter_deck(header, cells, top, loop, net):
     return "\n".join(lines + control(FILTER_SWEEP, loop, sparse=False)), moved
 
 
-def run_loop(folder, loop, text):
-    """Run one deck and measure its loop at every point."""
-    path = folder / f"loop_{loop}.sp"
-    path.write_text(text)
-    log = ngspice.run(path, folder / f"loop_{loop}.log")
-    ngspice.sections(log, [f"{label}_{run}" for label, _, _ in points() for run in ("voltage", "current")])
-    return measure_points(folder, loop, [(f"loop_{loop}_{label}", where(vd, ratio)) for label, vd, ratio in points()])
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--top", default=str(ROOT / "ip" / "biquad_fd.sp"), help="file holding .subckt biquad_fd")
@@ -151,7 +141,7 @@ def main(argv=None):
     # The two filter decks take minutes each and the OTA decks seconds, so the decks run two at
     # a time, each ngspice run on one thread; results are gathered in the order above.
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        results = list(pool.map(lambda job: run_loop(folder, *job), decks))
+        results = list(pool.map(lambda job: loops.run_loop(folder, *job, points(), where), decks))
     margins, failures = [], []
     for found, missed in results:
         margins += found

@@ -39,8 +39,7 @@ def points():
 
 def sweep_currents():
     """IY at each row of one sweep, from IY/IX = 0.1 up to 1."""
-    first, last = RATIOS[0] * IX, RATIOS[-1] * IX
-    return [first + (last - first) * step / IY_STEPS for step in range(IY_STEPS + 1)]
+    return oppoint.sweep_currents(RATIOS[0] * IX, RATIOS[-1] * IX, IY_STEPS)
 
 
 def results_file(vd):
