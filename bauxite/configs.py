@@ -42,16 +42,20 @@ def blocks(text):
     return found
 
 
-def derived(text=None, schematic=None, extra="", drop=("fault",)):
+_AT = re.compile(r"^\s*at\s*=")
+
+
+def derived(text=None, schematic=None, extra="", drop=("fault",), at_rows=False):
     """The main configuration without its faults, with another schematic path, and with extra TOML added at its end.
 
     The include of the locked limits stays, so every row and corner of the main configuration
-    holds in the derived one.
+    holds in the derived one. Own rows with an `at` key run their bench at more points than the
+    corners, so they are left out unless at_rows is set.
     """
     text = MAIN.read_text() if text is None else text
     out = []
     for name, lines in blocks(text):
-        if name in drop:
+        if name in drop or name == "spec" and not at_rows and any(_AT.match(line) for line in lines):
             continue
         if schematic is not None and name == "library":
             replaced = [re.sub(r'^schematic\s*=.*$', f'schematic = "{schematic}"', line) for line in lines]

@@ -23,10 +23,13 @@ let vout_offset_mv = 1e3 * (v(vout) - v(vin))
 print vout_offset_mv
 destroy all
 
+* 200 points a decade from 100 Hz, so that the -3 dB point, interpolated between two points,
+* lies within 0.005 % of the exact corner. At 20 points a decade from 1 kHz it read up to 0.35 %
+* low, by a different amount at each end of the IY/IX range.
 foreach ratio 1 0.5 0.2 0.1
   let current = 10u * $ratio
   alter iy dc = $&current
-  ac dec 20 1k 2meg
+  ac dec 200 100 2meg
   wrdata ac_r{$ratio}.txt v(vout) v(vin)
   destroy all
 end

@@ -438,7 +438,8 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
 
     print(f"# corner {corner}; model against the filter on transistors at IY/IX = {TOP_RATIO:g}, "
-          f"fc and Q by measure.lowpass_fit on |H| from 1 kHz to 2 MHz")
+          f"fc and Q by measure.lowpass_fit on |H| from {biquad.AC_GRID[0]:g} Hz to {biquad.AC_GRID[1] / 1e6:g} MHz, "
+          f"{biquad.AC_GRID[2]} points a decade")
     print(f"# transistors: fc {transistors.fc / 1e3:.5g} kHz, Q {transistors.q:.4f}; model: fc {top.fc / 1e3:.5g} kHz, "
           f"Q {top.q:.4f}, f0 {top.f0 / 1e3:.5g} kHz")
     print(f"# noise_uv_rms: output noise from {biquad.NOISE_BAND[0]:g} Hz to {biquad.NOISE_BAND[1] / 1e6:g} MHz at "

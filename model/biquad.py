@@ -119,7 +119,7 @@ def decade_grid(start, stop, per_decade):
     return np.geomspace(start, stop, steps + 1)
 
 
-AC_GRID = (1e3, 2e6, 20)  # the ac bench's `ac dec 20 1k 2meg`
+AC_GRID = (100.0, 2e6, 200)  # the ac bench's `ac dec 200 100 2meg`
 
 
 # Parameters

@@ -51,6 +51,14 @@ def test_derived_of_the_main_configuration_keeps_every_bench():
     assert "fault" not in parsed
 
 
+def test_derived_leaves_out_rows_at_more_points_unless_asked():
+    crossing = '\n[[spec]]\nname = "crossings"\nfigure = "ac.fc_tracking_err_pct"\nmax = 3\nat = {vdd = [3.0, 3.6]}\n'
+    text = MAIN + crossing
+    assert [row["name"] for row in tomllib.loads(configs.derived(text))["spec"]] == ["own"]
+    kept = tomllib.loads(configs.derived(text, at_rows=True))["spec"]
+    assert [row["name"] for row in kept] == ["own", "crossings"]
+    assert kept[1]["at"] == {"vdd": [3.0, 3.6]}
+
 def test_derived_without_a_schematic_key_fails():
     with pytest.raises(configs.ConfigError, match="no schematic"):
         configs.derived(MAIN.replace('schematic = "ip/{cell}.sp"\n', ""), schematic="x/{cell}.sp")

@@ -1,9 +1,13 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
 from bauxite import measure
+from bauxite.netlist import number
+from conftest import ROOT
+from model import biquad
 
 
 def lowpass(f, k, f0, q):
@@ -48,6 +52,45 @@ def test_lowpass_fit_rejects_bad_sweeps():
     with pytest.raises(measure.MeasureError, match="no second-order"):
         ripple = np.where(f > 250e3, 10 ** (4 * (-1) ** np.arange(len(f)) / 20), 1.0)
         measure.lowpass_fit(f, h * ripple)
+
+
+# The ac benches' own grid
+
+AC_DECKS = [ROOT / "benches" / "ac.sp", ROOT / "benches" / "fd" / "ac.sp"]
+
+
+def deck_grid(path):
+    """(start, stop, points a decade) of the one `ac dec` sweep in a deck."""
+    found = re.findall(r"^\s*ac\s+dec\s+(\d+)\s+(\S+)\s+(\S+)", path.read_text(), re.M)
+    assert len(found) == 1, f"{path}: {len(found)} ac dec sweeps"
+    per_decade, start, stop = found[0]
+    return number(start), number(stop), int(per_decade)
+
+
+def worst_corner_error(grid):
+    """Largest |corner_3db / exact - 1| over second-order responses with corners across the tuning range."""
+    f = biquad.decade_grid(*grid)
+    worst = 0.0
+    for f0 in np.geomspace(15e3, 300e3, 101):
+        for q in (0.66, 0.7071, 0.75):
+            a = 1 - 1 / (2 * q * q)
+            exact = f0 * math.sqrt(a + math.sqrt(a * a + 1))
+            worst = max(worst, abs(measure.corner_3db(f, np.abs(lowpass(f, 1.0, f0, q))) / exact - 1))
+    return worst
+
+
+@pytest.mark.parametrize("deck", AC_DECKS, ids=lambda path: str(path.relative_to(ROOT)))
+def test_corner_on_the_ac_bench_grid(deck):
+    assert worst_corner_error(deck_grid(deck)) < 5e-4
+
+
+def test_model_reads_the_ac_bench_grid():
+    assert biquad.AC_GRID == deck_grid(AC_DECKS[0])
+
+
+def test_coarse_grid_misses_the_corner():
+    # 20 points a decade from 1 kHz, the grid that read the tracking error low
+    assert worst_corner_error((1e3, 2e6, 20)) > 2e-3
 
 
 # Straight line

@@ -39,6 +39,7 @@ def test_crossing_rows_cover_the_benches_and_skip_typical_only():
     assert judged["fc_tracking"] and judged["loop_margin"] and judged["headroom_every_corner"]
     assert judged["fc_typical"] is False
     assert "power" not in judged and "offset" not in judged
+    assert "fc_tracking_crossings" not in judged
 
 
 def test_crossing_doc_lists_misses_and_failed_runs(tmp_path):

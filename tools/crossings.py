@@ -68,11 +68,15 @@ def write_config():
 
 
 def rows():
-    """[(row, judged)] of every row whose figure a crossing bench prints."""
+    """[(row, judged)] of every row whose figure a crossing bench prints.
+
+    A row with its own points (an `at` key) is left out: the derived configuration drops it, and
+    at a crossing it would repeat the row whose figure it shares.
+    """
     benches = {bench for names in BLOCKS.values() for bench in names}
     found = []
     for row in configs.spec_rows() + EXTRA_ROWS:
-        if row["figure"].split(".")[0] not in benches:
+        if row["figure"].split(".")[0] not in benches or "at" in row:
             continue
         found.append((row, row.get("corners") != ["tt"]))
     return found

@@ -40,7 +40,7 @@ def with_wells(text, farads):
 
 
 def config(text, netlist):
-    """signoff/biquad.toml with the OTA's extracted netlist replaced."""
+    """A configuration derived from signoff/biquad.toml with the OTA's extracted netlist replaced."""
     replaced, count = re.subn(r'^extracted\s*=\s*"' + re.escape(EXTRACTED) + '"', f'extracted = "{netlist}"', text, flags=re.M)
     if count != 1:
         raise SystemExit(f"nwell: signoff/biquad.toml names {EXTRACTED} {count} times, not once")
@@ -62,7 +62,7 @@ def main():
     netlist.write_text(with_wells(source.read_text(), args.per_node_ff * 1e-15))
     print(f"nwell: {args.per_node_ff:g} fF on each of s1 and s2")
     toml = out / "biquad_nwell.toml"
-    toml.write_text(config((ROOT / "signoff" / "biquad.toml").read_text(), netlist.relative_to(ROOT)))
+    toml.write_text(config(configs.derived(), netlist.relative_to(ROOT)))
 
     # one single-thread run per corner, side by side
     runs = []

@@ -30,10 +30,11 @@ let n1_cm_mv = 1e3 * ((v(xf.n1p) + v(xf.n1n)) / 2 - 1.2)
 print vout_offset_mv vout_cm_mv n1_cm_mv
 destroy all
 
+* 200 points a decade from 100 Hz, as benches/ac.sp
 foreach ratio 1 0.5 0.2 0.1
   let current = 10u * $ratio
   alter iy dc = $&current
-  ac dec 20 1k 2meg
+  ac dec 200 100 2meg
   let vout = v(voutp) - v(voutn)
   let vin = v(vinp) - v(vinn)
   wrdata ac_r{$ratio}.txt vout vin
