@@ -12,23 +12,23 @@ X2 VDD VSS VREF N1 N1 IXI2 IYI2 ota
 X3 VDD VSS N1 VREF VOUT IXI3 IYI3 ota
 X4 VDD VSS VREF VOUT N1 IXI4 IYI4 ota
 
-* C1 on N1, four units of 3.53 pF
+* C1 on N1, four units of 3.52 pF
 * Set with C2 from the ac bench at tt, for fc near 200 kHz and a magnitude-fit Q of 0.7071 at
 * IY/IX = 1. The totals include the OTA and wire loads, the 1 pF load and the OTA excess phase.
-XC1A N1 VSS cap_cmim w=48.46u l=48.46u
-XC1B N1 VSS cap_cmim w=48.46u l=48.46u
-XC1C N1 VSS cap_cmim w=48.46u l=48.46u
-XC1D N1 VSS cap_cmim w=48.46u l=48.46u
+XC1A N1 VSS cap_cmim w=48.41u l=48.41u
+XC1B N1 VSS cap_cmim w=48.41u l=48.41u
+XC1C N1 VSS cap_cmim w=48.41u l=48.41u
+XC1D N1 VSS cap_cmim w=48.41u l=48.41u
 
-* C2 on VOUT, eight units of 3.52 pF
-XC2A VOUT VSS cap_cmim w=48.38u l=48.38u
-XC2B VOUT VSS cap_cmim w=48.38u l=48.38u
-XC2C VOUT VSS cap_cmim w=48.38u l=48.38u
-XC2D VOUT VSS cap_cmim w=48.38u l=48.38u
-XC2E VOUT VSS cap_cmim w=48.38u l=48.38u
-XC2F VOUT VSS cap_cmim w=48.38u l=48.38u
-XC2G VOUT VSS cap_cmim w=48.38u l=48.38u
-XC2H VOUT VSS cap_cmim w=48.38u l=48.38u
+* C2 on VOUT, eight units of 3.59 pF
+XC2A VOUT VSS cap_cmim w=48.84u l=48.84u
+XC2B VOUT VSS cap_cmim w=48.84u l=48.84u
+XC2C VOUT VSS cap_cmim w=48.84u l=48.84u
+XC2D VOUT VSS cap_cmim w=48.84u l=48.84u
+XC2E VOUT VSS cap_cmim w=48.84u l=48.84u
+XC2F VOUT VSS cap_cmim w=48.84u l=48.84u
+XC2G VOUT VSS cap_cmim w=48.84u l=48.84u
+XC2H VOUT VSS cap_cmim w=48.84u l=48.84u
 
 * wire load estimates
 CW1 N1 VSS 30f

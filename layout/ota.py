@@ -37,7 +37,7 @@ MOS = {
     "MU2": ("pmos", 4, 4, 1, "VCF", "IXI", "PU2"),
     "MU3": ("pmos", 4, 4, 1, "VCN", "IXI", "PU3"),
     "MU4": ("pmos", 4, 4, 1, "VCN", "IXI", "PU4"),
-    "MU5": ("pmos", 4, 4, 1, "NNB", "IXI", "PU5"),
+    "MU5": ("pmos", 4, 4, 1, "VSS", "IXI", "PU5"),
     "MNI": ("nmos", 4, 8, 1, "NI", "NI", "NS0"),
     "M1": ("pmos", 20, 2, 4, "D1", "INP", "S1"),
     "M2": ("pmos", 20, 2, 4, "D2", "INN", "S2"),
@@ -66,22 +66,20 @@ MOS = {
     "MNT": ("nmos", 80, 8, 8, "T", "NY", "VSS"),
     "MN3C": ("nmos", 16, 1, 2, "G3", CASCODE_GATE, "C3"),
     "MN4C": ("nmos", 16, 1, 2, "G4", CASCODE_GATE, "C4"),
-    "MPCP": ("pmos", 2, 2, 1, "VCP", "VCP", "NPB"),
+    "MPR": ("pmos", 64.2, 2.14, 4, "NPB", "NPB", "VDD"),
+    "MPCP": ("pmos", 5, 1, 1, "VCP", "VCP", "NPB"),
     "MNPY": ("nmos", 10, 8, 1, "VCP", "NY", "VSS"),
-    "MNP": ("nmos", 4, 8, 1, "NPB", "NI", "NSP"),
-    "MP3": ("pmos", 75.9, 3.79, 6, "M3", "G3", "VDD"),
-    "MP3C": ("pmos", 20, 1, 2, "G3", "VCP", "M3"),
-    "MP3O": ("pmos", 75.9, 3.79, 6, "M3O", "G3", "VDD"),
+    "MP3": ("pmos", 256.8, 2.14, 12, "G3", "G3", "VDD"),
+    "MP3O": ("pmos", 256.8, 2.14, 12, "M3O", "G3", "VDD"),
     "MP3OC": ("pmos", 20, 1, 2, "OUT", "VCP", "M3O"),
-    "MP4": ("pmos", 75.9, 3.79, 6, "M4", "G4", "VDD"),
-    "MP4C": ("pmos", 20, 1, 2, "G4", "VCP", "M4"),
-    "MP4O": ("pmos", 75.9, 3.79, 6, "M4O", "G4", "VDD"),
+    "MP4": ("pmos", 256.8, 2.14, 12, "G4", "G4", "VDD"),
+    "MP4O": ("pmos", 256.8, 2.14, 12, "M4O", "G4", "VDD"),
     "MP4OC": ("pmos", 20, 1, 2, "G5", "VCP", "M4O"),
-    "MN5": ("nmos", 30.4, 10.1, 2, "M5", "G5", "VSS"),
-    "MN5C": ("nmos", 32, 1, 4, "G5", "VCN2", "M5"),
-    "MN6": ("nmos", 30.4, 10.1, 2, "M6", "G5", "VSS"),
+    "MN5": ("nmos", 307.0, 3.07, 20, "G5", "G5", "VSS"),
+    "MN6": ("nmos", 307.0, 3.07, 20, "M6", "G5", "VSS"),
     "MN6C": ("nmos", 32, 1, 4, "OUT", "VCN2", "M6"),
-    "MNC2": ("nmos", 5, 1, 1, "VCN2", "VCN2", "NNB"),
+    "MNC2": ("nmos", 12.8, 1, 1, "VCN2", "VCN2", "NNB"),
+    "MNR": ("nmos", 122.8, 3.07, 8, "NNB", "NNB", "VSS"),
     "MPNY": ("pmos", 3.2, 4, 1, "VCN2", "IYI", "VDD"),
 }
 
@@ -120,15 +118,12 @@ RPPD = {
     "RRT": (0.5, 19.25, "VRT", "VR"),
     "RRB": (0.5, 525.5, "VR", "VSS"),
     "RNS": (0.5, 77, "NSS", "VSS"),
-    "RPB": (0.5, 69, "VDD", "NPB"),
-    "RNP": (0.5, 77, "NSP", "VSS"),
-    "RNB": (0.5, 113, "NNB", "VSS"),
 }
-SERIES = {"RS": 2, "RF1": 2, "RF2": 2, "RC1": 2, "RC2": 2, "RCF": 5, "RRB": 7, "RNB": 2}
+SERIES = {"RS": 2, "RF1": 2, "RF2": 2, "RC1": 2, "RC2": 2, "RCF": 5, "RRB": 7}
 
 # cap_cmim: name: (w, l, top plate, bottom plate)
 CMIM = {
-    "CS": (32.1, 32.1, "CSA", "CSB"),
+    "CS": (25.4, 25.4, "CSA", "CSB"),
     "CC": (30.4, 30.4, "GV", "VB"),
 }
 
@@ -499,34 +494,36 @@ class GainCell:
 # A MOS name in SPLIT is drawn as that many units, one per mention, in the order given.
 SPLIT = {  # name: (units, fingers per unit)
     "M1": (2, 2), "M2": (2, 2),
-    "MP3": (6, 1), "MP3O": (6, 1), "MP4": (6, 1), "MP4O": (6, 1),
-    "MP3C": (2, 1), "MP3OC": (2, 1), "MP4C": (2, 1), "MP4OC": (2, 1),
-    "MN5": (2, 1), "MN6": (2, 1), "MN5C": (4, 1), "MN6C": (4, 1),
+    "MP3": (8, 2), "MP3O": (8, 2), "MP4": (8, 2), "MP4O": (8, 2),
+    "MP3OC": (2, 1), "MP4OC": (2, 1),
+    "MN5": (2, 10), "MN6": (2, 10), "MN6C": (4, 1),
     "MN3C": (2, 1), "MN4C": (2, 1), "MNY": (4, 1), "MNT": (4, 1),
 }
 IB_UNITS = ["MB1A", "MB2A", "MPX1", "MU1", "MB2B", "MB1B", "MPX2", "MU2", "MB1C", "MU3",
             "MB2C", "MU4", "MPX3", "MB2D", "MB1D", "MU5", "MPX4", "MB2E", "MB1E"]
 FLOORPLAN = [
     ("pmos", [
-        {"tap": "VDD", "units": ["D"] + ["MP3", "MP3O", "MP4", "MP4O", "MP4O", "MP4", "MP3O", "MP3"] * 3 + ["D"]},
+        {"tap": "VDD", "units": ["D"] + ["MP3", "MP3O", "MP4", "MP4O", "MP4O", "MP4", "MP3O", "MP3"] * 2 + ["D"]},
+    ]),
+    ("pmos", [
+        {"tap": "VDD", "units": ["D"] + ["MP4O", "MP4", "MP3O", "MP3", "MP3", "MP3O", "MP4", "MP4O"] * 2 + ["D"]},
     ]),
     ("pmos", [
         {"tap": "VDD", "down": "source",
-         "units": ["D", "MP3C", "MP3OC", "MP4C", "MP4OC", "MP4OC", "MP4C", "MP3OC", "MP3C", "D"]},
+         "units": ["D", "MP3OC", "MP4OC", "MP4OC", "MP3OC", "D"]},
         {"tap": "VDD", "units": ["D", "MPY", "MPY2", "D"]},
         {"tap": "VDD", "units": ["MPNY"]},
     ]),
     ("pmos", [
         {"tap": "VDD", "units": ["D"] + IB_UNITS + ["D"]},
-        {"tap": "VDD", "units": ["MPCP"]},
+        {"tap": "VDD", "units": ["MPCP", "MPR"]},
     ]),
     ("res", [
-        {"units": ["D"] + ["R" + name[1:] for name in IB_UNITS] + ["RPB~", "RCS1~", "RS", "RCS2",
-                   "RI1", "RNI", "RNS", "RNP", "RI2", "RF1", "RC1", "RC2", "RF2", "RCF", "RRT", "RRB~", "RNB",
-                   "D"]},
+        {"units": ["D"] + ["R" + name[1:] for name in IB_UNITS] + ["RCS1~", "RS", "RCS2",
+                   "RI1", "RNI", "RNS", "RI2", "RF1", "RC1", "RC2", "RF2", "RCF", "RRT", "RRB~", "D"]},
     ]),
     ("nmos", [
-        {"tap": "VSS", "down": "source", "units": ["D", "MI1", "MNI", "MNS", "MNP", "MI2", "D"]},
+        {"tap": "VSS", "down": "source", "units": ["D", "MI1", "MNI", "MNS", "D", "MI2", "D"]},
         {"tap": "VSS", "down": "source", "units": ["D", "MF1", "MC1", "MC2", "MF2", "D"]},
         {"tap": "VSS", "down": "source", "units": ["MNCF", "MNCN", "MNC2"]},
         {"units": ["CS"]},
@@ -541,6 +538,9 @@ FLOORPLAN = [
         {"units": ["CC"]},
     ]),
     ("nmos", [
+        {"tap": "VSS", "units": ["D", "MN5", "MN6", "MN6", "MN5", "D"]},
+    ]),
+    ("nmos", [
         {"tap": "VSS", "units": ["D", "MNY", "MNT", "MNT", "MNY", "MNY", "MNT", "MNT", "MNY", "D"]},
         {"tap": "VSS", "units": ["MNPY"]},
     ]),
@@ -548,8 +548,8 @@ FLOORPLAN = [
         {"tap": "VSS", "units": ["D", "MF1C", "MC1C", "MC2C", "MF2C", "D"]},
         {"tap": "VSS", "units": ["D", "MSA", "MSR", "MSB", "D"]},
         {"tap": "VSS", "units": ["D", "MN3C", "MN4C", "MN4C", "MN3C", "D"]},
-        {"tap": "VSS", "units": ["D", "MN5C", "MN6C", "MN6C", "MN5C", "MN5C", "MN6C", "MN6C", "MN5C", "D"]},
-        {"tap": "VSS", "units": ["D", "MN5", "MN6", "MN6", "MN5", "D"]},
+        {"tap": "VSS", "units": ["D", "MN6C", "MN6C", "MN6C", "MN6C", "D"]},
+        {"tap": "VSS", "units": ["MNR"]},
     ]),
 ]
 

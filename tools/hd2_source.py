@@ -278,13 +278,13 @@ class Variant:
 
 
 # A variant other than "extracted" runs on copies of ip/ota.sp and ip/ota_core.sp in its own folder, with ip/bias.sp.
-MN56 = r"^(XMN[56] \S+ \S+ \S+ \S+ sg13_hv_nmos) w=30.4u l=10.1u ng=2 as=10.34p ad=10.34p ps=61.5u pd=61.5u"
+MN56 = r"^(XMN[56] \S+ \S+ \S+ \S+ sg13_hv_nmos) w=307u l=3.07u ng=20 as=104.38p ad=104.38p ps=614.7u pd=614.7u"
 G3_CAP = "XCX3 G3 VDD cap_cmim w=36.4u l=36.4u"
 VARIANTS = {
     "extracted": Variant("the extracted OTA"),
     "schematic": Variant("the schematic OTA, ip/ota.sp with ip/ota_core.sp"),
-    "fast_nmos_mirror": Variant("ip/ota.sp with the i4 branch's NMOS mirror MN5, MN6 made fast (W/L 6u/2u)",
-                                ((MN56, r"\1 w=6u l=2u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u"),)),
+    "fast_nmos_mirror": Variant("ip/ota.sp with the i4 branch's NMOS mirror MN5, MN6 made fast (W/L 100u/1u)",
+                                ((MN56, r"\1 w=100u l=1u ng=4 as=34p ad=34p ps=200.7u pd=200.7u"),)),
     "slow_servo": Variant("ip/ota_core.sp with the VB servo's Miller capacitor XCC doubled",
                           ((r"^XCC GV VB cap_cmim w=30.4u l=30.4u", "XCC GV VB cap_cmim w=43u l=43u"),)),
     "cap_ab": Variant("ip/ota.sp with 0.3 pF of cap_cmim more on A and on B",
@@ -293,16 +293,16 @@ VARIANTS = {
     # slows the i3 path by as much as the NMOS mirror slows i4 cancels it; XCS then takes back
     # the mean delay that it adds.
     "g3_cap": Variant("ip/ota.sp with 2 pF of cap_cmim from G3 to VDD", added=(G3_CAP,)),
-    "g3_cap_xcs": Variant("ip/ota.sp with 2 pF of cap_cmim from G3 to VDD and XCS from 1.56 to 1.98 pF",
-                          ((r"^XCS CSA CSB cap_cmim w=32.1u l=32.1u", "XCS CSA CSB cap_cmim w=36.2u l=36.2u"),),
+    "g3_cap_xcs": Variant("ip/ota.sp with 2 pF of cap_cmim from G3 to VDD and XCS from 0.97 to 1.39 pF",
+                          ((r"^XCS CSA CSB cap_cmim w=25.4u l=25.4u", "XCS CSA CSB cap_cmim w=30.4u l=30.4u"),),
                           added=(G3_CAP,)),
     # Half the NMOS mirror's delay taken out and as much put into the i3 path leaves the mean
     # delay, and so XCS, as they are.
     "half_nmos_g3_1p": Variant("ip/ota.sp with MN5 and MN6 at half their gate area and 1 pF of cap_cmim from G3 to VDD",
-                               ((MN56, r"\1 w=30.4u l=5.05u ng=2 as=10.34p ad=10.34p ps=61.5u pd=61.5u"),),
+                               ((MN56, r"\1 w=307u l=1.535u ng=20 as=104.38p ad=104.38p ps=614.7u pd=614.7u"),),
                                added=("XCX3 G3 VDD cap_cmim w=25.7u l=25.7u",)),
-    "half_nmos_mirror": Variant("ip/ota.sp with MN5 and MN6 at half their gate area (L 10.1 to 5.05 um)",
-                                ((MN56, r"\1 w=30.4u l=5.05u ng=2 as=10.34p ad=10.34p ps=61.5u pd=61.5u"),)),
+    "half_nmos_mirror": Variant("ip/ota.sp with MN5 and MN6 at half their gate area (L 3.07 to 1.535 um)",
+                                ((MN56, r"\1 w=307u l=1.535u ng=20 as=104.38p ad=104.38p ps=614.7u pd=614.7u"),)),
 }
 
 BENCHES = {  # bench: (command arguments, required figures)

@@ -23,13 +23,13 @@ FILES = {"ota.sp": "ota", "ota_core.sp": "ota", "bias.sp": "bias"}  # file in ip
 # group: (cell, instance names), the cell ota with its core
 GROUPS = {
     "gain_cell": ("ota", r"XQ[1-4]_\d+"),
-    "output_mirrors": ("ota", r"XM(P3|P3C|P3O|P3OC|P4|P4C|P4O|P4OC|N5|N5C|N6|N6C)"),
+    "output_mirrors": ("ota", r"XM(P3|P3O|P3OC|P4|P4O|P4OC|N5|N6|N6C)"),
     "ib_pair": ("ota", r"X(MB|RB)[12][A-E]"),
     "mf_copies": ("ota", r"X(MF1|MF2|MC1|MC2|MF1C|MF2C|MC1C|MC2C|RF1|RF2|RC1|RC2)"),
     "input_pair": ("ota", r"X(M1|M2|RS|RCS1|RCS2)"),
     "i1_sinks": ("ota", r"X(MI1|MI2|RI1|RI2|MNI|RNI)"),
     "servo": ("ota", r"X(MSA|MSB|MSR|MNS|RNS|MPL1|MPL2|MPV|MNCN|RRT|RRB)"),
-    "cascode_bias": ("ota", r"X(MPY|MPY2|MNY|MNT|MN3C|MN4C|RPB|MPCP|MNPY|MNP|RNP|RNB|MNC2|MPNY|MNCF|RCF|MU\d|RU\d|MPX\d|RPX\d)"),
+    "cascode_bias": ("ota", r"X(MPY|MPY2|MNY|MNT|MN3C|MN4C|MPR|MPCP|MNPY|MNR|MNC2|MPNY|MNCF|RCF|MU\d|RU\d|MPX\d|RPX\d)"),
     "bias_block": ("bias", r"X\w+"),
 }
 KIT_DEVICE = re.compile(r"^(X\w+)\s.*\b(sg13_hv_nmos|sg13_hv_pmos|npn13G2|rppd|cap_cmim)\b", re.I)
