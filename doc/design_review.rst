@@ -24,11 +24,12 @@ that this rule gives them.
      - OTA excess phase breaks corner tracking and Q (tt, IY/IX = 1 against 0.1).
      - serious
      - IX = 10 uA and Rs = 40 kOhm. IX-biased devices in strong inversion with rppd degeneration.
-       The Q3/Q4 cascodes and the output-mirror cascodes run in weak inversion, and a lead capacitor
-       across Rs (1.56 pF as drawn) cancels the lag that grows with fc.
+       The Q3/Q4 cascodes and the output mirrors run near weak inversion, and a lead capacitor
+       across Rs (0.97 pF as drawn) cancels the lag that grows with fc.
      - rows fc_typical, fc_tracking, q_every_corner (ac bench); gm bench prints Gm phase at
-       20 and 200 kHz (tt, schematic: -0.98 deg at IY/IX = 0.1 and 20 kHz, -1.05 deg at 1 and
-       200 kHz). Row model_fc (model bench), whose model carries the fitted lag of Gm.
+       20 and 200 kHz (tt, extracted, commit 921fd75: -2.23 deg at IY/IX = 0.1 and 20 kHz,
+       -2.19 deg at 1 and 200 kHz). Row model_fc (model bench), whose model carries the fitted
+       lag of Gm.
    * - R2
      - Offset budget lacked the IB pair and the margin for 30 samples at mean + 3 sigma.
      - serious
@@ -84,8 +85,9 @@ that this rule gives them.
      - The servo holds A and B at VR (1.2 V at tt) instead of T, so the sinks keep their
        headroom at every corner. The lin bench runs at IY/IX = 0.1 and 1 and reports the
        worse figure. Our own row headroom_every_corner judges the op bench at every corner,
-       not only at slow_cold. It is pending at fast_hot, where the output mirrors (not the
-       sinks) miss by 13.0 mV (op bench, extracted OTA, .ci/run on commit c7b777b).
+       not only at slow_cold. It is pending at fast_hot, where the diode-connected Q2 (not the
+       sinks) reads 0.40 mV under the bench's 0.4 V of Vce (op bench, extracted OTA, whole run
+       on commit 921fd75).
      - row gm_linearity (lin bench, both ratios); rows headroom and headroom_every_corner
        (op bench, six points at each corner)
    * - C2
@@ -164,10 +166,10 @@ that this rule gives them.
        extraction; with it the follower loops had 43.8 deg at fast_hot.
      - serious
      - A capacitor from each of S1 and S2 to VSS in a copy of the extracted OTA (``make
-       nwell``); RF and RC went to 25 kOhm, RCF to 180 kOhm and XCS to 1.56 pF (design failure
-       note on the follower loops with the input-pair wells).
-     - ``make nwell`` on commit ec01699, loop and ac benches at the three corners with
-       50 fF and with 80 fF per node; the test of ``tools/nwell.py``
+       nwell``); RF and RC went to 25 kOhm and RCF to 180 kOhm (design failure note on the
+       follower loops with the input-pair wells).
+     - ``make nwell`` on commit 13888c0, loop and ac benches at the three corners with
+       50 fF and with 80 fF per node (OTA layout record); the test of ``tools/nwell.py``
    * - M1
      - The transistors' HD2 is dynamic (tt, 10 kHz: -68.6 dBc against the model's -83.6 dBc;
        -79.3 dBc at 2.5 kHz) and the model did not carry it.
@@ -250,3 +252,8 @@ that this rule gives them.
        nominal row; the output common mode per volt of supply is our own row.
      - row psrr of biquad_fd (psrr bench, 30 samples at each corner) and our own row on the
        common mode per volt of supply
+   * - T1
+     - Read on 200 points a decade, tracking missed 3 % at slow_cold and two other crossings.
+     - serious
+     - Output mirrors near weak inversion, their cascodes biased by replicas; XCS 0.97 pF.
+     - rows fc_tracking and fc_tracking_crossings (ac bench)

@@ -12,7 +12,7 @@ requirements.txt pins it beside klayout and gdstk. Each npn13G2 is the kit's fix
 tracks. Device sizes stand in one table at the top of the script, beside their netlist
 names, so a size change is one edit there and one in the netlist.
 
-The cell is 179 by 602 um (108,077 um2 by LVS). It has 64 MOS, 36 rppd (52 drawn units, see
+The cell is 173 by 651 um (112,730 um2 by LVS). It has 62 MOS, 33 rppd (48 drawn units, see
 below), 2 cap_cmim and 512 npn13G2, each a separate device.
 
 Floorplan
@@ -27,31 +27,34 @@ Rows run from the bottom up. Between two rows lies a routing channel.
    * - Region
      - Contents
      - Matching
-   * - output mirrors
-     - MP3, MP3O, MP4, MP4O, six single-finger units each
-     - ABCD DCBA three times, a dummy at each end
+   * - output mirrors, two rows
+     - MP3, MP3O, MP4, MP4O, eight two-finger units each, four in each row
+     - ABCD DCBA twice in the lower row and DCBA ABCD twice in the upper, a dummy at each end
    * - PMOS cascodes, IY input
-     - MP3C, MP3OC, MP4C, MP4OC (two units each), MPY, MPY2, MPNY
-     - cascodes ABCD DCBA; MPY and MPY2 side by side between dummies
+     - MP3OC and MP4OC (two units each), MPY, MPY2, MPNY
+     - cascodes ABBA; MPY and MPY2 side by side between dummies
    * - IX sources
-     - MPX1-4, MB1A-E, MB2A-E, MU1-5 (19 units of W/L 4/4), MPCP
+     - MPX1-4, MB1A-E, MB2A-E, MU1-5 (19 units of W/L 4/4), MPCP, MPR
      - interleaved so that each kind's centroid is the row's middle, a dummy at each end
    * - resistors
-     - every rppd, 52 columns and a dummy at each end
+     - every rppd, 48 columns and a dummy at each end
      - one array; the IX source resistors interleaved as their devices; RCS1, RS (two
        units) and RCS2 side by side, so Rs is symmetric between S1 and S2
    * - transconductor
-     - MI1, MNI, MNS, MNP, MI2; MF1, MC1, MC2, MF2; MNCF, MNCN, MNC2; XCS
+     - MI1, MNI, MNS, a dummy, MI2; MF1, MC1, MC2, MF2; MNCF, MNCN, MNC2; XCS
      - I1 sinks around their reference, MF1 MC1 MC2 MF2, dummies at the ends
    * - input pair, servo load
      - M1 and M2, two halves each in four n-wells; MPL1, MPL2; MPV; XCC
      - wells M1 M2 M2 M1, each half between dummies on its well's net
+   * - NMOS mirror
+     - MN5, MN6, two ten-finger units each
+     - ABBA between dummies
    * - IY mirror
      - MNY and MNT (four units of W 20 um each), MNPY
      - YTTY YTTY between dummies
    * - cascodes, servo, output
-     - MF1C, MC1C, MC2C, MF2C; MSA, MSR, MSB; MN3C, MN4C; MN5C, MN6C; MN5, MN6
-     - each pair finger by finger (ABBA, or ABBAABBA for MN5C/MN6C), dummies at the ends
+     - MF1C, MC1C, MC2C, MF2C; MSA, MSR, MSB; MN3C, MN4C; MN6C; MNR
+     - each pair unit by unit (ABBA), the four MN6C units side by side, dummies at the ends
    * - gain cell
      - 512 npn13G2 in 32 rows of 16, nine ptap rows
      - rows Q1 Q2 Q3 Q4 Q4 Q3 Q2 Q1 four times over, so each device's centroid is the
@@ -92,7 +95,7 @@ their one line per device. Dummies have drain, gate and source on their rail (on
 the input-pair wells), and LVS drops them. The resistor dummies have both ends on VSS.
 
 The long resistors are drawn as equal series units: RRB as 7 of 74.84 um, RCF as 5 of
-69.78 um, RNB as 2 of 56.365 um, Rs as 2 of 76.865 um, and RF1, RF2, RC1 and RC2 as 2 of
+69.78 um, Rs as 2 of 76.865 um, and RF1, RF2, RC1 and RC2 as 2 of
 47.365 um each. Each extra pair of contact heads
 adds the resistance of 0.2725 um of body, so each unit is shortened by that much and the
 chain keeps the schematic's resistance. A throwaway deck of both forms, run with
@@ -127,7 +130,7 @@ and then ``tools/wirecap.py``, which sums the capacitance on the gain-cell nets,
 included. signoff/ota.toml signs off on that file (``extracted``), and signoff accepted it
 as matching the schematic with at least half of Magic's capacitance.
 
-Wire capacitance from the extracted layout (``make extract`` in .ci/run on commit c7b777b):
+Wire capacitance from the extracted layout (``make extract`` on commit 921fd75):
 
 .. list-table::
    :header-rows: 1
@@ -140,18 +143,18 @@ Wire capacitance from the extracted layout (``make extract`` in .ci/run on commi
      - 269
      - 300
    * - B
-     - 267
+     - 266
      - 300
    * - T
      - 285
      - 300
    * - VB
-     - 415
+     - 417
      - 500
 
-Other nets from the same netlist, summed the same way (fF): S1 101, S2 92, D1 37, D2 35,
-F1 31, F2 29, H1 32, H2 29, K1 12, K2 13, E1 11, E2 11, C3 128, C4 127, GV 49, G3 152, G4 147,
-G5 133, OUT 49. The extraction names a net inside the core with the prefix ``xcore_``, as
+Other nets from the same netlist, summed the same way (fF): S1 103, S2 107, D1 34, D2 34,
+F1 28, F2 32, H1 32, H2 30, K1 10, K2 12, E1 12, E2 14, C3 128, C4 127, GV 48, G3 234, G4 233,
+G5 308, OUT 52, M3O 55, M4O 45, M6 50, VCP 61, VCN2 69. The extraction names a net inside the core with the prefix ``xcore_``, as
 ``xcore_d1`` for D1. Most of these exceed the schematic's old estimates (10 fF on S1 and S2,
 5 fF on D1 and D2). Neither view holds the n-well capacitance of M1 and M2 on S1 and S2; see below.
 
@@ -164,8 +167,9 @@ well-to-substrate junction, so the extracted netlist leaves it out. The kit's dd
 gives 25 fF per half-well at 1.5 V reverse bias, below the lowest source voltage, and 38 fF at
 zero bias. ``make nwell`` adds a capacitor from each of S1 and S2 to VSS in a copy of the
 extracted OTA (50 fF, and 80 fF with ``--per-node-ff 80``) and runs the loop and ac benches at
-the three corners. On commit ec01699 it read (follower loops, the least of the two; the servo is unchanged by
-the wells):
+the three corners. On commit 13888c0, whose netlists are those of commit 7e98534, it read
+(follower loops, the least of the two; the servo is unchanged by the wells; tracking on the ac
+bench's grid of 200 points a decade):
 
 .. list-table::
    :header-rows: 1
@@ -177,24 +181,22 @@ the wells):
      - Tracking, 50 fF (%)
      - Tracking, 80 fF (%)
    * - tt
-     - 52.9
-     - 50.1
-     - 0.95
-     - 1.02
+     - 52.5
+     - 49.7
+     - 0.62
+     - 0.71
    * - slow_cold
-     - 56.6
-     - 53.7
-     - 2.99
-     - 3.06 (missed)
+     - 56.1
+     - 53.2
+     - 1.87
+     - 1.95
    * - fast_hot
-     - 50.1
-     - 47.5
-     - 2.56
-     - 2.47
+     - 49.9
+     - 47.2
+     - 1.34
+     - 1.24
 
-Every loop keeps the specification's 45 deg. Tracking at slow_cold misses its 3 % only at the
-zero-bias bound; at slow_cold the wells sit at least 1.7 V above the substrate, where 50 fF per
-node is already an upper figure.
+Every loop keeps the specification's 45 deg, and tracking its 3 % even at the zero-bias bound.
 
 With RF and RC at 20 kOhm the follower loops had 43.8 deg at fast_hot with 50 fF; the design
 failure note on the follower loops with the input-pair wells gives the cause and the fix.
@@ -202,10 +204,9 @@ failure note on the follower loops with the input-pair wells gives the cause and
 Checks
 ------
 
-``signoff run signoff/ota.toml``, after ``make extract``, ended SIGNOFF PASS in .ci/run on a
-clean clone of commit c7b777b, with 77 s in its checks: the kit's DRC found no violation, LVS
-matched 614 devices and 7 ports on 108,077 um2, and the lin row held on the extracted layout at
-every corner. The bias block and the bench's idle loads stay schematic in that deck.
+``signoff run signoff/ota.toml -j 2``, after ``make extract``, ended SIGNOFF PASS on commit
+921fd75, with 140 s in its checks: the kit's DRC found no violation, LVS matched 609 devices and
+7 ports on 112,730 um2, and the lin row held on the extracted layout at every corner. The bias block and the bench's idle loads stay schematic in that deck.
 
 .. list-table::
    :header-rows: 1
@@ -216,13 +217,13 @@ every corner. The bias block and the bench's idle loads stay schematic in that d
      - slow_cold
      - fast_hot
    * - gm_linearity, at most 2 %
-     - 0.0676
-     - 0.0793
-     - 0.0871
+     - 0.142
+     - 0.153
+     - 0.214
 
 Our own rule script, ``layout/rules.py`` (``make rules``, part of ``make test``), measures
 LU.b counting only p+ that is contacted to the VSS net's metal, and the wide-metal spacings of
-the plan. In .ci/run on commit c7b777b it read:
+the plan. On commit 921fd75 (``make rules``) it read:
 
 .. list-table::
    :header-rows: 1
@@ -232,7 +233,7 @@ the plan. In .ci/run on commit c7b777b it read:
      - Worst (um)
      - Limit (um)
    * - LU.b, N+ outside a well to a contacted tie
-     - 16.65
+     - 16.80
      - at most 20
    * - Metal3 beside lines over 0.39 um wide, run above 1 um
      - 0.50

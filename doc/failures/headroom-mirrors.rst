@@ -79,3 +79,14 @@ ngspice had settled the whole filter from a cold start on a second DC solution w
 0.73 V. The bench now sets nodesets at VOUT = VIN and N1 = VREF for each VIN and reads +47.6 mV
 there. A transient started on that state at slow_cold shows that it does not hold (see the
 note on the second DC solution).
+
+The mirrors of ota have since gone near weak inversion for corner tracking (see the note on
+tracking on the extracted OTA), and their diode-side cascodes MP3C, MP4C and MN5C, whose window
+the lower Vsg would have closed, are gone. The diodes now set their own Vds, and the output
+cascodes' gates come from replicas of the mirror and its cascode at a current that follows IY,
+so each output device copies at its diode's Vds at every IY and corner. The op bench on the
+extracted OTA (whole run of signoff/biquad.toml on commit 921fd75) finds every device of the
+output stage at least 78 mV inside saturation at the three corners (the diode MN5 at fast_hot),
+and no MOS short of it anywhere. The row still misses there by 0.40 mV, at the diode-connected
+Q2 of X4, whose Vce is its Vbe, 0.3996 V against the bench's 0.4 V, at VIN = 1.5 V and
+IY/IX = 1. ota_fd keeps the wide-swing mirrors of attempt 3, and biquad_fd's row misses as before.

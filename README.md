@@ -39,50 +39,54 @@ caveats, with plots of each.
 ## Results
 
 The tables below are the spec/table.md of one whole sign-off run on each configuration:
-`signoff run signoff/biquad.toml -j 3` and `signoff run signoff/ota.toml -j 2` on commit
-c6f20ff.
+`signoff run signoff/biquad.toml -j 5` and `signoff run signoff/ota.toml -j 2` on commit
+921fd75.
 In `signoff run signoff/biquad.toml` every row runs on the filter with four copies of the drawn
 OTA, extracted with its wire capacitance and selft=0 on each npn13G2 (`make extract`); only the
 bias block, which has no layout, runs on its schematic with estimated wire loads. signoff's status
 column reads "on the schematic" for every row of that configuration because the bias block is in
 each deck; each run's cells.spice holds the OTA as "extracted by the project". The run ended
-SIGNOFF OPEN, with 17 of 18 rows met and the three named faults (c2_half, cascode_vdd and
-c2_half_model) each caught. The one miss is our own row headroom_every_corner, at fast_hot by
-13.0 mV in the output mirrors (see the design failure note on output-mirror headroom); it is on
-the pending list with its reason. The model rows are met at every corner: the model's fc lies
-within 0.07 % and its Q within 0.03 % of the transistors', and the thd stretch row reads
--64.9 dBc at its worst, within 0.1 dB of the filter's transient at each corner (THD record). The
-last four rows are our own.
+SIGNOFF OPEN, with 18 of the 19 judged rows and the stretch row met, and the three named faults
+(c2_half, cascode_vdd and c2_half_model) each caught. The one miss is our own row
+headroom_every_corner, at fast_hot by 0.40 mV, where the diode-connected Q2 of X4 reads
+Vce = Vbe = 0.3996 V against the op bench's 0.4 V (see the design failure note on output-mirror
+headroom); it is on the pending list with its reason. The ac bench reads the -3 dB point on 200
+points a decade, and our own row fc_tracking_crossings holds corner tracking at every crossing
+of 3.0 and 3.6 V with -40 and 105 C, 1.93 % at worst (ss, 3.6 V, -40 C); see the design failure
+note on tracking on the extracted OTA. The model rows are met at every corner: the model's fc
+lies within 0.05 % and its Q within 0.01 % of the transistors', and the thd stretch row reads
+-59.6 dBc at its worst (THD_SENTENCE). The last five rows are our own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Butterworth corner at IY/IX = 1, typical | at least 190, at most 210 | 200.56 | kHz | tt | 200.56 | 200.56 | met on the schematic |
-| Q departs from 0.7071 over IY/IX 0.1 to 1 | at most 5 | 3.1589 | % | slow_cold | 1.6873 | 3.1589 | met on the schematic |
-| corner frequency tracks IY/IX from 0.1 to 1, against IY/IX = 1 | at most 3 | 2.8647 | % | slow_cold | 0.82901 | 2.8647 | met on the schematic |
-| OTA output current departs from its best-fit line over +-0.3 V differential input | at most 2 | 0.087088 | % | fast_hot | 0.067643 | 0.087088 | met on the schematic |
-| Gm*Rs*IX/IY from -40 to 105 C, against its 27 C value | at most 3 | 0.38972 | % | fast_hot | 0.079261 | 0.38972 | met on the schematic |
-| supply rejection, -20 log10 \|vout/vdd\| at 1 MHz with unity passband gain, IY/IX = 1 | at least 30 | 54.716 | dB | fast_hot | 54.716 | 56.865 | met on the schematic |
-| OTA input offset at IY/IX = 0.1, the worst end, untrimmed, mean +- 3 sigma | at least -20, at most 20 | -18.238 | mV | tt, 3sigma of 30 samples | -18.238 | 14.8 | met on the schematic |
-| supply power at IY/IX = 1, typical | at most 2.4 | 1.5963 | mW | tt | 1.5963 | 1.5963 | met on the schematic |
+| Butterworth corner at IY/IX = 1, typical | at least 190, at most 210 | 200.49 | kHz | tt | 200.49 | 200.49 | met on the schematic |
+| Q departs from 0.7071 over IY/IX 0.1 to 1 | at most 5 | 3.5629 | % | fast_hot | 0.97211 | 3.5629 | met on the schematic |
+| corner frequency tracks IY/IX from 0.1 to 1, against IY/IX = 1 | at most 3 | 1.8899 | % | slow_cold | 0.50706 | 1.8899 | met on the schematic |
+| OTA output current departs from its best-fit line over +-0.3 V differential input | at most 2 | 0.21399 | % | fast_hot | 0.14198 | 0.21399 | met on the schematic |
+| Gm*Rs*IX/IY from -40 to 105 C, against its 27 C value | at most 3 | 0.35576 | % | fast_hot | 0.10425 | 0.35576 | met on the schematic |
+| supply rejection, -20 log10 \|vout/vdd\| at 1 MHz with unity passband gain, IY/IX = 1 | at least 30 | 57.459 | dB | fast_hot | 57.459 | 59.743 | met on the schematic |
+| OTA input offset at IY/IX = 0.1, the worst end, untrimmed, mean +- 3 sigma | at least -20, at most 20 | -16.497 | mV | tt, 3sigma of 30 samples | -16.497 | 14.934 | met on the schematic |
+| supply power at IY/IX = 1, typical | at most 2.4 | 1.5628 | mW | tt | 1.5628 | 1.5628 | met on the schematic |
 | least saturation margin of any device at 3.0 V, slow, -40 C | at least 0 | 45.439 | mV | slow_cold | 45.439 | 45.439 | met on the schematic |
-| largest npn collector-emitter voltage at 3.6 V, 105 C | at most 1.5 | 0.55874 | V | fast_hot | 0.55874 | 0.55874 | met on the schematic |
-| 10 mV step overshoot of the filter output at IY/IX = 1, where excess phase is largest | at most 10 | 5.1182 | % | fast_hot | 3.8239 | 5.1182 | met on the schematic |
-| phase margin of each local feedback loop in the OTA (follower loops, VB servo) | at least 45 | 52.987 | deg | fast_hot | 52.987 | 55.326 | met on the schematic |
-| output within 5 mV of its final value after the supply ramp ends, IY/IX = 1 | at most 50 | 5.8466 | us | slow_cold | 2.1839 | 5.8466 | met on the schematic |
-| model corner frequency against the transistors at IY/IX = 1 | at most 5 | 0.063724 | % | fast_hot | 0.037423 | 0.063724 | met on the schematic |
-| THD for 0.4 Vpp differential input at 10 kHz, IY/IX = 1, from the model | at most -50 | -64.941 | dBc | fast_hot | -70.776 | -64.941 | met on the schematic (stretch) |
-| least saturation margin of any device, at every corner | at least 0 | -13.027 | mV | fast_hot | -13.027 | 45.439 | missed on the schematic |
-| output within 5 mV of VREF after VIN returns from 0.3 V and 2.1 V, 10 us each, IY/IX = 1 | at most 20 | 6.9278 | us | slow_cold | 4.7887 | 6.9278 | met on the schematic |
-| model corner frequency at IY/IX = 1, typical | at least 190, at most 210 | 200.46 | kHz | tt | 200.46 | 200.46 | met on the schematic |
-| model Q against the transistors, worst over IY/IX 0.1 to 1 | at most 1 | 0.029071 | % | slow_cold | 0.014225 | 0.029071 | met on the schematic |
+| largest npn collector-emitter voltage at 3.6 V, 105 C | at most 1.5 | 0.55922 | V | fast_hot | 0.55922 | 0.55922 | met on the schematic |
+| 10 mV step overshoot of the filter output at IY/IX = 1, where excess phase is largest | at most 10 | 5.3857 | % | fast_hot | 4.0083 | 5.3857 | met on the schematic |
+| phase margin of each local feedback loop in the OTA (follower loops, VB servo) | at least 45 | 52.874 | deg | fast_hot | 52.874 | 55.207 | met on the schematic |
+| output within 5 mV of its final value after the supply ramp ends, IY/IX = 1 | at most 50 | 5.8072 | us | slow_cold | 2.7888 | 5.8072 | met on the schematic |
+| model corner frequency against the transistors at IY/IX = 1 | at most 5 | 0.043951 | % | fast_hot | 0.021662 | 0.043951 | met on the schematic |
+| THD for 0.4 Vpp differential input at 10 kHz, IY/IX = 1, from the model | at most -50 | -59.556 | dBc | fast_hot | -62.389 | -59.556 | met on the schematic (stretch) |
+| least saturation margin of any device, at every corner | at least 0 | -0.402 | mV | fast_hot | -0.402 | 45.439 | missed on the schematic |
+| corner frequency tracks IY/IX from 0.1 to 1, against IY/IX = 1, at 3.0 and 3.6 V and -40 and 105 C | at most 3 | 1.9326 | % | slow_cold temp=-40 vdd=3.6 | 0.13573 | 1.9326 | met on the schematic |
+| output within 5 mV of VREF after VIN returns from 0.3 V and 2.1 V, 10 us each, IY/IX = 1 | at most 20 | 7.0599 | us | slow_cold | 4.911 | 7.0599 | met on the schematic |
+| model corner frequency at IY/IX = 1, typical | at least 190, at most 210 | 200.43 | kHz | tt | 200.43 | 200.43 | met on the schematic |
+| model Q against the transistors, worst over IY/IX 0.1 to 1 | at most 1 | 0.0087546 | % | slow_cold | 0.0048918 | 0.0087546 | met on the schematic |
 
-`signoff run signoff/ota.toml` judges the drawn OTA alone: the kit's DRC, LVS (614 devices and
+`signoff run signoff/ota.toml` judges the drawn OTA alone: the kit's DRC, LVS (609 devices and
 7 ports), extraction and the lin bench on the extracted OTA at the three corners. It ended
 SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| OTA output current departs from its best-fit line over +-0.3 V differential input | at most 2 | 0.087088 | % | fast_hot | 0.067643 | 0.087088 | met |
+| OTA output current departs from its best-fit line over +-0.3 V differential input | at most 2 | 0.21399 | % | fast_hot | 0.14198 | 0.21399 | met |
 
 The crossings of process, temperature, supply and passives are in the crossing records
 (doc/crossings.rst), the offset and filter spread over mismatch in the mismatch records
@@ -90,7 +94,7 @@ The crossings of process, temperature, supply and passives are in the crossing r
 layout record (doc/layout.rst), and the model's THD against a transient of the filter on
 transistors at tt, slow_cold and fast_hot in the THD record (doc/thd.rst).
 
-![The drawn OTA, 179 by 602 um, from layout/ota.py: the npn13G2 gain-cell array at the top,
+![The drawn OTA, 173 by 651 um, from layout/ota.py: the npn13G2 gain-cell array at the top,
 the output mirrors at the bottom](doc/ota_layout.png)
 
 ## Fully differential filter (biquad_fd)
@@ -145,24 +149,25 @@ that filter power and moved its mismatch draws (design failure note on the share
 
 ### Results of biquad_fd
 
-The table below is the spec/table.md of the whole run `signoff run signoff/biquad_fd.toml` on
-commit 3a141e1, with every block on its schematic and estimated wire loads. It ended SIGNOFF
+The table below is the spec/table.md of the whole run `signoff run signoff/biquad_fd.toml -j 2`
+on commit b62517d, with every block on its schematic and estimated wire loads. It ended SIGNOFF
 OPEN: 17 of the 19 judged rows were met, the other two stand on the pending list, and the two
 named faults (c2_half_fd on fc_typical, cmfb_swapped on startup_common_mode) were each caught.
-The pending rows are the model row, since the model covers the single-ended filter only, and
-our own headroom_every_corner, missed at fast_hot by 14.9 mV in the core's output-mirror
-cascode MP4C, as in the single-ended filter. The stretch row thd has no bench yet for the same
-reason as the model row. The startup row reads 0 us because the nominal circuit's differential
-output stays at zero through the supply ramp; the common mode after start-up is held by our own
-row startup_common_mode. In the loop row the common-mode loops read 62.9, 70.6 and 52.1 deg
-(N1) and 76.6, 80.3 and 70.9 deg (VOUT) at tt, slow_cold and fast_hot; the VB servo sets the
-worst. The last five rows are our own.
+The pending rows are the model row, since the model covers the single-ended filter only, and our
+own headroom_every_corner, missed at fast_hot by 14.9 mV in the output-mirror cascode MP4C of
+ota_fd, which keeps the wide-swing mirrors that the single-ended OTA has left. The ac bench
+reads the -3 dB point on 200 points a decade, as in the single-ended filter. The stretch row thd
+has no bench yet for the same reason as the model row. The startup row reads 0 us because the
+nominal circuit's differential output stays at zero through the supply ramp; the common mode
+after start-up is held by our own row startup_common_mode. In the loop row the common-mode loops
+read 62.9, 70.6 and 52.1 deg (N1) and 76.6, 80.3 and 70.9 deg (VOUT) at tt, slow_cold and
+fast_hot; the VB servo sets the worst. The last five rows are our own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Butterworth corner of the differential response at IY/IX = 1, typical | at least 190, at most 210 | 200.48 | kHz | tt | 200.48 | 200.48 | met on the schematic |
-| Q of the differential response departs from 0.7071 over IY/IX 0.1 to 1 | at most 5 | 2.1521 | % | fast_hot | 0.95365 | 2.1521 | met on the schematic |
-| corner frequency tracks IY/IX from 0.1 to 1, against IY/IX = 1 | at most 3 | 2.1506 | % | slow_cold | 0.63013 | 2.1506 | met on the schematic |
+| Butterworth corner of the differential response at IY/IX = 1, typical | at least 190, at most 210 | 200.54 | kHz | tt | 200.54 | 200.54 | met on the schematic |
+| Q of the differential response departs from 0.7071 over IY/IX 0.1 to 1 | at most 5 | 2.1402 | % | fast_hot | 0.95497 | 2.1402 | met on the schematic |
+| corner frequency tracks IY/IX from 0.1 to 1, against IY/IX = 1 | at most 3 | 2.2363 | % | slow_cold | 0.72425 | 2.2363 | met on the schematic |
 | OTA differential output current departs from its best-fit line over +-0.3 V differential input | at most 2 | 0.060392 | % | fast_hot | 0.010022 | 0.060392 | met on the schematic |
 | Gm*Rs*IX/IY from -40 to 105 C, against its 27 C value | at most 3 | 0.37267 | % | fast_hot | 0.09368 | 0.37267 | met on the schematic |
 | supply rejection, -20 log10 \|vout_d/vdd\| at 1 MHz with unity passband gain, IY/IX = 1, on each of 30 mismatch samples | at least 30 | 80.053 | dB | fast_hot sample 4 | 80.053 | 102.33 | met on the schematic |
