@@ -10,9 +10,9 @@ XCORE VDD VSS INP INN IXI IYI S1 S2 A B T VB G3 G4 NY NI NNB ota_core
 * XCS gives Gm a lead of w Rs Cs, 2.9 deg at 200 kHz (1.02 pF). It cancels the part of the excess
 * phase that grows with fc (IX-biased poles, the large output mirrors short of weak inversion at
 * IY = 10 uA), so Q no longer rises with fc and the corner tracks IY/IX.
-* ota needs 1.56 pF, but this OTA has no MN5/MN6 mirror and lags 1.3 to 1.7 deg less at 200 kHz.
-* 1.02 pF centres Gm's phase at 200 kHz, IY/IX = 1, over slow_cold and fast_hot where the schematic
-* of ota centres it, near -0.8 deg (doc/failures/fd-lead-capacitor.rst).
+* This OTA has no MN5/MN6 mirror and keeps the wide-swing output mirrors that ota has left, so its
+* lead is its own: 1.02 pF centres Gm's phase at 200 kHz, IY/IX = 1, over slow_cold and fast_hot,
+* near -0.8 deg (design failure note on the lead capacitor of ota_fd).
 * RCS1 and RCS2 take XCS off S1 and S2 above about 4 MHz, where it slowed the follower loops to a
 * 41 deg margin at slow_cold.
 XRCS1 S1 CSA VSS rppd w=0.5u l=38.5u b=0 $ 20 kOhm
