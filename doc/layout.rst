@@ -130,7 +130,7 @@ and then ``tools/wirecap.py``, which sums the capacitance on the gain-cell nets,
 included. signoff/ota.toml signs off on that file (``extracted``), and signoff accepted it
 as matching the schematic with at least half of Magic's capacitance.
 
-Wire capacitance from the extracted layout (``make extract`` on commit 921fd75):
+Wire capacitance from the extracted layout (``make extract`` on commit 2b4fe1b):
 
 .. list-table::
    :header-rows: 1
@@ -204,8 +204,8 @@ failure note on the follower loops with the input-pair wells gives the cause and
 Checks
 ------
 
-``signoff run signoff/ota.toml -j 2``, after ``make extract``, ended SIGNOFF PASS on commit
-921fd75, with 140 s in its checks: the kit's DRC found no violation, LVS matched 609 devices and
+``signoff run signoff/ota.toml -j 1``, after ``make extract``, ended SIGNOFF PASS on commit
+2b4fe1b, with 236 s in its checks: the kit's DRC found no violation, LVS matched 609 devices and
 7 ports on 112,730 um2, and the lin row held on the extracted layout at every corner. The bias block and the bench's idle loads stay schematic in that deck.
 
 .. list-table::

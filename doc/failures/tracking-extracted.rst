@@ -172,7 +172,8 @@ at IY/5. M3O, M4O and M6 then sit within 3 mV of their diodes' gates at every co
 mirrors copy at equal Vds. A scratch trial without the replicas, its output cascodes on the old
 biases, read a mean offset of about 4 mV from the Vds of MP3O and MN6 against their diodes.
 
-Two drawn versions ran whole (extracted layout, make mismatch for the offset):
+The sizes before and the two drawn versions ran whole (extracted layout, make mismatch for the
+offset):
 
 .. list-table::
    :header-rows: 1
@@ -192,8 +193,8 @@ Two drawn versions ran whole (extracted layout, make mismatch for the offset):
    * - W/L 120 and 40, 359 and 399 um2
      - 0.82 pF
      - 1.56 / 3.10
-     - 1.77 (ss, 3.6 V, -40 C), commit 7e98534
-     - 5.26 (commit d68d578)
+     - 1.77 (ss, 3.6 V, -40 C)
+     - 5.26
      - offset over the plan's 5.0 mV; split by device group (100 scratch samples), MN5 and MN6
        gave 2.92 mV of it at gm/ID 27 and 0.5 uA, the PMOS mirrors 2.47 mV and the core 3.89 mV
    * - W/L 120 and 100, 550 and 942 um2 (kept)
@@ -202,6 +203,9 @@ Two drawn versions ran whole (extracted layout, make mismatch for the offset):
      - 1.93 (ss, 3.6 V, -40 C), commit 921fd75
      - MISMATCH_KEPT
      - every row met but headroom_every_corner
+
+The second version was not kept, and neither its commit nor its run folders are; its figures are
+as read at the time.
 
 MP3, MP3O, MP4 and MP4O are 256.8 um by 2.14 um and MN5 and MN6 307 um by 3.07 um, XCS is
 25.4 um square, and C1 and C2 are units of 48.41 and 48.84 um square, set for 200 kHz and a Q
