@@ -27,7 +27,7 @@ that this rule gives them.
        The Q3/Q4 cascodes and the output mirrors run near weak inversion, and a lead capacitor
        across Rs (0.97 pF as drawn) cancels the lag that grows with fc.
      - rows fc_typical, fc_tracking, q_every_corner (ac bench); gm bench prints Gm phase at
-       20 and 200 kHz (tt, extracted, commit 921fd75: -2.23 deg at IY/IX = 0.1 and 20 kHz,
+       20 and 200 kHz (tt, extracted, commit 6b70628: -2.23 deg at IY/IX = 0.1 and 20 kHz,
        -2.19 deg at 1 and 200 kHz). Row model_fc (model bench), whose model carries the fitted
        lag of Gm.
    * - R2
@@ -87,7 +87,7 @@ that this rule gives them.
        worse figure. Our own row headroom_every_corner judges the op bench at every corner,
        not only at slow_cold. It is pending at fast_hot, where the diode-connected Q2 (not the
        sinks) reads 0.40 mV under the bench's 0.4 V of Vce (op bench, extracted OTA, whole run
-       on commit 921fd75).
+       on commit 2b4fe1b).
      - row gm_linearity (lin bench, both ratios); rows headroom and headroom_every_corner
        (op bench, six points at each corner)
    * - C2

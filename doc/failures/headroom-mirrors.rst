@@ -85,7 +85,7 @@ tracking on the extracted OTA), and their diode-side cascodes MP3C, MP4C and MN5
 the lower Vsg would have closed, are gone. The diodes now set their own Vds, and the output
 cascodes' gates come from replicas of the mirror and its cascode at a current that follows IY,
 so each output device copies at its diode's Vds at every IY and corner. The op bench on the
-extracted OTA (whole run of signoff/biquad.toml on commit 921fd75) finds every device of the
+extracted OTA (whole run of signoff/biquad.toml on commit 2b4fe1b) finds every device of the
 output stage at least 78 mV inside saturation at the three corners (the diode MN5 at fast_hot),
 and no MOS short of it anywhere. The row still misses there by 0.40 mV, at the diode-connected
 Q2 of X4, whose Vce is its Vbe, 0.3996 V against the bench's 0.4 V, at VIN = 1.5 V and

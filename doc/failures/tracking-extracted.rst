@@ -200,7 +200,7 @@ offset):
    * - W/L 120 and 100, 550 and 942 um2 (kept)
      - 0.97 pF
      - 1.84 / 3.51
-     - 1.93 (ss, 3.6 V, -40 C), commit 921fd75
+     - 1.93 (ss, 3.6 V, -40 C), commit 2b4fe1b
      - MISMATCH_KEPT
      - every row met but headroom_every_corner
 
@@ -213,7 +213,7 @@ near 0.7071 at tt. Of the growth that is left, the output mirrors give 0.96 deg 
 1.56 deg at fast_hot; the rest is IX-biased and slows with temperature, so at every process
 tracking reads highest cold and lowest hot.
 
-The whole run of signoff/biquad.toml on commit 921fd75 (extracted layout) read:
+The whole run of signoff/biquad.toml on commit 2b4fe1b (extracted layout) read:
 
 .. list-table::
    :header-rows: 1
@@ -238,6 +238,32 @@ The whole run of signoff/biquad.toml on commit 921fd75 (extracted layout) read:
      - 162.1
      - 257.6
      -
+
+Row fc_tracking_crossings of the same run, at each crossing of supply and temperature (%):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process and passives
+     - -40 C, 3.0 V
+     - -40 C, 3.6 V
+     - 105 C, 3.0 V
+     - 105 C, 3.6 V
+   * - tt, typical
+     - 0.92
+     - 0.97
+     - 0.23
+     - 0.14
+   * - ss, wcs
+     - 1.89
+     - 1.93
+     - 1.04
+     - 1.14
+   * - ff, bcs
+     - 0.36
+     - 0.29
+     - 1.86
+     - 1.67
 
 The new mirrors also cleared the output-mirror headroom miss at fast_hot (see the note on
 output-mirror headroom), and the offset row read -16.50 to 14.93 mV at mean +- 3 sigma on its 30

@@ -39,8 +39,8 @@ caveats, with plots of each.
 ## Results
 
 The tables below are the spec/table.md of one whole sign-off run on each configuration:
-`signoff run signoff/biquad.toml -j 5` and `signoff run signoff/ota.toml -j 2` on commit
-921fd75.
+`signoff run signoff/biquad.toml -j 3` and `signoff run signoff/ota.toml -j 1` on commit
+2b4fe1b.
 In `signoff run signoff/biquad.toml` every row runs on the filter with four copies of the drawn
 OTA, extracted with its wire capacitance and selft=0 on each npn13G2 (`make extract`); only the
 bias block, which has no layout, runs on its schematic with estimated wire loads. signoff's status
