@@ -19,16 +19,16 @@ t = 0 for 40 us, VIN at 0.9 V and IY/IX = 1:
    * - 0
      - 0.730 V
    * - 2 us
-     - 0.851 V
+     - 0.850 V
    * - 10 us
      - 0.9005 V
    * - 40 us
-     - 0.9007 V, 0.74 mV from VIN, with N1 at 1.200 V
+     - 0.9007 V, 0.73 mV from VIN, with N1 at 1.200 V
 
 These figures come from ``signoff sim build/latch/latch.toml latch --corner slow_cold`` (the
 configuration that tools/latch.py derives from signoff/biquad.toml, ``make latch`` on commit
-6fe9564) on the filter with four extracted OTAs, whose netlists are those of commit 7e98534. The
-output leaves 0.73 V at once and settles as the filter does after a step, so the second solution
-was an artefact of the solver, not a latch, and the circuit needs no change. The nodesets stay
+d280791) on the filter with four extracted OTAs. The output leaves 0.73 V at once and settles
+as the filter does after a step, so the second solution was an artefact of the solver, not a
+latch, and the circuit needs no change. The nodesets stay
 in the op bench so that its figures come from the intended solution without gmin stepping from a
 wrong start.
