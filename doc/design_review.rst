@@ -168,7 +168,7 @@ that this rule gives them.
      - A capacitor from each of S1 and S2 to VSS in a copy of the extracted OTA (``make
        nwell``); RF and RC went to 25 kOhm and RCF to 180 kOhm (design failure note on the
        follower loops with the input-pair wells).
-     - ``make nwell`` on commit 13888c0, loop and ac benches at the three corners with
+     - ``make nwell`` on commit d280791, loop and ac benches at the three corners with
        50 fF and with 80 fF per node (OTA layout record); the test of ``tools/nwell.py``
    * - M1
      - The transistors' HD2 is dynamic (tt, 10 kHz: -68.6 dBc against the model's -83.6 dBc;

@@ -167,9 +167,8 @@ well-to-substrate junction, so the extracted netlist leaves it out. The kit's dd
 gives 25 fF per half-well at 1.5 V reverse bias, below the lowest source voltage, and 38 fF at
 zero bias. ``make nwell`` adds a capacitor from each of S1 and S2 to VSS in a copy of the
 extracted OTA (50 fF, and 80 fF with ``--per-node-ff 80``) and runs the loop and ac benches at
-the three corners. On commit 13888c0, whose netlists are those of commit 7e98534, it read
-(follower loops, the least of the two; the servo is unchanged by the wells; tracking on the ac
-bench's grid of 200 points a decade):
+the three corners. On commit d280791 it read (row loop_margin, the least of the OTA's loops;
+tracking on the ac bench's grid of 200 points a decade):
 
 .. list-table::
    :header-rows: 1
@@ -181,20 +180,20 @@ bench's grid of 200 points a decade):
      - Tracking, 50 fF (%)
      - Tracking, 80 fF (%)
    * - tt
-     - 52.5
-     - 49.7
-     - 0.62
-     - 0.71
+     - 51.4
+     - 48.7
+     - 0.66
+     - 0.75
    * - slow_cold
-     - 56.1
-     - 53.2
-     - 1.87
-     - 1.95
+     - 55.0
+     - 52.2
+     - 2.03
+     - 2.11
    * - fast_hot
-     - 49.9
-     - 47.2
-     - 1.34
-     - 1.24
+     - 48.8
+     - 46.3
+     - 1.50
+     - 1.39
 
 Every loop keeps the specification's 45 deg, and tracking its 3 % even at the zero-bias bound.
 
