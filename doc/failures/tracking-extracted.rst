@@ -106,7 +106,7 @@ tests/test_measure.py). The bench now sweeps 200 points a decade from 100 Hz, wh
 within 0.005 %, and our own row fc_tracking_crossings judges tracking at every crossing of
 3.0 and 3.6 V with -40 and 105 C at each corner. On the netlists of commit 7ccfc8f (extracted
 layout, ``signoff sim signoff/biquad.toml ac --corner CORNER`` with the benches of commit
-f050b04) the filter read:
+39b270c) the filter read:
 
 .. list-table::
    :header-rows: 1
