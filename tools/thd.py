@@ -586,6 +586,24 @@ def source_figures(runs, key, names):
     return figures, record.get("commit") or "-"
 
 
+STATIC_EQUAL_DB = 3.0  # static HD2 of the two drives, nearer than this, cancels in the filter
+
+
+def static_words(runs, corner="tt"):
+    """The sentence on how far the static HD2 of INP and INN cancels, from the extracted OTA's tran plans at 10 kHz."""
+    found = {}
+    for drive in ("inp", "inn"):
+        figures, _ = source_figures(runs, f"{corner}/extracted_hd2_tran_{drive}_10k", ("hd2_static_dbc",))
+        if figures is None:
+            return "the static parts of the two drives are missing at this corner, so how far they cancel is not read."
+        found[drive] = figures["hd2_static_dbc"]
+    if abs(found["inp"] - found["inn"]) < STATIC_EQUAL_DB:
+        return "the static parts cancel in the filter and the dynamic parts add."
+    return (f"they cancel in the filter only as far as they are equal, and at {corner} they are not ({found['inp']:.1f} "
+            f"dBc on INP against {found['inn']:.1f} dBc on INN), so the filter keeps a static second harmonic beside "
+            "the dynamic parts, which add.")
+
+
 def source_section(runs, problems):
     """The record's lines on the source of the dynamic second harmonic, from make hd2-source's runs."""
     out = paragraph(
@@ -625,12 +643,13 @@ def source_section(runs, problems):
     out += paragraph(
         "The runs on the extracted OTA show the source. Its delay moves with vd with one sign on both drives, and "
         "the dynamic parts lie in phase on INP and INN (about -90 deg against the fundamental) while the static "
-        "parts lie 180 deg apart: the static parts cancel in the filter and the dynamic parts add. From 10 kHz to "
+        f"parts lie 180 deg apart: {static_words(runs)} From 10 kHz to "
         "2.5 kHz the dynamic parts fall by 12 dB, in proportion to the frequency. The mechanism is the output fold. "
         "The i4 branch reaches OUT through the NMOS mirror MN5 and MN6, one mirror more than i3. A mirror's delay "
         "falls as its current rises, and i4 falls as i3 rises, so the OTA's delay moves with vd by the difference "
         "of the two paths' delays. The run fast_nmos_mirror, on a copy of ip/ota.sp whose MN5 and MN6 are made "
-        "fast (W/L 6u/2u), takes the skew and the dynamic part away and leaves the static part. Doubling the VB "
+        "fast (W/L 100u/1u, short of weak inversion), takes the skew and the dynamic part away and leaves a static "
+        "part of its own (table above). Doubling the VB "
         "servo's Miller capacitor (slow_servo) or loading A and B with 0.3 pF each (cap_ab) leaves the skew as on "
         "the schematic OTA, so neither the servo nor the gain-cell diodes are the source. The model carries the "
         "skew of each drive, fitted by the model bench from Gm's phase at five DC inputs at its corner; the "
@@ -702,7 +721,8 @@ def document(results, step, tolerance, source=None):
     out += source_section(source, problems if source else [])
     out += paragraph(
         "The model is not static. Each OTA is a fitted Gm(vd) with its excess and the skew of its delay, in the loop "
-        "with C1 and C2. At DC the even terms of X1 and X4 cancel; at any other frequency VOUT lags VIN and leaves a "
+        "with C1 and C2. At DC the even terms of X1 and X4 cancel as far as their fitted curves are alike; at any "
+        "other frequency VOUT lags VIN and leaves a "
         "residue of that cancellation, and the skew adds a second harmonic in proportion to the frequency. The "
         "transistors' DC transfer and their transient at a quarter of the frequency show how their THD grows with "
         "the frequency, beside the model's.")
