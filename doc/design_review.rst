@@ -131,13 +131,12 @@ that this rule gives them.
      - The extraction redraws the offset samples, so the met offset row could fail on a fresh
        set of 30 with no physical change.
      - serious
-     - The output mirrors went to 1.6 times their first gate area, which brought the sigma at
-       IY/IX = 0.1 near the plan's 5.0 mV budget, and RF and RC at 25 kOhm within it; larger
-       mirrors missed tracking on the extracted OTA (design failure notes on the offset budget
-       and on extracted tracking).
-     - row offset on the extracted OTA; ``make mismatch`` on commit 3850fb8, 300
-       samples at IY/IX = 0.1: sigma 4.84 mV on the schematic and 4.98 mV on the
-       extracted OTA (mismatch records)
+     - The output mirrors run near weak inversion at 550 um2 (PMOS) and 942 um2 (NMOS), which
+       holds the sigma at IY/IX = 0.1 near the plan's 5.0 mV budget; at 359 and 399 um2 it read
+       5.26 mV (design failure notes on the offset budget and on tracking on the extracted OTA).
+     - row offset on the extracted OTA; ``make mismatch`` on commit 6b70628, 300
+       samples at IY/IX = 0.1: sigma 4.88 mV on the extracted OTA, within the budget, and
+       5.01 mV on the schematic, 0.2 % over it (mismatch records)
    * - D5
      - A substrate-tie row left out of the HBT array passes the kit's DRC, whose LU.b counts
        the npn13G2 cells' uncontacted rings as ties.

@@ -201,7 +201,7 @@ offset):
      - 0.97 pF
      - 1.84 / 3.51
      - 1.93 (ss, 3.6 V, -40 C), commit 2b4fe1b
-     - MISMATCH_KEPT
+     - 4.88 (commit 6b70628; 5.01 on the schematic OTA)
      - every row met but headroom_every_corner
 
 The second version was not kept, and neither its commit nor its run folders are; its figures are
