@@ -149,8 +149,8 @@ that filter power and moved its mismatch draws (design failure note on the share
 
 ### Results of biquad_fd
 
-The table below is the spec/table.md of the whole run `signoff run signoff/biquad_fd.toml -j 2`
-on commit b62517d, with every block on its schematic and estimated wire loads. It ended SIGNOFF
+The table below is the spec/table.md of the whole run `signoff run signoff/biquad_fd.toml -j 1`
+on commit 2b4fe1b, with every block on its schematic and estimated wire loads. It ended SIGNOFF
 OPEN: 17 of the 19 judged rows were met, the other two stand on the pending list, and the two
 named faults (c2_half_fd on fc_typical, cmfb_swapped on startup_common_mode) were each caught.
 The pending rows are the model row, since the model covers the single-ended filter only, and our
