@@ -607,8 +607,8 @@ def static_words(runs, corner="tt"):
 def source_section(runs, problems):
     """The record's lines on the source of the dynamic second harmonic, from make hd2-source's runs."""
     out = paragraph(
-        "The transistors' HD2 grows in proportion to the frequency and lies 90 deg from the static term, so it comes "
-        "from a delay or a charge that is even in vd and does not cancel between X1 (driven on INP) and X4 (driven on "
+        "Beside its static term, the transistors' HD2 has a part that grows in proportion to the frequency and lies "
+        "90 deg from the static term, so it comes from a delay or a charge that is even in vd and does not cancel between X1 (driven on INP) and X4 (driven on "
         "INN). `make hd2-source` (tools/hd2_source.py) finds it on one OTA with the bias block at IY/IX = 1 and OUT "
         "held at VREF. Its gm plan reads Gm's delay at 10 kHz at DC inputs across +-0.3 V, and gives the delay's "
         "skew, its slope in vd about zero. Its tran plans drive a 0.2 V sine on INP or on INN and part the output "

@@ -290,7 +290,7 @@ the module's docstring), and each OTA's input-referred noise. The excess is a ze
 fitted to the complex Gm of one OTA from a third to three times each IY/IX's corner, so that it
 carries |Gm| as well as its phase there. Each OTA's delay also moves with vd, through the NMOS
 mirror that the i4 branch passes and i3 does not, and the model carries that skew for each drive,
-since it sets the filter's second harmonic at any frequency but DC. The model bench (`signoff sim signoff/biquad.toml model
+since it adds to the filter's second harmonic at any frequency but DC. The model bench (`signoff sim signoff/biquad.toml model
 --corner tt`) fits its parameters from block simulations at its corner, writes them to
 model_params.json in its run folder, and compares the model with the filter's ac on transistors
 at each fitted IY/IX (0.1, 0.2, 0.5 and 1). Among its figures:
