@@ -174,7 +174,7 @@ that this rule gives them.
        -79.3 dBc at 2.5 kHz) and the model did not carry it.
      - minor
      - ``make hd2-source`` found the source on one extracted OTA with OUT held: Gm's delay moves
-       with vd (22.9 ns/V on INP, 36.0 ns/V on INN at tt) through the i4 branch's NMOS mirror,
+       with vd (21.7 ns/V on INP, 35.7 ns/V on INN at tt) through the i4 branch's NMOS mirror,
        which i3 does not pass. The model carries each drive's delay skew, fitted by the model bench
        at its corner. Circuit cures were tried and not taken (design failure note on the model's
        THD against the transistors).

@@ -60,3 +60,17 @@ also need the drawn OTA redrawn and extracted again. So the transistors stay at 
 (the goal was -75 dBc), and the model now predicts that figure. A cure that holds tracking would
 go with the work on corner tracking (see the note on corner tracking), where the excess phase at
 low IY/IX is what sets the margin.
+
+With the output mirrors near weak inversion
+-------------------------------------------
+
+The output mirrors have since gone near weak inversion and lost their diode-side cascodes, for
+corner tracking (see the note on tracking on the extracted OTA). The filter's HD2 is now mostly
+static: on four extracted OTAs at tt its DC transfer gives -62.2 dBc, its transient -62.2 dBc at
+2.5 kHz and -61.5 dBc at 10 kHz (THD record, transistor runs on commits 2b4fe1b and 575fce2;
+at DC and 10 kHz -62.6 and -62.4 dBc at slow_cold, -61.1 and -59.7 dBc at fast_hot). One OTA with OUT held shows the
+static term: -64.2 dBc driven on INP and -76.1 dBc on INN at tt, against -74.0 and -71.8 dBc
+before, so the static parts of X1 and X4 no longer cancel; the dynamic parts are as before
+(-76.0 and -72.2 dBc). We have not run a variant that separates the source of the static term.
+The model fits each drive's DC curve, so it follows: within 0.1 dB of the transistors at 10 kHz
+at each of the three corners. The stretch row reads -59.6 dBc at its worst (fast_hot), against -50 dBc.

@@ -55,7 +55,8 @@ points a decade, and our own row fc_tracking_crossings holds corner tracking at 
 of 3.0 and 3.6 V with -40 and 105 C, 1.93 % at worst (ss, 3.6 V, -40 C); see the design failure
 note on tracking on the extracted OTA. The model rows are met at every corner: the model's fc
 lies within 0.05 % and its Q within 0.01 % of the transistors', and the thd stretch row reads
--59.6 dBc at its worst (THD_SENTENCE). The last five rows are our own.
+-59.6 dBc at its worst (fast_hot), within 0.1 dB of the filter's THD on transistors at 10 kHz
+at each corner (THD record). The last five rows are our own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
