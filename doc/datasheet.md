@@ -8,8 +8,8 @@ Every figure, table and plot below is read by tools/datasheet.py (`make datashee
 
 | Column | Command | Folder | Commit | Verdict | OTA in the filter |
 |---|---|---|---|---|---|
-| extracted | `signoff run signoff/biquad.toml` | build/signoff/biquad | c6f20ff | OPEN | four copies of the drawn OTA, extracted with selft=0 on each npn13G2 (make extract) |
-| schematic | `make schematic-run (signoff run build/schematic/biquad-schematic.toml)` | build/signoff/biquad-schematic | c6f20ff | FAIL | four copies of the schematic OTA with its wire-load estimates |
+| extracted | `signoff run signoff/biquad.toml` | build/signoff/biquad | 435124e | OPEN | four copies of the drawn OTA, extracted with selft=0 on each npn13G2 (make extract) |
+| schematic | `make schematic-run (signoff run build/schematic/biquad-schematic.toml)` | build/signoff/biquad-schematic | 435124e | FAIL | four copies of the schematic OTA with its wire-load estimates |
 
 In both runs the bias block runs on its schematic with its wire-load estimates. The plots come from the extracted run and, where they say so, from the model bench of that run. The schematic run gates nothing; it gives the schematic column, and its verdict is not the design's.
 
@@ -67,51 +67,52 @@ Each cell gives the worst value over the row's corners and where it was found; a
 
 | Row | Limit | Unit | Schematic | Extracted | Status |
 |---|---|---|---|---|---|
-| Butterworth corner at IY/IX = 1, typical | at least 190, at most 210 | kHz | 199.03 at tt | 200.56 at tt | met |
-| Q departs from 0.7071 over IY/IX 0.1 to 1 | at most 5 | % | 3.5854 at slow_cold | 3.1589 at slow_cold | met |
-| corner frequency tracks IY/IX from 0.1 to 1, against IY/IX = 1 | at most 3 | % | 3.1703 at slow_cold, missed | 2.8647 at slow_cold | met |
-| OTA output current departs from its best-fit line over +-0.3 V differential input | at most 2 | % | 0.087207 at fast_hot | 0.087088 at fast_hot | met |
-| Gm*Rs*IX/IY from -40 to 105 C, against its 27 C value | at most 3 | % | 0.38701 at fast_hot | 0.38972 at fast_hot | met |
-| supply rejection, -20 log10 \|vout/vdd\| at 1 MHz with unity passband gain, IY/IX = 1 | at least 30 | dB | 59.43 at fast_hot | 54.716 at fast_hot | met |
-| OTA input offset at IY/IX = 0.1, the worst end, untrimmed, mean +- 3 sigma | at least -20, at most 20 | mV | -17.41 at tt, 3sigma of 30 samples | -18.238 at tt, 3sigma of 30 samples | met |
-| supply power at IY/IX = 1, typical | at most 2.4 | mW | 1.5966 at tt | 1.5963 at tt | met |
+| Butterworth corner at IY/IX = 1, typical | at least 190, at most 210 | kHz | 199.94 at tt | 200.49 at tt | met |
+| Q departs from 0.7071 over IY/IX 0.1 to 1 | at most 5 | % | 2.8649 at fast_hot | 3.5629 at fast_hot | met |
+| corner frequency tracks IY/IX from 0.1 to 1, against IY/IX = 1 | at most 3 | % | 1.9778 at slow_cold | 1.8899 at slow_cold | met |
+| OTA output current departs from its best-fit line over +-0.3 V differential input | at most 2 | % | 0.21393 at fast_hot | 0.21399 at fast_hot | met |
+| Gm*Rs*IX/IY from -40 to 105 C, against its 27 C value | at most 3 | % | 0.35353 at fast_hot | 0.35576 at fast_hot | met |
+| supply rejection, -20 log10 \|vout/vdd\| at 1 MHz with unity passband gain, IY/IX = 1 | at least 30 | dB | 62.168 at fast_hot | 57.459 at fast_hot | met |
+| OTA input offset at IY/IX = 0.1, the worst end, untrimmed, mean +- 3 sigma | at least -20, at most 20 | mV | -16.988 at tt, 3sigma of 30 samples | -16.497 at tt, 3sigma of 30 samples | met |
+| supply power at IY/IX = 1, typical | at most 2.4 | mW | 1.563 at tt | 1.5628 at tt | met |
 | least saturation margin of any device at 3.0 V, slow, -40 C | at least 0 | mV | 45.424 at slow_cold | 45.439 at slow_cold | met |
-| largest npn collector-emitter voltage at 3.6 V, 105 C | at most 1.5 | V | 0.55876 at fast_hot | 0.55874 at fast_hot | met |
-| 10 mV step overshoot of the filter output at IY/IX = 1, where excess phase is largest | at most 10 | % | 4.815 at fast_hot | 5.1182 at fast_hot | met |
-| phase margin of each local feedback loop in the OTA (follower loops, VB servo) | at least 45 | deg | 58.271 at fast_hot | 52.987 at fast_hot | met |
-| output within 5 mV of its final value after the supply ramp ends, IY/IX = 1 | at most 50 | us | 5.857 at slow_cold | 5.8466 at slow_cold | met |
-| model corner frequency against the transistors at IY/IX = 1 | at most 5 | % | 0.044615 at fast_hot | 0.063724 at fast_hot | met |
-| THD for 0.4 Vpp differential input at 10 kHz, IY/IX = 1, from the model | at most -50 | dBc | -65.268 at fast_hot | -64.941 at fast_hot | met (stretch, gates nothing) |
-| least saturation margin of any device, at every corner | at least 0 | mV | -15.179 at fast_hot, missed | -13.027 at fast_hot, missed | missed; pending, see Caveats |
-| output within 5 mV of VREF after VIN returns from 0.3 V and 2.1 V, 10 us each, IY/IX = 1 | at most 20 | us | 6.8873 at slow_cold | 6.9278 at slow_cold | met |
-| model corner frequency at IY/IX = 1, typical | at least 190, at most 210 | kHz | 198.94 at tt | 200.46 at tt | met |
-| model Q against the transistors, worst over IY/IX 0.1 to 1 | at most 1 | % | 0.023326 at slow_cold | 0.029071 at slow_cold | met |
+| largest npn collector-emitter voltage at 3.6 V, 105 C | at most 1.5 | V | 0.55921 at fast_hot | 0.55922 at fast_hot | met |
+| 10 mV step overshoot of the filter output at IY/IX = 1, where excess phase is largest | at most 10 | % | 5.1687 at fast_hot | 5.3857 at fast_hot | met |
+| phase margin of each local feedback loop in the OTA (follower loops, VB servo) | at least 45 | deg | 58.248 at fast_hot | 52.874 at fast_hot | met |
+| output within 5 mV of its final value after the supply ramp ends, IY/IX = 1 | at most 50 | us | 5.8182 at slow_cold | 5.8072 at slow_cold | met |
+| model corner frequency against the transistors at IY/IX = 1 | at most 5 | % | 0.021789 at fast_hot | 0.043951 at fast_hot | met |
+| THD for 0.4 Vpp differential input at 10 kHz, IY/IX = 1, from the model | at most -50 | dBc | -59.693 at fast_hot | -59.556 at fast_hot | met (stretch, gates nothing) |
+| least saturation margin of any device, at every corner | at least 0 | mV | -0.4074 at fast_hot, missed | -0.402 at fast_hot, missed | missed; pending, see Caveats |
+| corner frequency tracks IY/IX from 0.1 to 1, against IY/IX = 1, at 3.0 and 3.6 V and -40 and 105 C | at most 3 | % | 2.0193 at slow_cold temp=-40 vdd=3.6 | 1.9326 at slow_cold temp=-40 vdd=3.6 | met |
+| output within 5 mV of VREF after VIN returns from 0.3 V and 2.1 V, 10 us each, IY/IX = 1 | at most 20 | us | 7.0227 at slow_cold | 7.0599 at slow_cold | met |
+| model corner frequency at IY/IX = 1, typical | at least 190, at most 210 | kHz | 199.9 at tt | 200.43 at tt | met |
+| model Q against the transistors, worst over IY/IX 0.1 to 1 | at most 1 | % | 0.0059303 at slow_cold | 0.0087546 at slow_cold | met |
 
-![OTA output current less its least-squares line over +-0.3 V, in percent of the line's output at 0.3 V (lin bench, extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff)](datasheet/linearity.png)
+![OTA output current less its least-squares line over +-0.3 V, in percent of the line's output at 0.3 V (lin bench, extracted OTA, signoff run signoff/biquad.toml, commit 435124e)](datasheet/linearity.png)
 
-*OTA output current less its least-squares line over +-0.3 V, in percent of the line's output at 0.3 V (lin bench, extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff)*
+*OTA output current less its least-squares line over +-0.3 V, in percent of the line's output at 0.3 V (lin bench, extracted OTA, signoff run signoff/biquad.toml, commit 435124e)*
 
-![Gm Rs IX/IY of one OTA at -40, 27 and 105 C (gmtemp bench, extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff)](datasheet/gmtemp.png)
+![Gm Rs IX/IY of one OTA at -40, 27 and 105 C (gmtemp bench, extracted OTA, signoff run signoff/biquad.toml, commit 435124e)](datasheet/gmtemp.png)
 
-*Gm Rs IX/IY of one OTA at -40, 27 and 105 C (gmtemp bench, extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff)*
+*Gm Rs IX/IY of one OTA at -40, 27 and 105 C (gmtemp bench, extracted OTA, signoff run signoff/biquad.toml, commit 435124e)*
 
-![Supply rejection -20 log10 |vout/vdd| against frequency (psrr bench, extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff); the row judges it at the dashed line](datasheet/psrr.png)
+![Supply rejection -20 log10 |vout/vdd| against frequency (psrr bench, extracted OTA, signoff run signoff/biquad.toml, commit 435124e); the row judges it at the dashed line](datasheet/psrr.png)
 
-*Supply rejection -20 log10 |vout/vdd| against frequency (psrr bench, extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff); the row judges it at the dashed line*
+*Supply rejection -20 log10 |vout/vdd| against frequency (psrr bench, extracted OTA, signoff run signoff/biquad.toml, commit 435124e); the row judges it at the dashed line*
 
-![Output after a 10 mV input step at IY/IX = 1 (step bench, extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff)](datasheet/step.png)
+![Output after a 10 mV input step at IY/IX = 1 (step bench, extracted OTA, signoff run signoff/biquad.toml, commit 435124e)](datasheet/step.png)
 
-*Output after a 10 mV input step at IY/IX = 1 (step bench, extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff)*
+*Output after a 10 mV input step at IY/IX = 1 (step bench, extracted OTA, signoff run signoff/biquad.toml, commit 435124e)*
 
 ## Model against transistors
 
-From the model bench of the extracted run (signoff run signoff/biquad.toml, commit c6f20ff); the transistor corner is the one that bench measures on the filter.
+From the model bench of the extracted run (signoff run signoff/biquad.toml, commit 435124e); the transistor corner is the one that bench measures on the filter.
 
 | Corner | fc at IY/IX = 1, model (kHz) | fc, model against transistors (%) | Q at IY/IX = 1, model | output noise, model (uV rms) | THD, model (dBc) |
 |---|---|---|---|---|---|
-| tt | 200.46 | 0.048077 | 0.69531 | 145.05 | -68.494 |
-| slow_cold | 161.68 | 0.037423 | 0.68496 | 135.82 | -70.776 |
-| fast_hot | 257.51 | 0.063724 | 0.71758 | 157.62 | -64.941 |
+| tt | 200.43 | 0.029901 | 0.70772 | 164.29 | -61.411 |
+| slow_cold | 162.06 | 0.021662 | 0.6959 | 157.36 | -62.389 |
+| fast_hot | 257.48 | 0.043951 | 0.73176 | 174.97 | -59.556 |
 
 The model bench at tt describes these figures as follows:
 
@@ -122,34 +123,34 @@ The fitted OTA and the filter's capacitors at each corner, as the model bench pr
 
 | Corner | OTA Gm at IY/IX = 1 (uS) | gain-cell beta | Gm error from finite beta (%) | OTA excess delay (ns) | C1 (pF) | C2 (pF) |
 |---|---|---|---|---|---|---|
-| tt | 25.176 | 540.92 | 0.36838 | 14.045 | 14.379 | 29.258 |
-| slow_cold | 23.096 | 547.7 | 0.36384 | -7.3035 | 15.787 | 32.06 |
-| fast_hot | 27.594 | 669.41 | 0.29788 | 38.194 | 12.972 | 26.456 |
+| tt | 25.099 | 540.94 | 0.36836 | 29.724 | 14.344 | 29.794 |
+| slow_cold | 23.026 | 547.72 | 0.36382 | 12.195 | 15.751 | 32.651 |
+| fast_hot | 27.49 | 669.5 | 0.29784 | 50.921 | 12.938 | 26.938 |
 
 The model over IY/IX against the ac bench of the same run:
 
 | Corner | IY/IX | fc, model (kHz) | fc, transistors (kHz) | fc, model against transistors (%) | Q, model | Q, transistors |
 |---|---|---|---|---|---|---|
-| tt | 0.1 | 20.185 | 20.186 | -0.00 | 0.71415 | 0.71415 |
-| tt | 0.2 | 40.442 | 40.444 | -0.00 | 0.71498 | 0.71498 |
-| tt | 0.5 | 100.99 | 101.01 | -0.01 | 0.71165 | 0.71165 |
-| tt | 1 | 200.46 | 200.56 | -0.05 | 0.69531 | 0.69517 |
-| slow_cold | 0.1 | 16.637 | 16.638 | -0.00 | 0.70969 | 0.7097 |
-| slow_cold | 0.2 | 33.228 | 33.23 | -0.00 | 0.70925 | 0.70926 |
-| slow_cold | 0.5 | 82.309 | 82.316 | -0.01 | 0.70325 | 0.70324 |
-| slow_cold | 1 | 161.68 | 161.74 | -0.04 | 0.68496 | 0.68476 |
-| fast_hot | 0.1 | 25.066 | 25.067 | -0.00 | 0.72202 | 0.72203 |
-| fast_hot | 0.2 | 50.465 | 50.469 | -0.01 | 0.72546 | 0.72547 |
-| fast_hot | 0.5 | 127.5 | 127.53 | -0.02 | 0.72787 | 0.7279 |
-| fast_hot | 1 | 257.51 | 257.67 | -0.06 | 0.71758 | 0.71768 |
+| tt | 0.1 | 20.149 | 20.151 | -0.01 | 0.7139 | 0.71389 |
+| tt | 0.2 | 40.273 | 40.276 | -0.01 | 0.71398 | 0.71397 |
+| tt | 0.5 | 100.48 | 100.5 | -0.01 | 0.71298 | 0.71298 |
+| tt | 1 | 200.43 | 200.49 | -0.03 | 0.70772 | 0.70768 |
+| slow_cold | 0.1 | 16.515 | 16.515 | -0.00 | 0.70621 | 0.7062 |
+| slow_cold | 0.2 | 32.955 | 32.957 | -0.00 | 0.70578 | 0.70578 |
+| slow_cold | 0.5 | 81.858 | 81.865 | -0.01 | 0.70324 | 0.70323 |
+| slow_cold | 1 | 162.06 | 162.09 | -0.02 | 0.6959 | 0.69584 |
+| fast_hot | 0.1 | 25.326 | 25.329 | -0.01 | 0.729 | 0.729 |
+| fast_hot | 0.2 | 50.714 | 50.72 | -0.01 | 0.7301 | 0.73009 |
+| fast_hot | 0.5 | 127.43 | 127.46 | -0.02 | 0.73228 | 0.73229 |
+| fast_hot | 1 | 257.48 | 257.59 | -0.04 | 0.73176 | 0.73181 |
 
-![|H(f)| at tt and IY/IX = 0.1, 0.2, 0.5 and 1: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff, dashed: the model from the model bench of the same run](datasheet/response.png)
+![|H(f)| at tt and IY/IX = 0.1, 0.2, 0.5 and 1: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit 435124e, dashed: the model from the model bench of the same run](datasheet/response.png)
 
-*|H(f)| at tt and IY/IX = 0.1, 0.2, 0.5 and 1: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff, dashed: the model from the model bench of the same run*
+*|H(f)| at tt and IY/IX = 0.1, 0.2, 0.5 and 1: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit 435124e, dashed: the model from the model bench of the same run*
 
-![Corner frequency against IY/IX at each corner: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff, dashed: the model](datasheet/fc.png)
+![Corner frequency against IY/IX at each corner: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit 435124e, dashed: the model](datasheet/fc.png)
 
-*Corner frequency against IY/IX at each corner: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff, dashed: the model*
+*Corner frequency against IY/IX at each corner: transistors on the extracted OTA, signoff run signoff/biquad.toml, commit 435124e, dashed: the model*
 
 ### THD on transistors
 
@@ -159,132 +160,132 @@ From the record of THD of the filter on transistors against the model, [doc/thd.
 
 | Corner | Figure | Transistors (dBc) | Model (dBc) | Model minus transistors (dB) | Within 3 dB |
 |---|---|---|---|---|---|
-| tt | THD | -68.6 | -68.5 | +0.1 | within |
-| tt | HD2 | -68.6 | -68.5 | +0.1 | within |
-| tt | HD3 | -89.4 | -89.0 | +0.4 | within |
-| slow_cold | THD | -70.9 | -70.8 | +0.1 | within |
-| slow_cold | HD2 | -70.9 | -70.8 | +0.1 | within |
-| slow_cold | HD3 | -91.0 | -90.3 | +0.7 | within |
-| fast_hot | THD | -65.0 | -64.9 | +0.0 | within |
-| fast_hot | HD2 | -65.0 | -65.0 | +0.0 | within |
-| fast_hot | HD3 | -87.3 | -86.7 | +0.6 | within |
+| tt | THD | -61.5 | -61.4 | +0.1 | within |
+| tt | HD2 | -61.5 | -61.4 | +0.1 | within |
+| tt | HD3 | -88.0 | -87.1 | +0.9 | within |
+| slow_cold | THD | -62.4 | -62.4 | +0.0 | within |
+| slow_cold | HD2 | -62.4 | -62.4 | +0.0 | within |
+| slow_cold | HD3 | -90.2 | -89.5 | +0.8 | within |
+| fast_hot | THD | -59.7 | -59.6 | +0.1 | within |
+| fast_hot | HD2 | -59.7 | -59.6 | +0.1 | within |
+| fast_hot | HD3 | -85.2 | -84.1 | +1.0 | within |
 
 *Skew of one OTA's delay at IY/IX = 1, 10 kHz (make hd2-source, gm plans)*
 
 | Run | Corner | INP (ns/V) | INN (ns/V) | Commit |
 |---|---|---|---|---|
-| extracted_hd2_gm | tt | 22.9 | 36.0 | 5f27679 |
-| extracted_hd2_gm | slow_cold | 19.1 | 32.1 | 5f27679 |
-| extracted_hd2_gm | fast_hot | 27.4 | 40.5 | 5f27679 |
-| schematic_hd2_gm | tt | 26.7 | 29.7 | 5f27679 |
-| fast_nmos_mirror_hd2_gm | tt | 0.1 | 3.1 | 5f27679 |
-| slow_servo_hd2_gm | tt | 26.7 | 29.7 | 5f27679 |
-| cap_ab_hd2_gm | tt | 26.7 | 29.7 | 5f27679 |
+| extracted_hd2_gm | tt | 21.7 | 35.7 | 6b70628 |
+| extracted_hd2_gm | slow_cold | 14.3 | 28.3 | 6b70628 |
+| extracted_hd2_gm | fast_hot | 33.8 | 47.9 | d280791 |
+| schematic_hd2_gm | tt | 25.3 | 28.3 | 6b70628 |
+| fast_nmos_mirror_hd2_gm | tt | 2.1 | 5.1 | 6b70628 |
+| slow_servo_hd2_gm | tt | 25.3 | 28.3 | 6b70628 |
+| cap_ab_hd2_gm | tt | 25.3 | 28.3 | 6b70628 |
 
 *Second harmonic of one OTA's output current, 0.2 V sine, OUT held (make hd2-source, tran plans)*
 
 | Run | Corner | Static HD2 (dBc) | Dynamic HD2 (dBc) | Dynamic against the fundamental (deg) | Commit |
 |---|---|---|---|---|---|
-| extracted_hd2_tran_inp_10k | tt | -74.0 | -75.9 | -91 | 5f27679 |
-| extracted_hd2_tran_inn_10k | tt | -71.8 | -72.3 | -91 | 5f27679 |
-| extracted_hd2_tran_inp_2k5 | tt | -74.0 | -87.9 | -90 | 5f27679 |
-| extracted_hd2_tran_inn_2k5 | tt | -71.8 | -84.3 | -90 | 5f27679 |
-| extracted_hd2_tran_inp_10k | slow_cold | -70.0 | -77.6 | -91 | 5f27679 |
-| extracted_hd2_tran_inn_10k | slow_cold | -69.8 | -73.4 | -91 | 5f27679 |
-| extracted_hd2_tran_inp_10k | fast_hot | -87.0 | -74.1 | -91 | 5f27679 |
-| extracted_hd2_tran_inn_10k | fast_hot | -68.5 | -71.1 | -91 | 5f27679 |
-| schematic_hd2_tran_inp_10k | tt | -74.0 | -74.8 | -91 | 5f27679 |
-| schematic_hd2_tran_inn_10k | tt | -71.8 | -73.9 | -91 | 5f27679 |
-| fast_nmos_mirror_hd2_tran_inp_10k | tt | -74.4 | -115.7 | -90 | 5f27679 |
-| fast_nmos_mirror_hd2_tran_inn_10k | tt | -71.5 | -93.9 | -90 | 5f27679 |
+| extracted_hd2_tran_inp_10k | tt | -64.2 | -76.0 | -91 | 6b70628 |
+| extracted_hd2_tran_inn_10k | tt | -76.1 | -72.2 | -91 | 6b70628 |
+| extracted_hd2_tran_inp_2k5 | tt | -64.2 | -88.1 | -90 | 6b70628 |
+| extracted_hd2_tran_inn_2k5 | tt | -76.1 | -84.2 | -90 | 6b70628 |
+| extracted_hd2_tran_inp_10k | slow_cold | -63.2 | -79.8 | -91 | 6b70628 |
+| extracted_hd2_tran_inn_10k | slow_cold | -86.3 | -74.4 | -90 | 6b70628 |
+| extracted_hd2_tran_inp_10k | fast_hot | -63.7 | -71.9 | -91 | d280791 |
+| extracted_hd2_tran_inn_10k | fast_hot | -72.7 | -69.4 | -91 | d280791 |
+| schematic_hd2_tran_inp_10k | tt | -64.2 | -74.9 | -91 | 6b70628 |
+| schematic_hd2_tran_inn_10k | tt | -76.1 | -74.1 | -91 | 6b70628 |
+| fast_nmos_mirror_hd2_tran_inp_10k | tt | -58.1 | -95.7 | -90 | 6b70628 |
+| fast_nmos_mirror_hd2_tran_inn_10k | tt | -62.0 | -89.0 | -90 | 6b70628 |
 
 *THD by frequency, IY/IX = 1, 0.2 V amplitude*
 
 | Corner | Frequency | Transistors THD (dBc) | HD2 (dBc) | HD3 (dBc) | Model THD (dBc) | HD2 (dBc) | HD3 (dBc) |
 |---|---|---|---|---|---|---|---|
-| tt | DC | -85.0 | -85.0 | -144.8 | -84.8 | -84.8 | -119.2 |
-| tt | 2.5 kHz | -79.3 | -79.3 | -111.1 | -79.2 | -79.2 | -114.0 |
-| tt | 10 kHz | -68.6 | -68.6 | -89.4 | -68.5 | -68.5 | -89.0 |
-| tt | 40 kHz | not run | not run | not run | -57.1 | -57.8 | -65.5 |
-| slow_cold | DC | -103.7 | -103.7 | -146.3 | -102.5 | -102.5 | -126.9 |
-| slow_cold | 2.5 kHz | -82.8 | -82.8 | -115.0 | -82.7 | -82.7 | -112.5 |
-| slow_cold | 10 kHz | -70.9 | -70.9 | -91.0 | -70.8 | -70.8 | -90.3 |
-| slow_cold | 40 kHz | not run | not run | not run | -60.0 | -60.8 | -67.8 |
-| fast_hot | DC | -69.6 | -69.6 | -151.1 | -69.5 | -69.5 | -125.9 |
-| fast_hot | 2.5 kHz | -69.1 | -69.1 | -107.9 | -69.0 | -69.0 | -110.0 |
-| fast_hot | 10 kHz | -65.0 | -65.0 | -87.3 | -64.9 | -65.0 | -86.7 |
-| fast_hot | 40 kHz | not run | not run | not run | -54.6 | -55.3 | -62.9 |
+| tt | DC | -62.2 | -62.2 | -127.5 | -62.2 | -62.2 | -123.0 |
+| tt | 2.5 kHz | -62.2 | -62.2 | -110.4 | -62.2 | -62.2 | -109.0 |
+| tt | 10 kHz | -61.5 | -61.5 | -88.0 | -61.4 | -61.4 | -87.1 |
+| tt | 40 kHz | not run | not run | not run | -56.2 | -57.0 | -63.8 |
+| slow_cold | DC | -62.6 | -62.6 | -141.1 | -62.6 | -62.6 | -131.5 |
+| slow_cold | 2.5 kHz | -62.6 | -62.6 | -113.0 | -62.6 | -62.6 | -111.7 |
+| slow_cold | 10 kHz | -62.4 | -62.4 | -90.2 | -62.4 | -62.4 | -89.5 |
+| slow_cold | 40 kHz | not run | not run | not run | -60.2 | -61.3 | -67.0 |
+| fast_hot | DC | -61.1 | -61.1 | -123.5 | -61.0 | -61.0 | -123.2 |
+| fast_hot | 2.5 kHz | -61.0 | -61.0 | -105.7 | -60.9 | -60.9 | -105.1 |
+| fast_hot | 10 kHz | -59.7 | -59.7 | -85.2 | -59.6 | -59.6 | -84.1 |
+| fast_hot | 40 kHz | not run | not run | not run | -52.2 | -52.9 | -60.5 |
 
 *Numerical checks of the model, each held within 0.2 dB*
 
 | Corner | Frequency | THD (dBc) | 6 periods to settle (dB) | Step of 1/8 of the shortest time constant (dB) | Result |
 |---|---|---|---|---|---|
-| tt | 2.5 kHz | -79.21 | +0.00 | +0.00 | holds |
-| tt | 10 kHz | -68.49 | +0.00 | +0.00 | holds |
-| tt | 40 kHz | -57.09 | +0.00 | +0.00 | holds |
-| slow_cold | 2.5 kHz | -82.72 | +0.00 | +0.00 | holds |
-| slow_cold | 10 kHz | -70.78 | +0.00 | +0.00 | holds |
-| slow_cold | 40 kHz | -60.05 | +0.00 | +0.00 | holds |
-| fast_hot | 2.5 kHz | -69.03 | +0.00 | +0.00 | holds |
-| fast_hot | 10 kHz | -64.94 | +0.00 | +0.00 | holds |
-| fast_hot | 40 kHz | -54.60 | +0.00 | +0.00 | holds |
+| tt | 2.5 kHz | -62.16 | +0.00 | +0.00 | holds |
+| tt | 10 kHz | -61.41 | +0.00 | +0.00 | holds |
+| tt | 40 kHz | -56.16 | +0.00 | +0.00 | holds |
+| slow_cold | 2.5 kHz | -62.62 | +0.00 | +0.00 | holds |
+| slow_cold | 10 kHz | -62.39 | +0.00 | +0.00 | holds |
+| slow_cold | 40 kHz | -60.22 | +0.00 | +0.00 | holds |
+| fast_hot | 2.5 kHz | -60.94 | +0.00 | +0.00 | holds |
+| fast_hot | 10 kHz | -59.56 | +0.00 | +0.00 | holds |
+| fast_hot | 40 kHz | -52.20 | +0.00 | +0.00 | holds |
 
 *Numerical checks of the transient at tt, 10 kHz*
 
 | Check | Figure | Held to | Result |
 |---|---|---|---|
-| THD at half the step | -68.56 dBc, +0.00 dB | within 1 dB | holds |
-| THD at a tenth of reltol | -68.56 dBc, +0.00 dB | within 1 dB | holds |
-| THD of v(vin), the source | -154.7 dBc, 86.1 dB under v(vout) | 20 dB under v(vout) | holds |
-| THD over the window's halves | -68.56 and -68.56 dBc | within 1 dB | holds |
+| THD at half the step | -61.52 dBc, -0.00 dB | within 1 dB | holds |
+| THD at a tenth of reltol | -61.52 dBc, +0.00 dB | within 1 dB | holds |
+| THD of v(vin), the source | -162.4 dBc, 100.9 dB under v(vout) | 20 dB under v(vout) | holds |
+| THD over the window's halves | -61.52 and -61.52 dBc | within 1 dB | holds |
 
 *Runs*
 
 | Run | Corner | Command | Commit | Run time | Result |
 |---|---|---|---|---|---|
-| transistors at half the step | tt | ``signoff sim build/thd/thd.toml thd_half_step --corner tt --out build/thd/tt/tran_half -j 1`` | fc778a2 | 48.6 min | figures read |
-| transistors, four extracted OTAs | slow_cold | ``signoff sim build/thd/thd.toml thd --corner slow_cold --out build/thd/slow_cold/tran -j 1`` | fc778a2 | 27.7 min | figures read |
-| transistors at a quarter of the frequency | slow_cold | ``signoff sim build/thd/thd.toml thd_quarter --corner slow_cold --out build/thd/slow_cold/tran_quarter -j 1`` | fc778a2 | 27.4 min | figures read |
-| transistors, four extracted OTAs | fast_hot | ``signoff sim build/thd/thd.toml thd --corner fast_hot --out build/thd/fast_hot/tran -j 1`` | fc778a2 | 27.6 min | figures read |
-| transistors at a quarter of the frequency | fast_hot | ``signoff sim build/thd/thd.toml thd_quarter --corner fast_hot --out build/thd/fast_hot/tran_quarter -j 1`` | fc778a2 | 27.4 min | figures read |
-| transistors, four extracted OTAs | tt | ``signoff sim build/thd/thd.toml thd --corner tt --out build/thd/tt/tran -j 1`` | fc778a2 | 21.9 min | figures read |
-| transistors at a tenth of reltol | tt | ``signoff sim build/thd/thd.toml thd_tight_tol --corner tt --out build/thd/tt/tran_tol -j 1`` | fc778a2 | 21.3 min | figures read |
-| transistors at a quarter of the frequency | tt | ``signoff sim build/thd/thd.toml thd_quarter --corner tt --out build/thd/tt/tran_quarter -j 1`` | fc778a2 | 21.4 min | figures read |
-| DC transfer on transistors | tt | ``signoff sim build/thd/thd.toml thd_static --corner tt --out build/thd/tt/static -j 1`` | fc778a2 | 0.6 min | figures read |
-| DC transfer on transistors | slow_cold | ``signoff sim build/thd/thd.toml thd_static --corner slow_cold --out build/thd/slow_cold/static -j 1`` | fc778a2 | 0.8 min | figures read |
-| DC transfer on transistors | fast_hot | ``signoff sim build/thd/thd.toml thd_static --corner fast_hot --out build/thd/fast_hot/static -j 1`` | fc778a2 | 0.4 min | figures read |
-| model | tt | ``signoff sim build/thd/model.toml model --corner tt --out build/thd/tt/model -j 1`` | 238d14f | 3.0 min | figures read |
-| model | slow_cold | ``signoff sim build/thd/model.toml model --corner slow_cold --out build/thd/slow_cold/model -j 1`` | 238d14f | 5.3 min | figures read |
-| model | fast_hot | ``signoff sim build/thd/model.toml model --corner fast_hot --out build/thd/fast_hot/model -j 1`` | 238d14f | 2.8 min | figures read |
+| transistors at half the step | tt | ``signoff sim build/thd/thd.toml thd_half_step --corner tt --out build/thd/tt/tran_half -j 1`` | 575fce2 | 51.3 min | figures read |
+| transistors, four extracted OTAs | slow_cold | ``signoff sim build/thd/thd.toml thd --corner slow_cold --out build/thd/slow_cold/tran -j 1`` | 575fce2 | 26.2 min | figures read |
+| transistors at a quarter of the frequency | slow_cold | ``signoff sim build/thd/thd.toml thd_quarter --corner slow_cold --out build/thd/slow_cold/tran_quarter -j 1`` | 575fce2 | 26.2 min | figures read |
+| transistors, four extracted OTAs | fast_hot | ``signoff sim build/thd/thd.toml thd --corner fast_hot --out build/thd/fast_hot/tran -j 1`` | 2b4fe1b | 49.2 min | figures read |
+| transistors at a quarter of the frequency | fast_hot | ``signoff sim build/thd/thd.toml thd_quarter --corner fast_hot --out build/thd/fast_hot/tran_quarter -j 1`` | 2b4fe1b | 47.7 min | figures read |
+| transistors, four extracted OTAs | tt | ``signoff sim build/thd/thd.toml thd --corner tt --out build/thd/tt/tran -j 1`` | 2b4fe1b | 29.7 min | figures read |
+| transistors at a tenth of reltol | tt | ``signoff sim build/thd/thd.toml thd_tight_tol --corner tt --out build/thd/tt/tran_tol -j 1`` | 2b4fe1b | 29.6 min | figures read |
+| transistors at a quarter of the frequency | tt | ``signoff sim build/thd/thd.toml thd_quarter --corner tt --out build/thd/tt/tran_quarter -j 1`` | 2b4fe1b | 29.5 min | figures read |
+| DC transfer on transistors | tt | ``signoff sim build/thd/thd.toml thd_static --corner tt --out build/thd/tt/static -j 1`` | 2b4fe1b | 0.5 min | figures read |
+| DC transfer on transistors | slow_cold | ``signoff sim build/thd/thd.toml thd_static --corner slow_cold --out build/thd/slow_cold/static -j 1`` | 2b4fe1b | 1.0 min | figures read |
+| DC transfer on transistors | fast_hot | ``signoff sim build/thd/thd.toml thd_static --corner fast_hot --out build/thd/fast_hot/static -j 1`` | 2b4fe1b | 0.4 min | figures read |
+| model | tt | ``signoff sim build/thd/model.toml model --corner tt --out build/thd/tt/model -j 1`` | 2b4fe1b | 3.5 min | figures read |
+| model | slow_cold | ``signoff sim build/thd/model.toml model --corner slow_cold --out build/thd/slow_cold/model -j 1`` | 2b4fe1b | 6.4 min | figures read |
+| model | fast_hot | ``signoff sim build/thd/model.toml model --corner fast_hot --out build/thd/fast_hot/model -j 1`` | 2b4fe1b | 3.5 min | figures read |
 
 ## Mismatch
 
-![Input offset of one OTA over the 30 mismatch samples of the offset row at tt (offset bench, extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff), with the mean and mean +- 3 sigma](datasheet/offset.png)
+![Input offset of one OTA over the 30 mismatch samples of the offset row at tt (offset bench, extracted OTA, signoff run signoff/biquad.toml, commit 435124e), with the mean and mean +- 3 sigma](datasheet/offset.png)
 
-*Input offset of one OTA over the 30 mismatch samples of the offset row at tt (offset bench, extracted OTA, signoff run signoff/biquad.toml, commit c6f20ff), with the mean and mean +- 3 sigma*
+*Input offset of one OTA over the 30 mismatch samples of the offset row at tt (offset bench, extracted OTA, signoff run signoff/biquad.toml, commit 435124e), with the mean and mean +- 3 sigma*
 
-From the record of offset and filter spread over mismatch samples, [doc/mismatch.rst](mismatch.rst) (`make mismatch`, on commit 3850fb8):
+From the record of offset and filter spread over mismatch samples, [doc/mismatch.rst](mismatch.rst) (`make mismatch`, on commit 6b70628):
 
 *Input offset of one OTA (offset bench)*
 
 | IY/IX | OTA | Samples | Mean (mV) | Sigma (mV) | Mean +- 3 sigma (mV) | Least to greatest (mV) | Sets of 30 past 20 mV |
 |---|---|---|---|---|---|---|---|
-| 0.1 | extracted | 300 | -0.186 | 4.982 | -15.13 to 14.76 | -15.97 to 11.87 | 2.1 % |
-| 1 | extracted | 300 | -0.090 | 4.244 | -12.82 to 12.64 | -12.03 to 9.51 | 0.0 % |
-| 0.1 | schematic | 300 | -0.069 | 4.838 | -14.58 to 14.45 | -12.67 to 13.09 | 0.5 % |
+| 0.1 | extracted | 300 | -0.417 | 4.884 | -15.07 to 14.24 | -17.11 to 13.30 | 1.7 % |
+| 1 | extracted | 300 | -0.346 | 4.669 | -14.35 to 13.66 | -16.85 to 13.29 | 0.6 % |
+| 0.1 | schematic | 300 | -0.157 | 5.010 | -15.19 to 14.87 | -12.51 to 15.95 | 1.8 % |
 
 *Filter over 30 samples (ac bench)*
 
 | Figure | Unit | Mean | Sigma | Least to greatest | Samples past the row's limit |
 |---|---|---|---|---|---|
-| corner at IY/IX = 1 | kHz | 200.7 | 3 | 194.2 to 205.3 | 0 of 30 |
-| corner at IY/IX = 0.1 | kHz | 20.24 | 0.529 | 19.1 to 20.95 | - |
-| tracking error | % | 1.388 | 0.658 | 0.5643 to 2.976 | 0 of 30 |
-| Q at IY/IX = 1 | - | 0.697 | 0.00656 | 0.6829 to 0.709 | - |
-| Q at IY/IX = 0.1 | - | 0.716 | 0.015 | 0.6848 to 0.74 | - |
-| Q error, worst ratio | % | 2.528 | 0.91 | 1.333 to 4.659 | 0 of 30 |
-| DC gain at IY/IX = 1 | dB | 0.007658 | 0.0916 | -0.2114 to 0.1785 | - |
-| output offset, VOUT - VIN at IY/IX = 0.1 | mV | 1.254 | 10.9 | -24.72 to 21.85 | - |
+| corner at IY/IX = 1 | kHz | 200.2 | 2.48 | 194.5 to 205.9 | 0 of 30 |
+| corner at IY/IX = 0.1 | kHz | 20.1 | 0.439 | 19.04 to 21.11 | - |
+| tracking error | % | 1.063 | 0.695 | 0.1661 to 2.706 | 0 of 30 |
+| Q at IY/IX = 1 | - | 0.7074 | 0.00566 | 0.6919 to 0.7206 | - |
+| Q at IY/IX = 0.1 | - | 0.7133 | 0.0114 | 0.6806 to 0.7372 | - |
+| Q error, worst ratio | % | 1.599 | 0.959 | 0.2987 to 4.263 | 0 of 30 |
+| DC gain at IY/IX = 1 | dB | 0.01379 | 0.0998 | -0.1713 to 0.187 | - |
+| output offset, VOUT - VIN at IY/IX = 0.1 | mV | -0.5192 | 10.7 | -22.25 to 17.65 | - |
 
 ## Other records
 
@@ -294,7 +295,6 @@ From the record of offset and filter spread over mismatch samples, [doc/mismatch
 ## Caveats
 
 - The npn13G2 of the OTAs run below the Vbe range over which the kit's card is stated valid. The design review found: "The HBTs run at 4 to 140 nA, below the card's stated Vbe range" (R9). Over the op bench's points of the extracted run (VIN at VREF and VREF +- 0.3 V, IY/IX = 0.1 and 1), Vbe lies from 0.482 to 0.613 V at tt, 0.626 to 0.722 V at slow_cold and 0.299 to 0.479 V at fast_hot, against the card's 0.65 to 0.96 V. The temperature row (gm_tempco) and the offset row rest on the card below that range; read them with this caveat.
-- The absolute corner follows the spread of rppd and cap_cmim, which are not trimmed, so row fc_typical is judged at tt only. IY/IX sets the corner relative to that spread. At IY/IX = 1 the extracted run's ac bench reads 200.6 kHz at tt, 161.7 kHz at slow_cold, 257.7 kHz at fast_hot.
-- Row fc_tracking misses on the schematic OTA with its wire-load estimates (3.1703 % at slow_cold) and meets on the extracted OTA (2.8647 % at slow_cold), the view that the filter signs off on.
-- Row thd judges the model. At tt the THD record reads -68.6 dBc on transistors with four extracted OTAs against the model's -68.5 dBc, so the model lies 0.1 dB over the filter. The filter's DC transfer gives -85.0 dBc and the transient at 2.5 kHz -79.3 dBc: the filter's THD grows with frequency, and the model follows it through each OTA's delay skew; see the design failure note on the model's THD against the transistors.
-- Row headroom_every_corner is pending: -13.0 mV at fast_hot (MP4C at IY/IX = 1, VIN = 0.9 V; op bench, extracted OTA), and -11.8 mV at the crossing ff, 105 C, 3.0 V; best -11.8 mV on the schematic after three recorded attempts, given up for corner tracking; at 105 C the output mirrors have no saturation window for a cascode bias that is fixed at each IY, see the note on output-mirror headroom.
+- The absolute corner follows the spread of rppd and cap_cmim, which are not trimmed, so row fc_typical is judged at tt only. IY/IX sets the corner relative to that spread. At IY/IX = 1 the extracted run's ac bench reads 200.5 kHz at tt, 162.1 kHz at slow_cold, 257.6 kHz at fast_hot.
+- Row thd judges the model. At tt the THD record reads -61.5 dBc on transistors with four extracted OTAs against the model's -61.4 dBc, so the model lies 0.1 dB over the filter. The filter's DC transfer gives -62.2 dBc and the transient at 2.5 kHz -62.2 dBc.
+- Row headroom_every_corner is pending: -0.40 mV at fast_hot: the diode-connected npn13G2 of Q2 in X4 at Vce = Vbe = 0.3996 V, under the op bench's 0.4 V, at VIN = 1.5 V and IY/IX = 1 (op bench, extracted OTA); the output mirrors, which missed by 13.0 mV here before they lost their diode-side cascodes, now hold; see the note on output-mirror headroom.
