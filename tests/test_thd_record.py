@@ -639,7 +639,6 @@ def test_document_gives_the_source_runs():
     assert row("extracted_hd2_tran_inn_10k", "fast_hot", "-73.0", "-77.0", "-90", "def5678") in text
 
 
-
 def test_static_words_say_how_far_the_drives_cancel():
     runs = source()  # tt: -70.0 dBc on both drives
     assert thd.static_words(runs) == "the static parts cancel in the filter and the dynamic parts add."
@@ -651,6 +650,7 @@ def test_static_words_say_how_far_the_drives_cancel():
         assert f"({inp:.1f} dBc on INP against {inn:.1f} dBc on INN)" in words
     del runs["tt/extracted_hd2_tran_inn_10k"]
     assert "missing" in thd.static_words(runs)
+
 
 def test_document_without_a_source_run_fails():
     runs = source()

@@ -608,8 +608,8 @@ def source_section(runs, problems):
     """The record's lines on the source of the dynamic second harmonic, from make hd2-source's runs."""
     out = paragraph(
         "Beside its static term, the transistors' HD2 has a part that grows in proportion to the frequency and lies "
-        "90 deg from the static term, so it comes from a delay or a charge that is even in vd and does not cancel between X1 (driven on INP) and X4 (driven on "
-        "INN). `make hd2-source` (tools/hd2_source.py) finds it on one OTA with the bias block at IY/IX = 1 and OUT "
+        "90 deg from the static term, so it comes from a delay or a charge that is even in vd and does not cancel "
+        "between X1 (driven on INP) and X4 (driven on INN). `make hd2-source` (tools/hd2_source.py) finds it on one OTA with the bias block at IY/IX = 1 and OUT "
         "held at VREF. Its gm plan reads Gm's delay at 10 kHz at DC inputs across +-0.3 V, and gives the delay's "
         "skew, its slope in vd about zero. Its tran plans drive a 0.2 V sine on INP or on INN and part the output "
         "current's second harmonic into the static one of the DC curve and the dynamic rest.")
@@ -648,9 +648,8 @@ def source_section(runs, problems):
         "The i4 branch reaches OUT through the NMOS mirror MN5 and MN6, one mirror more than i3. A mirror's delay "
         "falls as its current rises, and i4 falls as i3 rises, so the OTA's delay moves with vd by the difference "
         "of the two paths' delays. The run fast_nmos_mirror, on a copy of ip/ota.sp whose MN5 and MN6 are made "
-        "fast (W/L 100u/1u, short of weak inversion), takes the skew and the dynamic part away and leaves a static "
-        "part of its own (table above). Doubling the VB "
-        "servo's Miller capacitor (slow_servo) or loading A and B with 0.3 pF each (cap_ab) leaves the skew as on "
+        "fast (W/L 100u/1u, the same W/L at a third of the length), takes the skew and the dynamic part away and "
+        "leaves a static part of its own (table above). Doubling the VB servo's Miller capacitor (slow_servo) or loading A and B with 0.3 pF each (cap_ab) leaves the skew as on "
         "the schematic OTA, so neither the servo nor the gain-cell diodes are the source. The model carries the "
         "skew of each drive, fitted by the model bench from Gm's phase at five DC inputs at its corner; the "
         "design failure note on the model's THD against the transistors gives the cures that were tried.")
@@ -722,8 +721,7 @@ def document(results, step, tolerance, source=None):
     out += paragraph(
         "The model is not static. Each OTA is a fitted Gm(vd) with its excess and the skew of its delay, in the loop "
         "with C1 and C2. At DC the even terms of X1 and X4 cancel as far as their fitted curves are alike; at any "
-        "other frequency VOUT lags VIN and leaves a "
-        "residue of that cancellation, and the skew adds a second harmonic in proportion to the frequency. The "
+        "other frequency VOUT lags VIN and leaves a residue of that cancellation, and the skew adds a second harmonic in proportion to the frequency. The "
         "transistors' DC transfer and their transient at a quarter of the frequency show how their THD grows with "
         "the frequency, beside the model's.")
     spread = []
